@@ -1,0 +1,26 @@
+arlclamp loopgain: hold loop broken at the BigFET gate
+* The leaves are wired as in the top level, with a series test source between the
+* stage output and the BigFET gate. The loop gain is -v(stage)/v(bigfet_gate).
+
+* Hold point, 13 V through 50 ohm
+Vsource source 0 13
+Rsource source vdd 50
+Cdomain vdd 0 200p
+xbigfet vdd bigfet_gate 0 body bigfet
+xcoupling vdd body coupling
+xcontrol vdd body stage 0 control
+xdischarge body 0 discharge
+Vtest stage bigfet_gate 0 ac 1
+
+.control
+op
+print v(vdd) i(vsource) v(body) v(stage)
+ac dec 20 1k 10g
+let loop = -v(stage) / v(bigfet_gate)
+let loop_db = db(loop)
+let loop_phase = 180 * cph(loop) / pi
+meas ac loop_gain_db find loop_db at=1k
+meas ac unity_hz when loop_db=0 fall=1
+meas ac phase_at_unity_deg find loop_phase when loop_db=0 fall=1
+.endc
+.end

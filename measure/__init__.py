@@ -1,0 +1,1 @@
+"""Waveform measurements for the arlclamp benches."""

@@ -1,0 +1,58 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {BigFET} -160 -240 0 0 0.6 0.6 {}
+T {L = 0.2 um with 4 um fingers sits inside bin nshort_model.23
+(L 0.18 to 0.25 um, W 3 to 5 um per finger), clear of its edges.
+Isub/Id of one finger at Vgs = Vds = 2.5 V, body at 0 V (isub bench):
+1.26e-3 tt, 1.75e-3 ss_cold, 0.96e-3 ff_hot. L = 0.18 um with 10 um
+fingers (bin 7) gives no body current at ff_hot. L = 0.25 and 0.30 um
+give 3.3 to 3.4 times less at tt and 5 times less at ff_hot.
+
+W = 240 um (60 fingers) sets the on-voltage at 200 mA with the gate
+at VDD to 2.57 V tt, 2.51 V ss_cold, 2.68 V ff_hot (hold bench), and
+the release voltage to 2.30, 2.36 and 2.32 V. 64 fingers left 0.18 V
+between them at tt, and 56 fingers oscillated in hold at ss_cold.
+
+Diffusion values assume 30 shared drain and 31 source stripes
+of 0.29 um. nrd = nrs = 0.29 / W.} -160 170 0 0 0.25 0.25 {}
+T {Estimate of the drawn tub junction (p-well to deep n-well),
+1200 um2 at 0.12 fF/um2, the value Magic extracts, entered as
+plain capacitance. Replace it with the extracted junction.} 280 -130 0 0 0.25 0.25 {}
+N -160 -120 20 -120 {lab=VDD}
+N 20 -120 200 -120 {lab=VDD}
+N 20 -120 20 -30 {lab=VDD}
+N 200 -120 200 -90 {lab=VDD}
+N -160 0 -20 0 {lab=GATE}
+N 20 30 20 120 {lab=VSS}
+N -160 120 20 120 {lab=VSS}
+N 20 0 200 0 {lab=BODY}
+N 200 -30 200 0 {lab=BODY}
+N 200 0 280 0 {lab=BODY}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MESD
+L=0.2
+W=240
+nf=60
+ad=34.8
+as=35.96
+pd=257.4
+ps=265.98
+nrd=0.0012
+nrs=0.0012
+sa=0
+sb=0
+sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/capa.sym} 200 -60 0 0 {name=Ctub
+m=1
+value=144f}
+C {devices/iopin.sym} -160 -120 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} -160 0 0 1 {name=p2 lab=GATE}
+C {devices/iopin.sym} -160 120 0 1 {name=p3 lab=VSS}
+C {devices/iopin.sym} 280 0 0 0 {name=p4 lab=BODY}
