@@ -42,6 +42,6 @@ char: netlists
 	@for corner in $(CORNERS); do \
 	    echo "characterising at $$corner"; \
 	    signoff sim signoff/arlclamp.toml isub hold loopgain --corner $$corner || exit 1; \
-	    grep -h -A4 "bin limits of" build/signoff/arlclamp.sim.isub+hold+loopgain/spec/isub/$$corner/run.log \
+	    grep -h -A8 "bin limits of" build/signoff/arlclamp.sim.isub+hold+loopgain/spec/isub/$$corner/run.log \
 	        | grep -E "bin limits|lmin|lmax|wmin|wmax"; \
 	done

@@ -14,8 +14,9 @@ Sets the body time constant
 with Cc (about 2 ns)
 Turns the BigFET impact-ionisation
 current into the body hold voltage
-(Isub near 0.4 mA at 200 mA keeps
-BODY at 0.7 to 0.9 V)} 580 -185 0 0 0.25 0.25 {}
+(BODY holds at 0.75 to 0.96 V
+in the 13 V pulse, tlp bench,
+every corner)} 580 -185 0 0 0.25 0.25 {}
 T {Estimated load
 until extracted} 880 -30 0 1 0.25 0.25 {}
 N 0 -200 240 -200 {lab=BODY}

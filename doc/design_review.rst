@@ -1,0 +1,86 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers with no part in it, who worked
+concrete cases by hand. A second reading of the plan and the specification added
+the last two cases. Each case below has the run in this project that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - At L = 0.18 um with 7 um fingers (bin 7) the body current is zero at
+       ff, so nothing holds the body.
+     - serious
+     - L = 0.2 um with 4 um fingers (bin nshort_model.23) was chosen from the
+       body-current characterisation at tt, ss and ff. The 10 um finger at
+       L = 0.18 um still gives zero at ff_hot there.
+     - ``isub`` bench at tt, ss_cold and ff_hot (``make char``), tlp rows at
+       ff_hot
+   * - 2
+     - With the gate partly on, the hold loop has a gain near 2000 and relaxes
+       into oscillation. A BigFET too wide pulls VDD below the release voltage.
+     - serious
+     - The hold is a saturated state. 60 fingers (240 um) set V_on at 200 mA
+       to 2.51 to 2.68 V over the corners, above the release voltage.
+     - ``hold_stability`` at every corner, ``hold`` and ``loopgain`` benches
+   * - 3
+     - With the clamp off, the rail passes 3.0 V 3.65 ns into the 13 V pulse.
+       A trigger budgeted on the slower edge leaves a first-edge peak above
+       3.0 V.
+     - serious
+     - The clamp conducts early enough that the first edge does not overshoot
+       the hold voltage. The time to 200 mA is printed beside the peak.
+     - ``tlp`` (``vdd_max_v``, ``t_200ma_s``) at ss_cold
+   * - 4
+     - At ss_cold the body peaks under Mn's threshold with the coupling
+       junctions biased and Rbody at res low.
+     - serious
+     - The coupling is 400 um2 of n+/p-well diode with Rbody near 4 kohm. The
+       body passes 0.6 V within 1.4 ns on the trigger edge at every corner.
+     - ``trigger`` at ss_cold (``body_0v6_ns``), ``ramp`` at ff_hot
+   * - 5
+     - A resistive latch from the gate back into the body releases below the
+       biased rail at ff_hot and tt, so the clamp latches on.
+     - serious
+     - No such latch is used. The hold rests on the BigFET body current alone.
+     - ``latchon`` at ff_hot, ``tlp`` at ss_cold
+   * - 6
+     - The fault "BigFET body tied to VSS" escapes the trigger row, since the
+       coupling and the pgate lag still trigger the stage.
+     - moderate
+     - The fault is aimed at the hold, on the typical-only row.
+     - fault ``body_to_vss`` fails ``spec:clamp_typical`` (9.16 V at tt)
+   * - 7
+     - Only the trigger row was planned on the extracted clamp, although every
+       row applies to the extracted layout.
+     - moderate
+     - Every row will run on the whole extracted clamp once it is drawn.
+     - not built yet (``layout`` on the pending list)
+   * - 8
+     - The plan counted 40 simulator runs where about 85 are needed.
+     - moderate
+     - The run time of every bench is kept in the README, and the fault is
+       aimed at a one-corner row.
+     - a whole CI run on a clean clone, timed in the README
+   * - 9
+     - A discharge well below 200 mA (4 V through 50 ohm) releases the clamp,
+       and the slower recharge no longer triggers it, so the rail settles near
+       4 V.
+     - serious
+     - Still open. The clamp has no level-sensitive path below the coupling
+       threshold. The case is kept as a row and listed as pending.
+     - ``stress_low`` (4, 6 and 9 V through 50 ohm) at every corner
+   * - 10
+     - A fast falling edge in the latch-on bench can reset a clamp that a
+       slowly falling rail would leave latched at 1.98 V.
+     - moderate
+     - The release voltage is 2.30 V or more at every corner, so the slow case
+       also releases. The case is kept as a row.
+     - ``release_slow`` (rail lowered to 1.98 V over 1 us) at every corner

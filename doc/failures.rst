@@ -1,0 +1,99 @@
+Design failures
+===============
+
+Each failure met while the clamp was designed, with its cause and fix. Figures
+are from the schematic netlist unless a line says otherwise.
+
+Hold relaxes with a 400 um BigFET
+---------------------------------
+
+The first cut had 100 fingers of 4 um. In the tlp bench at tt the rail settled
+near 2.2 V, the body sat at 0.5 to 0.8 V and the clamp current swung by 180 mA
+around 214 mA (ripple near 85 %). The on-voltage was below the release voltage,
+so the stage never saturated and the hold loop relaxed.
+
+The BigFET was narrowed so that its on-voltage lies well above the release
+voltage. 64 fingers held at every corner in the tlp bench (2.48 to 2.63 V).
+
+Too little margin between on-voltage and release voltage
+--------------------------------------------------------
+
+With 64 fingers the hold bench gave V_on = 2.47 V and V_h = 2.29 V at tt, a
+margin of 0.18 V against the 0.2 V needed. 56 fingers widened the margin but
+oscillated in hold at ss_cold (ripple 46 % in the tlp bench) and put V_on at
+2.80 V at ff_hot. 60 fingers were chosen. The hold bench gives:
+
+=========  =======  =======  ======
+Corner     V_on     V_h      Margin
+=========  =======  =======  ======
+tt         2.57 V   2.30 V   0.27 V
+ss_cold    2.51 V   2.36 V   0.14 V
+ff_hot     2.68 V   2.32 V   0.36 V
+=========  =======  =======  ======
+
+The margin at ss_cold is still under 0.2 V. It is open for the corner work, where
+Rbody and the BigFET width will be traded against the hold at ss_cold.
+
+ngspice takes sub-picosecond steps in hold
+------------------------------------------
+
+With the trapezoidal rule the tlp run took 100 s at tt. In hold the body is
+forward biased and the time step collapsed to about 0.25 ps, with the body
+chattering by 1 mV from step to step. Gear integration (``method=gear`` in the
+sign-off configuration) brought the run to 14 to 18 s with the same figures
+within 0.01 V.
+
+The clamp with no hold stops ngspice
+------------------------------------
+
+With the BigFET body tied to VSS (the planted fault) the tlp run stopped at
+2.06 ns with "Timestep too small" under gear integration. A crash is no catch,
+so ``gmin`` was raised to 1e-10 S for every run. The faulted clamp then gives
+9.16 V, and the healthy figures moved by less than 0.01 V. The standby leakage
+rose from 2.6 nA to 3.9 nA at tt, because gmin adds a conductance across every
+junction, so the leakage figures are slightly pessimistic.
+
+Trigger bench stalls past the top of its edge
+---------------------------------------------
+
+With 4 V through 1 ohm the clamp is driven to about 3.6 V and 0.35 A. Past about
+5.5 ns the time step collapsed at some corners (tt, ss_cold or ff_hot depending
+on the integration settings), and a 20 ns run did not end in 10 minutes. The
+bench stops at 5 ns, the top of the edge, which is past the 4 ns limit. Each
+bench also has a time-out of a few minutes, so a stall fails quickly.
+
+Measures after a control block are evaluated twice
+--------------------------------------------------
+
+In decks that write a waveform from a ``.control`` block, ngspice evaluates the
+``.meas`` lines twice, and a ``param`` measure fails the second time. Those decks
+print their figures in the unit of the measure (``t_200ma_s``, ``i_end_a``) and
+leave the conversion out.
+
+Repeated time points in waveform files
+--------------------------------------
+
+``wrdata`` writes a time twice where the run lands on a source breakpoint. The
+waveform reader refused the file. It now keeps the later of two samples at the
+same time, and still refuses a time that goes back.
+
+Low-level stress through 50 ohm is not held
+-------------------------------------------
+
+A 4 V pulse through 50 ohm leaves the rail at 4.0 V at every corner, and a 6 V
+pulse leaves it at 6.0 V at tt and ss_cold (row ``stress_low``). The coupling lifts
+the body to 0.5 to 0.6 V on the 4 V pulse and to 0.7 V or more on the 6 V pulse,
+so the stage may switch, but it switches early in the edge while VDD is still
+below the release voltage. The BigFET then pulls the rail down, the body current
+vanishes and the clamp releases. The rail recharges with a 10 ns time constant,
+too slowly to trigger again.
+
+Attempt 1 (hand netlist of the same circuit, tt, ss_cold and ff_hot): Rbody
+raised from 11 to 16 and 22 squares, and the coupling diodes from 400 to 600 um2.
+The larger Rbody lowered V_h by up to 0.09 V and lifted the body on the 4 V
+pulse to 0.69 to 0.90 V, and the larger Cc lifted it to 0.57 to 0.67 V. No
+variant kept the 4 V pulse under 3.0 V at any corner, and none fixed the 6 V
+pulse at ss_cold. The best figure is still 4.0 V. The fix needs a hold that
+works at tens of milliamperes, or a level-sensitive path, which the threshold
+spread of a diode or MOS stack does not allow inside the 1.98 to 3.0 V window.
+The row stays pending.
