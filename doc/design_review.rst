@@ -28,7 +28,8 @@ the last two cases. Each case below has the run in this project that covers it.
        into oscillation. A BigFET too wide pulls VDD below the release voltage.
      - serious
      - The hold is a saturated state. 60 fingers (240 um) set V_on at 200 mA
-       to 2.51 to 2.68 V over the corners, above the release voltage.
+       to 2.51 to 2.68 V over the corners, above the release voltage (hold
+       bench, schematic).
      - ``hold_stability`` at every corner, ``hold`` and ``loopgain`` benches
    * - 3
      - With the clamp off, the rail passes 3.0 V 3.65 ns into the 13 V pulse.
@@ -43,7 +44,8 @@ the last two cases. Each case below has the run in this project that covers it.
        junctions biased and Rbody at res low.
      - serious
      - The coupling is 400 um2 of n+/p-well diode with Rbody near 4 kohm. The
-       body passes 0.6 V within 1.4 ns on the trigger edge at every corner.
+       body passes 0.6 V within 1.5 ns on the trigger edge at every corner
+       (trigger bench, schematic).
      - ``trigger`` at ss_cold (``body_0v6_ns``), ``ramp`` at ff_hot
    * - 5
      - A resistive latch from the gate back into the body releases below the
@@ -56,7 +58,8 @@ the last two cases. Each case below has the run in this project that covers it.
        coupling and the pgate lag still trigger the stage.
      - moderate
      - The fault is aimed at the hold, on the typical-only row.
-     - fault ``body_to_vss`` fails ``spec:clamp_typical`` (9.16 V at tt)
+     - fault ``body_to_vss`` fails ``spec:clamp_typical`` (9.16 V, tlp
+       bench at tt, schematic)
    * - 7
      - Only the trigger row was planned on the extracted clamp, although every
        row applies to the extracted layout.
@@ -81,6 +84,6 @@ the last two cases. Each case below has the run in this project that covers it.
      - A fast falling edge in the latch-on bench can reset a clamp that a
        slowly falling rail would leave latched at 1.98 V.
      - moderate
-     - The release voltage is 2.30 V or more at every corner, so the slow case
-       also releases. The case is kept as a row.
+     - The release voltage is 2.30 V or more at every corner (hold bench,
+       schematic), so the slow case also releases. The case is kept as a row.
      - ``release_slow`` (rail lowered to 1.98 V over 1 us) at every corner

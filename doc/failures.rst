@@ -7,21 +7,23 @@ are from the schematic netlist unless a line says otherwise.
 Hold relaxes with a 400 um BigFET
 ---------------------------------
 
-The first cut had 100 fingers of 4 um. In the tlp bench at tt the rail settled
+The first cut had 100 fingers of 4 um. In a hand netlist of the same circuit
+with the tlp stimulus at tt, the rail settled
 near 2.2 V, the body sat at 0.5 to 0.8 V and the clamp current swung by 180 mA
 around 214 mA (ripple near 85 %). The on-voltage was below the release voltage,
 so the stage never saturated and the hold loop relaxed.
 
 The BigFET was narrowed so that its on-voltage lies well above the release
-voltage. 64 fingers held at every corner in the tlp bench (2.48 to 2.63 V).
+voltage. 64 fingers held at every corner in that hand netlist (2.48 to 2.63 V).
 
 Too little margin between on-voltage and release voltage
 --------------------------------------------------------
 
-With 64 fingers the hold bench gave V_on = 2.47 V and V_h = 2.29 V at tt, a
+With 64 fingers the hold bench (schematic) gave V_on = 2.47 V and V_h = 2.29 V at tt, a
 margin of 0.18 V against the 0.2 V needed. 56 fingers widened the margin but
-oscillated in hold at ss_cold (ripple 46 % in the tlp bench) and put V_on at
-2.80 V at ff_hot. 60 fingers were chosen. The hold bench gives:
+oscillated in hold at ss_cold (ripple 46 % in the tlp bench, schematic) and put V_on at
+2.80 V at ff_hot (hold bench). 60 fingers were chosen. The hold bench gives
+on the schematic:
 
 =========  =======  =======  ======
 Corner     V_on     V_h      Margin
@@ -37,7 +39,7 @@ Rbody and the BigFET width will be traded against the hold at ss_cold.
 ngspice takes sub-picosecond steps in hold
 ------------------------------------------
 
-With the trapezoidal rule the tlp run took 100 s at tt. In hold the body is
+With the trapezoidal rule the tlp run (schematic) took 100 s at tt. In hold the body is
 forward biased and the time step collapsed to about 0.25 ps, with the body
 chattering by 1 mV from step to step. Gear integration (``method=gear`` in the
 sign-off configuration) brought the run to 14 to 18 s with the same figures
@@ -49,9 +51,11 @@ The clamp with no hold stops ngspice
 With the BigFET body tied to VSS (the planted fault) the tlp run stopped at
 2.06 ns with "Timestep too small" under gear integration. A crash is no catch,
 so ``gmin`` was raised to 1e-10 S for every run. The faulted clamp then gives
-9.16 V, and the healthy figures moved by less than 0.01 V. The standby leakage
-rose from 2.6 nA to 3.9 nA at tt, because gmin adds a conductance across every
-junction, so the leakage figures are slightly pessimistic.
+9.16 V (tlp bench at tt, schematic), and the healthy tlp figures moved by less
+than 0.01 V. Because gmin adds a conductance across every junction, the leakage
+figures are slightly pessimistic. The leakage bench gives 3.9 nA at tt on the
+schematic, where a hand netlist of the same circuit with the default gmin gave
+2.6 nA.
 
 Trigger bench stalls past the top of its edge
 ---------------------------------------------
@@ -81,7 +85,8 @@ Low-level stress through 50 ohm is not held
 -------------------------------------------
 
 A 4 V pulse through 50 ohm leaves the rail at 4.0 V at every corner, and a 6 V
-pulse leaves it at 6.0 V at tt and ss_cold (row ``stress_low``). The coupling lifts
+pulse leaves it at 6.0 V at tt and ss_cold (row ``stress_low``, stress bench,
+schematic). The coupling lifts
 the body to 0.5 to 0.6 V on the 4 V pulse and to 0.7 V or more on the 6 V pulse,
 so the stage may switch, but it switches early in the edge while VDD is still
 below the release voltage. The BigFET then pulls the rail down, the body current

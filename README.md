@@ -119,6 +119,7 @@ thread). The whole CI run on a clean clone took 29 s with `-j 8` on 8 cores.
 
 Every run uses gear integration and a gmin of 1e-10 S. The trapezoidal rule rings
 at the forward-biased body in hold, and a clamp with no hold stops ngspice with
-the default gmin. The larger gmin adds about 1.3 nA to the standby leakage at tt.
+the default gmin. The larger gmin makes the leakage figures slightly pessimistic
+(3.9 nA at tt, where a hand netlist with the default gmin gave 2.6 nA).
 Standby leakage is taken from a settled transient (the last 1 us of 5 us), never
 from an operating point.
