@@ -2,7 +2,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES := bigfet coupling control discharge
+LEAVES := bigfet coupling control discharge reverse
 NETLISTS := $(LEAVES:%=build/%.spice)
 PYTHON ?= python3
 JOBS ?= 8

@@ -6,4 +6,5 @@ xbigfet VDD gate VSS body bigfet
 xcoupling VDD body coupling
 xcontrol VDD body gate VSS control
 xdischarge body VSS discharge
+xreverse VDD VSS reverse
 .ends arlclamp
