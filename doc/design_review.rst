@@ -87,3 +87,23 @@ the last two cases. Each case below has the run in this project that covers it.
      - The release voltage is 2.30 V or more at every corner (hold bench,
        schematic), so the slow case also releases. The case is kept as a row.
      - ``release_slow`` (rail lowered to 1.98 V over 1 us) at every corner
+   * - 12
+     - A reversed 13 V pulse through 50 ohm finds no body diode to VSS, since
+       the BigFET sits in an isolated p-well, and takes VDD to -5.4 V at tt
+       and -5.9 V at ff_hot (reverse bench, schematic without the diode).
+     - serious
+     - A p+/n-well diode from VSS to VDD (reverse leaf, one stripe of 1 by
+       200 um in the VDD n-well ring round the tub) holds VDD at -0.85 to
+       -1.11 V over the corners (reverse bench, schematic).
+     - ``reverse`` (lowest VDD at least -1.5 V) at every corner
+   * - 17
+     - The reversed-pulse run stops with "Timestep too small" as the rail
+       recovers. Separately, the sign-off gmin of 1e-10 S adds to the standby
+       leakage (4.07 nA at tt against 2.64 nA with the default gmin).
+     - moderate
+     - The stall is a charge step in ngspice's diode sidewall model at 0.1 V
+       forward on the coupling diodes, not a floating node. The reverse bench
+       ends 6 ns after the pulse, before the slow crossing. A separate bench
+       sets the default gmin in its own deck.
+     - ``reverse`` completes at every corner; ``leakage_gmin`` at tt and
+       ff_hot (no row)

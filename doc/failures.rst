@@ -53,9 +53,16 @@ With the BigFET body tied to VSS (the planted fault) the tlp run stopped at
 so ``gmin`` was raised to 1e-10 S for every run. The faulted clamp then gives
 9.16 V (tlp bench at tt, schematic), and the healthy tlp figures moved by less
 than 0.01 V. Because gmin adds a conductance across every junction, the leakage
-figures are slightly pessimistic. The leakage bench gives 3.9 nA at tt on the
-schematic, where a hand netlist of the same circuit with the default gmin gave
-2.6 nA.
+figures are pessimistic. With the reverse diode in place the leakage bench gives
+4.07 nA at tt and 949 nA at ff_hot on the schematic. The leakage_gmin bench runs
+the same schematic and stimulus with its own ``.options gmin=1e-12`` and gives
+2.64 nA at tt and 948 nA at ff_hot, in line with the 2.6 nA of an earlier hand
+netlist. The deck's line follows the configuration's ``.option`` line in the
+run deck, and ngspice's ``option`` command, added to a scratch copy of the tt
+and ff_hot runs, listed the device gmin as 1e-12. Note that the ``$gmin``
+variable still shows the first value (1e-10), so it cannot serve as the check.
+Each junction instance carries its own gmin, so the one reverse diode adds
+0.18 nA at tt with the sign-off gmin and 2 pA with the default.
 
 Trigger bench stalls past the top of its edge
 ---------------------------------------------
@@ -102,3 +109,49 @@ pulse at ss_cold. The best figure is still 4.0 V. The fix needs a hold that
 works at tens of milliamperes, or a level-sensitive path, which the threshold
 spread of a diode or MOS stack does not allow inside the 1.98 to 3.0 V window.
 The row stays pending.
+
+Reversed pulse drives VDD to -5 V and more
+------------------------------------------
+
+The isolated p-well leaves the BigFET no body diode from VSS to VDD. A -13 V
+pulse through 50 ohm (reverse bench, schematic without the reverse diode) took
+VDD to -5.42 V at tt, -5.10 V at ss_cold and -5.94 V at ff_hot, with 0.14 to
+0.16 A flowing. The only paths left are Rbody behind the forward-biased coupling
+junctions and the BigFET, turned on weakly in reverse.
+
+A p+/n-well diode (sky130_fd_pr__diode_pd2nw_05v5) from VSS to VDD was added as
+the reverse leaf. One stripe 1 um wide and 200 um long (200 um2, 402 um of
+edge), drawn at VSS inside the VDD n-well ring round the tub, holds VDD at
+-0.98 V at tt, -1.11 V at ss_cold and -0.85 V at ff_hot while it carries 0.24 A
+(reverse row). The kit's model has no series resistance, so the drawn well and
+contacts must stay under about 2 ohm, which the layout has to show.
+
+Reversed pulse stalls ngspice as the rail recovers
+--------------------------------------------------
+
+The reverse bench run to 150 ns stopped with "Timestep too small" at every
+corner, with or without the reverse diode (schematic). With the diode it stopped
+at 129.6 ns at tt, 128.5 ns at ss_cold and 127.5 ns at ff_hot, and without it at
+139.0, 135.5 and 140.6 ns. The node that ngspice named changed from run to run
+(Mnd's source, the body, the current sense). No node was floating and every
+forward-biased junction had a path. Each run stopped where the body sat exactly
+0.100 V above VDD (body +0.031 V, VDD -0.069 V), while the rail recovered
+slowly through the 50 ohm source.
+
+That voltage is 0.5 x php (0.2 V) of the kit's diode_pw2nd_05v5 model, where
+ngspice-45 changes the coupling diodes' sidewall charge to its forward-bias
+form. That form uses the bottom junction's F1 term (about 0.42 V) where the
+sidewall's own (0.10 V) belongs, so the charge steps by about 1.8 fC across the
+four coupling diodes and no time step can cross it slowly. A lone
+diode_pw2nd_05v5 ramped slowly through 0.1 V through 4 kohm stops at 0.1000 V at
+tt, ss_cold and ff_hot, with gear or trapezoidal integration and with either
+gmin. In a scratch copy of the ff_hot run with the coupling diodes' perimeter
+set to zero, the 150 ns run completed with the same lowest VDD. The pd2nw model
+has a smaller step at 0.37 V, which the rail crosses quickly, and no run stopped
+there.
+
+The defect is in the simulator, so no circuit change removes it without
+misstating the coupling junctions. The reverse bench stops at 110 ns, 6 ns
+after the pulse has ended and well before the slow crossing, and completes at
+every corner. The simulator options are unchanged.
+

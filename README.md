@@ -12,7 +12,9 @@ which pulls pgate low, so Mp drives the BigFET gate to VDD. Once the clamp
 conducts, the BigFET's impact-ionisation current flows out through Rbody and
 keeps the body up, so the stage stays saturated until the stress falls below the
 release voltage. A diode-connected nfet (Mnd) and Rbody discharge the body
-afterwards. There is no RC timer. The circuit is carried from a 65 nm, 1.2 V
+afterwards. There is no RC timer. Because the isolated p-well leaves the BigFET
+no body diode to VSS, a drawn p+/n-well diode from VSS to VDD carries a
+reversed pulse. The circuit is carried from a 65 nm, 1.2 V
 clamp (A power-rail ESD clamp circuit with an equivalent capacitance-coupling
 detection mechanism and high area efficiency, Section II).
 
@@ -46,14 +48,19 @@ rest after a run.
 | Peak current, ten power-gate edges (powergate) | 1 mA | 0.077 mA | 0.075 mA | 0.080 mA | powergate |
 | Same, 20 mismatch samples at tt (powergate_mismatch) | 1 mA | 0.080 mA | | | powergate |
 | Release after 4 V for 10 ns on the rail (latchon) | 1 us | 0.018 us | 0.017 us | 0.020 us | latchon |
-| Standby leakage at 1.8 V, 27 C (leakage) | 200 nA | 3.9 nA | | | leakage |
+| Standby leakage at 1.8 V, 27 C (leakage) | 200 nA | 4.07 nA | | | leakage |
 | Leakage at 1.98 V, 85 C, stretch (leakage_hot) | 2 uA | | | 0.95 uA | leakage |
 | Model against extracted transistors (model_agreement) | 10 % | not built | | | model |
 | Peak VDD, 4, 6 and 9 V through 50 ohm (stress_low) | 3.0 V | 6.00 V | 6.00 V | 4.00 V | stress |
 | Current 2 us after a slow fall to 1.98 V (release_slow) | 10 uA | 0.005 uA | 0.001 uA | 0.95 uA | release |
+| Lowest VDD, -13 V through 50 ohm (reverse) | -1.5 V, at least | -0.98 V | -1.11 V | -0.85 V | reverse |
 
 The stress_low row is not met, and is on the pending list with the model. Its
-cause and the attempt to fix it are in `doc/failures.rst`.
+cause and the attempt to fix it are in `doc/failures.rst`. The reverse row and
+the standby leakage at tt come from `signoff sim` runs of one bench at a time
+on the schematic with the reverse diode in place. The diode moved the tlp peak
+and the trigger delay at tt by less than 0.1 %, and added 0.18 nA to the
+leakage, which is the gmin across its one junction.
 
 The characterisation benches (`make char`, schematic, no rows) give:
 
@@ -65,6 +72,10 @@ The characterisation benches (`make char`, schematic, no rows) give:
 | Hold loop gain at 1 kHz, hold point of the 13 V pulse | 5.8 dB | 10.9 dB | 3.6 dB | loopgain |
 | Body past 0.6 V on the trigger edge | 1.39 ns | 1.41 ns | 1.47 ns | trigger |
 | Clamp current reaches 200 mA in the 13 V pulse | 6.3 ns | 5.9 ns | 7.0 ns | tlp |
+| Standby leakage with the default gmin of 1e-12 S | 2.64 nA | 0.014 nA | 948 nA | leakage_gmin |
+
+The leakage_gmin bench is run on its own, for example
+`signoff sim signoff/arlclamp.toml leakage_gmin --corner tt`.
 
 ## Quick start
 
@@ -86,7 +97,7 @@ Run the main bench alone, the 13 V pulse at the typical corner:
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf schematics: bigfet, coupling, control, discharge |
+| `xschem/` | leaf schematics: bigfet, coupling, control, discharge, reverse |
 | `spice/arlclamp.spice` | hand-written top level with the nets `body` and `gate` |
 | `benches/` | ngspice decks, one for each bench |
 | `measure/` | waveform measurements that the decks cannot make (ripple, release time, per-cycle peaks) |
@@ -101,7 +112,7 @@ clamp_typical row (it gives 9.16 V at tt).
 ## Run time
 
 Each bench was timed once at ff_hot in the CI run (ngspice elapsed time, one
-thread). The whole CI run on a clean clone took 29 s with `-j 8` on 8 cores.
+thread). The reverse and leakage_gmin times are from `signoff sim` runs. The whole CI run on a clean clone took 29 s with `-j 8` on 8 cores.
 
 | Bench | Runs in CI | Time at ff_hot |
 |---|---|---|
@@ -113,13 +124,18 @@ thread). The whole CI run on a clean clone took 29 s with `-j 8` on 8 cores.
 | leakage | 2 | 0.4 s |
 | stress | 9 | 0.6 to 0.9 s |
 | release | 3 | 0.4 s |
+| reverse | 3 | 0.5 s |
+| leakage_gmin (characterisation) | 0 | 0.4 s |
 | fault body_to_vss (tlp at tt) | 1 | 1.2 s at tt |
 
 ## Simulation settings
 
 Every run uses gear integration and a gmin of 1e-10 S. The trapezoidal rule rings
 at the forward-biased body in hold, and a clamp with no hold stops ngspice with
-the default gmin. The larger gmin makes the leakage figures slightly pessimistic
-(3.9 nA at tt, where a hand netlist with the default gmin gave 2.6 nA).
+the default gmin. The larger gmin sits across every junction, so it makes the
+leakage figures pessimistic. The leakage bench gives 4.07 nA at tt and 949 nA
+at ff_hot. The leakage_gmin bench runs the same schematic and stimulus with its
+own `.options gmin=1e-12`, which ngspice applies over the configuration's line,
+and gives 2.64 nA at tt and 948 nA at ff_hot.
 Standby leakage is taken from a settled transient (the last 1 us of 5 us), never
 from an operating point.
