@@ -33,8 +33,29 @@ ss_cold    2.51 V   2.36 V   0.14 V
 ff_hot     2.68 V   2.32 V   0.36 V
 =========  =======  =======  ======
 
-The margin at ss_cold is still under 0.2 V. It is open for the corner work, where
-Rbody and the BigFET width will be traded against the hold at ss_cold.
+The margin at ss_cold was under 0.2 V. There the on-voltage is lowest and the
+release voltage highest, because Mn needs the most body voltage at -40 C. The
+release voltage at ss_cold barely moves with the stage. Mn at 16 to 30 um or Mnd
+left out (60 fingers, hand netlist), and Rn at 80 squares or Mp at 40 um (58
+fingers, hold bench) all gave 2.36 to 2.39 V. Each finger taken off raises the
+on-voltage by about 0.03 V at every corner. With 58 fingers, Rbody at 14 or 15
+squares lowered the release voltage at ss_cold to 2.33 V (hold bench), but at
+15 squares the body on the 20 ns ramp rose to 0.27 V at ff_hot (ramp bench),
+over its 0.25 V budget.
+
+57 fingers (228 um) were chosen, with Rbody unchanged. The hold bench gives on
+the schematic:
+
+=========  =======  =======  ======
+Corner     V_on     V_h      Margin
+=========  =======  =======  ======
+tt         2.66 V   2.30 V   0.35 V
+ss_cold    2.60 V   2.38 V   0.22 V
+ff_hot     2.77 V   2.40 V   0.36 V
+=========  =======  =======  ======
+
+The tlp bench (schematic) then gives a peak VDD of 2.70 V at tt, 2.66 V at
+ss_cold and 2.80 V at ff_hot, with ripple under 0.1 % at every corner.
 
 ngspice takes sub-picosecond steps in hold
 ------------------------------------------

@@ -12,12 +12,13 @@ Isub/Id of one finger at Vgs = Vds = 2.5 V, body at 0 V (isub bench):
 fingers (bin 7) gives no body current at ff_hot. L = 0.25 and 0.30 um
 give 3.3 to 3.4 times less at tt and 5 times less at ff_hot.
 
-W = 240 um (60 fingers) sets the on-voltage at 200 mA with the gate
-at VDD to 2.57 V tt, 2.51 V ss_cold, 2.68 V ff_hot (hold bench), and
-the release voltage to 2.30, 2.36 and 2.32 V. 64 fingers left 0.18 V
-between them at tt, and 56 fingers oscillated in hold at ss_cold.
+W = 228 um (57 fingers) sets the on-voltage at 200 mA with the gate
+at VDD to 2.66 V tt, 2.60 V ss_cold, 2.77 V ff_hot (hold bench), and
+the release voltage to 2.30, 2.38 and 2.40 V, at least 0.22 V below.
+60 fingers left 0.14 V between them at ss_cold, and 56 fingers put
+the on-voltage at 2.80 V at ff_hot.
 
-Diffusion values assume 30 shared drain and 31 source stripes
+Diffusion values assume 29 shared drain and 29 source stripes
 of 0.29 um. nrd = nrs = 0.29 / W.} -160 170 0 0 0.25 0.25 {}
 T {Estimate of the drawn tub junction (p-well to deep n-well),
 1200 um2 at 0.12 fF/um2, the value Magic extracts, entered as
@@ -34,14 +35,14 @@ N 200 -30 200 0 {lab=BODY}
 N 200 0 280 0 {lab=BODY}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MESD
 L=0.2
-W=240
-nf=60
-ad=34.8
-as=35.96
-pd=257.4
-ps=265.98
-nrd=0.0012
-nrs=0.0012
+W=228
+nf=57
+ad=33.64
+as=33.64
+pd=248.82
+ps=248.82
+nrd=0.0013
+nrs=0.0013
 sa=0
 sb=0
 sd=0

@@ -22,7 +22,7 @@ discharges it after the stage turns off} 720 180 0 0 0.25 0.25 {}
 T {Estimated load
 until extracted
 (gate strap across
-64 BigFET fingers)} 990 -60 0 0 0.25 0.25 {}
+57 BigFET fingers)} 990 -60 0 0 0.25 0.25 {}
 T {Estimated load
 until extracted} 550 -40 0 0 0.25 0.25 {}
 N 0 -480 240 -480 {lab=VDD}
