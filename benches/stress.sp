@@ -14,5 +14,13 @@ xdut clamp 0 arlclamp
 
 .meas tran vdd_max_v max v(vdd) from=0 to=104n
 .meas tran vdd_end_v avg v(vdd) from=90n to=100n
-.meas tran i_end_a avg i(vsense) from=90n to=100n
+.meas tran body_max_v max v(xdut.body) from=0 to=104n
+.meas tran gate_max_v max v(xdut.gate) from=0 to=104n
+
+* Mean clamp current and its peak-to-peak swing in the second half of the pulse
+.meas tran i_mean avg i(vsense) from=50n to=100n
+.meas tran i_high max i(vsense) from=50n to=100n
+.meas tran i_low min i(vsense) from=50n to=100n
+.meas tran i_mean_ma param='i_mean*1e3'
+.meas tran i_swing_ma param='(i_high-i_low)*1e3'
 .end

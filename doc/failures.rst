@@ -112,14 +112,39 @@ same time, and still refuses a time that goes back.
 Low-level stress through 50 ohm is not held
 -------------------------------------------
 
-A 4 V pulse through 50 ohm leaves the rail at 4.0 V at every corner, and a 6 V
-pulse leaves it at 6.0 V at tt and ss_cold (row ``stress_low``, stress bench,
-schematic). The coupling lifts
-the body to 0.5 to 0.6 V on the 4 V pulse and to 0.7 V or more on the 6 V pulse,
-so the stage may switch, but it switches early in the edge while VDD is still
-below the release voltage. The BigFET then pulls the rail down, the body current
-vanishes and the clamp releases. The rail recharges with a 10 ns time constant,
-too slowly to trigger again.
+The stress bench (row ``stress_low``, schematic, 57 fingers) prints the peak
+VDD, and the mean clamp current and its peak-to-peak swing from 50 to 100 ns:
+
+=======  ======  ========  =========  =========
+Corner   Level   Peak VDD  Mean       Swing
+=======  ======  ========  =========  =========
+tt       4 V     4.00 V    0.0005 mA  0.002 mA
+tt       6 V     6.00 V    0.004 mA   0.003 mA
+tt       9 V     2.60 V    132 mA     134 mA
+ss_cold  4 V     4.00 V    0.0004 mA  0.002 mA
+ss_cold  6 V     6.00 V    0.0006 mA  0.003 mA
+ss_cold  9 V     2.65 V    132 mA     169 mA
+ff_hot   4 V     4.00 V    0.041 mA   0.0003 mA
+ff_hot   6 V     3.06 V    68 mA      219 mA
+ff_hot   9 V     2.59 V    132 mA     103 mA
+=======  ======  ========  =========  =========
+
+At 4 V the stage never fires. The coupling lifts the body to 0.54 V at tt
+(0.50 V at ss_cold and ff_hot), under Mn's threshold, and the gate peaks at
+0.15 V (0.13 V and 0.38 V), so the rail charges to 4.0 V. At 6 V and tt the
+body reaches 0.73 V and the gate passes 0.9 V 4.6 ns into the pulse, with VDD
+at 1.79 V. The BigFET then draws about 100 mA and holds the rail near 1.8 V,
+far below the release voltage, so its body current cannot hold the body. The
+gate falls back through 0.9 V at 6.7 ns (VDD 1.97 V), and the rail recharges to
+6.0 V without a second firing. The 60-finger clamp behaves the same way (fires
+at 1.82 V, lets go at 1.97 V, stress bench at tt). At ss_cold the 6 V pulse lifts
+the body to 0.70 V and never fires the stage. At ff_hot it fires at 1.57 V and
+then relaxes every 6.6 ns between about 2.29 and 3.05 V. At 9 V the clamp
+relaxes around 132 mA at every corner and keeps VDD under 3.0 V. The hold has
+a floor in current. A 6 V source through 50 ohm delivers only about 75 mA at the
+release voltage, too little body current to keep Mn on, and the slope of its
+recharge after a release is no faster than a power-up edge, so the coupling does
+not fire the stage again.
 
 Attempt 1 (hand netlist of the same circuit, tt, ss_cold and ff_hot): Rbody
 raised from 11 to 16 and 22 squares, and the coupling diodes from 400 to 600 um2.
