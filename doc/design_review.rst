@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design by reviewers with no part in it, who worked
 concrete cases by hand. A second reading of the plan and the specification added
-the last two cases. Each case below has the run in this project that covers it.
+cases 9 and 10, and a review of the first cut added case 11. Each case below has
+the run in this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +108,15 @@ the last two cases. Each case below has the run in this project that covers it.
        sets the default gmin in its own deck.
      - ``reverse`` completes at every corner; ``leakage_gmin`` at tt and
        ff_hot (no row)
+   * - 11
+     - Weak source. A 4 V pulse through 50 ohm lifts the body to 0.54 V at tt
+       and never fires the stage. A 6 V pulse fires it at VDD = 1.79 V, far
+       below the release voltage, so it lets go and the rail ends at 6.0 V.
+       Case 9 gave the wrong cause for 4 V.
+     - serious
+     - The hold has a floor in current, and the recharge of a 4 V source after
+       a release (0.17 V/ns) is slower than a 10 ns supply ramp, which must not
+       fire the clamp. Three recorded attempts left the row at 6.0 V, so it is
+       listed as pending with that figure.
+     - ``stress`` at tt, ss_cold and ff_hot, printing ``vdd_max_v``,
+       ``i_mean_ma`` and ``i_swing_ma`` for each level

@@ -201,3 +201,28 @@ misstating the coupling junctions. The reverse bench stops at 110 ns, 6 ns
 after the pulse has ended and well before the slow crossing, and completes at
 every corner. The simulator options are unchanged.
 
+
+Attempt 2 (stress, hold, 10 ns ramp, inductive supply and on-time benches at
+tt, ss_cold and ff_hot, schematic with 57 fingers): Mn moved into the isolated
+p-well with its body on BODY, so its threshold falls as the body rises. The 4 V
+pulse now fires the stage at tt and ff_hot (gate up to 1.56 V and 1.33 V) but
+the clamp lets go at once and VDD still reaches 4.0 V at every corner. The 6 V
+pulse is held at ff_hot (2.84 V, mean 74 mA) but still reaches 6.0 V at tt and
+ss_cold. The 9 V pulse gives 2.52, 2.56 and 2.51 V. The margins were kept: 0.19
+mA at most on the 10 ns, 1.98 V ramp, release on the 50 nH supply with 4 nA, 1 nA
+and 0.95 uA left at 5 us, and the current under 10 uA within 5.6 ns of the end
+of a 2 ns or 10 ns event. The on-voltage at ff_hot rose to 2.80 V, at the edge
+of its budget. The best figure stays 6.0 V.
+
+Attempt 3 (same benches and corners): attempt 2 with Rbody raised from 11 to
+15 squares, so that the body rises further on the recharge after a release. The
+6 V pulse now relaxes with a peak of 3.01 V at tt (mean 69 mA) and 2.70 V at
+ff_hot, but does not fire the stage at ss_cold (6.0 V), and the 4 V pulse still
+reaches 4.0 V at every corner. The 10 ns, 1.98 V ramp fires the clamp at ff_hot (100.7 mA), so
+the variant fails its margin, and it was not carried further.
+
+The 4 V level is out of reach by slope. After a release near V_h (2.3 V) the
+rail recharges at (4 - 2.3) V / (50 ohm x 200 pF), about 0.17 V/ns, which is
+slower than the 10 ns ramp to 1.98 V (0.2 V/ns) that must not fire the clamp.
+The design keeps the 57-finger clamp of the margin work, and the row stays
+pending with its best figure of 6.0 V.
