@@ -4,14 +4,33 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := bigfet coupling control discharge reverse
 NETLISTS := $(LEAVES:%=build/%.spice)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/arlclamp.gds
 PYTHON ?= python3
 JOBS ?= 8
 
-.PHONY: all netlists test signoff check char clean
+.PHONY: all netlists layout test signoff check char clean
 
-all: netlists
+all: netlists layout
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/arlclamp.spice
+
+# Whole clamp for LVS and the extracted runs: the leaves and the top level
+build/arlclamp.spice: $(NETLISTS) spice/arlclamp.spice
+	@cat $(NETLISTS) spice/arlclamp.spice >$@
+
+# Draw the clamp with Magic in batch mode. Magic exits 0 after a script
+# error, so the log must hold the area line and the GDS must be new.
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/arlclamp.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	@echo "drawing $<"
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/arlclamp.tcl arlclamp.gds \
+	    >arlclamp.log 2>&1 </dev/null || { cat arlclamp.log; exit 1; }
+	@grep "^arlclamp: " build/layout/arlclamp.log || { cat build/layout/arlclamp.log; exit 1; }
+	@test -s $@ || { echo "$@ was not written"; exit 1; }
 
 # Netlist each leaf as a subcircuit. xschem needs its own folder in HOME,
 # and an in-memory undo store when several runs start at once.
@@ -26,10 +45,11 @@ build/%.spice: xschem/%.sch
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
+	signoff run signoff/arlclamp_layout.toml -j $(JOBS)
 	signoff run signoff/arlclamp.toml -j $(JOBS)
 
-check: netlists test signoff
+check: netlists layout test signoff
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
 

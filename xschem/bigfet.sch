@@ -20,18 +20,13 @@ the on-voltage at 2.80 V at ff_hot.
 
 Diffusion values assume 29 shared drain and 29 source stripes
 of 0.29 um. nrd = nrs = 0.29 / W.} -160 170 0 0 0.25 0.25 {}
-T {Estimate of the drawn tub junction (p-well to deep n-well),
-1200 um2 at 0.12 fF/um2, the value Magic extracts, entered as
-plain capacitance. Replace it with the extracted junction.} 280 -130 0 0 0.25 0.25 {}
 N -160 -120 20 -120 {lab=VDD}
 N 20 -120 200 -120 {lab=VDD}
 N 20 -120 20 -30 {lab=VDD}
-N 200 -120 200 -90 {lab=VDD}
 N -160 0 -20 0 {lab=GATE}
 N 20 30 20 120 {lab=VSS}
 N -160 120 20 120 {lab=VSS}
 N 20 0 200 0 {lab=BODY}
-N 200 -30 200 0 {lab=BODY}
 N 200 0 280 0 {lab=BODY}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MESD
 L=0.2
@@ -50,9 +45,6 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/capa.sym} 200 -60 0 0 {name=Ctub
-m=1
-value=144f}
 C {devices/iopin.sym} -160 -120 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} -160 0 0 1 {name=p2 lab=GATE}
 C {devices/iopin.sym} -160 120 0 1 {name=p3 lab=VSS}

@@ -19,12 +19,6 @@ then holds it near VDD against RP
 T {About 4.3 kohm
 Holds GATE at VSS at rest and
 discharges it after the stage turns off} 720 180 0 0 0.25 0.25 {}
-T {Estimated load
-until extracted
-(gate strap across
-57 BigFET fingers)} 990 -60 0 0 0.25 0.25 {}
-T {Estimated load
-until extracted} 550 -40 0 0 0.25 0.25 {}
 N 0 -480 240 -480 {lab=VDD}
 N 240 -480 700 -480 {lab=VDD}
 N 240 -480 240 -330 {lab=VDD}
@@ -36,7 +30,6 @@ N 240 -120 240 90 {lab=pgate}
 N 240 -120 400 -120 {lab=pgate}
 N 400 -120 480 -120 {lab=pgate}
 N 480 -120 620 -120 {lab=pgate}
-N 480 -120 480 -60 {lab=pgate}
 N 620 -120 620 -300 {lab=pgate}
 N 620 -300 680 -300 {lab=pgate}
 N 0 120 220 120 {lab=BODY}
@@ -44,7 +37,6 @@ N 240 120 380 120 {lab=VSS}
 N 700 -270 700 -120 {lab=GATE}
 N 700 -120 700 90 {lab=GATE}
 N 700 -120 900 -120 {lab=GATE}
-N 900 -120 900 -60 {lab=GATE}
 N 900 -120 1080 -120 {lab=GATE}
 N 680 120 640 120 {lab=VSS}
 N 0 320 240 320 {lab=VSS}
@@ -52,9 +44,7 @@ N 240 320 480 320 {lab=VSS}
 N 480 320 700 320 {lab=VSS}
 N 700 320 900 320 {lab=VSS}
 N 240 150 240 320 {lab=VSS}
-N 480 0 480 320 {lab=VSS}
 N 700 150 700 320 {lab=VSS}
-N 900 0 900 320 {lab=VSS}
 C {devices/iopin.sym} 0 -480 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 120 0 1 {name=p2 lab=BODY}
 C {devices/iopin.sym} 1080 -120 0 0 {name=p3 lab=GATE}
@@ -84,9 +74,6 @@ model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 380 120 0 1 {name=l2 lab=VSS}
 C {devices/lab_wire.sym} 400 -120 0 0 {name=l5 lab=pgate}
-C {devices/capa.sym} 480 -30 0 0 {name=Cwire_pgate
-m=1
-value=5f}
 C {sky130_fd_pr/pfet_01v8.sym} 680 -300 0 0 {name=MP
 L=0.15
 W=30
@@ -111,6 +98,3 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 640 120 0 0 {name=l4 lab=VSS}
-C {devices/capa.sym} 900 -30 0 0 {name=Cwire_gate
-m=1
-value=20f}

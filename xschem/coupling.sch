@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Body coupling} -200 -200 0 0 0.6 0.6 {}
-T {Four 10 um x 10 um n+/p-well diodes, 400 um2 in all, give about
+T {Four 8 um x 12.5 um n+/p-well diodes, 400 um2 in all, give about
 546 fF at zero bias (1.35 fF/um2) and 336 fF at 1.5 V reverse
 bias. This sets Cc so that Rbody x Cc is about 2 ns with Rbody near
 4 kohm. The BigFET drain-body junction and the tub junction add to it.
@@ -32,25 +32,25 @@ N 720 30 720 80 {lab=BODY}
 C {sky130_fd_pr/diode.sym} 0 0 0 0 {name=DC1
 model=diode_pw2nd_05v5
 area=100
-perim=40
+perim=41
 spiceprefix=X
 }
 C {sky130_fd_pr/diode.sym} 240 0 0 0 {name=DC2
 model=diode_pw2nd_05v5
 area=100
-perim=40
+perim=41
 spiceprefix=X
 }
 C {sky130_fd_pr/diode.sym} 480 0 0 0 {name=DC3
 model=diode_pw2nd_05v5
 area=100
-perim=40
+perim=41
 spiceprefix=X
 }
 C {sky130_fd_pr/diode.sym} 720 0 0 0 {name=DC4
 model=diode_pw2nd_05v5
 area=100
-perim=40
+perim=41
 spiceprefix=X
 }
 C {devices/iopin.sym} -200 -80 0 1 {name=p1 lab=VDD}

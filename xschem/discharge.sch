@@ -17,8 +17,6 @@ current into the body hold voltage
 (BODY holds at 0.75 to 0.96 V
 in the 13 V pulse, tlp bench,
 every corner)} 580 -185 0 0 0.25 0.25 {}
-T {Estimated load
-until extracted} 880 -30 0 1 0.25 0.25 {}
 N 0 -200 240 -200 {lab=BODY}
 N 240 -200 560 -200 {lab=BODY}
 N 560 -200 900 -200 {lab=BODY}
@@ -28,7 +26,6 @@ N 160 -80 240 -80 {lab=BODY}
 N 160 -80 160 0 {lab=BODY}
 N 160 0 200 0 {lab=BODY}
 N 560 -200 560 -30 {lab=BODY}
-N 900 -200 900 -30 {lab=BODY}
 N 240 0 380 0 {lab=VSS}
 N 540 0 500 0 {lab=VSS}
 N 0 200 240 200 {lab=VSS}
@@ -36,7 +33,6 @@ N 240 200 560 200 {lab=VSS}
 N 560 200 900 200 {lab=VSS}
 N 240 30 240 200 {lab=VSS}
 N 560 30 560 200 {lab=VSS}
-N 900 30 900 200 {lab=VSS}
 C {devices/iopin.sym} 0 -200 0 1 {name=p1 lab=BODY}
 C {devices/iopin.sym} 0 200 0 1 {name=p2 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 220 0 0 0 {name=MND
@@ -63,6 +59,3 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l2 lab=VSS}
-C {devices/capa.sym} 900 0 0 0 {name=Cwire_body
-m=1
-value=20f}

@@ -1,0 +1,309 @@
+# arlclamp layout
+
+# Sizes
+set out [lindex $argv end]
+set groups {10 10 10 9 9 9} ;# 57 BigFET fingers, a tap stripe at most ten fingers apart
+set rn_segments 5
+set rn_length 12.18  ;# five segments and four bends extract as l = 60
+set rp_length 12
+set rbody_length 11
+set reverse_length 36 ;# p+ stripes of 36 um x 3 um
+set reverse_width 3
+set reverse_stripes 2
+
+# Drawing helpers
+proc um {value} {
+    return [format "%.3fum" [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc paint_rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc erase_rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    erase $layer
+}
+
+proc label_rect {text layer x1 y1 x2 y2 {pin 0}} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $text c $layer
+    if {$pin} { port make }
+}
+
+# Place a kit device with its abutment box centred at x, y
+proc place {name device x y args} {
+    box 0um 0um 0um 0um
+    magic::gencell sky130::$device $name {*}$args
+    lassign [instance list abutment $name] x1 y1 x2 y2
+    set dx [expr {$x - ($x2 - $x1) / 400.0}]
+    set dy [expr {$y - ($y2 - $y1) / 400.0}]
+    select cell $name
+    if {$dx != 0} { move e [um $dx] }
+    if {$dy != 0} { move n [um $dy] }
+    select clear
+}
+
+# Via stacks over one rectangle, with the extra metal that the end rules need
+proc via1_rect {x1 y1 x2 y2} {
+    paint_rect metal1 $x1 [expr {$y1 - 0.03}] $x2 [expr {$y2 + 0.03}]
+    paint_rect metal2 $x1 [expr {$y1 - 0.03}] $x2 [expr {$y2 + 0.03}]
+    paint_rect via1 $x1 $y1 $x2 $y2
+}
+
+proc via2_rect {x1 y1 x2 y2} {
+    paint_rect metal2 $x1 [expr {$y1 - 0.045}] $x2 [expr {$y2 + 0.045}]
+    paint_rect metal3 [expr {$x1 - 0.025}] [expr {$y1 - 0.025}] [expr {$x2 + 0.025}] [expr {$y2 + 0.025}]
+    paint_rect via2 $x1 $y1 $x2 $y2
+}
+
+proc via3_rect {x1 y1 x2 y2} {
+    paint_rect metal3 [expr {$x1 - 0.03}] [expr {$y1 - 0.03}] [expr {$x2 + 0.03}] [expr {$y2 + 0.03}]
+    paint_rect metal4 $x1 $y1 $x2 $y2
+    paint_rect via3 $x1 $y1 $x2 $y2
+}
+
+# Wire a kit MOS: gate bars above and below the fingers, joined at one side,
+# and metal2 bars over the upper (odd stripes) and lower (even stripes) halves.
+# Returns the x of the gate join.
+proc wire_mos {x y nf w pitch top_odd join_side ring_half} {
+    set half [expr {$w / 2.0}]
+    set pad_low [expr {$half + ($top_odd == 2 ? 0.205 : 0.16)}]
+    set pad_high [expr {$pad_low + 0.23}]
+    set first [expr {$x - ($nf - 1) / 2.0 * $pitch}]
+    set last [expr {$x + ($nf - 1) / 2.0 * $pitch}]
+    set join [expr {$join_side < 0 ? $x - $ring_half - 0.45 : $x + $ring_half + 0.45}]
+    set left [expr {min($first - 0.145, $join - 0.15)}]
+    set right [expr {max($last + 0.145, $join + 0.15)}]
+
+    # Gate bars and join
+    paint_rect metal1 $left [expr {$y + $pad_low}] $right [expr {$y + $pad_high}]
+    paint_rect metal1 $left [expr {$y - $pad_high}] $right [expr {$y - $pad_low}]
+    paint_rect metal1 [expr {$join - 0.15}] [expr {$y - $pad_high}] [expr {$join + 0.15}] [expr {$y + $pad_high}]
+
+    # Source and drain bars
+    set band [expr {min(1.6, $half - 0.4)}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set sx [expr {$x + ($i - $nf / 2.0) * $pitch}]
+        if {$i % 2} {
+            via1_rect [expr {$sx - 0.13}] [expr {$y + 0.3}] [expr {$sx + 0.13}] [expr {$y + 0.3 + $band}]
+        } else {
+            via1_rect [expr {$sx - 0.13}] [expr {$y - 0.3 - $band}] [expr {$sx + 0.13}] [expr {$y - 0.3}]
+        }
+    }
+    set bar_left [expr {$x - $nf / 2.0 * $pitch - 0.2}]
+    set bar_right [expr {$x + $nf / 2.0 * $pitch + 0.2}]
+    paint_rect metal2 $bar_left [expr {$y + 0.25}] $bar_right [expr {$y + 0.35 + $band}]
+    paint_rect metal2 $bar_left [expr {$y - 0.35 - $band}] $bar_right [expr {$y - 0.25}]
+    return $join
+}
+
+load arlclamp -silent
+box 0um 0um 0um 0um
+
+# BigFET groups, sharing their tap rings
+set finger_pitch 0.49
+set row_width 0
+foreach nf $groups { set row_width [expr {$row_width + $nf * $finger_pitch + 1.14}] }
+set row_half [expr {$row_width / 2.0}]
+set centres {}
+set edge -$row_half
+foreach nf $groups {
+    set width [expr {$nf * $finger_pitch + 1.14}]
+    lappend centres [expr {$edge + $width / 2.0}]
+    set edge [expr {$edge + $width}]
+}
+foreach nf $groups x $centres k [lsearch -all $groups *] {
+    place bigfet$k sky130_fd_pr__nfet_01v8 $x 0 w 4 l 0.2 nf $nf
+}
+set first_stripe [expr {-$row_half + 0.57}]
+set last_stripe [expr {$row_half - 0.57}]
+
+# BigFET fingers: odd stripes up to VDD, even stripes down to VSS
+foreach nf $groups x $centres {
+    for {set i 0} {$i <= $nf} {incr i} {
+        set sx [expr {$x + ($i - $nf / 2.0) * $finger_pitch}]
+        if {$i % 2} {
+            via1_rect [expr {$sx - 0.13}] 0.3 [expr {$sx + 0.13}] 1.8
+        } else {
+            via1_rect [expr {$sx - 0.13}] -1.8 [expr {$sx + 0.13}] -0.3
+        }
+    }
+}
+paint_rect metal2 [expr {$first_stripe - 0.2}] 0.25 [expr {$last_stripe + 0.2}] 1.85
+paint_rect metal2 [expr {$first_stripe - 0.2}] -1.85 [expr {$last_stripe + 0.2}] -0.25
+via2_rect [expr {$first_stripe - 0.1}] 0.35 [expr {$last_stripe + 0.1}] 1.75
+via2_rect [expr {$first_stripe - 0.1}] -1.75 [expr {$last_stripe + 0.1}] -0.35
+via3_rect [expr {$first_stripe - 0.1}] -1.75 [expr {$last_stripe + 0.1}] -0.35
+
+# BigFET gate bars, joined beyond the right tap ring
+set gate_left [expr {-$row_half - 1.3}]
+set gate_right [expr {$row_half + 0.6}]
+paint_rect metal1 $gate_left 2.16 $gate_right 2.39
+paint_rect metal1 [expr {$first_stripe - 0.1}] -2.39 $gate_right -2.16
+paint_rect metal1 [expr {$gate_right - 0.3}] -2.39 $gate_right 2.39
+via1_rect $gate_left 2.115 [expr {$gate_left + 0.32}] 2.435
+
+# Body tap on the left ring
+paint_rect metal1 [expr {-$row_half - 0.13}] -1.1 [expr {-$row_half + 0.13}] 1.1
+paint_rect viali [expr {-$row_half - 0.085}] -1.0 [expr {-$row_half + 0.085}] 1.0
+
+# Coupling diodes above the BigFET, rings shared with each other
+set diode_pitch 8.85
+set diode_y [expr {2.785 + 0.6 + 6.675}]
+for {set k 0} {$k < 4} {incr k} {
+    set x [expr {($k - 1.5) * $diode_pitch}]
+    place coupling$k sky130_fd_pr__diode_pw2nd_05v5 $x $diode_y w 8 l 12.5
+    via1_rect [expr {$x - 3.7}] [expr {$diode_y - 5.9}] [expr {$x + 3.7}] [expr {$diode_y + 5.9}]
+    via2_rect [expr {$x - 3.6}] [expr {$diode_y - 5.8}] [expr {$x + 3.6}] [expr {$diode_y + 5.8}]
+}
+set inner_top [expr {$diode_y + 6.675 + 0.085}]
+
+# Isolated p-well over deep n-well, with the n-well ring to VDD
+set tub_x [expr {$row_half + 0.085 + 1.0}]
+set tub_bottom [expr {-2.87 - 1.0}]
+set tub_top [expr {$inner_top + 1.0}]
+set dnwell_x [expr {$tub_x + 1.05}]
+set dnwell_bottom [expr {$tub_bottom - 1.05}]
+set dnwell_top [expr {$tub_top + 1.05}]
+set ring_x [expr {$dnwell_x + 0.5}]
+set ring_bottom [expr {$dnwell_bottom - 0.5}]
+
+# Reverse diodes in the top of the ring, p+ to VSS
+set reverse_pitch [expr {$reverse_width + 0.85}]
+set reverse_well [expr {$reverse_width / 2.0 + 0.69}]
+set reverse_first [expr {$dnwell_top + 0.6 + $reverse_well}]
+for {set k 0} {$k < $reverse_stripes} {incr k} {
+    set y [expr {$reverse_first + $k * $reverse_pitch}]
+    place reverse$k sky130_fd_pr__diode_pd2nw_05v5 0 $y w $reverse_length l $reverse_width guard 0 viagt 100 viagb 100
+}
+set reverse_last [expr {$reverse_first + ($reverse_stripes - 1) * $reverse_pitch}]
+set ring_top [expr {$reverse_last + $reverse_well + 0.3}]
+
+paint_rect dnwell -$dnwell_x $dnwell_bottom $dnwell_x $dnwell_top
+paint_rect nwell -$ring_x $ring_bottom $ring_x $ring_top
+paint_rect pwell -$tub_x $tub_bottom $tub_x $tub_top
+
+# Reverse diode wiring: p+ through a slot in VDD metal3 to VSS metal4
+set strap_right [expr {$ring_x + 3.0}]
+set half_reverse [expr {$reverse_length / 2.0}]
+paint_rect metal3 -$ring_x 0.25 $ring_x $ring_top
+for {set k 0} {$k < $reverse_stripes} {incr k} {
+    set y [expr {$reverse_first + $k * $reverse_pitch}]
+    set core [expr {$reverse_width / 2.0 - 0.5}]
+    via1_rect [expr {-$half_reverse + 0.3}] [expr {$y - $core}] [expr {$half_reverse - 0.3}] [expr {$y + $core}]
+    erase_rect metal3 [expr {-$half_reverse - 0.2}] [expr {$y - $core - 0.5}] [expr {$half_reverse + 0.2}] [expr {$y + $core + 0.5}]
+    via2_rect [expr {-$half_reverse + 0.3}] [expr {$y - $core}] [expr {$half_reverse - 0.3}] [expr {$y + $core}]
+    via3_rect [expr {-$half_reverse + 0.4}] [expr {$y - $core + 0.05}] [expr {$half_reverse - 0.4}] [expr {$y + $core - 0.05}]
+    foreach side {-1 1} {
+        set ry [expr {$y + $side * ($reverse_width / 2.0 + 0.425)}]
+        via1_rect [expr {-$half_reverse + 0.3}] [expr {$ry - 0.13}] [expr {$half_reverse - 0.3}] [expr {$ry + 0.13}]
+        via2_rect [expr {-$half_reverse + 0.3}] [expr {$ry - 0.14}] [expr {$half_reverse - 0.3}] [expr {$ry + 0.14}]
+    }
+}
+
+# Control stage and body discharge, left of the tub
+set rp_x [expr {-$ring_x - 3.2}]
+set rbody_x [expr {$rp_x - 3.0}]
+set mos_x [expr {$rbody_x - 4.0}]
+set rn_x [expr {$mos_x - 8.5}]
+set mp_y 5.5
+set mn_y -3.0
+set mnd_y -8.8
+place rp sky130_fd_pr__res_high_po_0p69 $rp_x 0 w 1.0 wmax 1.0 l $rp_length
+place rbody sky130_fd_pr__res_high_po_0p69 $rbody_x 0 w 1.0 wmax 1.0 l $rbody_length
+place rn sky130_fd_pr__res_high_po_0p69 $rn_x 0 w 1.0 wmax 1.0 l $rn_length nx $rn_segments snake 1
+place mp sky130_fd_pr__pfet_01v8 $mos_x $mp_y w 5 l 0.15 nf 6 viagt 100
+place mn sky130_fd_pr__nfet_01v8 $mos_x $mn_y w 5 l 0.15 nf 4 viagb 100
+place mnd sky130_fd_pr__nfet_01v8 $mos_x $mnd_y w 1 l 1 nf 1 viagb 100
+
+set mp_join [wire_mos $mos_x $mp_y 6 5 0.48 2 -1 2.01]
+set mn_join [wire_mos $mos_x $mn_y 4 5 0.48 1 1 1.53]
+
+# Rails of the control stage
+set control_left [expr {$rn_x - 4.5}]
+set control_right [expr {$rp_x + 1.2}]
+set vdd_bus 12.0
+set vss_bus -11.2
+paint_rect metal2 $control_left $vdd_bus $control_right [expr {$vdd_bus + 1.0}]
+via2_rect [expr {$control_left + 0.1}] [expr {$vdd_bus + 0.1}] [expr {$control_right - 0.1}] [expr {$vdd_bus + 0.9}]
+paint_rect metal3 [expr {$control_left - 0.5}] [expr {$vdd_bus - 0.2}] -$ring_x $ring_top
+paint_rect metal2 $control_left $vss_bus $control_right [expr {$vss_bus + 0.9}]
+via2_rect [expr {$control_left + 0.1}] [expr {$vss_bus + 0.1}] [expr {$control_right - 0.1}] [expr {$vss_bus + 0.8}]
+via3_rect [expr {$control_left + 0.1}] [expr {$vss_bus + 0.1}] [expr {$control_right - 0.1}] [expr {$vss_bus + 0.8}]
+
+# Gate: BigFET to Rp top and Mp drains
+set rp_top [expr {$rp_length / 2.0 + 1.0}]
+paint_rect metal2 $gate_left 2.1 [expr {$rp_x - 0.2}] 2.45
+paint_rect metal2 [expr {$rp_x - 0.2}] 2.1 [expr {$rp_x + 0.2}] [expr {$rp_top + 0.2}]
+via1_rect [expr {$rp_x - 0.15}] [expr {$rp_top - 0.15}] [expr {$rp_x + 0.15}] [expr {$rp_top + 0.15}]
+paint_rect metal2 [expr {$mos_x + 1.0}] [expr {$rp_top - 0.2}] [expr {$rp_x + 0.2}] [expr {$rp_top + 0.15}]
+
+# Body: BigFET tap to Mn gate, Rbody top and Mnd
+set rbody_top [expr {$rbody_length / 2.0 + 1.0}]
+paint_rect metal1 $mn_join -0.15 [expr {-$row_half + 0.13}] 0.15
+paint_rect metal1 [expr {$mn_join - 0.15}] [expr {$mnd_y + 0.66}] [expr {$mn_join + 0.15}] 0.15
+paint_rect metal1 [expr {$rbody_x - 0.15}] -0.15 [expr {$rbody_x + 0.15}] $rbody_top
+paint_rect metal1 [expr {$mos_x - 0.48}] [expr {$mnd_y + 0.66}] [expr {$mn_join + 0.15}] [expr {$mnd_y + 0.89}]
+paint_rect metal1 [expr {$mos_x + 0.53}] [expr {$mnd_y + 0.45}] [expr {$mos_x + 0.76}] [expr {$mnd_y + 0.7}]
+
+# Contact the ends of Rn, which the kit draws bare when it folds a resistor
+set rn_pad_x [expr {$rn_x - 2.96}]
+set rn_top_x [expr {$rn_x + 2.96}]
+foreach {x y side} [list $rn_top_x 7.33 1 $rn_pad_x -7.33 -1] {
+    paint_rect locali [expr {$x - 0.5}] [expr {$y - 1.08}] [expr {$x + 0.5}] [expr {$y + 1.08}]
+    paint_rect metal1 [expr {$x - 0.45}] [expr {$y - 1.03}] [expr {$x + 0.45}] [expr {$y + 1.03}]
+    paint_rect viali [expr {$x - 0.4}] [expr {$y - $side * 0.95}] [expr {$x + 0.4}] [expr {$y + $side * 0.1}]
+}
+
+# pgate: Mp gate to Mn drains and Rn bottom
+set pgate_y [expr {$mn_y + 1.0}]
+paint_rect metal1 [expr {$mp_join - 0.15}] [expr {$pgate_y - 0.15}] [expr {$mp_join + 0.15}] [expr {$mp_y - 2.705}]
+via1_rect [expr {$mp_join - 0.15}] [expr {$pgate_y - 0.15}] [expr {$mp_join + 0.15}] [expr {$pgate_y + 0.15}]
+paint_rect metal2 [expr {$rn_pad_x - 0.2}] [expr {$pgate_y - 0.15}] [expr {$mos_x - 0.5}] [expr {$pgate_y + 0.15}]
+paint_rect metal2 [expr {$rn_pad_x - 0.2}] -8.0 [expr {$rn_pad_x + 0.2}] [expr {$pgate_y + 0.15}]
+via1_rect [expr {$rn_pad_x - 0.15}] -8.0 [expr {$rn_pad_x + 0.15}] -7.7
+
+# VDD: Rn top, Mp sources and ring
+paint_rect metal2 [expr {$rn_top_x - 0.2}] 7.7 [expr {$rn_top_x + 0.2}] $vdd_bus
+via1_rect [expr {$rn_top_x - 0.15}] 7.7 [expr {$rn_top_x + 0.15}] 8.0
+paint_rect metal2 [expr {$mos_x - 2.5}] [expr {$mp_y - 0.25}] [expr {$mos_x - 1.2}] [expr {$mp_y - 2.05}]
+paint_rect metal2 [expr {$mos_x - 2.5}] [expr {$mp_y - 2.05}] [expr {$mos_x - 2.1}] $vdd_bus
+via1_rect [expr {$mos_x - 0.5}] [expr {$mp_y + 3.2}] [expr {$mos_x + 0.5}] [expr {$mp_y + 3.46}]
+paint_rect metal2 [expr {$mos_x - 0.5}] [expr {$mp_y + 3.2}] [expr {$mos_x + 0.5}] $vdd_bus
+
+# VSS: Mn sources and ring, Mnd source and ring, resistor bottoms
+paint_rect metal2 [expr {$mos_x + 0.9}] [expr {$mn_y - 1.6}] [expr {$mos_x + 1.2}] $vss_bus
+via1_rect [expr {$mos_x + 0.9}] [expr {$mn_y - 3.415}] [expr {$mos_x + 1.2}] [expr {$mn_y - 3.155}]
+via1_rect [expr {$mos_x - 0.775}] [expr {$mnd_y - 0.4}] [expr {$mos_x - 0.515}] [expr {$mnd_y + 0.1}]
+paint_rect metal2 [expr {$mos_x - 0.775}] $vss_bus [expr {$mos_x - 0.515}] [expr {$mnd_y + 0.1}]
+via1_rect [expr {$mos_x - 0.775}] [expr {$mnd_y - 1.415}] [expr {$mos_x + 0.5}] [expr {$mnd_y - 1.155}]
+paint_rect metal2 [expr {$mos_x - 0.775}] $vss_bus [expr {$mos_x + 0.5}] [expr {$mnd_y - 1.155}]
+foreach {x length} [list $rp_x $rp_length $rbody_x $rbody_length] {
+    set bottom [expr {-$length / 2.0 - 1.0}]
+    via1_rect [expr {$x - 0.15}] [expr {$bottom - 0.15}] [expr {$x + 0.15}] [expr {$bottom + 0.15}]
+    paint_rect metal2 [expr {$x - 0.2}] $vss_bus [expr {$x + 0.2}] [expr {$bottom + 0.15}]
+}
+
+# VSS strap in metal4, over the BigFET sources, the control stage and the reverse diodes
+set strap_bottom [expr {$vss_bus - 1.0}]
+paint_rect metal4 [expr {$control_left - 0.5}] $strap_bottom $strap_right -0.25
+paint_rect metal4 [expr {$ring_x + 0.5}] $strap_bottom $strap_right $ring_top
+paint_rect metal4 -$ring_x [expr {$dnwell_top + 0.3}] $strap_right $ring_top
+
+# Pins
+label_rect VDD metal3 -2.0 [expr {$inner_top - 3.0}] 2.0 [expr {$inner_top - 1.0}] 1
+label_rect VSS metal4 -2.0 [expr {$strap_bottom + 1.0}] 2.0 [expr {$strap_bottom + 3.0}] 1
+label_rect gate metal2 [expr {$gate_left - 1.0}] 2.1 [expr {$gate_left - 0.5}] 2.45
+label_rect body metal1 [expr {-$row_half - 1.5}] -0.15 [expr {-$row_half - 1.0}] 0.15
+
+label_rect pgate metal2 [expr {$rn_pad_x - 0.2}] [expr {$pgate_y - 0.15}] [expr {$rn_pad_x + 0.2}] [expr {$pgate_y + 0.15}]
+
+# Write the cell
+select top cell
+lassign [box values] x1 y1 x2 y2
+puts [format "arlclamp: %.2f um x %.2f um" [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
+gds write $out
+quit -noprompt
