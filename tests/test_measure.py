@@ -269,6 +269,59 @@ def test_release_bad_threshold(tmp_path):
     assert_fails(run_measure("release", path, "--start", 1 * US, "--threshold", 0), "must be positive")
 
 
+# On-time after the end of an event
+
+def event_record(peak, tail_end, step=0.5 * NS):
+    # The stimulus returns to 1.8 V at 1.014 us; the current holds 5 mA until
+    # 1.02 us and falls to zero at tail_end, so 10 uA is crossed 0.04 ns before
+    # tail_end for every 20 ns of fall
+    stimulus = [(0, 1.8), (1 * US, 1.8), (1.002 * US, peak), (1.012 * US, peak), (1.014 * US, 1.8),
+                (2 * US, 1.8)]
+    current = [(0, 0), (1 * US, 0), (1.002 * US, 5 * MA), (1.02 * US, 5 * MA), (tail_end, 0), (2 * US, 0)]
+    time, source = sampled(stimulus, step)
+    return time, {"v(source)": source, "i(vsense)": np.interp(time, *zip(*current))}
+
+
+@pytest.mark.parametrize("peak", [4.0, -1.0], ids=["event above", "event below"])
+@pytest.mark.parametrize("tail_end, expected_ns", [
+    (1.04 * US, 25.96),
+    (1.06 * US, 45.92),
+], ids=["short tail", "long tail"])
+def test_release_after_stimulus(tmp_path, peak, tail_end, expected_ns):
+    path = write_wrdata(tmp_path / "event.dat", *event_record(peak, tail_end))
+    result = run_measure("release", path, "--stimulus", "v(source)", "--unit", "ns")
+    values, names = figures(result)
+    assert names == ["release_ns"]
+    assert values["release_ns"] == pytest.approx(expected_ns, rel=1e-4)
+    assert "settles at 1.014e-06 s" in result.stderr
+
+
+def test_release_unit_scales_figure(tmp_path):
+    path = write_wrdata(tmp_path / "event.dat", *event_record(4.0, 1.04 * US))
+    result = run_measure("release", path, "--stimulus", "v(source)")
+    assert figures(result)[0] == {"release_us": pytest.approx(0.02596, rel=1e-4)}
+    result = run_measure("release", path, "--start", 1 * US, "--unit", "ns")
+    assert figures(result)[0] == {"release_ns": pytest.approx(39.96, rel=1e-4)}
+
+
+def test_release_stimulus_never_moves(tmp_path):
+    time, columns = event_record(4.0, 1.04 * US)
+    columns["v(source)"] = np.full_like(time, 1.8)
+    path = write_wrdata(tmp_path / "flat.dat", time, columns)
+    assert_fails(run_measure("release", path, "--stimulus", "v(source)"), "stays within")
+
+
+@pytest.mark.parametrize("args, message", [
+    (["--stimulus", "v(feed)"], "no column v(feed)"),
+    (["--stimulus", "v(source)", "--start", 1 * US], "not allowed with"),
+    (["--stimulus", "v(source)", "--tolerance", 0], "must be positive"),
+    (["--stimulus", "v(source)", "--unit", "ms"], "invalid choice"),
+], ids=["missing column", "both origins", "zero tolerance", "unknown unit"])
+def test_release_bad_stimulus_arguments(tmp_path, args, message):
+    path = write_wrdata(tmp_path / "event.dat", *event_record(4.0, 1.04 * US))
+    assert_fails(run_measure("release", path, *args), message)
+
+
 # Ripple
 
 def hold_record(window_corners):
