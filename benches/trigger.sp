@@ -8,13 +8,13 @@ Cdomain vdd 0 200p
 Vsense vdd clamp 0
 xdut clamp 0 arlclamp
 
-* Stop at the top of the edge. Past it, with the clamp forced to about 3.6 V from
-* 1 ohm, ngspice's time step can collapse at some corners.
+* Run 15 ns past the top of the edge into the hold
 .save v(vdd) i(vsense) v(xdut.body) v(xdut.gate)
-.tran 10p 5n
+.tran 10p 20n
 
 .meas tran gate_at when v(xdut.gate)=0.9 cross=1
 .meas tran gate_delay_ns param='gate_at*1e9'
 .meas tran body_at when v(xdut.body)=0.6 cross=1
 .meas tran body_0v6_ns param='body_at*1e9'
+.meas tran vdd_hold_v avg v(vdd) from=15n to=20n
 .end
