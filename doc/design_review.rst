@@ -5,6 +5,8 @@ The plan was reviewed before design by reviewers with no part in it, who worked
 concrete cases by hand. A second reading of the plan and the specification added
 cases 9 and 10, and a review of the first cut added case 11. Each case below has
 the run in this project that covers it.
+concrete cases by hand. Later readings of the first cut and of the changed plan
+added cases 9 to 14. Each case below has the run in this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -59,7 +61,7 @@ the run in this project that covers it.
        coupling and the pgate lag still trigger the stage.
      - moderate
      - The fault is aimed at the hold, on the typical-only row.
-     - fault ``body_to_vss`` fails ``spec:clamp_typical`` (9.16 V, tlp
+     - fault ``body_to_vss`` fails ``spec:clamp_typical`` (9.36 V, tlp
        bench at tt, schematic)
    * - 7
      - Only the trigger row was planned on the extracted clamp, although every
@@ -120,3 +122,40 @@ the run in this project that covers it.
        listed as pending with that figure.
      - ``stress`` at tt, ss_cold and ff_hot, printing ``vdd_max_v``,
        ``i_mean_ma`` and ``i_swing_ma`` for each level
+   * - 11
+     - A variant with a slow gate (Rp near 39 kohm) met the rows but drew
+       about 120 mA on a 10 ns, 1.98 V ramp, and on a rail fed through
+       0.5 ohm and 50 nH at ff_hot it oscillated for good after a trigger.
+     - serious
+     - No slow gate. Rp x C(gate) stays near 2 ns. The 10 ns ramp peaks at
+       0.15 to 0.18 mA, and after the transient on the inductive rail the
+       current falls to leakage at every corner (schematic).
+     - ``ramp_fast`` (``ramp_fast`` bench) and ``latchon_inductive``
+       (``inductive`` bench, mean of the rectified current over the last
+       0.1 us) at every corner
+   * - 12
+     - A 20 ns gate decay holds the BigFET on for the same time after any
+       event shorter than that, which is an RC on-timer.
+     - serious
+     - The gate decay stays a few ns. The clamp current falls below 10 uA
+       3.1 to 5.5 ns after the end of a 4 V event on the biased rail, the
+       same to 0.1 ps for 2 ns and 10 ns events (schematic).
+     - ``ontime`` (``ontime`` bench, 2 and 10 ns flat) at every corner
+   * - 13
+     - Once the clamp stops at a few tens of milliamperes, the 100 pF HBM
+       source still holds tens of volts and shares them with the rail, so
+       VDD ends far above 3.0 V.
+     - serious
+     - No fix inside the topology, which has no level-sensitive path. VDD
+       ends at 3.4 to 8.6 V 1.5 us into a 300 V discharge (schematic).
+     - stretch row ``hbm_end`` (``hbm`` bench, peak VDD, VDD at the end and
+       the last time above 1 mA printed) at every corner
+   * - 14
+     - ngspice stalls under an HBM-like discharge and past the top of the
+       trigger edge, so those checks cannot run.
+     - moderate
+     - The HBM stall came from the kit's body resistance network, which nf
+       does not scale. The BigFET is six devices of ten fingers. The trigger
+       stall follows the trapezoidal rule and is gone with gear integration.
+     - ``hbm`` ends at every corner, ``trigger`` runs to 20 ns at every
+       corner

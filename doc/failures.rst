@@ -88,11 +88,91 @@ Each junction instance carries its own gmin, so the one reverse diode adds
 Trigger bench stalls past the top of its edge
 ---------------------------------------------
 
-With 4 V through 1 ohm the clamp is driven to about 3.6 V and 0.35 A. Past about
-5.5 ns the time step collapsed at some corners (tt, ss_cold or ff_hot depending
-on the integration settings), and a 20 ns run did not end in 10 minutes. The
-bench stops at 5 ns, the top of the edge, which is past the 4 ns limit. Each
-bench also has a time-out of a few minutes, so a stall fails quickly.
+With 4 V through 1 ohm the clamp is driven to about 3.65 V and 0.35 A. In an
+earlier build the time step collapsed past about 5.5 ns at some corners, and a
+20 ns run did not end in 10 minutes, so the bench stopped at 5 ns.
+
+With gear integration and gmin at 1e-10 S, the settings of every run, the
+trigger bench (schematic, one 60-finger BigFET) ran to 20 ns and to 100 ns at
+tt, ss_cold and ff_hot in under 1 s each, with gate_delay_ns the same as in the
+5 ns run (2.23, 2.45 and 2.09 ns). Hand netlists of the same circuit were run
+to 20 ns with the other integration settings:
+
+=========  =====  ===================  ==============  ===================
+Corner     gear   gear, gmin 1e-10 S   trapezoidal     trap., gmin 1e-10 S
+=========  =====  ===================  ==============  ===================
+tt         ends   ends                 ends            no end in 60 s
+ss_cold    ends   ends                 no end in 60 s  no end in 60 s
+ff_hot     ends   ends                 no end in 60 s  ends
+=========  =====  ===================  ==============  ===================
+
+The stall follows the trapezoidal rule, not the gmin. In hold the body is
+forward biased into the BigFET source junction, and the trapezoidal rule rings
+on that stiff node (see the tlp note above). The trigger case was not traced
+node by node, and the body network of the next note was not tried on it.
+
+Gear integration removes the stall, so the bench now runs to 20 ns. With the
+BigFET split into six devices (next note) it gives gate_delay_ns = 2.25 ns at
+tt, 2.46 ns at ss_cold and 2.11 ns at ff_hot, and VDD holds at 3.66 V from 15
+to 20 ns.
+
+HBM discharge stalls ngspice
+----------------------------
+
+The hbm bench (100 pF from 300 V through 1.5 kohm, schematic, one BigFET of
+W = 240 um with nf = 60) did not end within its 5 minute time-out at tt. The
+clamp holds the first 150 ns, then the source falls below the floor of the hold
+and the clamp relaxes. The rail recharges at about 0.12 V/ns, too slowly to
+trigger it again, and climbs to 7 to 8 V. There the off BigFET's
+impact-ionisation current lifts the body until the clamp fires and dumps the
+rail at about 1 A. In each firing ngspice took 12 000 to 18 000 steps, and at
+386 ns the step fell to a few femtoseconds.
+
+The saved device nodes show the cause. The kit's nfet_01v8 uses the BSIM4 body
+resistance network (rbodymod 1, rbpb, rbpd, rbps, rbdb and rbsb all 50 ohm),
+which is not scaled by nf. One device of 60 fingers therefore sends the
+impact-ionisation current of the whole array (about 0.2 A at 6.7 V) through a
+single finger's 50 ohm network. Its inner body node reached 9.7 V with the drain
+at 6.6 V and the external body at 6.2 V, so the inner drain and source junctions
+were forward biased with only 50 ohm as their path.
+
+A hand netlist with the five resistances scaled by 1/6 or 1/60 on the same
+device ended in about 1 s at tt (VDD end 8.0 and 7.9 V) and at ff_hot. The fix
+is in the bigfet leaf: the array is now six devices of ten fingers (W = 40 um
+each), one for each body tap stripe, with the junction areas shared out so the
+totals are unchanged. The hbm bench then ends at every corner. At ss_cold the
+rail climbs to 10.5 V, close to the junction breakdown of the model, and the run
+takes 166 s. Hand netlists of the same case with the resistances scaled by
+1/12, 1/20 and 1/60 ended in 3 to 5 s, and with 1/6 in 174 s, so the run time
+at ss_cold depends on how the array is split. VDD at the end moves between 5.5
+and 8.7 V in those runs, because the rail is left by the last of a chain of
+relaxation firings. The [spice] options were not changed.
+
+The split leaves the other rows close to their earlier values (schematic):
+tlp 2.63 V at tt and 2.58 V at ss_cold with ripple 0.012 % and 0 %, trigger
+within 0.03 ns, ramp 0.086 to 0.096 mA, latchon 0.017 to 0.019 us, and standby
+leakage 4.8 nA at tt, where the five extra devices add their gmin paths.
+The planted fault (every segment's body tied to VSS) gives 9.36 V on the tlp
+bench at tt.
+
+The HBM tail is not held
+------------------------
+
+With the split BigFET the hbm bench (schematic) gives:
+
+=========  ==========  =========  =============
+Corner     Peak VDD    VDD end    Last 1 mA
+=========  ==========  =========  =============
+tt         8.19 V      4.41 V     0.646 us
+ss_cold    10.54 V     8.60 V     0.439 us
+ff_hot     4.55 V      3.38 V     0.645 us
+=========  ==========  =========  =============
+
+The clamp stops conducting at tens of milliamperes, where the source is still
+at 30 to 40 V, and the charge left on the 100 pF source is shared with the
+rail. The topology has no level-sensitive path below the coupling threshold, so
+the stretch row hbm_end (VDD at most 3.0 V at 1.5 us) is printed as unmet at
+every corner.
 
 Measures after a control block are evaluated twice
 --------------------------------------------------
