@@ -9,7 +9,7 @@ LAYOUT := build/layout/arlclamp.gds
 PYTHON ?= python3
 JOBS ?= 8
 
-.PHONY: all netlists layout test signoff check char clean
+.PHONY: all netlists layout test signoff check char crossings straps picture clean
 
 all: netlists layout
 
@@ -61,7 +61,38 @@ CORNERS := tt ss_cold ff_hot
 char: netlists
 	@for corner in $(CORNERS); do \
 	    echo "characterising at $$corner"; \
-	    signoff sim signoff/arlclamp.toml isub hold loopgain --corner $$corner || exit 1; \
-	    grep -h -A8 "bin limits of" build/signoff/arlclamp.sim.isub+hold+loopgain/spec/isub/$$corner/run.log \
+	    signoff sim signoff/arlclamp.toml isub hold loopgain leakage_gmin --corner $$corner || exit 1; \
+	    grep -h -A8 "bin limits of" build/signoff/arlclamp.sim.isub+hold+loopgain+leakage_gmin/spec/isub/$$corner/run.log \
 	        | grep -E "bin limits|lmin|lmax|wmin|wmax"; \
 	done
+
+# Crossing corners, each bench once on the extracted clamp (not in CI).
+# A missed row is printed and kept in the table; only a run that cannot be read stops.
+CROSSINGS := ss_hot ff_cold ff_hot_low tt_rc_low tt_rc_high ff_hot_tub
+CROSSING_BENCHES := tlp trigger ramp powergate latchon leakage stress release reverse ramp_fast inductive ontime hbm
+crossings: netlists layout
+	signoff extract signoff/arlclamp_layout.toml arlclamp
+	$(PYTHON) crossings/netlists.py build/extracted/arlclamp.spice $(LAYOUT) build/crossings tt ss_cold ff_hot $(CROSSINGS)
+	@for corner in $(CROSSINGS); do \
+	    echo "crossing $$corner"; \
+	    rm -rf build/signoff/arlclamp_crossings.sim.*; \
+	    signoff sim crossings/arlclamp_crossings.toml $(CROSSING_BENCHES) --corner $$corner \
+	        >build/crossings/$$corner.log 2>&1; \
+	    grep -h "^row" build/crossings/$$corner.log | grep -v ", met:"; \
+	    grep -q "SIGNOFF ERROR" build/crossings/$$corner.log && { tail -5 build/crossings/$$corner.log; exit 1; }; \
+	    cp build/signoff/arlclamp_crossings.sim.*/spec/table.md build/crossings/$$corner.md || exit 1; \
+	done
+	$(PYTHON) crossings/table.py build/crossings $(CROSSINGS) >doc/crossings.rst
+
+# Strap and contact resistance from the drawn BigFET, then the 13 V pulse through it
+straps: netlists layout
+	$(PYTHON) layout/straps.py $(LAYOUT) | tee build/layout/straps.txt
+	@total=$$(awk '$$1 == "total_ohm" {print $$3}' build/layout/straps.txt); \
+	test -n "$$total" || { echo "straps: no total_ohm"; exit 1; }; \
+	for corner in tt ss_cold; do \
+	    signoff sim signoff/arlclamp.toml tlp_straps --corner $$corner --at rstrap=$$total | grep "^tlp_straps" || exit 1; \
+	done
+
+# Layout picture for the documents
+picture: layout
+	$(PYTHON) layout/picture.py $(LAYOUT) doc/layout.png

@@ -1,6 +1,6 @@
 arlclamp isub: body current of candidate BigFET fingers
 * Gate tied to drain, body and source at 0. Each candidate is one finger, or the
-* whole array for the chosen size (W=240, nf=60).
+* whole array for the chosen size (W=228, nf=57).
 
 Vdrain drain 0 {vdd}
 Vbody body 0 0
@@ -11,7 +11,7 @@ xl020w2 drain drain 0 body sky130_fd_pr__nfet_01v8 L=0.20 W=2 nf=1 ad=0.58 as=0.
 xl025w10 drain drain 0 body sky130_fd_pr__nfet_01v8 L=0.25 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
 xl030w10 drain drain 0 body sky130_fd_pr__nfet_01v8 L=0.30 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
 xl030w4 drain drain 0 body sky130_fd_pr__nfet_01v8 L=0.30 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-xchosen drain drain 0 body sky130_fd_pr__nfet_01v8 L=0.20 W=240 nf=60 ad=34.8 as=35.96 pd=257.4 ps=265.98 nrd=0.0012 nrs=0.0012
+xchosen drain drain 0 body sky130_fd_pr__nfet_01v8 L=0.20 W=228 nf=57 ad=33.64 as=33.64 pd=248.82 ps=248.82 nrd=0.0013 nrs=0.0013
 .op
 
 * Print the bin limits of every candidate, then Isub/Id at the supply and at

@@ -148,7 +148,12 @@ at ss_cold depends on how the array is split. VDD at the end moves between 5.5
 and 8.7 V in those runs, because the rail is left by the last of a chain of
 relaxation firings. The [spice] options were not changed.
 
-The split leaves the other rows close to their earlier values (schematic):
+The drawn clamp keeps the six groups of fingers between tap stripes, and Magic
+extracts every finger as its own device with its own body network, so the
+schematic went back to one device of 57 fingers for LVS. On the extracted clamp
+the hbm bench ends in about 11 s at ss_cold (signoff sim).
+
+The split left the other rows close to their earlier values (schematic):
 tlp 2.63 V at tt and 2.58 V at ss_cold with ripple 0.012 % and 0 %, trigger
 within 0.03 ns, ramp 0.086 to 0.096 mA, latchon 0.017 to 0.019 us, and standby
 leakage 4.8 nA at tt, where the five extra devices add their gmin paths.
@@ -234,7 +239,31 @@ variant kept the 4 V pulse under 3.0 V at any corner, and none fixed the 6 V
 pulse at ss_cold. The best figure is still 4.0 V. The fix needs a hold that
 works at tens of milliamperes, or a level-sensitive path, which the threshold
 spread of a diode or MOS stack does not allow inside the 1.98 to 3.0 V window.
-The row stays pending.
+
+Attempt 2 (stress, hold, 10 ns ramp, inductive supply and on-time benches at
+tt, ss_cold and ff_hot, schematic with 57 fingers): Mn moved into the isolated
+p-well with its body on BODY, so its threshold falls as the body rises. The 4 V
+pulse now fires the stage at tt and ff_hot (gate up to 1.56 V and 1.33 V) but
+the clamp lets go at once and VDD still reaches 4.0 V at every corner. The 6 V
+pulse is held at ff_hot (2.84 V, mean 74 mA) but still reaches 6.0 V at tt and
+ss_cold. The 9 V pulse gives 2.52, 2.56 and 2.51 V. The margins were kept: 0.19
+mA at most on the 10 ns, 1.98 V ramp, release on the 50 nH supply with 4 nA, 1 nA
+and 0.95 uA left at 5 us, and the current under 10 uA within 5.6 ns of the end
+of a 2 ns or 10 ns event. The on-voltage at ff_hot rose to 2.80 V, at the edge
+of its budget. The best figure stays 6.0 V.
+
+Attempt 3 (same benches and corners): attempt 2 with Rbody raised from 11 to
+15 squares, so that the body rises further on the recharge after a release. The
+6 V pulse now relaxes with a peak of 3.01 V at tt (mean 69 mA) and 2.70 V at
+ff_hot, but does not fire the stage at ss_cold (6.0 V), and the 4 V pulse still
+reaches 4.0 V at every corner. The 10 ns, 1.98 V ramp fires the clamp at ff_hot (100.7 mA), so
+the variant fails its margin, and it was not carried further.
+
+The 4 V level is out of reach by slope. After a release near V_h (2.3 V) the
+rail recharges at (4 - 2.3) V / (50 ohm x 200 pF), about 0.17 V/ns, which is
+slower than the 10 ns ramp to 1.98 V (0.2 V/ns) that must not fire the clamp.
+The design keeps the 57-finger clamp of the margin work, and the row stays
+pending with its best figure of 6.0 V.
 
 Reversed pulse drives VDD to -5 V and more
 ------------------------------------------
@@ -246,8 +275,8 @@ VDD to -5.42 V at tt, -5.10 V at ss_cold and -5.94 V at ff_hot, with 0.14 to
 junctions and the BigFET, turned on weakly in reverse.
 
 A p+/n-well diode (sky130_fd_pr__diode_pd2nw_05v5) from VSS to VDD was added as
-the reverse leaf. One stripe 1 um wide and 200 um long (200 um2, 402 um of
-edge), drawn at VSS inside the VDD n-well ring round the tub, holds VDD at
+the reverse leaf. In the schematic study one stripe 1 um wide and 200 um long
+(200 um2, 402 um of edge), at VSS inside the VDD n-well ring round the tub, held VDD at
 -0.98 V at tt, -1.11 V at ss_cold and -0.85 V at ff_hot while it carries 0.24 A
 (reverse row). The kit's model has no series resistance, so the drawn well and
 contacts must stay under about 2 ohm, which the layout has to show.
@@ -281,28 +310,80 @@ misstating the coupling junctions. The reverse bench stops at 110 ns, 6 ns
 after the pulse has ended and well before the slow crossing, and completes at
 every corner. The simulator options are unchanged.
 
+Layout: tap rings of different kit cells may not overlap
+--------------------------------------------------------
 
-Attempt 2 (stress, hold, 10 ns ramp, inductive supply and on-time benches at
-tt, ss_cold and ff_hot, schematic with 57 fingers): Mn moved into the isolated
-p-well with its body on BODY, so its threshold falls as the body rises. The 4 V
-pulse now fires the stage at tt and ff_hot (gate up to 1.56 V and 1.33 V) but
-the clamp lets go at once and VDD still reaches 4.0 V at every corner. The 6 V
-pulse is held at ff_hot (2.84 V, mean 74 mA) but still reaches 6.0 V at tt and
-ss_cold. The 9 V pulse gives 2.52, 2.56 and 2.51 V. The margins were kept: 0.19
-mA at most on the 10 ns, 1.98 V ramp, release on the 50 nH supply with 4 nA, 1 nA
-and 0.95 uA left at 5 us, and the current under 10 uA within 5.6 ns of the end
-of a 2 ns or 10 ns event. The on-voltage at ff_hot rose to 2.80 V, at the edge
-of its budget. The best figure stays 6.0 V.
+The first drawing let the bottom tap rings of the coupling diodes lie on the top
+tap ring of the BigFET groups. Magic's full rules flagged 28 places where a
+layer partially overlaps between subcells. The diodes were moved up by 0.6 um,
+so each kit cell keeps its own ring. Rings of the same cell (the BigFET groups,
+the four diodes) still coincide and are shared.
 
-Attempt 3 (same benches and corners): attempt 2 with Rbody raised from 11 to
-15 squares, so that the body rises further on the recharge after a release. The
-6 V pulse now relaxes with a peak of 3.01 V at tt (mean 69 mA) and 2.70 V at
-ff_hot, but does not fire the stage at ss_cold (6.0 V), and the 4 V pulse still
-reaches 4.0 V at every corner. The 10 ns, 1.98 V ramp fires the clamp at ff_hot (100.7 mA), so
-the variant fails its margin, and it was not carried further.
+Layout: via end rules
+---------------------
 
-The 4 V level is out of reach by slope. After a release near V_h (2.3 V) the
-rail recharges at (4 - 2.3) V / (50 ohm x 200 pF), about 0.17 V/ns, which is
-slower than the 10 ns ramp to 1.98 V (0.2 V/ns) that must not fire the clamp.
-The design keeps the 57-finger clamp of the margin work, and the row stays
-pending with its best figure of 6.0 V.
+Magic's via areas carry the enclosure on every side, but met1, met2 and met3
+also need a longer enclosure at one pair of ends (793 errors in the first
+drawing, mostly via.5a and met2.5). The via helpers now extend metal1 and
+metal2 by 0.03 um along the via, metal2 by 0.045 um and metal3 by 0.025 um
+around via2, and metal3 by 0.03 um around via3. The slots in the VDD plane over
+the reverse diodes were widened to 0.5 um, since a plane over 3 um wide needs
+0.4 um to an unrelated metal3 island.
+
+Layout: the folded Rn lost both ends
+------------------------------------
+
+The kit's generator draws a folded res_high_po (snake) with bare poly
+contacts, no local interconnect or metal1, so the first extraction left Rn
+unconnected at both ends. The script now draws li, mcon and metal1 over each
+end. Where a via1 was painted over the mcon area, the mcon image in metal1 was
+replaced and the li end came out as its own net. The via1 now sits on the outer
+part of each end pad, away from the mcon. Five segments of 11.456 um extracted
+as l = 57.17 um and of 12.022 um as l = 59.22 um, outside LVS's 1 % against the
+schematic's 60 um, and 12.18 um gives a match.
+
+Layout: resistive extraction merges the body with VSS
+-----------------------------------------------------
+
+The tlp bench at tt run once on a ``parasitics = "rc"`` extraction (a scratch
+configuration, not in CI, on the 60-finger drawing) gave a peak VDD of 9.38 V
+with the body at 0 V. The rc netlist holds ``Rlabel2 body VSS 1`` and puts the
+BigFET bulks on VSS nodes, so the isolated p-well is treated as substrate and
+the clamp has no hold. The sign-off runs keep capacitance-only extraction, and
+the strap and contact resistance is computed from the drawn geometry instead
+(``make straps``).
+
+Planted body fault moved into the layout
+----------------------------------------
+
+Once every row runs on the extracted clamp, a slip in the bigfet schematic no
+longer reaches the simulated netlist, so the body_to_vss patch was moved to the
+layout script. It straps the BigFET's left tap ring to the source stripe beside
+it, which puts the whole isolated p-well at VSS.
+
+Crossing: the 10 ns ramp fires with the kit's tub junction
+---------------------------------------------------------
+
+With the tub junction at the kit's 0.39 fF/um2 instead of the 0.12 fF/um2 that
+Magic extracts (crossing ff_hot_tub, 216 fF more from body to VDD over the
+801 um2 tub, extracted clamp), the 0 to 1.98 V ramp in 10 ns lifts the body to
+about 0.6 V at ff_hot and the clamp fires, 72.1 mA (ramp_fast bench). The 20 ns
+ramp and the power-gate edges stay at 0.16 mA.
+
+Attempt (signoff sim on copies of the extracted netlist, not drawn): the
+coupling diodes cut to 75 um2 each, with the tub 110 um2 smaller. The ramp still
+fired at ff_hot_tub (50.4 mA, body 0.55 V), and the trigger at ss_hot slowed to
+4.28 ns, past the 4 ns limit, while at ss_cold it gave 2.82 ns. The slope ratio
+of the trigger edge to the 10 ns ramp is 4, and the spread of Rbody (1.35), the
+tub value (1.4) and Mn's threshold between ss_hot and ff_hot uses all of it.
+The drawn clamp keeps its coupling, and the case is listed as pending.
+
+Crossing: the reversed pulse stalls at tt with res and cap low
+-------------------------------------------------------------
+
+At tt with res and cap low the reverse bench stops at 1.08 ns with a time step
+too small at the gate (extracted clamp). At that point VDD is -0.36 V and the
+body -0.26 V, so the coupling diodes sit 0.10 V forward, which is where ngspice
+switches their sidewall charge to its forward-bias form (the recovery stall
+above). Bench options trtol = 20, reltol = 3e-3, chgtol = 1e-13 and
+rshunt = 1e12 each stopped at the same time. The case is listed as pending.

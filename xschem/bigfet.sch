@@ -19,7 +19,9 @@ the release voltage to 2.30, 2.38 and 2.40 V, at least 0.22 V below.
 the on-voltage at 2.80 V at ff_hot.
 
 Diffusion values assume 29 shared drain and 29 source stripes
-of 0.29 um. nrd = nrs = 0.29 / W.} -160 170 0 0 0.25 0.25 {}
+of 0.29 um. nrd = nrs = 0.29 / W. The layout draws the fingers in
+six groups (10, 10, 10, 9, 9, 9) between body tap stripes, and the
+tub junction comes from the extraction.} -160 170 0 0 0.25 0.25 {}
 N -160 -120 20 -120 {lab=VDD}
 N 20 -120 200 -120 {lab=VDD}
 N 20 -120 20 -30 {lab=VDD}

@@ -1,0 +1,66 @@
+"""Crossing netlists and the crossing table."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "crossings"))
+import netlists  # noqa: E402
+import table  # noqa: E402
+
+NETLIST = """* arlclamp, extracted by Magic
+.subckt arlclamp VDD VSS
+X0 body VDD sky130_fd_pr__diode_pw2nd_05v5 perim=41 area=100
+Cw1 VDD body 1.2e-13
+.ends arlclamp
+"""
+
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Peak VDD, 13 V pulse | at most 3 | 2.99 | V | ss_hot | 2.99 | 2.99 | met |
+| Mean \\|clamp current\\| at the end | at most 10 | 0.02 | uA | ss_hot | 0.02 | 0.02 | met |
+| Peak clamp current, 10 ns ramp | at most 1 | 72.1 | mA | ss_hot | 72.1 | 72.1 | missed |
+"""
+
+
+def test_tub_capacitor_is_the_kit_excess():
+    text = netlists.with_tub(NETLIST, 1000.0)
+    card = next(line for line in text.splitlines() if line.startswith("Ctub_kit"))
+    assert card == "Ctub_kit body VDD 270.0f"
+    assert text.index("Ctub_kit") < text.index(".ends")
+
+
+def test_tub_needs_a_subcircuit_end():
+    with pytest.raises(SystemExit):
+        netlists.with_tub(NETLIST.replace(".ends arlclamp", ""), 1000.0)
+
+
+def test_table_reads_escaped_pipes(tmp_path):
+    path = tmp_path / "ss_hot.md"
+    path.write_text(TABLE)
+    rows = table.read_table(path)
+    assert [row[0] for row in rows] == [
+        "Peak VDD, 13 V pulse", "Mean \\|clamp current\\| at the end", "Peak clamp current, 10 ns ramp"]
+    assert rows[2][2:] == ("72.1", "mA", "missed")
+
+
+def test_table_keeps_each_corner_apart(tmp_path):
+    (tmp_path / "a.md").write_text(TABLE)
+    (tmp_path / "b.md").write_text(TABLE.replace("2.99 | V | ss_hot", "2.50 | V | ss_hot"))
+    config = tmp_path / "crossings.toml"
+    config.write_text('[[corner]]\nname = "a"\nprocess = "ss"\nvdd = 1.62\ntemp = 85\n'
+                      '[[corner]]\nname = "b"\nprocess = "ff"\nvdd = 1.98\ntemp = -40\n')
+    text = table.build(tmp_path, ["a", "b"], "Crossings", config)
+    block = text[text.index("* - Peak VDD, 13 V pulse"):].splitlines()[:4]
+    assert block[2].strip() == "- 2.99 (met)"
+    assert block[3].strip() == "- 2.50 (met)"
+
+
+def test_table_missing_or_empty_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        table.read_table(tmp_path / "none.md")
+    empty = tmp_path / "empty.md"
+    empty.write_text("no table here\n")
+    with pytest.raises(SystemExit):
+        table.read_table(empty)
