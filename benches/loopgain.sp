@@ -1,6 +1,11 @@
 arlclamp loopgain: hold loop broken at the BigFET gate
 * The leaves are wired as in the top level, with a series test source between the
 * stage output and the BigFET gate. The loop gain is -v(stage)/v(bigfet_gate).
+* The extracted clamp has no port at the gate, so the leaves' schematics are used.
+.include $ROOT/build/bigfet.spice
+.include $ROOT/build/coupling.spice
+.include $ROOT/build/control.spice
+.include $ROOT/build/discharge.spice
 
 * Hold point, 13 V through 50 ohm
 Vsource source 0 13

@@ -3,7 +3,7 @@
 arlclamp is a 1.8 V power-rail ESD clamp for SKY130. It holds a 200 mA discharge
 at or below 3.0 V, leaks a few nanoamperes in standby, and does not trigger on
 power-up or power-gate edges, so it suits power-gated core domains with a small
-standby budget.
+standby budget. It is drawn as one cell of 2683 um2.
 
 The clamp is a BigFET whose body sits in an isolated p-well over deep n-well. A
 fast positive edge on VDD couples into that body through the BigFET's drain-body
@@ -32,84 +32,152 @@ detection mechanism and high area efficiency, Section II).
  VSS ──────┴────────┴─────┴───────────────┴──────┴────┴────┘
 ```
 
+## Views
+
+| View | Source | Made by |
+|---|---|---|
+| Schematic | `xschem/` leaves (bigfet, coupling, control, discharge, reverse) and the hand-written top level `spice/arlclamp.spice` | `make netlists`, into `build/` (`build/arlclamp.spice` is the whole clamp for LVS) |
+| Layout | `layout/arlclamp.tcl`, a Magic script that places the kit's devices and wires them | `make layout`, into `build/layout/arlclamp.gds` |
+| Extracted netlist | Magic's capacitance-only extraction of the layout, matched to the schematic by Netgen | `signoff run`, or `signoff extract signoff/arlclamp_layout.toml arlclamp` into `build/extracted/` |
+| Verilog-A model | not built yet | |
+| Datasheet | not written yet | |
+
 ## Results
 
-Every figure below is from the schematic netlists (xschem leaves with estimated
-wire loads, no layout yet), each bench run with `signoff sim` at tt, ss_cold and
-ff_hot after the BigFET was split into six devices. The mismatch run and the
-characterisation benches were not rerun after the split, and their figures are
-from the earlier `signoff run` on a clean clone. The worst level is given, and
-the table in `build/signoff/arlclamp/spec/table.md` has the rest after a run.
+Every row runs on the extracted clamp. The figures below are from the CI run on
+a clean clone (`signoff run signoff/arlclamp.toml`, the extracted netlist at tt,
+ss_cold and ff_hot, and 20 fixed-seed mismatch samples at tt on the power-gate
+row). After a run, `build/signoff/arlclamp/spec/table.md` holds the same table.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Peak VDD, 13 V through 50 ohm (clamp_typical, clamp) | 3.0 V | 2.63 V | 2.58 V | 2.73 V | tlp |
-| Hold ripple, 50 to 100 ns (hold_stability) | 20 % | 0.012 % | 0 % | 0.035 % | tlp |
-| Gate past 0.9 V on the 4 V, 5 ns edge (trigger) | 4 ns | 2.25 ns | 2.46 ns | 2.11 ns | trigger |
-| Peak current, 0 to 1.98 V in 20 ns (ramp) | 1 mA | 0.092 mA | 0.096 mA | 0.086 mA | ramp |
-| Peak current, 0 to 1.98 V in 10 ns (ramp_fast) | 1 mA | 0.168 mA | 0.185 mA | 0.154 mA | ramp_fast |
-| Peak current, ten power-gate edges (powergate) | 1 mA | 0.076 mA | 0.076 mA | 0.083 mA | powergate |
-| Same, 20 mismatch samples at tt (powergate_mismatch) | 1 mA | 0.080 mA | | | powergate |
-| Release after 4 V for 10 ns on the rail (latchon) | 1 us | 0.018 us | 0.017 us | 0.020 us | latchon |
-| Standby leakage at 1.8 V, 27 C (leakage) | 200 nA | 4.07 nA | | | leakage |
-| Leakage at 1.98 V, 85 C, stretch (leakage_hot) | 2 uA | | | 0.95 uA | leakage |
-| Model against extracted transistors (model_agreement) | 10 % | not built | | | model |
-| Peak VDD, 4, 6 and 9 V through 50 ohm (stress_low) | 3.0 V | 6.00 V | 6.00 V | 4.00 V | stress |
-| Current 2 us after a slow fall to 1.98 V (release_slow) | 10 uA | 0.005 uA | 0.001 uA | 0.95 uA | release |
-| Lowest VDD, -13 V through 50 ohm (reverse) | -1.5 V, at least | -0.98 V | -1.11 V | -0.85 V | reverse |
+| Row | Limit | tt | ss_cold | ff_hot | Worst | Bench |
+|---|---|---|---|---|---|---|
+| Peak VDD, 13 V through 50 ohm (clamp_typical, clamp) | at most 3.0 V | 2.64 V | 2.59 V | 2.73 V | 2.73 V, ff_hot | tlp |
+| Hold ripple, 50 to 100 ns (hold_stability) | at most 20 % | 0.039 % | 0 % | 0 % | 0.039 %, tt | tlp |
+| Gate past 0.9 V on the 4 V, 5 ns edge (trigger) | at most 4 ns | 2.31 ns | 2.53 ns | 2.10 ns | 2.53 ns, ss_cold | trigger |
+| Peak current, 0 to 1.98 V in 20 ns (ramp) | at most 1 mA | 0.134 mA | 0.139 mA | 0.132 mA | 0.139 mA, ss_cold | ramp |
+| Peak current, ten power-gate edges (powergate) | at most 1 mA | 0.115 mA | 0.112 mA | 0.120 mA | 0.120 mA, ff_hot | powergate |
+| Same, 20 mismatch samples at tt (powergate_mismatch) | at most 1 mA | 0.114 to 0.120 mA | | | 0.120 mA, sample 17 | powergate |
+| Release after 4 V for 10 ns on the rail (latchon) | at most 1 us | 0.018 us | 0.018 us | 0.020 us | 0.020 us, ff_hot | latchon |
+| Standby leakage at 1.8 V, 27 C (leakage) | at most 200 nA | 15.8 nA | | | 15.8 nA, tt | leakage |
+| Leakage at 1.98 V, 85 C, stretch (leakage_hot) | at most 2 uA | | | 0.98 uA | 0.98 uA, ff_hot | leakage |
+| Model against extracted transistors (model_agreement) | at most 10 % | not built | | | | model |
+| Peak VDD, 4, 6 and 9 V through 50 ohm (stress_low) | at most 3.0 V | 6.00 V | 6.00 V | 4.00 V | 6.00 V, ss_cold at 6 V | stress |
+| Current 2 us after a slow fall to 1.98 V (release_slow) | at most 10 uA | 0.018 uA | 0.014 uA | 0.98 uA | 0.98 uA, ff_hot | release |
+| Lowest VDD, -13 V through 50 ohm (reverse) | at least -1.5 V | -1.01 V | -1.12 V | -0.89 V | -1.12 V, ss_cold | reverse |
+| Peak current, 0 to 1.98 V in 10 ns (ramp_fast) | at most 1 mA | 0.253 mA | 0.257 mA | 0.246 mA | 0.257 mA, ss_cold | ramp_fast |
+| Mean \|current\| at the end, rail on 0.5 ohm and 50 nH (latchon_inductive) | at most 10 uA | 0.016 uA | 0.012 uA | 0.98 uA | 0.98 uA, ff_hot | inductive |
+| Current below 10 uA after a 4 V event ends, 2 and 10 ns flat (ontime) | at most 20 ns | 4.49 ns | 3.39 ns | 6.44 ns | 6.44 ns, ff_hot | ontime |
+| VDD 1.5 us into 300 V, 100 pF, 1.5 kohm, stretch (hbm_end) | at most 3.0 V | 7.56 V | 8.34 V | 3.46 V | 8.34 V, ss_cold | hbm |
 
-The stress_low row is not met, and is on the pending list with the model. Its
-cause and the attempt to fix it are in `doc/failures.rst`. The reverse row and
-the standby leakage at tt come from `signoff sim` runs of one bench at a time
-on the schematic with the reverse diode in place. The diode moved the tlp peak
-and the trigger delay at tt by less than 0.1 %, and added 0.18 nA to the
-leakage, which is the gmin across its one junction.
-| Release after 4 V for 10 ns on the rail (latchon) | 1 us | 0.018 us | 0.017 us | 0.019 us | latchon |
-| Mean \|current\| at the end, same on 0.5 ohm and 50 nH (latchon_inductive) | 10 uA | 0.005 uA | 0.002 uA | 0.95 uA | inductive |
-| Current below 10 uA after a 4 V event ends, 2 and 10 ns flat (ontime) | 20 ns | 4.13 ns | 3.09 ns | 5.48 ns | ontime |
-| Standby leakage at 1.8 V, 27 C (leakage) | 200 nA | 4.8 nA | | | leakage |
-| Leakage at 1.98 V, 85 C, stretch (leakage_hot) | 2 uA | | | 0.95 uA | leakage |
-| Model against extracted transistors (model_agreement) | 10 % | not built | | | model |
-| Peak VDD, 4, 6 and 9 V through 50 ohm (stress_low) | 3.0 V | 6.00 V | 6.00 V | 4.00 V | stress |
-| Current 2 us after a slow fall to 1.98 V (release_slow) | 10 uA | 0.006 uA | 0.002 uA | 0.95 uA | release |
-| VDD 1.5 us into 300 V, 100 pF, 1.5 kohm, stretch (hbm_end) | 3.0 V | 4.41 V | 8.60 V | 3.38 V | hbm |
+Two rows are not met and stand on the pending list. The model is not built
+yet, and stress_low is out of reach by the floor of the hold after three
+recorded attempts (`doc/failures.rst`). At 9 V the stress bench gives 2.54,
+2.67 and 2.39 V. The stretch row hbm_end is unmet at every corner, and the hbm
+bench also prints the peak VDD (8.09 V tt, 10.52 V ss_cold, 4.51 V ff_hot) and
+the last time the clamp current exceeds 1 mA (0.443, 0.439 and 0.627 us). The
+ontime figure is the same for the 2 ns and the 10 ns events at every corner, so
+the on-time follows the stress and no RC timer holds the clamp.
 
-The stress_low row is not met, and is on the pending list with the model. Its
-cause and the attempt to fix it are in `doc/failures.rst`. The stretch row
-hbm_end is not met at any corner either. The hbm bench also prints the peak VDD
-(8.19 V tt, 10.54 V ss_cold, 4.55 V ff_hot) and the last time the clamp current
-exceeds 1 mA (0.646, 0.439 and 0.645 us).
+The standby leakage carries the configuration's gmin of 1e-10 S across every
+junction of the extracted netlist, where each finger is its own device. With the
+default gmin (leakage_gmin bench, extracted) it is 2.75 nA at tt, 0.12 nA at
+ss_cold and 962 nA at ff_hot.
 
-The characterisation benches (`make char`, schematic, no rows) give:
+The characterisation benches (`make char`, extracted clamp unless noted, no
+rows) give:
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| On-voltage at 200 mA, gate at VDD | 2.57 V | 2.51 V | 2.68 V | hold |
-| Release voltage | 2.30 V | 2.36 V | 2.32 V | hold |
-| Isub/Id of one 4 um finger at Vgs = Vds = 2.5 V | 1.26e-3 | 1.75e-3 | 0.96e-3 | isub |
-| Hold loop gain at 1 kHz, hold point of the 13 V pulse | 5.8 dB | 10.9 dB | 3.6 dB | loopgain |
-| Body past 0.6 V on the trigger edge | 1.39 ns | 1.41 ns | 1.47 ns | trigger |
-| Clamp current reaches 200 mA in the 13 V pulse | 6.3 ns | 5.9 ns | 7.0 ns | tlp |
-| Standby leakage with the default gmin of 1e-12 S | 2.64 nA | 0.014 nA | 948 nA | leakage_gmin |
+| On-voltage at 200 mA, gate at VDD | 2.58 V | 2.52 V | 2.69 V | hold |
+| Release voltage | 2.27 V | 2.32 V | 2.28 V | hold |
+| Margin between them | 0.30 V | 0.20 V | 0.41 V | hold |
+| Isub/Id of one 4 um finger at L = 0.2 um, Vgs = Vds = 2.5 V (kit device) | 1.26e-3 | 1.75e-3 | 0.96e-3 | isub |
+| Hold loop gain at 1 kHz at the 13 V hold point (schematic leaves) | 5.9 dB | 10.1 dB | 3.0 dB | loopgain |
+| Clamp current reaches 200 mA in the 13 V pulse | 6.25 ns | 5.95 ns | 7.08 ns | tlp |
 
-The leakage_gmin bench is run on its own, for example
-`signoff sim signoff/arlclamp.toml leakage_gmin --corner tt`.
+## Layout
+
+![arlclamp layout](doc/layout.png)
+
+The clamp is one cell, 66.74 um by 40.20 um in its bounding box, with a drawn
+area of 2683 um2 as sign-off measures it. The BigFET's 57 fingers of 4 um at
+L = 0.2 um lie in one row, in six groups of 10, 10, 10, 9, 9 and 9 fingers
+between p+ tap stripes that tie the isolated p-well. Four coupling diodes of
+8 um by 12.5 um share that p-well above the BigFET. The deep n-well under both
+is ringed by the VDD n-well, whose top side holds the two reverse diode stripes
+(36 um by 3 um each, p+ at VSS). The control stage, Mnd and the three
+res_high_po resistors sit to the left. VDD is carried in metal3 over the drains,
+the coupling diodes and the reverse diodes, VSS in metal4 over the sources and
+the control stage, and the drains and sources reach them through metal2 bars
+with stacked vias. VDD and VSS are labelled on metal3 and metal4, and `gate`,
+`body` and `pgate` on their wires.
+
+`signoff run signoff/arlclamp_layout.toml` checks the drawn clamp on its own:
+zero errors in Magic's full rules and in the kit's KLayout deck, an LVS match
+against `build/arlclamp.spice`, and the trigger row on the extraction at the
+three corners (2.31, 2.53 and 2.10 ns). Its planted fault
+`tests/faults/no_dnwell.patch` stops the deep n-well short of the BigFET, and
+LVS catches it.
+
+You can check that the rows simulate the extracted clamp in any run folder,
+for example `build/signoff/arlclamp/spec/tlp/tt/`. There `run.sp` includes
+`cells.spice` in place of the deck's `.include spice/arlclamp.spice`, and
+`cells.spice` begins with `* arlclamp, extracted by Magic`, with one device for
+each BigFET finger and the extracted capacitors (`Cw0` to `Cw9`) inside
+`.subckt arlclamp`. This was read in the CI run's tlp deck at tt. Removing the
+extracted 120 fF from VDD to body in a copy of that netlist moved the trigger
+figure at tt from 2.31 ns to 2.52 ns (`signoff sim`), so the tub overlap is in
+the simulated netlist.
+
+Capacitance-only extraction leaves out the strap and contact resistance.
+`make straps` counts the contacts and vias of every BigFET drain and source in
+the GDS and adds the kit's resistance per cut (185 ohm per diffusion contact,
+9.3 ohm per mcon, 4.5 ohm per via1, 3.41 ohm per via2 and via3, from the kit's
+Magic technology file). It gives 0.66 ohm on the VDD side and 0.62 ohm on the
+VSS side, 1.28 ohm in all, or 0.26 V at 200 mA, most of it in the diffusion
+contacts. The 13 V pulse through that resistance (tlp_straps bench, extracted)
+peaks at 2.86 V at tt and 2.81 V at ss_cold. A resistive extraction
+(`parasitics = "rc"`) was tried once outside CI and failed: it ties the body to
+VSS, so the clamp had no hold (`doc/failures.rst`).
+
+## Crossings
+
+`make crossings` runs every bench once on the extracted clamp at ss 85 C 1.62 V,
+ff -40 C 1.98 V, ff 85 C 1.62 V, tt with res and cap low and with res and cap
+high, and ff_hot with the tub junction at the kit's diode value. The table is in
+`doc/crossings.rst`. Two cases miss and are on the pending list. The 10 ns ramp
+fires the clamp (72.1 mA) at ff_hot with the kit's tub value, and the reverse
+bench stops in ngspice at tt with res and cap low. The tightest met figures are
+the 13 V peak (2.99 V) and the trigger (3.96 ns) at ss 85 C 1.62 V.
 
 ## Quick start
 
-You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, xschem, and the
-project's sign-off command `signoff`, which judges every row. Only a run whose
-last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed is on the pending list in `signoff/pending`.
+You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, xschem, Magic,
+Netgen, KLayout and the project's sign-off command `signoff`, which judges every
+row. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed is on the pending list in `signoff/pending`.
 
-Set up, build and pass the tests (installs pytest, netlists the leaves, runs the
-measurement tests and the whole sign-off, then prints the pending list):
+Set up, build and pass the tests (installs the Python packages, netlists the
+leaves, draws the layout, runs the tests and both sign-off configurations, then
+prints the pending list):
 
     bash .ci/run
 
 Run the main bench alone, the 13 V pulse at the typical corner:
 
-    make netlists && signoff sim signoff/arlclamp.toml tlp --corner tt
+    make netlists layout && signoff sim signoff/arlclamp.toml tlp --corner tt
+
+| Target | What it does |
+|---|---|
+| `make netlists` | netlists the leaves and writes `build/arlclamp.spice` |
+| `make layout` | draws `build/layout/arlclamp.gds` with Magic in batch mode |
+| `make test` | the pytest tests of the measurements and scripts |
+| `make signoff` | both sign-off configurations, whole |
+| `make check` | all of the above, as CI runs it |
+| `make char` | the characterisation benches at tt, ss_cold and ff_hot |
+| `make straps` | the strap and contact resistance and the 13 V pulse through it |
+| `make crossings` | every bench once at the crossing corners, into `doc/crossings.rst` |
+| `make picture` | `doc/layout.png` from the layout |
 
 ## Layout of the project
 
@@ -117,52 +185,48 @@ Run the main bench alone, the 13 V pulse at the typical corner:
 |---|---|
 | `xschem/` | leaf schematics: bigfet, coupling, control, discharge, reverse |
 | `spice/arlclamp.spice` | hand-written top level with the nets `body` and `gate` |
+| `layout/` | the Magic layout script, the strap resistance script and the picture script |
 | `benches/` | ngspice decks, one for each bench |
 | `measure/` | waveform measurements that the decks cannot make (ripple, release time, per-cycle peaks) |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests of the measurements, test inputs and the planted faults |
-| `doc/` | the design review and the design failures |
+| `signoff/` | the configurations `arlclamp.toml` (every row, extracted) and `arlclamp_layout.toml` (DRC, LVS, one row), the benches and project rows in `arlclamp.benches.toml`, the locked limits and the pending list |
+| `crossings/` | the crossing configuration, its netlist script and its table script |
+| `tests/` | pytest tests, test inputs and the planted faults |
+| `doc/` | the design review, the design failures, the crossing table and the layout picture |
 
-The leaves are netlisted into `build/` by `make netlists`. The planted fault
-`tests/faults/body_to_vss.patch` ties the BigFET body to VSS, and must fail the
-clamp_typical row (it gives 9.36 V at tt).
+The planted fault `tests/faults/body_to_vss.patch` straps the BigFET's tap ring
+to VSS in the layout and must fail the clamp_typical row. It gives 9.55 V at tt
+on the extracted clamp in the CI run.
 
 ## Run time
 
-Each bench was timed once at ff_hot in the CI run (ngspice elapsed time, one
-thread). The reverse and leakage_gmin times are from `signoff sim` runs. The whole CI run on a clean clone took 29 s with `-j 8` on 8 cores.
-thread). The ramp_fast, inductive, ontime and hbm benches were timed with
-`signoff sim`, and the whole CI run has not been timed with them. The whole CI run on a clean clone took 29 s with `-j 8` on 8 cores.
+The whole CI run on a clean clone took 204 s with `-j 8` on 8 cores, 174 s of
+it in the 67 simulations of the extracted clamp. Each bench's ngspice time at
+ff_hot is from that run, where eight runs shared the cores.
 
 | Bench | Runs in CI | Time at ff_hot |
 |---|---|---|
-| tlp | 3 | 17.8 s |
-| trigger | 3 | 0.4 s |
-| ramp | 3 | 0.7 s |
-| powergate | 3 + 20 mismatch | 3.0 s |
-| latchon | 3 | 0.7 s |
-| leakage | 2 | 0.4 s |
-| stress | 9 | 0.6 to 0.9 s |
-| release | 3 | 0.4 s |
-| reverse | 3 | 0.5 s |
-| leakage_gmin (characterisation) | 0 | 0.4 s |
-| ramp_fast | 3 | 1.2 s |
-| inductive | 3 | 0.6 s |
-| ontime | 6 | 1.8 and 3.4 s |
-| hbm | 3 | 0.5 s (166 s at ss_cold) |
-| fault body_to_vss (tlp at tt) | 1 | 1.2 s at tt |
+| tlp | 3 | 9.6 s |
+| trigger | 3 + 3 in the layout configuration | 2.7 s |
+| ramp | 3 | 7.8 s |
+| powergate | 3 + 20 mismatch | about 36 s (wall clock of the run folder) |
+| latchon | 3 | 5.8 s |
+| leakage | 2 | 1.6 s |
+| stress | 9 | 7.1 to 11.9 s |
+| release | 3 | 2.6 s |
+| reverse | 3 | 2.4 s |
+| ramp_fast | 3 | 6.9 s |
+| inductive | 3 | 3.2 s |
+| ontime | 6 | 16.8 s each |
+| hbm | 3 | 2.6 s |
+| fault body_to_vss (tlp at tt) | 1 | 4.6 s at tt |
 
 ## Simulation settings
 
 Every run uses gear integration and a gmin of 1e-10 S. The trapezoidal rule rings
 at the forward-biased body in hold, and a clamp with no hold stops ngspice with
 the default gmin. The larger gmin sits across every junction, so it makes the
-leakage figures pessimistic. The leakage bench gives 4.07 nA at tt and 949 nA
-at ff_hot. The leakage_gmin bench runs the same schematic and stimulus with its
-own `.options gmin=1e-12`, which ngspice applies over the configuration's line,
-and gives 2.64 nA at tt and 948 nA at ff_hot.
-the default gmin. The larger gmin makes the leakage figures slightly pessimistic
-(4.8 nA at tt, and 3.9 nA before the BigFET was split into six devices, where a
-hand netlist with the default gmin gave 2.6 nA).
+leakage figures pessimistic (15.8 nA at tt against 2.75 nA with the default gmin
+on the extracted clamp). The leakage_gmin bench runs the same stimulus with its
+own `.options gmin=1e-12`, which ngspice applies over the configuration's line.
 Standby leakage is taken from a settled transient (the last 1 us of 5 us), never
 from an operating point.
