@@ -370,13 +370,26 @@ Magic extracts (crossing ff_hot_tub, 216 fF more from body to VDD over the
 about 0.6 V at ff_hot and the clamp fires, 72.1 mA (ramp_fast bench). The 20 ns
 ramp and the power-gate edges stay at 0.16 mA.
 
-Attempt (signoff sim on copies of the extracted netlist, not drawn): the
-coupling diodes cut to 75 um2 each, with the tub 110 um2 smaller. The ramp still
-fired at ff_hot_tub (50.4 mA, body 0.55 V), and the trigger at ss_hot slowed to
-4.28 ns, past the 4 ns limit, while at ss_cold it gave 2.82 ns. The slope ratio
-of the trigger edge to the 10 ns ramp is 4, and the spread of Rbody (1.35), the
-tub value (1.4) and Mn's threshold between ss_hot and ff_hot uses all of it.
-The drawn clamp keeps its coupling, and the case is listed as pending.
+The attempts were run with ``signoff sim`` on copies of the extracted netlist,
+not drawn:
+
+1. The coupling diodes cut to 75 um2 each, with the tub 110 um2 smaller. The
+   ramp still fired at ff_hot_tub (50.4 mA, body 0.55 V), and the trigger at
+   ss_hot slowed to 4.28 ns, past the 4 ns limit.
+2. Rbody cut from 11 to 8 squares. The ramp at ff_hot_tub fell to 0.35 mA, but
+   the trigger at ss_hot took 4.12 ns, and the release voltage at ss_cold rose
+   to 2.37 V, 0.15 V under the on-voltage (hold bench).
+3. Mnd widened from 1 um to 4 um. The ramp at ff_hot_tub still fired
+   (86.5 mA), with the trigger at ss_hot unchanged (3.97 ns).
+
+On the trigger edge at ss_hot the body settles at 0.63 V, Mn barely conducts
+and the gate rises late through the pgate lag, while on the 10 ns ramp at
+ff_hot with the kit's tub value the body reaches about 0.6 V against a lower
+threshold. The slope ratio of 4 between the two edges is taken up by Rbody
+(res low against res high), the lower coupling at the trigger edge's higher
+reverse bias, the tub value and Mn's threshold, so no choice of Cc, Rbody or
+Mnd serves both crossings. The drawn clamp is kept, with 72.1 mA as the
+figure at this crossing.
 
 Crossing: the reversed pulse stalls at tt with res and cap low
 -------------------------------------------------------------
@@ -385,5 +398,20 @@ At tt with res and cap low the reverse bench stops at 1.08 ns with a time step
 too small at the gate (extracted clamp). At that point VDD is -0.36 V and the
 body -0.26 V, so the coupling diodes sit 0.10 V forward, which is where ngspice
 switches their sidewall charge to its forward-bias form (the recovery stall
-above). Bench options trtol = 20, reltol = 3e-3, chgtol = 1e-13 and
-rshunt = 1e12 each stopped at the same time. The case is listed as pending.
+above). Three attempts on the extracted clamp left it unmended:
+
+1. Tolerances and iteration limits in a copy of the tt_rc_low deck (trtol = 20,
+   reltol = 3e-3, chgtol = 1e-13, rshunt = 1e12, itl4 = 100 and 500,
+   maxord = 2, xmu = 0.4, a 5 ps time step limit, a 1 ps print step) each
+   stopped at the same point.
+2. The trapezoidal rule completed at tt with res and cap low (copy of the
+   deck), but in the reverse deck it stopped at 1.12 ns at tt and at 1.14 ns at
+   ff_hot, which CI runs (ss_cold completed).
+3. ``uic`` in the reverse deck (the rail is unpowered, so every node starts at
+   0 V), run at the three CI corners and the six crossings, completed at
+   ff_hot, ss_hot, ff_hot_low, tt_rc_low and ff_hot_tub, and stopped at tt,
+   ss_cold, ff_cold and tt_rc_high.
+
+Which corners stop depends on the step history as the body passes 0.1 V above
+VDD, so the deck keeps gear integration, under which the three CI corners and
+five crossings complete. The case stays listed.

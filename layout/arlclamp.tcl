@@ -67,10 +67,11 @@ proc via3_rect {x1 y1 x2 y2} {
 
 # Wire a kit MOS: gate bars above and below the fingers, joined at one side,
 # and metal2 bars over the upper (odd stripes) and lower (even stripes) halves.
-# Returns the x of the gate join.
-proc wire_mos {x y nf w pitch top_odd join_side ring_half} {
+# The kit sets the pfet's gate pads 0.045 um further out. Returns the x of the
+# gate join.
+proc wire_mos {x y nf w pitch type join_side ring_half} {
     set half [expr {$w / 2.0}]
-    set pad_low [expr {$half + ($top_odd == 2 ? 0.205 : 0.16)}]
+    set pad_low [expr {$half + ($type eq "pfet" ? 0.205 : 0.16)}]
     set pad_high [expr {$pad_low + 0.23}]
     set first [expr {$x - ($nf - 1) / 2.0 * $pitch}]
     set last [expr {$x + ($nf - 1) / 2.0 * $pitch}]
@@ -219,8 +220,8 @@ place mp sky130_fd_pr__pfet_01v8 $mos_x $mp_y w 5 l 0.15 nf 6 viagt 100
 place mn sky130_fd_pr__nfet_01v8 $mos_x $mn_y w 5 l 0.15 nf 4 viagb 100
 place mnd sky130_fd_pr__nfet_01v8 $mos_x $mnd_y w 1 l 1 nf 1 viagb 100
 
-set mp_join [wire_mos $mos_x $mp_y 6 5 0.48 2 -1 2.01]
-set mn_join [wire_mos $mos_x $mn_y 4 5 0.48 1 1 1.53]
+set mp_join [wire_mos $mos_x $mp_y 6 5 0.48 pfet -1 2.01]
+set mn_join [wire_mos $mos_x $mn_y 4 5 0.48 nfet 1 1.53]
 
 # Rails of the control stage
 set control_left [expr {$rn_x - 4.5}]
