@@ -200,9 +200,10 @@ on the extracted clamp in the CI run.
 ## Run time
 
 The whole CI run on a clean clone took 204 s with `-j 8` on 8 cores, 174 s of
-it in the 67 simulations of the extracted clamp, and a second run of the same
-commit's successor took 165 s with the same figures. Each bench's ngspice time
-at ff_hot is from the first run, where eight runs shared the cores.
+it in the 67 simulations of the extracted clamp. A second run on a clean clone,
+after the last changes to the documents and the pending list, took 165 s and
+gave the same figures. Each bench's ngspice time at ff_hot is from the first
+run, where eight runs shared the cores.
 
 | Bench | Runs in CI | Time at ff_hot |
 |---|---|---|
