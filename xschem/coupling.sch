@@ -10,9 +10,10 @@ T {Four 8 um x 12.5 um n+/p-well diodes, 400 um2 in all, give about
 bias. This sets Cc so that Rbody x Cc is about 2 ns with Rbody near
 4 kohm. The BigFET drain-body junction and the tub junction add to it.
 
-In the trigger run the gate passes 0.9 V 2.2 ns after the start of the
-4 V / 5 ns edge at tt (2.5 ns at ss_cold). On the 20 ns supply ramp
-the body peaks at 0.24 V at tt and 0.21 V at ff_hot.} -200 140 0 0 0.25 0.25 {}
+On the extracted clamp the gate passes 0.9 V 2.31 ns after the start
+of the 4 V / 5 ns edge at tt and 2.53 ns at ss_cold (trigger bench).
+On the 20 ns supply ramp the body peaks at 0.22 V at tt and 0.24 V
+at ff_hot (ramp bench).} -200 140 0 0 0.25 0.25 {}
 N -200 -80 0 -80 {lab=VDD}
 N 0 -80 240 -80 {lab=VDD}
 N 240 -80 480 -80 {lab=VDD}

@@ -14,9 +14,9 @@ Sets the body time constant
 with Cc (about 2 ns)
 Turns the BigFET impact-ionisation
 current into the body hold voltage
-(BODY holds at 0.75 to 0.96 V
+(BODY holds at 0.72 to 0.93 V
 in the 13 V pulse, tlp bench,
-every corner)} 580 -185 0 0 0.25 0.25 {}
+extracted clamp, every corner)} 580 -185 0 0 0.25 0.25 {}
 N 0 -200 240 -200 {lab=BODY}
 N 240 -200 560 -200 {lab=BODY}
 N 560 -200 900 -200 {lab=BODY}
