@@ -9,9 +9,9 @@ LAYOUT := build/layout/arlclamp.gds
 PYTHON ?= python3
 JOBS ?= 8
 
-.PHONY: all netlists layout test signoff check char crossings straps picture clean
+.PHONY: all netlists layout osdi test signoff check char crossings straps picture clean
 
-all: netlists layout
+all: netlists layout osdi
 
 netlists: $(NETLISTS) build/arlclamp.spice
 
@@ -42,14 +42,23 @@ build/%.spice: xschem/%.sch
 	    || { cat build/$*.xschem.log; exit 1; }
 	@grep -qi '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
 
+# Compile the Verilog-A model for ngspice
+osdi: build/model/arlclamp.osdi
+
+build/model/arlclamp.osdi: model/arlclamp.va
+	@mkdir -p build/model
+	@echo "compiling $<"
+	@openvaf $< -o $@ >build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+	@test -s $@ || { echo "$@ was not written"; exit 1; }
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists layout osdi
 	signoff run signoff/arlclamp_layout.toml -j $(JOBS)
 	signoff run signoff/arlclamp.toml -j $(JOBS)
 
-check: netlists layout test signoff
+check: netlists layout osdi test signoff
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
 

@@ -1,0 +1,108 @@
+// arlclamp behavioural model
+
+`include "disciplines.vams"
+`include "constants.vams"
+
+module arlclamp_model(vdd, vss);
+    inout vdd, vss;
+    electrical vdd, vss;
+    electrical body, junction, gate, reverse;
+
+    // Coupling and body discharge
+    parameter real cc = 1e-12 from (0:inf);
+    parameter real cb = 1e-13 from [0:inf);
+    parameter real rbody = 4e3 from (0:inf);
+    parameter real knd = 1e-5 from [0:inf);
+    parameter real vtnd = 0.5;
+    parameter real isj = 1e-15 from [0:inf);
+    parameter real nj = 1.0 from (0:inf);
+    parameter real rsj = 1.0 from (0:inf);
+    parameter real rsrc = 0.0 from [0:inf);
+
+    // Controlling stage
+    parameter real vth = 0.5;
+    parameter real vslope = 0.03 from (0:inf);
+    parameter real ghigh = 1.0 from (0:1];
+    parameter real tau = 1e-9 from (0:inf);
+
+    // BigFET channel
+    parameter real kfet = 0.1 from (0:inf);
+    parameter real vcrit = 0.05 from (0:inf);
+    parameter real vt0 = 0.5;
+    parameter real gbody = 0.2;
+    parameter real ksat = 0.2 from [0:inf);
+    parameter real vsat0 = 0.01 from (0:inf);
+    parameter real lambda = 0.05 from [0:inf);
+    parameter real vsmooth = 0.0258 from (0:inf);
+    parameter real cd = 1e-12 from [0:inf);
+
+    // Body current
+    parameter real aimp = 1.0 from [0:inf);
+    parameter real bimp = 10.0 from [0:inf);
+
+    // Reverse diode
+    parameter real isr = 1e-14 from (0:inf);
+    parameter real nr = 1.0 from (0:inf);
+    parameter real rrev = 1.0 from (0:inf);
+
+    // Standby leakage
+    parameter real gleak = 1e-9 from [0:inf);
+    parameter real ileak = 1e-9 from [0:inf);
+    parameter real vleak = 0.5 from (0:inf);
+    parameter real tleak = 15.0 from (0:inf);
+    parameter real tnomleak = 27.0;
+    parameter real vnomleak = 1.8;
+
+    real vd, vb, vg, ut, vov, vtb, vsat, id, isub, target, x;
+
+    // Smooth ramp max(x, 0), safe for large x
+    analog function real softplus;
+        input x;
+        real x;
+        softplus = max(x, 0) + ln(1 + exp(-abs(x)));
+    endfunction
+
+    analog begin
+        vd = V(vdd, vss);
+        vb = V(body, vss);
+        vg = V(gate, vss);
+        ut = $vt;
+
+        // Coupling into the body and its discharge
+        I(vdd, body) <+ ddt(cc * V(vdd, body));
+        I(body, vss) <+ ddt(cb * vb);
+        I(body, vss) <+ vb / rbody;
+        I(body, vss) <+ knd * pow(2 * ut * softplus((vb - vtnd) / (2 * ut)), 2);
+
+        // Stage output follows a smooth threshold of the body after its delay
+        target = ghigh * max(vd, 0) / (1 + limexp(-(vb - vth) / vslope));
+        I(gate, vss) <+ vg - target;
+        I(gate, vss) <+ ddt(tau * vg);
+
+        // BigFET channel, velocity saturated, with the threshold lowered by the body
+        vtb = vt0 - gbody * vb;
+        vov = vsmooth * softplus((vg - vtb) / vsmooth);
+        vsat = ksat * vov + vsat0;
+        id = kfet * vov * vov / (vov + vcrit) * tanh(max(vd, 0) / vsat) * (1 + lambda * max(vd, 0));
+        I(vdd, vss) <+ id;
+        I(vdd, vss) <+ ddt(cd * vd);
+
+        // Impact-ionisation body current that holds the latch
+        isub = id * aimp * limexp(-bimp / max(vd, 0.1));
+        I(vdd, body) <+ isub;
+
+        // BigFET body to source junction with its well resistance. The channel
+        // current lifts the source through rsrc, so the junction sees less bias.
+        I(body, junction) <+ V(body, junction) / rsj;
+        I(junction, vss) <+ isj * (limexp((V(junction, vss) - rsrc * id) / (nj * ut)) - 1);
+
+        // Reverse diode with its series resistance
+        I(vss, reverse) <+ isr * (limexp(V(vss, reverse) / (nr * ut)) - 1);
+        I(reverse, vdd) <+ V(reverse, vdd) / rrev;
+
+        // Standby leakage against supply and temperature
+        I(vdd, vss) <+ gleak * vd;
+        I(vdd, vss) <+ ileak * limexp((vd - vnomleak) / vleak) * limexp(($temperature - 273.15 - tnomleak) / tleak)
+                       * tanh(vd / 0.1);
+    end
+endmodule

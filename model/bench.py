@@ -1,0 +1,58 @@
+"""Model bench: characterise, fit, compare with the extracted clamp."""
+
+import json
+import os
+import sys
+
+from model import fit
+from model.characterise import Characterisation, deck, model_card, wire_capacitance
+from model.simulate import SimulationError, measures, run
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set (run this under signoff)")
+    return value
+
+
+def main():
+    try:
+        directory = environment("SIGNOFF_DIR")
+        header = environment("SIGNOFF_HEADER")
+        netlist = environment("SIGNOFF_NETLIST")
+        temperature = float(environment("SIGNOFF_TEMP"))
+        root = os.getcwd()
+        osdi = os.path.join(root, "build", "model", "arlclamp.osdi")
+        if not os.path.isfile(osdi):
+            raise SimulationError(f"{osdi} is missing (make osdi)")
+
+        # Characterise the blocks and fit the model
+        study = Characterisation(directory, header, root, temperature)
+        parameters = study.all(wire_capacitance(netlist))
+        card = os.path.join(directory, "arlclamp_fit.spice")
+        with open(card, "w", encoding="utf-8") as stream:
+            stream.write(model_card(parameters))
+        with open(os.path.join(directory, "arlclamp_fit.json"), "w", encoding="utf-8") as stream:
+            json.dump({"corner": os.environ.get("SIGNOFF_CORNER"), "temperature": temperature,
+                       "parameters": parameters, "leakage": study.leakage_points}, stream, indent=1)
+
+        # Run the 13 V pulse on both
+        log = run(directory, "pulse_model", deck("pulse_model", {"HEADER": header, "PARAMETERS": card, "OSDI": osdi}))
+        modelled = measures(log, ["vdd_max"])["vdd_max"]
+        log = run(directory, "pulse_extracted", deck("pulse_extracted", {"HEADER": header, "NETLIST": netlist}))
+        extracted = measures(log, ["vdd_max"])["vdd_max"]
+    except (SimulationError, fit.FitError) as error:
+        print(f"model: error: {error}", file=sys.stderr)
+        return 1
+
+    figures = dict(study.figures)
+    figures.update(vdd_peak_extracted_v=extracted, vdd_peak_model_v=modelled,
+                   vdd_peak_error_pct=100 * abs(modelled - extracted) / extracted)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

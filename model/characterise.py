@@ -1,0 +1,295 @@
+"""Block characterisation and the model's parameters."""
+
+import math
+import os
+import re
+
+import numpy as np
+
+from model import fit
+from model.simulate import SimulationError, read_table, run
+from model.simulate import measures as measures_of
+
+DECKS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "decks")
+BOLTZMANN_OVER_Q = 8.617333262e-5
+BODY_LEVELS = [0.0, 0.3, 0.5, 0.6, 0.7, 0.8]
+LEAKAGE_SUPPLIES = [1.62, 1.8, 1.98]
+LEAKAGE_TEMPERATURES = [-40.0, 27.0, 85.0]
+STAGE_SUPPLY = 2.5
+VSMOOTH = 0.02
+
+
+def softplus(x):
+    return np.maximum(x, 0) + np.log1p(np.exp(-np.abs(x)))
+
+
+def thermal_voltage(celsius):
+    return BOLTZMANN_OVER_Q * (celsius + 273.15)
+
+
+def deck(name, tokens):
+    with open(os.path.join(DECKS, f"{name}.sp"), encoding="utf-8") as stream:
+        text = stream.read()
+    for key, value in tokens.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = re.findall(r"@[A-Z]+@", text)
+    if left:
+        raise SimulationError(f"deck {name}: no value for {' '.join(sorted(set(left)))}")
+    return text
+
+
+def wire_capacitance(netlist, cell="arlclamp"):
+    """Extracted capacitors of a cell, summed by the pair of nets they join."""
+    try:
+        with open(netlist, encoding="utf-8") as stream:
+            lines = stream.read().splitlines()
+    except OSError as error:
+        raise SimulationError(f"{netlist}: cannot read ({error})") from None
+    inside = False
+    found = False
+    pairs = {}
+    for line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = len(fields) > 1 and fields[1] == cell
+            found = found or inside
+        elif fields[0].lower() == ".ends":
+            inside = False
+        elif inside and fields[0][0] in "cC" and len(fields) >= 4:
+            try:
+                value = float(fields[3])
+            except ValueError:
+                raise SimulationError(f"{netlist}: capacitor value not a number: {line}") from None
+            key = frozenset(name.lower() for name in fields[1:3])
+            pairs[key] = pairs.get(key, 0.0) + value
+    if not found:
+        raise SimulationError(f"{netlist}: no .subckt {cell}")
+    return pairs
+
+
+def charge(time, voltage, current, level):
+    """Charge that a source delivered until its voltage reached level."""
+    accumulated = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))])
+    if not voltage[0] <= level <= voltage.max():
+        raise fit.FitError(f"the ramp does not reach {level:g} V")
+    return float(np.interp(level, voltage, accumulated))
+
+
+class Characterisation:
+    def __init__(self, directory, header, root, temperature):
+        self.directory = directory
+        self.tokens = {"HEADER": header, "ROOT": root}
+        self.temperature = temperature
+        self.thermal = thermal_voltage(temperature)
+        self.parameters = {}
+
+    def simulate(self, name, output_columns, tokens=None, deck_name=None, output=None):
+        run(self.directory, name, deck(deck_name or name, {**self.tokens, **(tokens or {})}))
+        return read_table(os.path.join(self.directory, output or f"{name}.dat"), output_columns)
+
+    # Coupling from VDD into the body, and the body's load to VSS
+    def coupling(self, wires):
+        time, vdd, current = self.simulate("coupling", ["time", "v(vdd)", "i(vbody)"])
+        level = 2.0
+        cc = charge(time, vdd, current, level) / level
+        time, body, current = self.simulate("body", ["time", "v(body)", "i(vbody)"])
+        level = 0.5
+        cb = -charge(time, body, current, level) / level
+        if cc <= 0 or cb <= 0:
+            raise fit.FitError(f"capacitance not positive: cc {cc:g} F, cb {cb:g} F")
+        self.parameters["cc"] = cc + wires.get(frozenset({"vdd", "body"}), 0.0)
+        self.parameters["cb"] = cb + wires.get(frozenset({"vss", "body"}), 0.0) + wires.get(frozenset({"gate", "body"}), 0.0)
+        self.parameters["cd"] = wires.get(frozenset({"vdd", "vss"}), 0.0) + wires.get(frozenset({"vdd", "gate"}), 0.0)
+        self.figures["coupling_drawn_ff"] = cc * 1e15
+
+    # Rbody and Mnd
+    def discharge(self):
+        body, current = self.simulate("discharge", ["v(body)", "i(vbody)"])
+        current = -current
+        low = body <= 0.25
+        conductance = float(np.sum(body[low] * current[low]) / np.sum(body[low] ** 2))
+        rbody = 1 / conductance
+        rest = current - body / rbody
+        width = 2 * self.thermal
+
+        def residual(p):
+            vov = width * np.log1p(np.exp((body - p[1]) / width))
+            model = math.exp(p[0]) * vov ** 2
+            return (model - rest) / (np.abs(rest) + 1e-6)
+
+        strong = rest > 0.1 * rest.max()
+        slope, intercept = fit.line(body[strong], np.sqrt(np.maximum(rest[strong], 0)))
+        start = [math.log(max(slope, 1e-6) ** 2), -intercept / slope if slope else 0.6]
+        (log_k, threshold), _ = fit.levenberg_marquardt(residual, start)
+        self.parameters.update(rbody=rbody, knd=math.exp(log_k), vtnd=threshold)
+
+    # BigFET body to source junction
+    def junction(self):
+        body, current = self.simulate("junction", ["v(body)", "i(vbody)"])
+        current = -current
+        window = current > 1e-9
+        if np.count_nonzero(window) < 3:
+            raise fit.FitError("the junction sweep has fewer than three points above 1 nA")
+        saturation, ideality, resistance = fit.diode(current[window], body[window], self.thermal)
+        self.parameters.update(isj=saturation, nj=ideality, rsj=max(resistance, 1e-3))
+
+    # Controlling stage, threshold and delay
+    def stage(self):
+        tokens = {"VDD": STAGE_SUPPLY}
+        body, gate = self.simulate("stage", ["v(body)", "v(gate)"], tokens)
+        high = float(gate[-1])
+        threshold, slope = fit.logistic(body, gate, high)
+        time, body, gate = self.simulate("stage_step", ["time", "v(body)", "v(gate)"],
+                                         {**tokens, "STEP": round(threshold + 0.4, 3)})
+        start = fit.crossing(time, body, threshold)
+        middle = fit.crossing(time, gate, 0.5 * high)
+        delay = middle - start
+        if delay <= 0:
+            raise fit.FitError(f"stage delay not positive: {delay:g} s")
+        self.parameters.update(vth=threshold, vslope=slope, ghigh=min(high / STAGE_SUPPLY, 1.0),
+                               tau=delay / math.log(2))
+
+    # BigFET channel current and body current
+    def bigfet(self):
+        rows = []
+        for index, level in enumerate(BODY_LEVELS):
+            drain, gate, drain_current, body_current = self.simulate(
+                f"bigfet_{index}", ["v(drain)", "v(gate)", "i(vdrain)", "i(vbody)"],
+                {"BODY": level, "INDEX": index}, deck_name="bigfet")
+            rows.append(np.column_stack([drain, gate, np.full_like(drain, level), -drain_current, body_current]))
+        data = np.vstack(rows)
+        drain, gate, body, current, body_current = data.T
+
+        # Fit the channel where it conducts with the drain and gate well up
+        strong = (current > 1e-3) & (drain >= 1.0) & (gate >= 0.9)
+
+        def channel(p, vg, vd, vb):
+            vov = VSMOOTH * softplus((vg - (p[2] - p[3] * vb)) / VSMOOTH)
+            vsat = abs(p[5]) + abs(p[6]) * vov
+            return math.exp(p[0]) * vov ** 2 / (vov + math.exp(p[1])) * np.tanh(vd / vsat) * (1 + p[4] * vd)
+
+        def residual(p):
+            return channel(p, gate[strong], drain[strong], body[strong]) / current[strong] - 1
+
+        start = [math.log(0.1), math.log(0.3), 0.5, 0.2, 0.05, 0.1, 0.3]
+        p, _ = fit.levenberg_marquardt(residual, start, iterations=400)
+        error = residual(p)
+        self.parameters.update(kfet=math.exp(p[0]), vcrit=math.exp(p[1]), vt0=p[2], gbody=p[3], vsat0=abs(p[5]),
+                               ksat=abs(p[6]), **{"lambda": p[4]}, vsmooth=VSMOOTH)
+        self.figures["bigfet_fit_rms_pct"] = 100 * float(np.sqrt(np.mean(error ** 2)))
+
+        # Take the body current on the diagonal, less the junction at the same bias
+        key = np.round(drain, 6), np.round(body, 6)
+        junction = {}
+        for d, b, g, ib in zip(key[0], key[1], gate, body_current):
+            if abs(g) < 1e-9:
+                junction[(d, b)] = ib
+        diagonal = (np.abs(gate - drain) < 1e-6) & (current > 1e-3)
+        isub = np.array([ib - junction[(d, b)] for d, b, ib in zip(key[0], key[1], body_current)])
+
+        # Fit M(Vds) - 1 where the junction carries next to nothing
+        clean = diagonal & (body <= 0.5) & (drain >= 1.8) & (isub > 1e-9)
+        if np.count_nonzero(clean) < 3:
+            raise fit.FitError("fewer than three diagonal points with a body current")
+        slope, intercept = fit.line(1 / drain[clean], np.log(isub[clean] / current[clean]))
+        aimp, bimp = math.exp(intercept), -slope
+        self.parameters.update(aimp=aimp, bimp=bimp)
+
+        # Fit how far the source's drop lowers the junction's forward bias in hold
+        forward = diagonal & (body >= 0.7) & (drain >= 1.5)
+        if np.count_nonzero(forward) < 3:
+            raise fit.FitError("fewer than three diagonal points with the body forward biased")
+        vd, vb, id_, net = drain[forward], body[forward], current[forward], body_current[forward]
+
+        def residual(p):
+            bias = vb - p[0] * id_
+            model = aimp * np.exp(-bimp / vd) * id_ - self.junction_current(bias)
+            return (model - net) / (np.abs(net) + 1e-4)
+
+        (rsrc,), _ = fit.levenberg_marquardt(residual, [0.5])
+        self.parameters["rsrc"] = rsrc
+        self.figures["body_current_fit_max_pct"] = 100 * float(np.max(np.abs(residual([rsrc])) * (np.abs(net) + 1e-4) / np.maximum(np.abs(net), 1e-4)))
+
+    def junction_current(self, bias):
+        """Junction current at a bias, solved through its series resistance by bisection."""
+        isj, nj, rsj = self.parameters["isj"], self.parameters["nj"], self.parameters["rsj"]
+        bias = np.asarray(bias, dtype=float)
+        low = np.zeros_like(bias)
+        high = np.maximum(bias, 0) / rsj + isj
+        for _ in range(80):
+            middle = 0.5 * (low + high)
+            drop = nj * self.thermal * np.log1p(middle / isj) + middle * rsj
+            above = drop > bias
+            high = np.where(above, middle, high)
+            low = np.where(above, low, middle)
+        return 0.5 * (low + high)
+
+    # Every path that conducts with VDD below VSS
+    def reverse(self):
+        run(self.directory, "reverse", deck("reverse", self.tokens))
+        low_sweep, low_vdd = read_table(os.path.join(self.directory, "reverse_low.dat"), ["i-sweep", "v(vdd)"])
+        high_sweep, high_vdd = read_table(os.path.join(self.directory, "reverse_high.dat"), ["i-sweep", "v(vdd)"])
+        current = np.concatenate([low_sweep, high_sweep])
+        voltage = -np.concatenate([low_vdd, high_vdd])
+        window = current >= 1e-3
+        saturation, ideality, resistance = fit.diode(current[window], voltage[window], self.thermal)
+        self.parameters.update(isr=saturation, nr=ideality, rrev=max(resistance, 1e-3))
+
+    # Standby leakage against supply and temperature
+    def leakage(self):
+        clamps, measures = [], []
+        for index, supply in enumerate(LEAKAGE_SUPPLIES):
+            rail = f"vdd{index}"
+            clamps += [f"V{rail} {rail} 0 PWL(0 0 2u {supply} 6u {supply})",
+                       f"xbigfet{index} {rail} gate{index} 0 body{index} bigfet",
+                       f"xcoupling{index} {rail} body{index} coupling",
+                       f"xcontrol{index} {rail} body{index} gate{index} 0 control",
+                       f"xdischarge{index} body{index} 0 discharge",
+                       f"xreverse{index} {rail} 0 reverse"]
+            measures.append(f".meas tran leak{index} avg i(V{rail}) from=5u to=6u")
+        points = []
+        for temperature in LEAKAGE_TEMPERATURES:
+            name = f"leakage_{int(temperature + 100)}"
+            log = run(self.directory, name, deck("leakage", {**self.tokens, "TEMP": temperature,
+                                                             "CLAMPS": "\n".join(clamps),
+                                                             "MEASURES": "\n".join(measures)}))
+            values = measures_of(log, [f"leak{index}" for index in range(len(LEAKAGE_SUPPLIES))])
+            for index, supply in enumerate(LEAKAGE_SUPPLIES):
+                points.append((supply, temperature, -values[f"leak{index}"]))
+        supply, temperature, current = np.array(points).T
+        if np.any(current <= 0):
+            raise fit.FitError("a standby current is not positive")
+
+        def model(p, v, t):
+            return math.exp(p[0]) * v + math.exp(p[1]) * np.exp((v - 1.8) / p[2]) * np.exp((t - 27.0) / p[3])
+
+        def residual(p):
+            if p[2] <= 0 or p[3] <= 0:
+                return np.full(current.size, 1e3)
+            return np.log(model(p, supply, temperature) / current)
+
+        lowest = current.min()
+        start = [math.log(0.5 * lowest / 1.8), math.log(float(np.median(current))), 0.5, 20.0]
+        p, _ = fit.levenberg_marquardt(residual, start, iterations=400)
+        self.parameters.update(gleak=math.exp(p[0]), ileak=math.exp(p[1]), vleak=p[2], tleak=p[3])
+        self.figures["leakage_fit_max_pct"] = 100 * float(np.max(np.abs(np.expm1(residual(p)))))
+        self.leakage_points = points
+
+    def all(self, wires):
+        self.figures = {}
+        self.coupling(wires)
+        self.discharge()
+        self.junction()
+        self.stage()
+        self.bigfet()
+        self.reverse()
+        self.leakage()
+        return self.parameters
+
+
+def model_card(parameters, name="arlclamp_fit", module="arlclamp_model"):
+    """One .model line for the compiled Verilog-A module."""
+    values = " ".join(f"{key}={value:.6e}" for key, value in sorted(parameters.items()))
+    return f".model {name} {module} {values}\n"

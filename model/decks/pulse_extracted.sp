@@ -1,0 +1,19 @@
+model pulse: 13 V through 50 ohm on the extracted clamp
+.include @HEADER@
+.include @NETLIST@
+
+Vsource source 0 PWL(0 0 2n 13 102n 13 104n 0)
+Rsource source vdd 50
+Cdomain vdd 0 200p
+Vsense vdd clamp 0
+xdut clamp 0 arlclamp
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd) i(vsense) v(xdut.body) v(xdut.gate)
+tran 20p 150n
+meas tran vdd_max max v(vdd) from=0 to=104n
+wrdata pulse_extracted.dat v(vdd) i(vsense) v(xdut.body) v(xdut.gate)
+.endc
+.end

@@ -1,0 +1,17 @@
+model stage step: gate after a fast body step, loaded by the BigFET
+.include @HEADER@
+.include @ROOT@/build/control.spice
+.include @ROOT@/build/bigfet.spice
+
+Vdd vdd 0 @VDD@
+Vbody body 0 PWL(0 0 1n 0 1.1n @STEP@)
+xcontrol vdd body gate 0 control
+xbigfet vdd gate 0 body bigfet
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5p 12n
+wrdata stage_step.dat v(body) v(gate)
+.endc
+.end
