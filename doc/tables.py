@@ -1,0 +1,182 @@
+"""Electrical characteristics from a sign-off run."""
+
+import argparse
+import csv
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+COLUMNS = ("row", "where", "value", "unit", "netlist")
+WHERE = re.compile(r"(?P<corner>\w+)(?: sample (?P<sample>\d+)| (?P<key>\w+)=(?P<level>\S+))?")
+
+
+def fail(message):
+    raise SystemExit(f"tables: {message}")
+
+
+def read_specs(config, root=ROOT):
+    """Every [[spec]] of a sign-off configuration and of the files it includes, in order."""
+    def load(path):
+        if not path.is_file():
+            fail(f"{path} is missing")
+        try:
+            with open(path, "rb") as handle:
+                return tomllib.load(handle)
+        except tomllib.TOMLDecodeError as error:
+            fail(f"{path}: {error}")
+
+    top = load(config)
+    specs = {}
+    for data in [load(root / name) for name in top.get("include", [])] + [top]:
+        for spec in data.get("spec", []):
+            name = spec.get("name")
+            if not name or "unit" not in spec or ("min" not in spec and "max" not in spec):
+                fail(f"a [[spec]] in {config} or its includes has no name, unit or limit: {spec}")
+            if name in specs:
+                fail(f"row {name} is defined twice")
+            specs[name] = spec
+    if not specs:
+        fail(f"{config} defines no rows")
+    return specs
+
+
+def read_pending(path):
+    """Row names listed as arlclamp:spec:ROW in the pending list."""
+    if not path.is_file():
+        fail(f"{path} is missing")
+    rows = set()
+    for line in path.read_text().splitlines():
+        key = line.split("#", 1)[0].split(maxsplit=1)
+        if key and key[0].count(":") == 2 and key[0].split(":")[1] == "spec":
+            rows.add(key[0].split(":")[2])
+    return rows
+
+
+def read_values(path):
+    """Figures of a run's values.csv, as {row: [(corner, sample, level, value, unit)]}."""
+    if not path.is_file():
+        fail(f"{path} is missing")
+    values, seen = {}, set()
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = [column for column in COLUMNS if column not in (reader.fieldnames or [])]
+        if missing:
+            fail(f"{path} has no column {', '.join(missing)}")
+        for number, line in enumerate(reader, start=2):
+            row, where, unit = (line["row"] or "").strip(), (line["where"] or "").strip(), (line["unit"] or "").strip()
+            match = WHERE.fullmatch(where)
+            if not row or not unit or not match:
+                fail(f"{path}:{number}: cannot read row {row!r} at {where!r} in {unit!r}")
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                fail(f"{path}:{number}: value {line['value']!r} of {row} is not a number")
+            if not math.isfinite(value):
+                fail(f"{path}:{number}: value of {row} is {value}")
+            if (row, where) in seen:
+                fail(f"{path}:{number}: {row} at {where} appears twice")
+            seen.add((row, where))
+            level = f"{match['key']}={match['level']}" if match["key"] else None
+            values.setdefault(row, []).append((match["corner"], match["sample"], level, value, unit))
+    if not values:
+        fail(f"{path} holds no figures")
+    return values
+
+
+def figure(value):
+    """Three significant figures, keeping trailing zeros."""
+    if value == 0:
+        return "0"
+    decimals = max(0, 2 - math.floor(math.log10(abs(value))))
+    return f"{value:.{decimals}f}"
+
+
+def summarise(spec, points, pending):
+    """Least, typical and greatest figure of a row, and its status."""
+    values = [point[3] for point in points]
+    high = "max" in spec
+    worst = max if high else min
+
+    # Take the worst level at tt as typical; samples have no nominal point
+    nominal = [point[3] for point in points if point[0] == "tt" and point[1] is None]
+    typical = worst(nominal) if nominal else None
+
+    met = all(spec.get("min", -math.inf) <= value <= spec.get("max", math.inf) for value in values)
+    if met:
+        status = "met, stretch row" if spec.get("stretch") else "met"
+    elif spec["name"] in pending:
+        status = "not met, pending"
+    elif spec.get("stretch"):
+        status = "not met, stretch row"
+    else:
+        status = "not met"
+    return min(values), typical, max(values), status
+
+
+def limit_text(spec):
+    if "max" in spec and "min" in spec:
+        return f"{spec['min']:g} to {spec['max']:g} {spec['unit']}"
+    if "max" in spec:
+        return f"at most {spec['max']:g} {spec['unit']}"
+    return f"at least {spec['min']:g} {spec['unit']}"
+
+
+def escape(text):
+    return re.sub(r"([\\|*`])", r"\\\1", text)
+
+
+def build(values, specs, pending, run):
+    unknown = sorted(set(values) - set(specs))
+    if unknown:
+        fail(f"rows {', '.join(unknown)} are in the values but in no [[spec]]")
+
+    lines = [f".. Generated by doc/tables.py from the {run}. Do not edit by hand.", "",
+             ".. list-table::", "   :header-rows: 1", "   :widths: 14 36 12 9 9 9 11", "",
+             "   * - Row", "     - Description", "     - Limit", "     - Min", "     - Typ (tt)",
+             "     - Max", "     - Status"]
+    for name, spec in specs.items():
+        unit = spec["unit"]
+        points = values.get(name, [])
+        for point in points:
+            if point[4] != unit:
+                fail(f"row {name} is in {point[4]} in the values and in {unit} in its [[spec]]")
+        if points:
+            least, typical, greatest, status = summarise(spec, points, pending)
+            cells = [f"{figure(least)} {unit}", f"{figure(typical)} {unit}" if typical is not None else "",
+                     f"{figure(greatest)} {unit}", status]
+        else:
+            cells = ["", "", "", "not run, pending" if name in pending else "not run"]
+        lines.append(f"   * - ``{name}``")
+        lines += [f"     - {escape(spec.get('about', ''))}", f"     - {limit_text(spec)}"]
+        lines += [f"     - {cell}" if cell else "     -" for cell in cells]
+
+    lines += ["", f"Min and Max are taken over every corner, level and mismatch sample that the {run}",
+              "gives for a row. Typ is the figure at tt, the worst level at tt where a row has several,",
+              "and is left empty where a row has no nominal tt figure."]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="tables", description=__doc__)
+    parser.add_argument("values", type=Path, help="spec/values.csv of a sign-off run")
+    parser.add_argument("run", help="name of the run, as the datasheet quotes it")
+    parser.add_argument("--config", type=Path, default=ROOT / "signoff/arlclamp.toml")
+    parser.add_argument("--pending", type=Path, default=ROOT / "signoff/pending")
+    args = parser.parse_args(argv)
+
+    # Read the run, the rows and the open items
+    values = read_values(args.values)
+    specs = read_specs(args.config)
+    pending = read_pending(args.pending)
+
+    sys.stdout.write(build(values, specs, pending, args.run))
+    print(f"tables: {sum(map(len, values.values()))} figures of {len(values)} rows from {args.values}",
+          file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
