@@ -8,8 +8,10 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/arlclamp.gds
 PYTHON ?= python3
 JOBS ?= 8
+RUN ?= CI run on a clean clone
+VALUES := build/signoff/arlclamp/spec/values.csv
 
-.PHONY: all netlists layout test signoff check char crossings straps picture clean
+.PHONY: all netlists layout test signoff check char crossings straps picture plots clean
 
 all: netlists layout
 
@@ -96,3 +98,10 @@ straps: netlists layout
 # Layout picture for the documents
 picture: layout
 	$(PYTHON) layout/picture.py $(LAYOUT) doc/layout.png
+
+# Datasheet plots and table from the last sign-off run, named by RUN.
+# The table is written aside first, so a failed run leaves the old one in place.
+plots:
+	$(PYTHON) doc/plots.py $(VALUES) doc --run "$(RUN)"
+	$(PYTHON) doc/tables.py $(VALUES) "$(RUN)" >doc/electrical.rst.new || { rm -f doc/electrical.rst.new; exit 1; }
+	@mv doc/electrical.rst.new doc/electrical.rst

@@ -10,11 +10,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 COLUMNS = ("row", "where", "value", "unit", "netlist")
+PROG = "tables"
 WHERE = re.compile(r"(?P<corner>\w+)(?: sample (?P<sample>\d+)| (?P<key>\w+)=(?P<level>\S+))?")
 
 
 def fail(message):
-    raise SystemExit(f"tables: {message}")
+    raise SystemExit(f"{PROG}: {message}")
 
 
 def read_specs(config, root=ROOT):
