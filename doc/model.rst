@@ -1,0 +1,1 @@
+The Verilog-A model is described here once it is built.

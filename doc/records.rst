@@ -1,0 +1,1 @@
+The records of the model and its runs are listed here once they are made.
