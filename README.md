@@ -39,8 +39,8 @@ detection mechanism and high area efficiency, Section II).
 | Schematic | `xschem/` leaves (bigfet, coupling, control, discharge, reverse) and the hand-written top level `spice/arlclamp.spice` | `make netlists`, into `build/` (`build/arlclamp.spice` is the whole clamp for LVS) |
 | Layout | `layout/arlclamp.tcl`, a Magic script that places the kit's devices and wires them | `make layout`, into `build/layout/arlclamp.gds` |
 | Extracted netlist | Magic's capacitance-only extraction of the layout, matched to the schematic by Netgen | `signoff run`, or `signoff extract signoff/arlclamp_layout.toml arlclamp` into `build/extracted/` |
-| Verilog-A model | not built yet | |
-| Datasheet | not written yet | |
+| Verilog-A model | `model/arlclamp.va` | `make osdi`, compiled with OpenVAF into `build/` |
+| Datasheet | `doc/datasheet.rst`, with `doc/electrical.rst` and the peak current plots written by `doc/tables.py` and `doc/plots.py` from a run's `values.csv` | `make plots` for the table and plots |
 
 ## Results
 
@@ -178,6 +178,7 @@ Run the main bench alone, the 13 V pulse at the typical corner:
 | `make straps` | the strap and contact resistance and the 13 V pulse through it |
 | `make crossings` | every bench once at the crossing corners, into `doc/crossings.rst` |
 | `make picture` | `doc/layout.png` from the layout |
+| `make plots` | the datasheet's table `doc/electrical.rst` and its peak current plots from the last sign-off run, named by `RUN` (needs `requirements-doc.txt`) |
 
 ## Layout of the project
 
@@ -191,7 +192,7 @@ Run the main bench alone, the 13 V pulse at the typical corner:
 | `signoff/` | the configurations `arlclamp.toml` (every row, extracted) and `arlclamp_layout.toml` (DRC, LVS, one row), the benches and project rows in `arlclamp.benches.toml`, the locked limits and the pending list |
 | `crossings/` | the crossing configuration, its netlist script and its table script |
 | `tests/` | pytest tests, test inputs and the planted faults |
-| `doc/` | the design review, the design failures, the crossing table and the layout picture |
+| `doc/` | the datasheet and its table and plot generators, the design review, the design failures, the crossing table and the layout picture |
 
 The planted fault `tests/faults/body_to_vss.patch` straps the BigFET's tap ring
 to VSS in the layout and must fail the clamp_typical row. It gives 9.55 V at tt
