@@ -68,7 +68,7 @@ table names another run.
      - the specification, corners ss_cold and ff_hot
    * - Supply ramp from 0 to 1.98 V
      - 20 ns or slower
-     - ramp row, at most 0.139 mA. A 10 ns ramp stays at 0.257 mA at the
+     - ramp row, at most 0.139 mA. A 10 ns ramp stays at or below 0.257 mA at the
        three corners but fires the clamp (72.1 mA) at ff_hot with the kit's
        tub junction (crossing ff_hot_tub, ``make crossings``)
    * - Power-gate edges
