@@ -14,6 +14,6 @@ set wr_singlescale
 set wr_vecnames
 tran 20p 150n
 meas tran vdd_max max v(vdd) from=0 to=104n
-wrdata pulse_model.dat v(vdd) i(vsense)
+wrdata pulse_model.dat v(vdd) i(vsense) v(nmodel#body) v(nmodel#gate)
 .endc
 .end
