@@ -1,0 +1,176 @@
+"""Tests of the model's fits and simulator tables."""
+
+import math
+import os
+
+import numpy as np
+import pytest
+
+from model import fit
+from model.characterise import Characterisation, charge, model_card, wire_capacitance
+from model.simulate import SimulationError, measures, read_table
+
+THERMAL = 0.025852
+
+
+# Curves with known answers
+def test_diode_fit_recovers_saturation_ideality_and_resistance():
+    current = np.logspace(-6, -1, 40)
+    voltage = 1.3 * THERMAL * np.log(current / 2e-14) + current * 12.0
+    saturation, ideality, resistance = fit.diode(current, voltage, THERMAL)
+    assert saturation == pytest.approx(2e-14, rel=1e-3)
+    assert ideality == pytest.approx(1.3, rel=1e-4)
+    assert resistance == pytest.approx(12.0, rel=1e-3)
+
+
+def test_diode_fit_rejects_a_falling_curve():
+    current = np.logspace(-6, -2, 10)
+    with pytest.raises(fit.FitError, match="does not rise"):
+        fit.diode(current, -np.log(current), THERMAL)
+
+
+def test_logistic_midpoint_and_slope():
+    body = np.linspace(0, 1.2, 481)
+    gate = 2.4 / (1 + np.exp(-(body - 0.64) / 0.011))
+    middle, slope = fit.logistic(body, gate, 2.4)
+    assert middle == pytest.approx(0.64, abs=1e-3)
+    assert slope == pytest.approx(0.011, rel=0.05)
+
+
+def test_logistic_of_a_falling_step_fails():
+    body = np.linspace(0, 1.2, 121)
+    gate = 2.4 / (1 + np.exp((body - 0.64) / 0.011))
+    with pytest.raises(fit.FitError):
+        fit.logistic(body, gate, 2.4)
+
+
+def test_crossing_finds_the_first_rising_edge():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    level = np.array([0.0, 1.0, 0.0, 2.0, 0.0])
+    assert fit.crossing(time, level, 0.5) == pytest.approx(0.5)
+    assert fit.crossing(-time[::-1], level[::-1], 0.5) == pytest.approx(-3.75)
+
+
+def test_levenberg_marquardt_fits_an_exponential():
+    x = np.linspace(1.5, 3.6, 30)
+    y = 32.0 * np.exp(-25.5 / x)
+    p, cost = fit.levenberg_marquardt(lambda p: np.log(p[0] * np.exp(-p[1] / x)) - np.log(y), [10.0, 15.0])
+    assert p[0] == pytest.approx(32.0, rel=1e-3)
+    assert p[1] == pytest.approx(25.5, rel=1e-4)
+    assert cost < 1e-12
+
+
+def test_line_through_ratio_gives_the_body_current_law():
+    drain = np.array([1.8, 2.1, 2.4, 2.7, 3.0])
+    ratio = 30.0 * np.exp(-25.0 / drain)
+    slope, intercept = fit.line(1 / drain, np.log(ratio))
+    assert -slope == pytest.approx(25.0, rel=1e-9)
+    assert math.exp(intercept) == pytest.approx(30.0, rel=1e-9)
+
+
+def test_fit_rejects_values_that_are_not_finite():
+    with pytest.raises(fit.FitError, match="not finite"):
+        fit.line([0.0, 1.0, 2.0], [0.0, float("nan"), 1.0])
+
+
+# Charge and capacitance
+def test_charge_of_a_linear_capacitor():
+    time = np.linspace(0, 30e-9, 301)
+    voltage = time / 30e-9 * 3.0
+    current = np.full_like(time, 0.5e-12 * 3.0 / 30e-9)
+    assert charge(time, voltage, current, 2.0) / 2.0 == pytest.approx(0.5e-12, rel=1e-6)
+
+
+def test_charge_needs_the_ramp_to_reach_its_level():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(fit.FitError, match="does not reach"):
+        charge(time, time * 1e9, np.ones_like(time), 2.0)
+
+
+def test_junction_current_solves_through_its_series_resistance(tmp_path):
+    study = Characterisation(str(tmp_path), "header.spice", str(tmp_path), 27.0)
+    study.parameters.update(isj=1e-14, nj=1.2, rsj=30.0)
+    current = np.array([1e-9, 1e-6, 1e-3])
+    bias = 1.2 * study.thermal * np.log1p(current / 1e-14) + current * 30.0
+    assert study.junction_current(bias) == pytest.approx(current, rel=1e-6)
+
+
+def test_wire_capacitance_sums_pairs_inside_the_cell(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other A B\nC1 A B 1e-12\n.ends\n"
+                       ".subckt arlclamp VDD VSS\nCw0 VDD body 1e-13\nCw1 body VDD 2e-14\nCw2 VSS body 3e-15\n.ends arlclamp\n")
+    pairs = wire_capacitance(str(netlist))
+    assert pairs[frozenset({"vdd", "body"})] == pytest.approx(1.2e-13)
+    assert pairs[frozenset({"vss", "body"})] == pytest.approx(3e-15)
+    assert len(pairs) == 2
+
+
+def test_wire_capacitance_without_the_cell_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other A B\n.ends\n")
+    with pytest.raises(SimulationError, match="no .subckt arlclamp"):
+        wire_capacitance(str(netlist))
+
+
+def test_model_card_names_the_module():
+    card = model_card({"cc": 5.5e-13, "rbody": 3950.0})
+    assert card.startswith(".model arlclamp_fit arlclamp_model ")
+    assert "cc=5.500000e-13" in card and "rbody=3.950000e+03" in card
+
+
+# Simulator output
+def write(path, text):
+    path.write_text(text)
+    return str(path)
+
+
+def test_read_table_by_name(tmp_path):
+    path = write(tmp_path / "a.dat", " v-sweep i(vbody) v(body)\n 0 -1e-9 0\n 0.1 -2e-9 0.1\n")
+    body, current = read_table(path, ["v(body)", "I(VBODY)"])
+    assert body.tolist() == [0.0, 0.1]
+    assert current.tolist() == [-1e-9, -2e-9]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty file"),
+    (" 0 1\n 1 2\n", "numbers, not vector names"),
+    (" time v(vdd)\n 0 1\n", "fewer than two data rows"),
+    (" time v(vdd)\n 0 1\n 1\n", "values where the header names"),
+    (" time v(vdd)\n 0 1\n 1 nan\n", "not a number"),
+    (" time v(gate)\n 0 1\n 1 2\n", "no single column v\\(vdd\\)"),
+])
+def test_garbled_tables_fail(tmp_path, text, message):
+    with pytest.raises(SimulationError, match=message):
+        read_table(write(tmp_path / "a.dat", text), ["time", "v(vdd)"])
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(SimulationError, match="no such file"):
+        read_table(str(tmp_path / "missing.dat"), ["time"])
+
+
+def test_measures_read_the_last_value(tmp_path):
+    log = write(tmp_path / "run.log", "vdd_max = 2.5 at= 1e-9\nvdd_max             =  2.638e+00 at=  5e-08\n")
+    assert measures(log, ["vdd_max"]) == {"vdd_max": 2.638}
+
+
+def test_missing_or_failed_measure_fails(tmp_path):
+    log = write(tmp_path / "run.log", "vdd_max = failed\n")
+    with pytest.raises(SimulationError, match="not a number"):
+        measures(log, ["vdd_max"])
+    with pytest.raises(SimulationError, match="no measure vdd_peak"):
+        measures(log, ["vdd_peak"])
+
+
+def test_the_bench_fails_outside_signoff(monkeypatch, capsys):
+    from model import bench
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert bench.main() == 1
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+def test_a_deck_that_ngspice_rejects_fails(tmp_path):
+    from model.simulate import run
+    text = "broken deck\nR1 a 0 1k\nXmissing a 0 nosuchcell\n.tran 1n 10n\n.end\n"
+    with pytest.raises(SimulationError, match="broken"):
+        run(str(tmp_path), "broken", text)
