@@ -415,3 +415,48 @@ above). Three attempts on the extracted clamp left it unmended:
 Which corners stop depends on the step history as the body passes 0.1 V above
 VDD, so the deck keeps gear integration, under which the three CI corners and
 five crossings complete. The case stays listed.
+
+Model channel current stopped growing above 171 mA
+--------------------------------------------------
+
+The first fitted model held the 13 V pulse at 4.46 V against 2.64 V for the
+extracted clamp (model bench, tt), an error of 69 %. Its gate was at 4.35 V and
+its body at 0.85 V, yet it carried only 171 mA. The smooth overdrive
+``ln(1 + limexp(x))`` was the cause. limexp continues linearly past its limit,
+so for a large overdrive the logarithm grew only slowly. The overdrive is now
+``max(x, 0) + ln(1 + exp(-|x|))``, which is exact at both ends.
+
+Model body current and channel fit
+----------------------------------
+
+With the overdrive mended the model peaked at 2.76 V at tt (4.7 %). Three
+faults in the fit were found and mended in turn, each checked with the model
+bench at tt (model against extracted clamp).
+
+1. The channel, fitted as ``k Vov^alpha`` over every point above 0.1 mA, had an
+   RMS error of 17.5 %. A velocity-saturated form, ``k Vov^2 / (Vov + Vc)``,
+   fitted where the drain and gate are at least 1.0 V and 0.9 V, gives 5.2 %.
+2. The body-to-source junction was fitted as an ideal diode between 1 nA and
+   100 uA. At the hold bias of 0.81 V the kit's junction carries 0.82 mA, not the
+   2.1 mA of the ideal diode, because of the well's series resistance (32 ohm at
+   tt). The junction now has that resistance.
+3. The impact-ionisation law was fitted on the diagonal at every body voltage.
+   With the body at 0.7 V and above, the source junction carries less current
+   when the channel conducts, because the source rises with the drain current,
+   and the difference looked like body current at low drain voltage. The law
+   is now fitted with the body at 0.5 V or below (``bimp`` 25.5 V against
+   17.4 V), and a source resistance ``rsrc`` (0.60 ohm at tt) lowers the
+   junction's forward bias by the channel current.
+
+The model then peaks at 2.73 V at tt against 2.64 V (3.3 %).
+
+A model fault that ngspice could not run
+----------------------------------------
+
+The first planted slip for the model typed the BigFET's W per finger (W = 4
+with nf = 57) in the leaf schematic. The kit has no bin for 0.07 um fingers, so
+ngspice stopped in the first characterisation deck and the row was not
+measured rather than missed. A fault must be caught by its figure, so the slip
+was replaced by Rbody typed a decade short (L = 1.1 um), which the model
+carries (Rbody 618 ohm, model bench at ss_cold) and which moves the model's
+peak to 13.0 V against 2.59 V for the extracted clamp.
