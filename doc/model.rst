@@ -1,1 +1,101 @@
-The Verilog-A model is described here once it is built.
+``model/arlclamp.va`` is a Verilog-A model of the clamp's turn-on, hold and
+leakage, for records and system simulations too long for the transistors. It
+is written in continuous time, so OpenVAF compiles it as it reads, and ``make
+osdi`` builds ``build/model/arlclamp.osdi``. The module is ``arlclamp_model``
+with the ports ``vdd`` and ``vss``, and the internal nodes ``body`` and ``gate``
+can be probed (``v(nmodel#body)`` in ngspice).
+
+The model has five parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Part
+     - Equation
+     - Parameters
+   * - Body node
+     - ``Cc`` from VDD to the body and ``Cb`` to VSS, discharged by ``Rbody``
+       and Mnd's square law ``knd (Vb - vtnd)^2``, smoothed at threshold
+     - cc, cb, rbody, knd, vtnd
+   * - Controlling stage
+     - the gate follows ``ghigh VDD / (1 + exp(-(Vb - vth) / vslope))`` with a
+       first-order lag ``tau``
+     - ghigh, vth, vslope, tau
+   * - BigFET channel
+     - ``kfet Vov^2 / (Vov + vcrit) tanh(Vds / Vdsat) (1 + lambda Vds)``, with
+       ``Vov`` the smoothed overdrive over ``vt0 - gbody Vb`` and ``Vdsat =
+       vsat0 + ksat Vov``
+     - kfet, vcrit, vt0, gbody, vsat0, ksat, lambda
+   * - Hold
+     - body current ``aimp exp(-bimp / Vds) Id`` into the body, against the
+       body-to-source junction (``isj``, ``nj``, series ``rsj``), whose forward
+       bias the channel current lowers by ``rsrc Id``
+     - aimp, bimp, isj, nj, rsj, rsrc
+   * - Reverse and leakage
+     - a diode from VSS to VDD with a series resistance for every path that
+       conducts with VDD below VSS, and a standby current ``gleak VDD + ileak
+       exp((VDD - 1.8) / vleak) exp((T - 27) / tleak)``
+     - isr, nr, rrev, gleak, ileak, vleak, tleak
+
+Because the hold comes from the same balance as in the transistors, body
+current against the junction and Rbody, the model releases below the same
+voltage and has the same floor of the hold.
+
+The parameters are fitted at each corner by the model bench (``model`` in
+``signoff/arlclamp.benches.toml``, the command ``python3 -m model.bench``). It
+simulates the leaf schematics at the corner's process, supply and temperature,
+through the corner's header:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Deck
+     - What is fitted
+   * - ``coupling``, ``body``
+     - ``cc`` as the charge that a 0 to 2 V ramp on VDD pushes into the held body
+       (coupling diodes and the BigFET's drain junction), ``cb`` from a 0 to
+       0.5 V ramp of the body with VDD following it. The extracted capacitors
+       from VDD to the body (the tub overlap) and from the body to VSS and to
+       the gate are added from the extracted netlist.
+   * - ``discharge``
+     - ``rbody`` below 0.25 V, then Mnd's square law
+   * - ``junction``
+     - the body-to-source junction with its series resistance, drain at 2 V
+   * - ``stage``, ``stage_step``
+     - threshold, slope and high level of the gate against the body at 2.5 V,
+       loaded by the BigFET's gate, and the delay to half the high level after
+       a body step
+   * - ``bigfet``
+     - the channel over drain and gate from 0 to 3.6 V at body voltages from 0 to
+       0.8 V, fitted where the drain is at least 1.0 V and the gate 0.9 V. The
+       body-current law on the diagonal (gate at drain) with the body at 0.5 V
+       or below, and ``rsrc`` from the diagonal with the body at 0.7 V or above
+   * - ``reverse``
+     - the whole set of leaves with current drawn out of VDD, 1 to 400 mA
+   * - ``leakage``
+     - the leaves at 1.62, 1.8 and 1.98 V and at -40, 27 and 85 C
+   * - ``pulse_model``, ``pulse_extracted``
+     - the 13 V, 50 ohm pulse on the fitted model and on the extracted clamp
+
+The bench prints ``vdd_peak_error_pct``, the difference of the two peaks in per
+cent of the extracted one, which the model_agreement row holds to 10 %. The
+fitted ``.model`` line is left in ``arlclamp_fit.spice`` in the bench's run
+folder (for example ``build/signoff/arlclamp/spec/model/tt/``). To use the model
+in your own deck, load the OSDI file with ``pre_osdi`` in a ``.control`` block,
+include that line and place ``Nclamp vdd 0 arlclamp_fit``.
+
+.. include:: model_agreement.rst
+
+The model takes its parameters from the leaf schematics and is compared with
+the extracted clamp. A slip in a leaf that the layout does not share therefore
+moves the model and not the extracted runs. The planted fault
+``tests/faults/rbody_short.patch`` types Rbody's length a decade short in the
+discharge leaf, and the model_agreement row fails on it.
+
+The model leaves out snapback and breakdown, as the transistors do, the
+gate-to-drain coupling of the BigFET, the stage's change of threshold with the
+supply (it is fitted at 2.5 V), and the body's junction with the deep n-well.
+The leakage is fitted to runs with the configuration's gmin of 1e-10 S, as the
+leakage row is measured.
