@@ -100,7 +100,7 @@ straps: netlists layout
 	$(PYTHON) layout/straps.py $(LAYOUT) | tee build/layout/straps.txt
 	@total=$$(awk '$$1 == "total_ohm" {print $$3}' build/layout/straps.txt); \
 	test -n "$$total" || { echo "straps: no total_ohm"; exit 1; }; \
-	for corner in tt ss_cold; do \
+	for corner in tt ss_cold ff_hot; do \
 	    signoff sim signoff/arlclamp.toml tlp_straps --corner $$corner --at rstrap=$$total | grep "^tlp_straps" || exit 1; \
 	done
 

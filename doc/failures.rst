@@ -460,3 +460,16 @@ measured rather than missed. A fault must be caught by its figure, so the slip
 was replaced by Rbody typed a decade short (L = 1.1 um), which the model
 carries (Rbody 618 ohm, model bench at ss_cold) and which moves the model's
 peak to 13.0 V against 2.59 V for the extracted clamp.
+
+Strap resistance at ss, 85 C, 1.62 V
+------------------------------------
+
+The tlp_straps bench puts the 1.28 ohm of drawn straps and contacts (``make
+straps``) in series with the extracted clamp. At ff_hot it gives a peak of
+2.96 V. At the ss_hot crossing (``signoff sim crossings/arlclamp_crossings.toml
+tlp_straps --corner ss_hot --at rstrap=1.28``, after ``make crossings``) the peak
+is 3.18 V and the current never reaches 200 mA, against 2.99 V without the
+straps. The on-voltage of the BigFET is highest slow and hot, and the straps add
+0.19 V. Most of the resistance is in the diffusion contacts (185 ohm per cut),
+so more contacts per finger or a wider BigFET would lower it. No attempt has
+been made yet, and the case is on the pending list.
