@@ -259,11 +259,9 @@ clamp adds 0.2 V at 200 mA.
 The clamp's own strap and contact resistance is not in the capacitance-only
 extraction of the CI run. ``make straps`` counts the cuts of every BigFET drain
 and source in the GDS and gives 0.66 ohm on the VDD side and 0.62 ohm on the VSS
-side, 1.28 ohm in all, or 0.26 V at 200 mA. The 13 V pulse through that
-resistance (tlp_straps bench, extracted) raised the peak by 0.22 V at tt and at
-ss_cold. The table gives what is left under 3.0 V for your rail. The ff_hot row
-and the crossing at ss, 85 C and 1.62 V were not run with the straps, and their
-figures add the same 0.22 V to the peak without straps, so they are estimates.
+side, 1.28 ohm in all, or 0.26 V at 200 mA. The tlp_straps bench runs the 13 V
+pulse through that resistance into the extracted clamp. The table gives what is
+left under 3.0 V for your rail.
 
 .. list-table::
    :header-rows: 1
@@ -285,21 +283,24 @@ figures add the same 0.22 V to the peak without straps, so they are estimates.
      - 0.95 ohm
    * - ff_hot
      - 2.73 V
-     - about 2.95 V, estimate
-     - about 0.05 V
-     - about 0.25 ohm
+     - 2.96 V
+     - 0.04 V
+     - 0.2 ohm
    * - ss, 85 C, 1.62 V (crossing ss_hot)
      - 2.99 V
-     - about 3.21 V, estimate
+     - 3.18 V
      - none
      - none
 
-The peak without straps is from the CI run on a clean clone, and at ss_hot from
-``make crossings``. By this estimate the clamp with its own straps already
-passes the 3.0 V limit at ss, 85 C and 1.62 V, so the runs leave you no rail
-resistance that holds at every corner. At the three CI corners the tightest
-figure is about 0.25 ohm at ff_hot, counting VDD and VSS together. Keep the
-rail from each protected circuit to the clamp as far below that as you can.
+The peaks without straps are from the CI run on a clean clone, and at ss_hot
+from ``make crossings``. The peaks with straps are from ``make straps`` at the
+three corners and from the tlp_straps bench on the ss_hot crossing netlist. With
+its own straps the clamp passes the 3.0 V limit at ss, 85 C and 1.62 V, where
+the current never reaches 200 mA, so the clamp leaves you no rail resistance
+that holds at every corner. This case is on the pending list. At the three CI
+corners the tightest figure is 0.2 ohm at ff_hot, counting VDD and VSS together.
+Keep the rail from each protected circuit to the clamp as far below that as you
+can.
 
 One clamp holds the 200 mA of the specification's 13 V, 50 ohm pulse. The
 300 V HBM source can deliver no more than 200 mA through its 1.5 kohm. Use at least one clamp in each
@@ -366,7 +367,7 @@ The following was run.
        three corners
    * - ``make straps``
      - strap and contact resistance from the drawn cuts, and the 13 V pulse
-       through it at tt and ss_cold
+       through it at tt, ss_cold and ff_hot
    * - ``make crossings``
      - every bench once on the extracted clamp at ss 85 C 1.62 V, ff -40 C
        1.98 V, ff 85 C 1.62 V, tt with passives low and high, and ff_hot with
@@ -378,8 +379,9 @@ The following was not run, or is not met:
   measured.
 * The resistive extraction is not in CI. It was tried once and ties the body to
   VSS, so the strap resistance is computed from the drawn cuts instead.
-* The 13 V pulse through the strap resistance was run at tt and ss_cold only,
-  and not at ff_hot or at the crossings.
+* The 13 V pulse through the strap resistance was run at tt, ss_cold, ff_hot
+  and the ss_hot crossing only. It misses the 3.0 V limit at ss_hot (3.18 V),
+  and that case is on the pending list.
 * Several clamps in parallel, bus resistance between clamps, domain
   capacitance other than 200 pF, HBM levels above 300 V, the machine model and
   CDM were not simulated.
