@@ -114,3 +114,6 @@ plots:
 	$(PYTHON) doc/plots.py $(VALUES) doc --run "$(RUN)"
 	$(PYTHON) doc/tables.py $(VALUES) "$(RUN)" >doc/electrical.rst.new || { rm -f doc/electrical.rst.new; exit 1; }
 	@mv doc/electrical.rst.new doc/electrical.rst
+	$(PYTHON) -m model.agreement build/signoff/arlclamp/spec/model "$(RUN)" >doc/model_agreement.rst.new \
+	    || { rm -f doc/model_agreement.rst.new; exit 1; }
+	@mv doc/model_agreement.rst.new doc/model_agreement.rst

@@ -1,0 +1,1 @@
+The agreement table is written by model/agreement.py from a sign-off run.
