@@ -355,8 +355,10 @@ The following was run.
      - What it covers
    * - ``signoff run signoff/arlclamp.toml`` (CI)
      - every row on the extracted clamp at tt, ss_cold and ff_hot, 20 fixed-seed
-       mismatch samples at tt on the power-gate row, and the planted fault
-       body_to_vss, which fails clamp_typical (9.55 V at tt)
+       mismatch samples at tt on the power-gate row, the model bench (leaf
+       characterisation, fit, and the model against the extracted clamp) at the
+       three corners, and the planted faults body_to_vss, which fails
+       clamp_typical, and rbody_short, which fails model_agreement
    * - ``signoff run signoff/arlclamp_layout.toml`` (CI)
      - Magic's full design rules, the kit's KLayout design rules, LVS with
        Netgen, the trigger row on the extraction at the three corners, and the
@@ -390,7 +392,9 @@ The following was not run, or is not met:
   stops in ngspice at 1.08 ns at tt with res and cap low.
 * The stress_low row is unmet with its best figure of 6.0 V and is on the
   pending list. The stretch row hbm_end is unmet at every corner.
-* The model_agreement row is pending until the Verilog-A model is built.
+* The model is compared with the extracted clamp on the 13 V pulse in CI, and
+  on three points of each record by ``make records``. Its other figures are
+  not held to a limit.
 
 Porting record
 --------------

@@ -102,7 +102,7 @@ class Characterisation:
         self.parameters["cc"] = cc + wires.get(frozenset({"vdd", "body"}), 0.0)
         self.parameters["cb"] = cb + wires.get(frozenset({"vss", "body"}), 0.0) + wires.get(frozenset({"gate", "body"}), 0.0)
         self.parameters["cd"] = wires.get(frozenset({"vdd", "vss"}), 0.0) + wires.get(frozenset({"vdd", "gate"}), 0.0)
-        self.figures["coupling_drawn_ff"] = cc * 1e15
+        self.figures["coupling_leaves_ff"] = cc * 1e15
 
     # Rbody and Mnd
     def discharge(self):
