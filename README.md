@@ -60,7 +60,7 @@ row). After a run, `build/signoff/arlclamp/spec/table.md` holds the same table.
 | Release after 4 V for 10 ns on the rail (latchon) | at most 1 us | 0.018 us | 0.018 us | 0.020 us | 0.020 us, ff_hot | latchon |
 | Standby leakage at 1.8 V, 27 C (leakage) | at most 200 nA | 15.8 nA | | | 15.8 nA, tt | leakage |
 | Leakage at 1.98 V, 85 C, stretch (leakage_hot) | at most 2 uA | | | 0.98 uA | 0.98 uA, ff_hot | leakage |
-| Model against extracted transistors (model_agreement) | at most 10 % | not built | | | | model |
+| Model against extracted transistors, peak VDD on the 13 V pulse (model_agreement) | at most 10 % | 3.34 % | 1.79 % | 2.84 % | 3.34 %, tt | model |
 | Peak VDD, 4, 6 and 9 V through 50 ohm (stress_low) | at most 3.0 V | 6.00 V | 6.00 V | 4.00 V | 6.00 V, ss_cold at 6 V | stress |
 | Current 2 us after a slow fall to 1.98 V (release_slow) | at most 10 uA | 0.018 uA | 0.014 uA | 0.98 uA | 0.98 uA, ff_hot | release |
 | Lowest VDD, -13 V through 50 ohm (reverse) | at least -1.5 V | -1.01 V | -1.12 V | -0.89 V | -1.12 V, ss_cold | reverse |
@@ -69,9 +69,8 @@ row). After a run, `build/signoff/arlclamp/spec/table.md` holds the same table.
 | Current below 10 uA after a 4 V event ends, 2 and 10 ns flat (ontime) | at most 20 ns | 4.49 ns | 3.39 ns | 6.44 ns | 6.44 ns, ff_hot | ontime |
 | VDD 1.5 us into 300 V, 100 pF, 1.5 kohm, stretch (hbm_end) | at most 3.0 V | 7.56 V | 8.34 V | 3.46 V | 8.34 V, ss_cold | hbm |
 
-Two rows are not met and stand on the pending list. The model is not built
-yet, and stress_low is out of reach by the floor of the hold after three
-recorded attempts (`doc/failures.rst`). At 9 V the stress bench gives 2.54,
+One row is not met and stands on the pending list. stress_low is out of reach
+by the floor of the hold after three recorded attempts (`doc/failures.rst`). At 9 V the stress bench gives 2.54,
 2.67 and 2.39 V. The stretch row hbm_end is unmet at every corner, and the hbm
 bench also prints the peak VDD (8.09 V tt, 10.52 V ss_cold, 4.51 V ff_hot) and
 the last time the clamp current exceeds 1 mA (0.443, 0.439 and 0.627 us). The
@@ -136,7 +135,9 @@ the GDS and adds the kit's resistance per cut (185 ohm per diffusion contact,
 Magic technology file). It gives 0.66 ohm on the VDD side and 0.62 ohm on the
 VSS side, 1.28 ohm in all, or 0.26 V at 200 mA, most of it in the diffusion
 contacts. The 13 V pulse through that resistance (tlp_straps bench, extracted)
-peaks at 2.86 V at tt and 2.81 V at ss_cold. A resistive extraction
+peaks at 2.86 V at tt, 2.81 V at ss_cold and 2.96 V at ff_hot. At the ss_hot
+crossing (ss, 85 C, 1.62 V) it peaks at 3.18 V, over the 3.0 V limit, and that
+case is on the pending list. A resistive extraction
 (`parasitics = "rc"`) was tried once outside CI and failed: it ties the body to
 VSS, so the clamp had no hold (`doc/failures.rst`).
 
@@ -171,6 +172,7 @@ Run the main bench alone, the 13 V pulse at the typical corner:
 |---|---|
 | `make netlists` | netlists the leaves and writes `build/arlclamp.spice` |
 | `make layout` | draws `build/layout/arlclamp.gds` with Magic in batch mode |
+| `make osdi` | compiles the Verilog-A model into `build/model/arlclamp.osdi` with OpenVAF |
 | `make test` | the pytest tests of the measurements and scripts |
 | `make signoff` | both sign-off configurations, whole |
 | `make check` | all of the above, as CI runs it |
@@ -191,12 +193,17 @@ Run the main bench alone, the 13 V pulse at the typical corner:
 | `measure/` | waveform measurements that the decks cannot make (ripple, release time, per-cycle peaks) |
 | `signoff/` | the configurations `arlclamp.toml` (every row, extracted) and `arlclamp_layout.toml` (DRC, LVS, one row), the benches and project rows in `arlclamp.benches.toml`, the locked limits and the pending list |
 | `crossings/` | the crossing configuration, its netlist script and its table script |
+| `model/` | the Verilog-A model, the model bench (`bench.py`, `characterise.py`, `fit.py`, `simulate.py`) with its characterisation decks in `model/decks/`, and the agreement table script |
 | `tests/` | pytest tests, test inputs and the planted faults |
 | `doc/` | the datasheet and its table and plot generators, the design review, the design failures, the crossing table and the layout picture |
 
 The planted fault `tests/faults/body_to_vss.patch` straps the BigFET's tap ring
 to VSS in the layout and must fail the clamp_typical row. It gives 9.55 V at tt
-on the extracted clamp in the CI run.
+on the extracted clamp in the CI run. The planted fault
+`tests/faults/rbody_short.patch` types Rbody a decade short in the discharge
+leaf's schematic. The layout and every row on the extracted clamp are
+unchanged, but the model fitted from the leaves no longer triggers, and
+model_agreement fails (13.0 V against 2.59 V at ss_cold, model bench).
 
 ## Run time
 
@@ -222,6 +229,8 @@ run, where eight runs shared the cores.
 | ontime | 6 | 16.8 s each |
 | hbm | 3 | 2.6 s |
 | fault body_to_vss (tlp at tt) | 1 | 4.6 s at tt |
+| model (19 characterisation decks, the model and the extracted clamp on the 13 V pulse) | 3 | 37 s for the whole command, 48 s at tt (`signoff sim`, alone) |
+| fault rbody_short (model) | 3 | about the same as model |
 
 ## Simulation settings
 
