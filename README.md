@@ -229,7 +229,7 @@ run, where eight runs shared the cores.
 | ontime | 6 | 16.8 s each |
 | hbm | 3 | 2.6 s |
 | fault body_to_vss (tlp at tt) | 1 | 4.6 s at tt |
-| model (19 characterisation decks, the model and the extracted clamp on the 13 V pulse) | 3 | 37 s for the whole command, 48 s at tt (`signoff sim`, alone) |
+| model (16 characterisation decks, then the model and the extracted clamp on the 13 V pulse) | 3 | 37 s for the whole command, 48 s at tt (`signoff sim`, alone) |
 | fault rbody_short (model) | 3 | about the same as model |
 
 ## Simulation settings
