@@ -471,5 +471,24 @@ tlp_straps --corner ss_hot --at rstrap=1.28``, after ``make crossings``) the pea
 is 3.18 V and the current never reaches 200 mA, against 2.99 V without the
 straps. The on-voltage of the BigFET is highest slow and hot, and the straps add
 0.19 V. Most of the resistance is in the diffusion contacts (185 ohm per cut),
-so more contacts per finger or a wider BigFET would lower it. No attempt has
-been made yet, and the case is on the pending list.
+so more contacts per finger or a wider BigFET would lower it. The contacts of
+each 4 um stripe are already at the kit's pitch, so only more stripes, that is
+more fingers, lower the resistance. Three attempts were run on copies of the
+ss_hot crossing netlist, with fingers added and the strap resistance scaled by
+57 over the new count (tlp_straps bench, ss_hot):
+
+=======  =========  ========  =========
+Fingers  Straps     Peak VDD  Hold VDD
+=======  =========  ========  =========
+57       1.28 ohm   3.18 V    3.18 V
+60       1.21 ohm   3.09 V    3.09 V
+64       1.14 ohm   3.09 V    3.00 V
+70       1.04 ohm   3.10 V    2.89 V
+=======  =========  ========  =========
+
+The hold voltage falls with width, but from 64 fingers on the peak is the
+overshoot before the clamp takes the current, because the wider gate is slower
+to drive, and it stays above 3.0 V. 60 fingers already left only 0.14 V between
+on-voltage and release voltage at ss_cold (hold bench, schematic, above), so
+width alone cannot close the case. It stays on the pending list with the
+design's figure of 3.18 V.
