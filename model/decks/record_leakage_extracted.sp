@@ -1,0 +1,18 @@
+arlclamp record leakage: standby current of the extracted clamp at @SUPPLY@ V, @TEMP@ C
+.include @HEADER@
+.include @NETLIST@
+.temp @TEMP@
+
+* Raise the rail slowly, then let it settle
+Vsource source 0 PWL(0 0 1u @SUPPLY@ 5u @SUPPLY@)
+Rsource source vdd 1
+Cdomain vdd 0 200p
+Vsense vdd clamp 0
+xdut clamp 0 arlclamp
+
+.control
+save v(vdd) i(vsense)
+tran 2n 5u
+meas tran leak avg i(vsense) from=4u to=5u
+.endc
+.end
