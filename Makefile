@@ -11,7 +11,7 @@ JOBS ?= 8
 RUN ?= CI run on a clean clone
 VALUES := build/signoff/arlclamp/spec/values.csv
 
-.PHONY: all netlists layout osdi test signoff check char crossings straps picture plots clean
+.PHONY: all netlists layout osdi test signoff check char crossings straps picture plots records clean
 
 all: netlists layout osdi
 
@@ -114,3 +114,11 @@ plots:
 	$(PYTHON) doc/plots.py $(VALUES) doc --run "$(RUN)"
 	$(PYTHON) doc/tables.py $(VALUES) "$(RUN)" >doc/electrical.rst.new || { rm -f doc/electrical.rst.new; exit 1; }
 	@mv doc/electrical.rst.new doc/electrical.rst
+
+# Records on the model at tt, checked against the extracted clamp (not in CI).
+# A poor agreement is recorded, and only a failed run or an unreadable table stops it.
+RECORDS_BENCH := build/signoff/arlclamp.sim.model/spec/model/tt
+RECORDS_RUN ?= make records on commit $(shell git describe --always --dirty 2>/dev/null || echo unknown)
+records: netlists layout osdi
+	signoff sim signoff/arlclamp.toml model --corner tt
+	$(PYTHON) -m model.records $(RECORDS_BENCH) build/records doc --run "$(RECORDS_RUN)"
