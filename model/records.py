@@ -28,7 +28,8 @@ TLP_CHECKS = [4, 13, -13]
 EDGE_CHECKS = [2, 10, 40]
 LEAKAGE_CHECKS = [(-40, 1.62), (27, 1.8), (85, 1.98)]
 
-# Subsets for the document
+# Names and subsets for the document
+RECORD_NAMES = {"tlp": "TLP", "edge": "Edge", "leakage": "Leakage"}
 TLP_SHOWN = [2, 4, 6, 9, 13, 15, -2, -4, -9, -13, -15]
 TEMPERATURES_SHOWN = [-40, 0, 27, 55, 85]
 
@@ -222,12 +223,22 @@ def plot_pulse(model, extracted, run_name, path, plt):
 
 
 def quantity(value, unit):
-    """A figure with an engineering prefix, three significant digits."""
+    """A figure with an engineering prefix, four significant digits."""
     prefixes = [(1, ""), (1e-3, "m"), (1e-6, "u"), (1e-9, "n"), (1e-12, "p")]
     for scale, prefix in prefixes:
         if abs(value) >= scale:
-            return f"{value / scale:.3g} {prefix}{unit}"
-    return f"{value / 1e-12:.3g} p{unit}"
+            return f"{value / scale:.4g} {prefix}{unit}"
+    return f"{value / 1e-12:.4g} p{unit}"
+
+
+def listing(values, unit):
+    """Numbers as running text, 2, 10 and 40 ns."""
+    words = [f"{value:g}" for value in values]
+    if not words:
+        return None
+    if len(words) == 1:
+        return f"{words[0]} {unit}"
+    return f"{', '.join(words[:-1])} and {words[-1]} {unit}"
 
 
 def table(header, rows, widths):
@@ -248,7 +259,8 @@ def document(results, run_name, corner, path):
     lines += ["The records below are too long for CI, so they are run on the Verilog-A model with",
               f"``make records``. The model's parameters and the kit's models are those of the model",
               f"bench at {corner} (``signoff sim signoff/arlclamp.toml model --corner {corner}``),",
-              "and each record is checked against the extracted clamp at three points.", ""]
+              "and each record is checked at three points against the extracted clamp of the same",
+              "bench run.", ""]
 
     lines += ["TLP I-V", "~~~~~~~", "",
               "Each pulse has 2 ns edges and a 100 ns flat top from a 50 ohm source into the clamp",
@@ -271,11 +283,11 @@ def document(results, run_name, corner, path):
                   f"its mis-trigger threshold is faster than {RISE_TIMES[0]} ns.", ""]
     else:
         lines += [f"The slowest rise time at which the model conducts is {edge_threshold} ns.", ""]
-    extracted = [(row[1], row[5]) for row in results["checks"] if row[0] == "edge"]
-    conducting = [point for point, peak in extracted if peak > limit]
-    quiet = [point for point, peak in extracted if peak <= limit]
-    lines += [f"The extracted clamp conducts at {', '.join(conducting) or 'no checked rise time'} and stays",
-              f"below {limit * 1e3:g} mA at {', '.join(quiet) or 'no checked rise time'}.", ""]
+    extracted = dict(results["edge_extracted"])
+    conducting = listing([rise for rise in EDGE_CHECKS if extracted[rise] > limit], "ns")
+    quiet = listing([rise for rise in EDGE_CHECKS if extracted[rise] <= limit], "ns")
+    lines += [f"Of the checked rise times, the extracted clamp conducts at {conducting or 'none'} and stays",
+              f"below {limit * 1e3:g} mA at {quiet or 'none'}.", ""]
 
     lines += ["Leakage", "~~~~~~~", "",
               "The rail is raised over 1 us and the current is averaged from 4 to 5 us.", ""]
@@ -289,7 +301,7 @@ def document(results, run_name, corner, path):
               "The difference is the model's figure less the extracted one, in % of the extracted",
               "figure. A point that misses is kept in the table.", ""]
     lines += table(["Record", "Point", "Figure", "Model", "Extracted", "Difference (%)"],
-                   [[row[0], row[1], row[2], quantity(row[4], row[3]), quantity(row[5], row[3]), f"{row[6]:+.1f}"]
+                   [[RECORD_NAMES[row[0]], row[1], row[2], quantity(row[4], row[3]), quantity(row[5], row[3]), f"{row[6]:+.1f}"]
                     for row in results["checks"]], [12, 20, 20, 16, 16, 16])
     lines += [".. figure:: record_pulse.png", "   :width: 600", "",
               f"   The model bench's 13 V pulse on the model and on the extracted clamp ({run_name}, {corner}).", ""]
@@ -335,7 +347,7 @@ def main(argv=None):
         for level in TLP_LEVELS:
             voltage, current = records.tlp("model", level)
             tlp.append((level, voltage, current))
-            print(f"tlp model {level:+d} V: clamp {voltage:.4f} V, {current * 1e3:.3f} mA", flush=True)
+            print(f"tlp model {level:+d} V: clamp {voltage:.4f} V, {quantity(current, 'A')}", flush=True)
         write_csv(os.path.join(directory, "tlp_iv.csv"), ["source_v", "clamp_v", "clamp_a"],
                   [(level, f"{v:.6g}", f"{i:.6g}") for level, v, i in tlp])
 
@@ -375,8 +387,9 @@ def main(argv=None):
             checks.append(("tlp", f"{level:+d} V", "clamp voltage", "V", tlp_by_level[level][0], voltage))
             checks.append(("tlp", f"{level:+d} V", "clamp current", "A", tlp_by_level[level][1], current))
         edge_by_rise = dict(edge)
-        for rise in EDGE_CHECKS:
-            checks.append(("edge", f"{rise} ns", "peak current", "A", edge_by_rise[rise], records.edge("extracted", rise)))
+        edge_extracted = [(rise, records.edge("extracted", rise)) for rise in EDGE_CHECKS]
+        for rise, peak in edge_extracted:
+            checks.append(("edge", f"{rise} ns", "peak current", "A", edge_by_rise[rise], peak))
         leakage_by_point = {(t, v): i for t, v, i in leakage}
         for temperature, supply in LEAKAGE_CHECKS:
             current = records.leakage_extracted(temperature, supply)
@@ -399,7 +412,7 @@ def main(argv=None):
         plot_pulse(model, extracted, run_name, os.path.join(args.doc, "record_pulse.png"), plt)
         for name in ("record_tlp_iv.png", "record_leakage.png", "record_pulse.png"):
             print(f"records: wrote {os.path.join(args.doc, name)}", flush=True)
-        document({"tlp": tlp, "edge": edge, "threshold": edge_threshold, "limit": limit,
+        document({"tlp": tlp, "edge": edge, "threshold": edge_threshold, "limit": limit, "edge_extracted": edge_extracted,
                   "leakage": leakage, "checks": checks}, args.run, corner, os.path.join(args.doc, "records.rst"))
     except (SimulationError, OSError) as error:
         print(f"records: error: {error}", file=sys.stderr)
