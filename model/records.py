@@ -191,6 +191,7 @@ def plot_leakage(leakage, checks, run_name, path, plt, ticker):
     for temperature, supply, value in checks:
         axes.semilogy([temperature], [value * 1e9], "s", color=colours[supply], markersize=6, fillstyle="none")
     axes.plot([], [], "s", color="black", fillstyle="none", label="extracted")
+    axes.yaxis.set_major_locator(ticker.LogLocator(subs=(1.0, 2.0, 5.0)))
     axes.yaxis.set_major_formatter(ticker.FormatStrFormatter("%g"))
     axes.yaxis.set_minor_formatter(ticker.NullFormatter())
     axes.set_xlabel("Temperature (C)")
