@@ -179,6 +179,7 @@ Run the main bench alone, the 13 V pulse at the typical corner:
 | `make crossings` | every bench once at the crossing corners, into `doc/crossings.rst` |
 | `make picture` | `doc/layout.png` from the layout |
 | `make plots` | the datasheet's table `doc/electrical.rst` and its peak current plots from the last sign-off run, named by `RUN` (needs `requirements-doc.txt`) |
+| `make records` | the model bench at tt, then the model's TLP I-V, supply ramp threshold and leakage against temperature, each checked at three points on the extracted clamp, into `build/records/`, `doc/records.rst` and its plots (about 2.5 minutes, needs `requirements-doc.txt`) |
 
 ## Layout of the project
 
