@@ -96,8 +96,9 @@ module arlclamp_model(vdd, vss);
         I(body, junction) <+ V(body, junction) / rsj;
         I(junction, vss) <+ isj * (limexp((V(junction, vss) - rsrc * id) / (nj * ut)) - 1);
 
-        // Reverse diode with its series resistance
-        I(vss, reverse) <+ isr * (limexp(V(vss, reverse) / (nr * ut)) - 1);
+        // Reverse diode with its series resistance, forward only, because its
+        // reverse leakage is part of the standby fit below
+        I(vss, reverse) <+ isr * max(limexp(V(vss, reverse) / (nr * ut)) - 1, 0);
         I(reverse, vdd) <+ V(reverse, vdd) / rrev;
 
         // Standby leakage against supply and temperature

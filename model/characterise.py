@@ -101,7 +101,15 @@ class Characterisation:
             raise fit.FitError(f"capacitance not positive: cc {cc:g} F, cb {cb:g} F")
         self.parameters["cc"] = cc + wires.get(frozenset({"vdd", "body"}), 0.0)
         self.parameters["cb"] = cb + wires.get(frozenset({"vss", "body"}), 0.0) + wires.get(frozenset({"gate", "body"}), 0.0)
-        self.parameters["cd"] = wires.get(frozenset({"vdd", "vss"}), 0.0) + wires.get(frozenset({"vdd", "gate"}), 0.0)
+
+        # Take the rest of the rail's load, beyond the coupling, from a slow ramp
+        time, vdd, current = self.simulate("supply", ["time", "v(vdd)", "i(vdd)"])
+        total = -charge(time, vdd, current, level=2.0) / 2.0
+        if total <= cc:
+            raise fit.FitError(f"the rail's load {total:g} F is not above the coupling {cc:g} F")
+        self.parameters["cd"] = (total - cc + wires.get(frozenset({"vdd", "vss"}), 0.0)
+                                 + wires.get(frozenset({"vdd", "gate"}), 0.0))
+        self.figures["rail_load_ff"] = total * 1e15
         self.figures["coupling_leaves_ff"] = cc * 1e15
 
     # Rbody and Mnd
