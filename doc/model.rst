@@ -15,9 +15,11 @@ The model has five parts.
      - Equation
      - Parameters
    * - Body node
-     - ``Cc`` from VDD to the body and ``Cb`` to VSS, discharged by ``Rbody``
-       and Mnd's square law ``knd (Vb - vtnd)^2``, smoothed at threshold
-     - cc, cb, rbody, knd, vtnd
+     - a junction ``cc / (1 + V / vjc)^mjc`` and the extracted overlap ``ccw``
+       from VDD to the body, ``cb`` from the body to VSS, discharged by
+       ``Rbody`` and Mnd's square law ``knd (Vb - vtnd)^2``, smoothed at
+       threshold
+     - cc, vjc, mjc, ccw, cb, rbody, knd, vtnd
    * - Controlling stage
      - the gate follows ``ghigh VDD / (1 + exp(-(Vb - vth) / vslope))`` with a
        first-order lag ``tau``
@@ -32,11 +34,16 @@ The model has five parts.
        body-to-source junction (``isj``, ``nj``, series ``rsj``), whose forward
        bias the channel current lowers by ``rsrc Id``
      - aimp, bimp, isj, nj, rsj, rsrc
+   * - Rail
+     - the rest of the rail's load to VSS, a junction ``cd`` (``vjd``,
+       ``mjd``) and the extracted ``cdw``
+     - cd, vjd, mjd, cdw
    * - Reverse and leakage
      - a diode from VSS to VDD with a series resistance for every path that
        conducts with VDD below VSS, and a standby current ``gleak VDD + ileak
-       exp((VDD - 1.8) / vleak) exp((T - 27) / tleak)``
-     - isr, nr, rrev, gleak, ileak, vleak, tleak
+       exp((VDD - 1.8) / vleak) exp(kleak1 dT + kleak2 dT^2)``, with dT the
+       temperature above 27 C
+     - isr, nr, rrev, gleak, ileak, vleak, kleak1, kleak2
 
 Because the hold comes from the same balance as in the transistors, body
 current against the junction and Rbody, the model releases below the same
@@ -53,12 +60,15 @@ through the corner's header:
 
    * - Deck
      - What is fitted
-   * - ``coupling``, ``body``
-     - ``cc`` as the charge that a 0 to 2 V ramp on VDD pushes into the held body
-       (coupling diodes and the BigFET's drain junction), ``cb`` from a 0 to
-       0.5 V ramp of the body with VDD following it. The extracted capacitors
-       from VDD to the body (the tub overlap) and from the body to VSS and to
-       the gate are added from the extracted netlist.
+   * - ``coupling``, ``body``, ``supply``
+     - ``cc``, ``vjc`` and ``mjc`` from the charge that a 0 to 3 V ramp on VDD
+       pushes into the held body (coupling diodes and the BigFET's drain
+       junction), ``cb`` from a 0 to 0.5 V ramp of the body with VDD following
+       it, and ``cd``, ``vjd`` and ``mjd`` from the rest of the charge that a
+       0 to 2 V ramp draws into every leaf with the body held. The extracted
+       capacitors from VDD to the body (the tub overlap), from VDD to VSS and
+       the gate, and from the body to VSS and the gate are taken from the
+       extracted netlist.
    * - ``discharge``
      - ``rbody`` below 0.25 V, then Mnd's square law
    * - ``junction``

@@ -9,7 +9,10 @@ module arlclamp_model(vdd, vss);
     electrical body, junction, gate, reverse;
 
     // Coupling and body discharge
-    parameter real cc = 1e-12 from (0:inf);
+    parameter real cc = 1e-12 from [0:inf);
+    parameter real vjc = 0.7 from (0:inf);
+    parameter real mjc = 0.4 from [0:1);
+    parameter real ccw = 0.0 from [0:inf);
     parameter real cb = 1e-13 from [0:inf);
     parameter real rbody = 4e3 from (0:inf);
     parameter real knd = 1e-5 from [0:inf);
@@ -35,6 +38,9 @@ module arlclamp_model(vdd, vss);
     parameter real lambda = 0.05 from [0:inf);
     parameter real vsmooth = 0.0258 from (0:inf);
     parameter real cd = 1e-12 from [0:inf);
+    parameter real vjd = 0.7 from (0:inf);
+    parameter real mjd = 0.4 from [0:1);
+    parameter real cdw = 0.0 from [0:inf);
 
     // Body current
     parameter real aimp = 1.0 from [0:inf);
@@ -49,11 +55,25 @@ module arlclamp_model(vdd, vss);
     parameter real gleak = 1e-9 from [0:inf);
     parameter real ileak = 1e-9 from [0:inf);
     parameter real vleak = 0.5 from (0:inf);
-    parameter real tleak = 15.0 from (0:inf);
+    parameter real kleak1 = 0.06;
+    parameter real kleak2 = 0.0;
     parameter real tnomleak = 27.0;
     parameter real vnomleak = 1.8;
 
-    real vd, vb, vg, ut, vov, vtb, vsat, id, isub, target, x;
+    real vd, vb, vg, ut, vov, vtb, vsat, id, isub, target, x, dt;
+
+    // Junction charge at reverse bias v, continued linearly past half of vj forward
+    analog function real junction_charge;
+        input v, c0, vj, m;
+        real v, c0, vj, m, knee;
+        begin
+            knee = -0.5 * vj;
+            if (v > knee)
+                junction_charge = c0 * vj / (1 - m) * (pow(1 + v / vj, 1 - m) - 1);
+            else
+                junction_charge = c0 * vj / (1 - m) * (pow(0.5, 1 - m) - 1) + c0 * pow(0.5, -m) * (v - knee);
+        end
+    endfunction
 
     // Smooth ramp max(x, 0), safe for large x
     analog function real softplus;
@@ -69,7 +89,7 @@ module arlclamp_model(vdd, vss);
         ut = $vt;
 
         // Coupling into the body and its discharge
-        I(vdd, body) <+ ddt(cc * V(vdd, body));
+        I(vdd, body) <+ ddt(junction_charge(V(vdd, body), cc, vjc, mjc) + ccw * V(vdd, body));
         I(body, vss) <+ ddt(cb * vb);
         I(body, vss) <+ vb / rbody;
         I(body, vss) <+ knd * pow(2 * ut * softplus((vb - vtnd) / (2 * ut)), 2);
@@ -85,7 +105,7 @@ module arlclamp_model(vdd, vss);
         vsat = ksat * vov + vsat0;
         id = kfet * vov * vov / (vov + vcrit) * tanh(max(vd, 0) / vsat) * (1 + lambda * max(vd, 0));
         I(vdd, vss) <+ id;
-        I(vdd, vss) <+ ddt(cd * vd);
+        I(vdd, vss) <+ ddt(junction_charge(vd, cd, vjd, mjd) + cdw * vd);
 
         // Impact-ionisation body current that holds the latch
         isub = id * aimp * limexp(-bimp / max(vd, 0.1));
@@ -103,7 +123,7 @@ module arlclamp_model(vdd, vss);
 
         // Standby leakage against supply and temperature
         I(vdd, vss) <+ gleak * vd;
-        I(vdd, vss) <+ ileak * limexp((vd - vnomleak) / vleak) * limexp(($temperature - 273.15 - tnomleak) / tleak)
-                       * tanh(vd / 0.1);
+        dt = $temperature - 273.15 - tnomleak;
+        I(vdd, vss) <+ ileak * limexp((vd - vnomleak) / vleak) * limexp(kleak1 * dt + kleak2 * dt * dt) * tanh(vd / 0.1);
     end
 endmodule

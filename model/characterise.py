@@ -69,9 +69,38 @@ def wire_capacitance(netlist, cell="arlclamp"):
     return pairs
 
 
+def accumulate(time, current):
+    """Charge delivered by a current from the start of a record."""
+    return np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))])
+
+
+def junction_charge(voltage, c0, vj, m):
+    return c0 * vj / (1 - m) * ((1 + voltage / vj) ** (1 - m) - 1)
+
+
+def junction_fit(voltage, charge_curve):
+    """Zero-bias capacitance, built-in voltage and grading of a charge curve."""
+    voltage, charge_curve = np.asarray(voltage, dtype=float), np.asarray(charge_curve, dtype=float)
+    if voltage.max() <= 0.5 or charge_curve[-1] <= 0:
+        raise fit.FitError("the charge curve does not rise over half a volt")
+    scale = float(np.max(np.abs(charge_curve)))
+
+    def residual(p):
+        if not 0 <= p[2] < 0.95:
+            return np.full(voltage.size, 1e3)
+        return (junction_charge(voltage, math.exp(p[0]), math.exp(p[1]), p[2]) - charge_curve) / scale
+
+    start = [math.log(charge_curve[-1] / voltage.max()), math.log(0.7), 0.4]
+    p, _ = fit.levenberg_marquardt(residual, start)
+    worst = float(np.max(np.abs(residual(p))))
+    if worst > 0.05:
+        raise fit.FitError(f"the junction charge fits only within {100 * worst:.1f} %")
+    return math.exp(p[0]), math.exp(p[1]), p[2]
+
+
 def charge(time, voltage, current, level):
     """Charge that a source delivered until its voltage reached level."""
-    accumulated = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))])
+    accumulated = accumulate(time, current)
     if not voltage[0] <= level <= voltage.max():
         raise fit.FitError(f"the ramp does not reach {level:g} V")
     return float(np.interp(level, voltage, accumulated))
@@ -92,25 +121,24 @@ class Characterisation:
     # Coupling from VDD into the body, and the body's load to VSS
     def coupling(self, wires):
         time, vdd, current = self.simulate("coupling", ["time", "v(vdd)", "i(vbody)"])
-        level = 2.0
-        cc = charge(time, vdd, current, level) / level
+        coupling = accumulate(time, current)
+        cc, vjc, mjc = junction_fit(vdd, coupling)
         time, body, current = self.simulate("body", ["time", "v(body)", "i(vbody)"])
         level = 0.5
         cb = -charge(time, body, current, level) / level
-        if cc <= 0 or cb <= 0:
-            raise fit.FitError(f"capacitance not positive: cc {cc:g} F, cb {cb:g} F")
-        self.parameters["cc"] = cc + wires.get(frozenset({"vdd", "body"}), 0.0)
+        if cb <= 0:
+            raise fit.FitError(f"the body's load to VSS is not positive: {cb:g} F")
+        self.parameters.update(cc=cc, vjc=vjc, mjc=mjc, ccw=wires.get(frozenset({"vdd", "body"}), 0.0))
         self.parameters["cb"] = cb + wires.get(frozenset({"vss", "body"}), 0.0) + wires.get(frozenset({"gate", "body"}), 0.0)
-
-        # Take the rest of the rail's load, beyond the coupling, from a slow ramp
-        time, vdd, current = self.simulate("supply", ["time", "v(vdd)", "i(vdd)"])
-        total = -charge(time, vdd, current, level=2.0) / 2.0
-        if total <= cc:
-            raise fit.FitError(f"the rail's load {total:g} F is not above the coupling {cc:g} F")
-        self.parameters["cd"] = (total - cc + wires.get(frozenset({"vdd", "vss"}), 0.0)
-                                 + wires.get(frozenset({"vdd", "gate"}), 0.0))
-        self.figures["rail_load_ff"] = total * 1e15
         self.figures["coupling_leaves_ff"] = cc * 1e15
+
+        # Take the rest of the rail's load, beyond the coupling, with the body held
+        time, vdd, current, body_current = self.simulate("supply", ["time", "v(vdd)", "i(vdd)", "i(vbody)"])
+        rest = -accumulate(time, current) - accumulate(time, body_current)
+        cd, vjd, mjd = junction_fit(vdd, rest)
+        self.parameters.update(cd=cd, vjd=vjd, mjd=mjd, cdw=wires.get(frozenset({"vdd", "vss"}), 0.0)
+                               + wires.get(frozenset({"vdd", "gate"}), 0.0))
+        self.figures["rail_rest_ff"] = cd * 1e15
 
     # Rbody and Mnd
     def discharge(self):
@@ -271,17 +299,18 @@ class Characterisation:
             raise fit.FitError("a standby current is not positive")
 
         def model(p, v, t):
-            return math.exp(p[0]) * v + math.exp(p[1]) * np.exp((v - 1.8) / p[2]) * np.exp((t - 27.0) / p[3])
+            dt = t - 27.0
+            return math.exp(p[0]) * v + math.exp(p[1]) * np.exp((v - 1.8) / p[2]) * np.exp(p[3] * dt + p[4] * dt * dt)
 
         def residual(p):
-            if p[2] <= 0 or p[3] <= 0:
+            if p[2] <= 0:
                 return np.full(current.size, 1e3)
             return np.log(model(p, supply, temperature) / current)
 
         lowest = current.min()
-        start = [math.log(0.5 * lowest / 1.8), math.log(float(np.median(current))), 0.5, 20.0]
+        start = [math.log(0.1 * lowest / 1.8), math.log(float(np.median(current))), 0.5, 0.06, 0.0]
         p, _ = fit.levenberg_marquardt(residual, start, iterations=400)
-        self.parameters.update(gleak=math.exp(p[0]), ileak=math.exp(p[1]), vleak=p[2], tleak=p[3])
+        self.parameters.update(gleak=math.exp(p[0]), ileak=math.exp(p[1]), vleak=p[2], kleak1=p[3], kleak2=p[4])
         self.figures["leakage_fit_max_pct"] = 100 * float(np.max(np.abs(np.expm1(residual(p)))))
         self.leakage_points = points
 

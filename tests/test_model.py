@@ -203,3 +203,19 @@ def test_agreement_without_a_figure_fails(tmp_path):
         table(str(tmp_path), "CI run")
     with pytest.raises(AgreementError, match="cannot read"):
         table(str(tmp_path / "missing"), "CI run")
+
+
+def test_junction_fit_recovers_a_graded_junction():
+    from model.characterise import junction_charge, junction_fit
+    voltage = np.linspace(0, 3, 61)
+    c0, vj, m = junction_fit(voltage, junction_charge(voltage, 6.5e-13, 0.73, 0.45))
+    assert c0 == pytest.approx(6.5e-13, rel=1e-3)
+    assert vj == pytest.approx(0.73, rel=1e-2)
+    assert m == pytest.approx(0.45, rel=1e-2)
+
+
+def test_junction_fit_rejects_a_falling_charge():
+    from model.characterise import junction_fit
+    voltage = np.linspace(0, 3, 31)
+    with pytest.raises(fit.FitError):
+        junction_fit(voltage, -1e-13 * voltage)

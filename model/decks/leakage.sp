@@ -7,6 +7,10 @@ model leakage: standby current of the leaves at three supplies
 .include @ROOT@/build/reverse.spice
 .temp @TEMP@
 
+* Return gmin to the ngspice default, so that the standby current is the
+* junctions' own and not the sign-off gmin across each of them
+.options gmin=1e-12
+
 * Raise each rail slowly, so that nothing triggers, then let the nodes settle
 @CLAMPS@
 .tran 10n 6u

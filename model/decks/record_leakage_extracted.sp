@@ -3,6 +3,10 @@ arlclamp record leakage: standby current of the extracted clamp at @SUPPLY@ V, @
 .include @NETLIST@
 .temp @TEMP@
 
+* Return gmin to the ngspice default, so that the standby current is the
+* junctions' own and not the sign-off gmin across each of them
+.options gmin=1e-12
+
 * Raise the rail slowly, then let it settle
 Vsource source 0 PWL(0 0 1u @SUPPLY@ 5u @SUPPLY@)
 Rsource source vdd 1

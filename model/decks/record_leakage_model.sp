@@ -3,6 +3,9 @@ arlclamp record leakage: standby current of the Verilog-A model at @TEMP@ C
 .include @PARAMETERS@
 .temp @TEMP@
 
+* Use the ngspice default gmin, as the model's leakage fit does
+.options gmin=1e-12
+
 * Raise each rail slowly, then let it settle
 @CLAMPS@
 

@@ -1,4 +1,4 @@
-model supply: charge that a slow VDD ramp draws into the leaves at rest
+model supply: charge that a VDD ramp draws into the leaves at rest
 .include @HEADER@
 .include @ROOT@/build/bigfet.spice
 .include @ROOT@/build/coupling.spice
@@ -6,8 +6,9 @@ model supply: charge that a slow VDD ramp draws into the leaves at rest
 .include @ROOT@/build/discharge.spice
 .include @ROOT@/build/reverse.spice
 
-* Ramp too slowly to lift the body, so only the rail's own load charges
+* Hold the body, so that its current is the coupling and the rest is the rail's own load
 Vdd vdd 0 PWL(0 0 40n 2)
+Vbody body 0 0
 xbigfet vdd gate 0 body bigfet
 xcoupling vdd body coupling
 xcontrol vdd body gate 0 control
@@ -18,6 +19,6 @@ xreverse vdd 0 reverse
 set wr_singlescale
 set wr_vecnames
 tran 50p 40n
-wrdata supply.dat v(vdd) i(vdd)
+wrdata supply.dat v(vdd) i(vdd) i(vbody)
 .endc
 .end
