@@ -497,32 +497,36 @@ Model records: standby current counted twice
 --------------------------------------------
 
 ``make records`` at tt checks the model's standby current against the
-extracted clamp of the model bench at three points. The model gave 21.7 nA at
--40 C and 1.62 V, 24.5 nA at 27 C and 1.8 V and 128 nA at 85 C and 1.98 V,
-against 11.8, 15.8 and 116 nA extracted. Below about 20 C the model's current
-hardly moves with temperature or supply.
+extracted clamp of the model bench at three points. The first model gave
+21.7 nA at -40 C and 1.62 V, 24.5 nA at 27 C and 1.8 V and 128 nA at 85 C and
+1.98 V, against 11.8, 15.8 and 116 nA extracted, and below about 20 C its
+current hardly moved with temperature or supply.
 
-The model's reverse diode carries its fitted saturation current in standby,
-where VDD reverse biases it (isr is 20.3 nA at tt, with nr at 2.5). That fit is
+The model's reverse diode carried its fitted saturation current in standby,
+where VDD reverse biases it (isr was 20.3 nA at tt, with nr at 2.5). That fit is
 made on the reversed current from 1 mA upward and means nothing at reverse
-bias. The leakage fit (gleak, ileak) is taken from the leaves with the reverse
-diode in place, so it already holds that diode's real leakage. In a copy of the
-model compiled outside the project, with the reverse diode limited to forward
-bias (``isr * max(limexp(V(vss, reverse) / (nr * ut)) - 1, 0)`` in place of
-``isr * (limexp(V(vss, reverse) / (nr * ut)) - 1)``), the records' leakage
-decks at tt gave 1.45, 4.26 and 108 nA at the three points. That is within 4 %
-of the leaves' own figures in the bench's fit (1.46, 4.24 and 104 nA). The
-change is not in model/arlclamp.va yet, so the records still show the doubled
-current.
+bias, and the leakage fit already holds that diode's real leakage. The reverse
+diode is now limited to forward bias.
 
-The rest of the gap at 27 C (4.26 against 15.8 nA) lies between the leaves,
-which the model is fitted to, and the extracted clamp. With the default gmin
-the extracted clamp leaks 2.75 nA at tt (leakage_gmin bench), so most of the
-15.8 nA is the configuration's gmin across the extracted clamp's junctions.
+The extracted figures carried the configuration's gmin of 1e-10 S across each
+of the 57 fingers' junctions, where the leaves have one device. The leakage
+decks of the model bench and of the records now return gmin to the ngspice
+default of 1e-12 S, as the leakage_gmin bench does, and the temperature law has
+a square term, because one exponential missed the three temperatures by 23 %.
+``make records`` at tt then gives 2.62 nA against 2.75 nA at 27 C and 1.8 V and
+112 nA against 102 nA at 85 C and 1.98 V. At -40 C and 1.62 V the model gives
+18.7 pA against 122 pA, and even the default gmin across the extracted
+junctions (about 70 of them at 1.62 V) accounts for most of that.
 
-The model's current on the slower supply ramps is low by about a third (173
-against 254 uA at 10 ns, 44.3 against 70.8 uA at 40 ns), about 0.88 pF of
-charging capacitance against 1.3 to 1.4 pF extracted. The model's reverse
-diode has no junction capacitance. The reverse leaf alone (schematic, tt) drew
-6.4 uA halfway up the 40 ns ramp, about 0.13 pF, so it explains only part
-of the gap. The rest was not traced.
+Model records: slow ramps draw too little
+-----------------------------------------
+
+The first model drew 173 uA against 254 uA on the 10 ns ramp and 44.3 against
+70.8 uA on the 40 ns ramp (``make records``, tt), about 0.88 pF of charging
+capacitance against 1.3 to 1.4 pF extracted. It had a constant coupling
+capacitance, taken as the average over 0 to 2 V, and no other rail load but the
+extracted VDD-to-VSS overlap. The coupling and the rest of the rail's load are
+now graded junctions, fitted to the charge of a ramp on the leaves (``cc`` is
+647 fF at 0 V against 457 fF averaged, at tt). The model then draws 209 against
+254 uA at 10 ns and 58.6 against 70.8 uA at 40 ns, still 17 % low. The rest of
+the gap was not traced. The 2 ns edge, which fires both, agrees within 8 %.
