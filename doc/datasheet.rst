@@ -370,6 +370,10 @@ The following was run.
    * - ``make straps``
      - strap and contact resistance from the drawn cuts, and the 13 V pulse
        through it at tt, ss_cold and ff_hot
+   * - ``make records``
+     - the model's TLP I-V from 2 to 15 V in both polarities, its mis-trigger
+       threshold against rise time and its leakage from -40 to 85 C at tt, each
+       checked against the extracted clamp at three points
    * - ``make crossings``
      - every bench once on the extracted clamp at ss 85 C 1.62 V, ff -40 C
        1.98 V, ff 85 C 1.62 V, tt with passives low and high, and ff_hot with
