@@ -208,11 +208,10 @@ model_agreement fails (13.0 V against 2.59 V at ss_cold, model bench).
 
 ## Run time
 
-The whole CI run on a clean clone took 204 s with `-j 8` on 8 cores, 174 s of
-it in the 67 simulations of the extracted clamp. A second run on a clean clone,
-after the last changes to the documents and the pending list, took 165 s and
-gave the same figures. Each bench's ngspice time at ff_hot is from the first
-run, where eight runs shared the cores.
+The whole CI run on a clean clone of commit 9594915, with the model bench and
+its fault, took 191 s with `-j 8` on 8 cores (3 min 13 s with the setup). The
+bench times at ff_hot below are from an earlier CI run without the model, where
+eight runs shared the cores, and the model bench's from `signoff sim` alone.
 
 | Bench | Runs in CI | Time at ff_hot |
 |---|---|---|
@@ -230,8 +229,8 @@ run, where eight runs shared the cores.
 | ontime | 6 | 16.8 s each |
 | hbm | 3 | 2.6 s |
 | fault body_to_vss (tlp at tt) | 1 | 4.6 s at tt |
-| model (16 characterisation decks, then the model and the extracted clamp on the 13 V pulse) | 3 | 37 s for the whole command, 48 s at tt (`signoff sim`, alone) |
-| fault rbody_short (model) | 3 | about the same as model |
+| model (17 characterisation decks, then the model and the extracted clamp on the 13 V pulse) | 3 | 26 s for the whole command |
+| fault rbody_short (model) | 3 | 38 s for the three runs in the CI run |
 
 ## Simulation settings
 
