@@ -69,6 +69,17 @@ row). After a run, `build/signoff/arlclamp/spec/table.md` holds the same table.
 | Current below 10 uA after a 4 V event ends, 2 and 10 ns flat (ontime) | at most 20 ns | 4.49 ns | 3.39 ns | 6.44 ns | 6.44 ns, ff_hot | ontime |
 | VDD 1.5 us into 300 V, 100 pF, 1.5 kohm, stretch (hbm_end) | at most 3.0 V | 7.56 V | 8.34 V | 3.46 V | 8.34 V, ss_cold | hbm |
 
+The model bench (`python3 -m model.bench`) characterises the leaf schematics at
+each corner, fits the Verilog-A model's parameters, and runs the model and the
+extracted clamp on the 13 V pulse. The model peaks at 2.726, 2.639 and 2.811 V
+against 2.638, 2.592 and 2.733 V extracted at tt, ss_cold and ff_hot. `make
+records` uses the model at tt for the TLP I-V, the supply-ramp threshold and the
+leakage against temperature (`doc/records.rst`). Each record is checked against
+the extracted clamp at three points. The TLP points agree within 4.3 % and the
+2 ns edge within 8 %, while the model draws 17 % too little on the 10 and 40 ns
+ramps, and its leakage is 6.5 times lower at -40 C, where the extracted figure
+is mostly the simulator's gmin (`doc/failures.rst`).
+
 One row is not met and stands on the pending list. stress_low is out of reach
 by the floor of the hold after three recorded attempts (`doc/failures.rst`). At 9 V the stress bench gives 2.54,
 2.67 and 2.39 V. The stretch row hbm_end is unmet at every corner, and the hbm
@@ -204,7 +215,7 @@ on the extracted clamp in the CI run. The planted fault
 `tests/faults/rbody_short.patch` types Rbody a decade short in the discharge
 leaf's schematic. The layout and every row on the extracted clamp are
 unchanged, but the model fitted from the leaves no longer triggers, and
-model_agreement fails (13.0 V against 2.59 V at ss_cold, model bench).
+model_agreement fails by 136 to 398 % over the three corners in the CI run.
 
 ## Run time
 
