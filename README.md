@@ -75,10 +75,12 @@ extracted clamp on the 13 V pulse. The model peaks at 2.726, 2.639 and 2.811 V
 against 2.638, 2.592 and 2.733 V extracted at tt, ss_cold and ff_hot. `make
 records` uses the model at tt for the TLP I-V, the supply-ramp threshold and the
 leakage against temperature (`doc/records.rst`). Each record is checked against
-the extracted clamp at three points. The TLP points agree within 4.3 % and the
-2 ns edge within 8 %, while the model draws 17 % too little on the 10 and 40 ns
-ramps, and its leakage is 6.5 times lower at -40 C, where the extracted figure
-is mostly the simulator's gmin (`doc/failures.rst`).
+the extracted clamp at three points. At 13 V and -13 V the TLP voltage and
+current agree within 4.3 %, and at 4 V, where the clamp stays off, the current
+of 330 nA is 26 % high. The 2 ns edge agrees within 8 %, but the model draws
+17 % too little on the 10 and 40 ns ramps. The leakage agrees within 10 % at
+27 C and 85 C and is 6.5 times lower at -40 C, where the extracted figure is
+mostly the simulator's gmin (`doc/failures.rst`).
 
 One row is not met and stands on the pending list. stress_low is out of reach
 by the floor of the hold after three recorded attempts (`doc/failures.rst`). At 9 V the stress bench gives 2.54,
