@@ -1,8 +1,9 @@
 """Model agreement table from a sign-off run."""
 
 import os
-import re
 import sys
+
+from model.simulate import SimulationError, measures
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 FIGURES = ["vdd_peak_extracted_v", "vdd_peak_model_v", "vdd_peak_error_pct", "bigfet_fit_rms_pct",
@@ -14,21 +15,12 @@ class AgreementError(Exception):
 
 
 def read_figures(path):
+    if not os.path.isfile(path):
+        raise AgreementError(f"{path}: cannot read (no such file)")
     try:
-        with open(path, encoding="utf-8") as stream:
-            text = stream.read()
-    except OSError as error:
-        raise AgreementError(f"{path}: cannot read ({error.strerror})") from None
-    figures = {}
-    for name in FIGURES:
-        found = re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE)
-        if not found:
-            raise AgreementError(f"{path}: no figure {name}")
-        try:
-            figures[name] = float(found[-1])
-        except ValueError:
-            raise AgreementError(f"{path}: {name} is not a number: {found[-1]}") from None
-    return figures
+        return measures(path, FIGURES)
+    except SimulationError as error:
+        raise AgreementError(str(error)) from None
 
 
 def table(folder, run):
