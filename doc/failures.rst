@@ -528,5 +528,10 @@ capacitance, taken as the average over 0 to 2 V, and no other rail load but the
 extracted VDD-to-VSS overlap. The coupling and the rest of the rail's load are
 now graded junctions, fitted to the charge of a ramp on the leaves (``cc`` is
 647 fF at 0 V against 457 fF averaged, at tt). The model then draws 209 against
-254 uA at 10 ns and 58.6 against 70.8 uA at 40 ns, still 17 % low. The rest of
-the gap was not traced. The 2 ns edge, which fires both, agrees within 8 %.
+254 uA at 10 ns and 58.6 against 70.8 uA at 40 ns, still 17 % low. On the 40 ns
+ramp the extracted clamp peaks 10 ns in, at 0.5 V, while the model's current is
+flatter. The leaf schematics with the extracted capacitors added by hand, on the
+same deck at tt, peak at 70.6 uA near 0.6 V, so the gap lies in the model's
+form and not in the extraction. The rest of the rail's load has a bump between
+about 0.3 and 1 V that a graded junction cannot follow, and its source was not
+found. The 2 ns edge, which fires both, agrees within 8 %.
