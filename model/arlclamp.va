@@ -45,6 +45,7 @@ module arlclamp_model(vdd, vss);
     // Body current
     parameter real aimp = 1.0 from [0:inf);
     parameter real bimp = 10.0 from [0:inf);
+    parameter real kimp = 0.3 from [0:inf);
 
     // Reverse diode
     parameter real isr = 1e-14 from (0:inf);
@@ -60,7 +61,7 @@ module arlclamp_model(vdd, vss);
     parameter real tnomleak = 27.0;
     parameter real vnomleak = 1.8;
 
-    real vd, vb, vg, ut, vov, vtb, vsat, id, isub, target, x, dt;
+    real vd, vb, vg, ut, vov, vtb, vsat, id, excess, isub, target, x, dt;
 
     // Junction charge at reverse bias v, continued linearly past half of vj forward
     analog function real junction_charge;
@@ -107,8 +108,10 @@ module arlclamp_model(vdd, vss);
         I(vdd, vss) <+ id;
         I(vdd, vss) <+ ddt(junction_charge(vd, cd, vjd, mjd) + cdw * vd);
 
-        // Impact-ionisation body current that holds the latch
-        isub = id * aimp * limexp(-bimp / max(vd, 0.1));
+        // Impact-ionisation body current that holds the latch, from the drain's
+        // excess over saturation
+        excess = 0.05 * softplus((vd - kimp * vov) / 0.05) + 1e-3;
+        isub = id * aimp * excess * exp(-bimp / excess);
         I(vdd, body) <+ isub;
 
         // BigFET body to source junction with its well resistance. The channel

@@ -17,6 +17,7 @@ LEAKAGE_SUPPLIES = [1.62, 1.8, 1.98]
 LEAKAGE_TEMPERATURES = [-40.0, 27.0, 85.0]
 STAGE_SUPPLY = 2.5
 VSMOOTH = 0.02
+IMPACT_SMOOTH = 0.05
 
 
 def softplus(x):
@@ -225,24 +226,31 @@ class Characterisation:
         diagonal = (np.abs(gate - drain) < 1e-6) & (current > 1e-3)
         isub = np.array([ib - junction[(d, b)] for d, b, ib in zip(key[0], key[1], body_current)])
 
-        # Fit M(Vds) - 1 where the junction carries next to nothing
-        clean = diagonal & (body <= 0.5) & (drain >= 1.8) & (isub > 1e-9)
+        # Fit M - 1 against the drain's excess over saturation, where the junction carries next to nothing
+        overdrive = VSMOOTH * softplus((gate - (p[2] - p[3] * body)) / VSMOOTH)
+        clean = (body <= 0.5) & (drain >= 2.0) & (current > 1e-3) & (isub > 1e-8)
         if np.count_nonzero(clean) < 3:
-            raise fit.FitError("fewer than three diagonal points with a body current")
-        slope, intercept = fit.line(1 / drain[clean], np.log(isub[clean] / current[clean]))
-        aimp, bimp = math.exp(intercept), -slope
-        self.parameters.update(aimp=aimp, bimp=bimp)
+            raise fit.FitError("fewer than three points with a body current")
+
+        def ionisation(q, vd, vov):
+            excess = IMPACT_SMOOTH * softplus((vd - q[2] * vov) / IMPACT_SMOOTH) + 1e-3
+            return math.exp(q[0]) * excess * np.exp(-q[1] / excess)
+
+        def residual(q):
+            return np.log(ionisation(q, drain[clean], overdrive[clean]) / (isub[clean] / current[clean]))
+
+        q, _ = fit.levenberg_marquardt(residual, [math.log(20.0), 20.0, 0.3])
+        self.parameters.update(aimp=math.exp(q[0]), bimp=q[1], kimp=q[2])
 
         # Fit how far the source's drop lowers the junction's forward bias in hold
         forward = diagonal & (body >= 0.7) & (drain >= 1.5)
         if np.count_nonzero(forward) < 3:
             raise fit.FitError("fewer than three diagonal points with the body forward biased")
         vd, vb, id_, net = drain[forward], body[forward], current[forward], body_current[forward]
+        generated = ionisation(q, vd, overdrive[forward]) * id_
 
-        def residual(p):
-            bias = vb - p[0] * id_
-            model = aimp * np.exp(-bimp / vd) * id_ - self.junction_current(bias)
-            return (model - net) / (np.abs(net) + 1e-4)
+        def residual(r):
+            return (generated - self.junction_current(vb - r[0] * id_) - net) / (np.abs(net) + 1e-4)
 
         (rsrc,), _ = fit.levenberg_marquardt(residual, [0.5])
         self.parameters["rsrc"] = rsrc

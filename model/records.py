@@ -29,7 +29,7 @@ EDGE_CHECKS = [2, 10, 40]
 LEAKAGE_CHECKS = [(-40, 1.62), (27, 1.8), (85, 1.98)]
 
 # Names and subsets for the document
-RECORD_NAMES = {"tlp": "TLP", "edge": "Edge", "leakage": "Leakage"}
+RECORD_NAMES = {"tlp": "TLP", "edge": "Edge", "leakage": "Leakage", "hold": "Hold"}
 TLP_SHOWN = [2, 4, 6, 9, 13, 15, -2, -4, -9, -13, -15]
 TEMPERATURES_SHOWN = [-40, 0, 27, 55, 85]
 
@@ -119,6 +119,11 @@ class Records:
         name = f"edge_{kind}_{rise}"
         log = self.simulate(name, f"record_edge_{kind}", {"RISE": rise})
         return measures(log, ["i_peak"])["i_peak"]
+
+    # On-voltage and release voltage on a stiff falling rail
+    def hold(self, kind):
+        log = self.simulate(f"hold_{kind}", f"record_hold_{kind}", {})
+        return measures(log, ["v_on", "v_release", "i_release"])
 
     # Standby current of the model at every supply, one temperature
     def leakage_model(self, temperature):
@@ -298,6 +303,12 @@ def document(results, run_name, corner, path):
     lines += [".. figure:: record_leakage.png", "   :width: 600", "",
               f"   Standby leakage of the model with the extracted points ({run_name}, {corner}).", ""]
 
+    lines += ["Hold and release", "~~~~~~~~~~~~~~~~", "",
+              "The clamp is triggered by a fast edge to 3 V on a rail fed through 0.1 ohm, which then",
+              "falls slowly to 1.5 V, as in the hold bench. The on-voltage is taken where the current",
+              "falls through 200 mA and the release voltage where the gate falls through 0.9 V. Both",
+              "runs are checks, listed below.", ""]
+
     lines += ["Checks against the extracted clamp", "~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~", "",
               "The difference is the model's figure less the extracted one, in % of the extracted",
               "figure. A point that misses is kept in the table.", ""]
@@ -397,6 +408,13 @@ def main(argv=None):
             leakage_points.append((temperature, supply, current))
             checks.append(("leakage", f"{temperature} C, {supply:g} V", "standby current", "A",
                            leakage_by_point[(temperature, supply)], current))
+        hold = {kind: records.hold(kind) for kind in ("model", "extracted")}
+        checks.append(("hold", "falling rail", "on-voltage at 200 mA", "V", hold["model"]["v_on"],
+                       hold["extracted"]["v_on"]))
+        checks.append(("hold", "falling rail", "release voltage", "V", hold["model"]["v_release"],
+                       hold["extracted"]["v_release"]))
+        checks.append(("hold", "falling rail", "current at release", "A", hold["model"]["i_release"],
+                       hold["extracted"]["i_release"]))
         checks = [row + (difference_pct(row[4], row[5]),) for row in checks]
         for record, point, figure, unit, model, extracted, difference in checks:
             print(f"check {record} {point} {figure}: model {quantity(model, unit)}, "

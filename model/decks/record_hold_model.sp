@@ -1,0 +1,20 @@
+arlclamp record hold: on-voltage and release voltage of the Verilog-A model
+.include @HEADER@
+.include @PARAMETERS@
+
+* Trigger with a fast edge to 3 V, then lower the stiff rail slowly to 1.5 V
+Vsource source 0 PWL(0 0 2n 3 200n 3 3.2u 1.5)
+Rsource source vdd 0.1
+Cdomain vdd 0 200p
+Vsense vdd clamp 0
+Nmodel clamp 0 arlclamp_fit
+
+.control
+pre_osdi @OSDI@
+save v(vdd) i(vsense) v(nmodel#gate)
+tran 1n 3.2u
+meas tran v_on find v(vdd) when i(vsense)=0.2 fall=1 from=200n
+meas tran v_release find v(vdd) when v(nmodel#gate)=0.9 fall=1 from=200n
+meas tran i_release find i(vsense) when v(nmodel#gate)=0.9 fall=1 from=200n
+.endc
+.end
