@@ -535,3 +535,17 @@ same deck at tt, peak at 70.6 uA near 0.6 V, so the gap lies in the model's
 form and not in the extraction. The rest of the rail's load has a bump between
 about 0.3 and 1 V that a graded junction cannot follow, and its source was not
 found. The 2 ns edge, which fires both, agrees within 8 %.
+
+Model released 0.2 V too high
+-----------------------------
+
+With the body-current law ``aimp exp(-bimp / Vds)`` fitted on the diagonal
+(gate at drain), the model released at 2.48 V and 30.7 mA on the hold bench's
+falling rail at tt, against 2.27 V and 25.0 mA for the extracted clamp. Near
+release the stage lets the BigFET's gate fall, and with the gate below the
+drain the kit's body current per unit drain current is up to six times the
+diagonal's (5.05e-3 against 7.85e-4 at a 2.4 V drain and a 1.2 V gate, body at
+0.5 V, tt). The law now uses the drain's excess over saturation, ``Vx = Vds -
+kimp Vov``, as ``aimp Vx exp(-bimp / Vx)``, fitted where the drain is at least
+2.0 V, with an RMS error of 18 % in the logarithm. The model then releases at
+2.31 V and 33.7 mA (``make records``, tt).

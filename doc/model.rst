@@ -30,10 +30,11 @@ The model has five parts.
        vsat0 + ksat Vov``
      - kfet, vcrit, vt0, gbody, vsat0, ksat, lambda
    * - Hold
-     - body current ``aimp exp(-bimp / Vds) Id`` into the body, against the
+     - body current ``aimp Vx exp(-bimp / Vx) Id`` into the body, where ``Vx =
+       Vds - kimp Vov`` is the drain's excess over saturation, against the
        body-to-source junction (``isj``, ``nj``, series ``rsj``), whose forward
        bias the channel current lowers by ``rsrc Id``
-     - aimp, bimp, isj, nj, rsj, rsrc
+     - aimp, bimp, kimp, isj, nj, rsj, rsrc
    * - Rail
      - the rest of the rail's load to VSS, a junction ``cd`` (``vjd``,
        ``mjd``) and the extracted ``cdw``
@@ -45,9 +46,11 @@ The model has five parts.
        temperature above 27 C
      - isr, nr, rrev, gleak, ileak, vleak, kleak1, kleak2
 
-Because the hold comes from the same balance as in the transistors, body
-current against the junction and Rbody, the model releases below the same
-voltage and has the same floor of the hold.
+The hold comes from the same balance as in the transistors, body current
+against the junction and Rbody, so the model lets go when the current falls too
+low to keep the body up. On the hold bench's falling rail at tt (``make
+records``) the model holds 200 mA at 2.69 V and releases at 2.31 V and 33.7 mA,
+against 2.58 V, 2.27 V and 25.0 mA for the extracted clamp.
 
 The parameters are fitted at each corner by the model bench (``model`` in
 ``signoff/arlclamp.benches.toml``, the command ``python3 -m model.bench``). It
@@ -80,8 +83,9 @@ through the corner's header:
    * - ``bigfet``
      - the channel over drain and gate from 0 to 3.6 V at body voltages from 0 to
        0.8 V, fitted where the drain is at least 1.0 V and the gate 0.9 V. The
-       body-current law on the diagonal (gate at drain) with the body at 0.5 V
-       or below, and ``rsrc`` from the diagonal with the body at 0.7 V or above
+       body-current law where the drain is at least 2.0 V with the body at 0.5 V
+       or below, and ``rsrc`` from the diagonal (gate at drain) with the body at
+       0.7 V or above
    * - ``reverse``
      - the whole set of leaves with current drawn out of VDD, 1 to 400 mA
    * - ``leakage``

@@ -80,7 +80,8 @@ current agree within 4.3 %, and at 4 V, where the clamp stays off, the current
 of 330 nA is 26 % high. The 2 ns edge agrees within 8 %, but the model draws
 17 % too little on the 10 and 40 ns ramps. The leakage agrees within 10 % at
 27 C and 85 C and is 6.5 times lower at -40 C, where the extracted figure is
-mostly the simulator's gmin (`doc/failures.rst`).
+mostly the simulator's gmin (`doc/failures.rst`). On the hold bench's falling
+rail the model releases at 2.31 V against 2.27 V extracted.
 
 One row is not met and stands on the pending list. stress_low is out of reach
 by the floor of the hold after three recorded attempts (`doc/failures.rst`). At 9 V the stress bench gives 2.54,
