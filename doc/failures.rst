@@ -543,9 +543,9 @@ With the body-current law ``aimp exp(-bimp / Vds)`` fitted on the diagonal
 (gate at drain), the model released at 2.48 V and 30.7 mA on the hold bench's
 falling rail at tt, against 2.27 V and 25.0 mA for the extracted clamp. Near
 release the stage lets the BigFET's gate fall, and with the gate below the
-drain the kit's body current per unit drain current is up to six times the
-diagonal's (5.05e-3 against 7.85e-4 at a 2.4 V drain and a 1.2 V gate, body at
-0.5 V, tt). The law now uses the drain's excess over saturation, ``Vx = Vds -
+drain the kit's body current per unit drain current is several times the
+diagonal's. With the drain at 2.4 V and the body at 0.5 V (bigfet deck, tt) it is
+5.05e-3 at a 1.2 V gate against 7.67e-4 at a 2.4 V gate. The law now uses the drain's excess over saturation, ``Vx = Vds -
 kimp Vov``, as ``aimp Vx exp(-bimp / Vx)``, fitted where the drain is at least
 2.0 V, with an RMS error of 18 % in the logarithm. The model then releases at
 2.31 V and 33.7 mA (``make records``, tt).
