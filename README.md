@@ -60,7 +60,7 @@ row). After a run, `build/signoff/arlclamp/spec/table.md` holds the same table.
 | Release after 4 V for 10 ns on the rail (latchon) | at most 1 us | 0.018 us | 0.018 us | 0.020 us | 0.020 us, ff_hot | latchon |
 | Standby leakage at 1.8 V, 27 C (leakage) | at most 200 nA | 15.8 nA | | | 15.8 nA, tt | leakage |
 | Leakage at 1.98 V, 85 C, stretch (leakage_hot) | at most 2 uA | | | 0.98 uA | 0.98 uA, ff_hot | leakage |
-| Model against extracted transistors, peak VDD on the 13 V pulse (model_agreement) | at most 10 % | 3.34 % | 1.79 % | 2.84 % | 3.34 %, tt | model |
+| Model against extracted transistors, peak VDD on the 13 V pulse (model_agreement) | at most 10 % | 3.42 % | 1.78 % | 2.85 % | 3.42 %, tt | model |
 | Peak VDD, 4, 6 and 9 V through 50 ohm (stress_low) | at most 3.0 V | 6.00 V | 6.00 V | 4.00 V | 6.00 V, ss_cold at 6 V | stress |
 | Current 2 us after a slow fall to 1.98 V (release_slow) | at most 10 uA | 0.018 uA | 0.014 uA | 0.98 uA | 0.98 uA, ff_hot | release |
 | Lowest VDD, -13 V through 50 ohm (reverse) | at least -1.5 V | -1.01 V | -1.12 V | -0.89 V | -1.12 V, ss_cold | reverse |
@@ -71,7 +71,7 @@ row). After a run, `build/signoff/arlclamp/spec/table.md` holds the same table.
 
 The model bench (`python3 -m model.bench`) characterises the leaf schematics at
 each corner, fits the Verilog-A model's parameters, and runs the model and the
-extracted clamp on the 13 V pulse. The model peaks at 2.726, 2.639 and 2.811 V
+extracted clamp on the 13 V pulse. The model peaks at 2.728, 2.638 and 2.811 V
 against 2.638, 2.592 and 2.733 V extracted at tt, ss_cold and ff_hot. `make
 records` uses the model at tt for the TLP I-V, the supply-ramp threshold and the
 leakage against temperature (`doc/records.rst`). Each record is checked against
@@ -222,8 +222,8 @@ model_agreement fails by 136 to 398 % over the three corners in the CI run.
 
 ## Run time
 
-The whole CI run on a clean clone of commit 9594915, with the model bench and
-its fault, took 191 s with `-j 8` on 8 cores (3 min 13 s with the setup). The
+The whole CI run on a clean clone of commit d3cc397, with the model bench and
+its fault, took 190 s with `-j 8` on 8 cores (3 min 12 s with the setup). The
 bench times at ff_hot below are from an earlier CI run without the model, where
 eight runs shared the cores, and the model bench's from `signoff sim` alone.
 
