@@ -61,7 +61,7 @@ module arlclamp_model(vdd, vss);
     parameter real tnomleak = 27.0;
     parameter real vnomleak = 1.8;
 
-    real vd, vb, vg, ut, vov, vtb, vsat, id, excess, isub, target, x, dt;
+    real vd, vb, vg, ut, vov, vtb, vsat, id, excess, isub, target, dt;
 
     // Junction charge at reverse bias v, continued linearly past half of vj forward
     analog function real junction_charge;

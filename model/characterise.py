@@ -254,7 +254,8 @@ class Characterisation:
 
         (rsrc,), _ = fit.levenberg_marquardt(residual, [0.5])
         self.parameters["rsrc"] = rsrc
-        self.figures["body_current_fit_max_pct"] = 100 * float(np.max(np.abs(residual([rsrc])) * (np.abs(net) + 1e-4) / np.maximum(np.abs(net), 1e-4)))
+        error = generated - self.junction_current(vb - rsrc * id_) - net
+        self.figures["body_current_fit_max_pct"] = 100 * float(np.max(np.abs(error) / np.maximum(np.abs(net), 1e-4)))
 
     def junction_current(self, bias):
         """Junction current at a bias, solved through its series resistance by bisection."""

@@ -110,12 +110,3 @@ def diode(current, voltage, thermal):
     ideality = slope / thermal
     saturation = math.exp(-offset / slope)
     return saturation, ideality, max(float(resistance), 0.0)
-
-
-def exponential(x, current):
-    """Prefactor and slope of ln(current) = ln(a) + b x."""
-    x, current = _checked(x, current)
-    if np.any(current <= 0):
-        raise FitError("currents must be positive")
-    slope, intercept = line(x, np.log(current))
-    return math.exp(intercept), slope

@@ -66,18 +66,18 @@ row). After a run, `build/signoff/arlclamp/spec/table.md` holds the same table.
 | Lowest VDD, -13 V through 50 ohm (reverse) | at least -1.5 V | -1.01 V | -1.12 V | -0.89 V | -1.12 V, ss_cold | reverse |
 | Peak current, 0 to 1.98 V in 10 ns (ramp_fast) | at most 1 mA | 0.253 mA | 0.257 mA | 0.246 mA | 0.257 mA, ss_cold | ramp_fast |
 | Mean \|current\| at the end, rail on 0.5 ohm and 50 nH (latchon_inductive) | at most 10 uA | 0.016 uA | 0.012 uA | 0.98 uA | 0.98 uA, ff_hot | inductive |
-| Current below 10 uA after a 4 V event ends, 2 and 10 ns flat (ontime) | at most 20 ns | 4.49 ns | 3.39 ns | 6.44 ns | 6.44 ns, ff_hot | ontime |
+| Current below 10 uA after a 4 V event ends, 2 and 10 ns flat (ontime) | at most 20 ns | 4.48 ns | 3.39 ns | 6.44 ns | 6.44 ns, ff_hot | ontime |
 | VDD 1.5 us into 300 V, 100 pF, 1.5 kohm, stretch (hbm_end) | at most 3.0 V | 7.56 V | 8.34 V | 3.46 V | 8.34 V, ss_cold | hbm |
 
 The model bench (`python3 -m model.bench`) characterises the leaf schematics at
 each corner, fits the Verilog-A model's parameters, and runs the model and the
-extracted clamp on the 13 V pulse. The model peaks at 2.728, 2.638 and 2.811 V
-against 2.638, 2.592 and 2.733 V extracted at tt, ss_cold and ff_hot. `make
-records` uses the model at tt for the TLP I-V, the supply-ramp threshold and the
+extracted clamp on the 13 V pulse. In the CI run of commit d3cc397 the model
+peaks at 2.728, 2.638 and 2.811 V against 2.638, 2.592 and 2.733 V extracted at
+tt, ss_cold and ff_hot. `make records` (run on commit d2b8de7) uses the model at tt for the TLP I-V, the supply-ramp threshold and the
 leakage against temperature (`doc/records.rst`). Each record is checked against
 the extracted clamp at three points. At 13 V and -13 V the TLP voltage and
-current agree within 4.3 %, and at 4 V, where the clamp stays off, the current
-of 330 nA is 26 % high. The 2 ns edge agrees within 8 %, but the model draws
+current agree within 4.3 %, and at 4 V, where the clamp stays off, the model's
+416 nA is 26 % above the extracted 330 nA. The 2 ns edge agrees within 8 %, but the model draws
 17 % too little on the 10 and 40 ns ramps. The leakage agrees within 10 % at
 27 C and 85 C and is 6.5 times lower at -40 C, where the extracted figure is
 mostly the simulator's gmin (`doc/failures.rst`). On the hold bench's falling
