@@ -5,7 +5,10 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := bigfet coupling control discharge reverse
 NETLISTS := $(LEAVES:%=build/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT := build/layout/arlclamp.gds
+LAYOUT := build/layout/arlclamp_core.gds
+TUB := build/layout/tub.spice
+STRAPS := build/layout/straps.spice
+JUNCTIONS := build/models/junctions.spice
 PYTHON ?= python3
 JOBS ?= 8
 RUN ?= CI run on a clean clone
@@ -15,24 +18,37 @@ VALUES := build/signoff/arlclamp/spec/values.csv
 
 all: netlists layout osdi
 
-netlists: $(NETLISTS) build/arlclamp.spice
+netlists: $(NETLISTS) build/arlclamp_core.spice $(JUNCTIONS)
 
-# Whole clamp for LVS and the extracted runs: the leaves and the top level
-build/arlclamp.spice: $(NETLISTS) spice/arlclamp.spice
-	@cat $(NETLISTS) spice/arlclamp.spice >$@
+# Kit junctions at rs = 0 for the simulations
+$(JUNCTIONS): strap/junctions.py
+	@mkdir -p build/models
+	@$(PYTHON) -m strap.junctions $@
+
+# Drawn cell for LVS: the leaves and the cell that joins them
+build/arlclamp_core.spice: $(NETLISTS) spice/arlclamp_core.spice
+	@cat $(NETLISTS) spice/arlclamp_core.spice >$@
 
 # Draw the clamp with Magic in batch mode. Magic exits 0 after a script
 # error, so the log must hold the area line and the GDS must be new.
-layout: $(LAYOUT)
+layout: $(LAYOUT) $(TUB) $(STRAPS)
 
 $(LAYOUT): layout/arlclamp.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	@echo "drawing $<"
-	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/arlclamp.tcl arlclamp.gds \
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/arlclamp.tcl arlclamp_core.gds \
 	    >arlclamp.log 2>&1 </dev/null || { cat arlclamp.log; exit 1; }
-	@grep "^arlclamp: " build/layout/arlclamp.log || { cat build/layout/arlclamp.log; exit 1; }
+	@grep "^arlclamp_core: " build/layout/arlclamp.log || { cat build/layout/arlclamp.log; exit 1; }
 	@test -s $@ || { echo "$@ was not written"; exit 1; }
+
+# Measure the tub for the top level's junction, and the straps for the benches that carry amperes
+$(TUB): $(LAYOUT) layout/tub.py
+	@$(PYTHON) layout/tub.py $(LAYOUT) $@
+
+$(STRAPS): $(LAYOUT) layout/straps.py
+	@$(PYTHON) layout/straps.py $(LAYOUT) --spice $@ >build/layout/straps.txt || { cat build/layout/straps.txt; exit 1; }
+	@cat build/layout/straps.txt
 
 # Netlist each leaf as a subcircuit. xschem needs its own folder in HOME,
 # and an in-memory undo store when several runs start at once.
@@ -79,11 +95,10 @@ char: netlists
 
 # Crossing corners, each bench once on the extracted clamp (not in CI).
 # A missed row is printed and kept in the table; only a run that cannot be read stops.
-CROSSINGS := ss_hot ff_cold ff_hot_low tt_rc_low tt_rc_high ff_hot_tub
-CROSSING_BENCHES := tlp trigger ramp powergate latchon leakage stress release reverse ramp_fast inductive ontime hbm
+CROSSINGS := ff_hot_low tt_rc_low tt_rc_high ff_cold_rc_high ss_cold_rc_high
+CROSSING_BENCHES := tlp hold trigger ramp powergate latchon leakage stress release reverse ramp_fast inductive ontime hbm
 crossings: netlists layout
-	signoff extract signoff/arlclamp_layout.toml arlclamp
-	$(PYTHON) crossings/netlists.py build/extracted/arlclamp.spice $(LAYOUT) build/crossings tt ss_cold ff_hot $(CROSSINGS)
+	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
 	    echo "crossing $$corner"; \
 	    rm -rf build/signoff/arlclamp_crossings.sim.*; \
@@ -95,14 +110,10 @@ crossings: netlists layout
 	done
 	$(PYTHON) crossings/table.py build/crossings $(CROSSINGS) >doc/crossings.rst
 
-# Strap and contact resistance from the drawn BigFET, then the 13 V pulse through it
+# Strap and contact resistance from the drawn clamp, then the 13 V pulse at every corner
 straps: netlists layout
-	$(PYTHON) layout/straps.py $(LAYOUT) | tee build/layout/straps.txt
-	@total=$$(awk '$$1 == "total_ohm" {print $$3}' build/layout/straps.txt); \
-	test -n "$$total" || { echo "straps: no total_ohm"; exit 1; }; \
-	for corner in tt ss_cold ff_hot; do \
-	    signoff sim signoff/arlclamp.toml tlp_straps --corner $$corner --at rstrap=$$total | grep "^tlp_straps" || exit 1; \
-	done
+	$(PYTHON) layout/straps.py $(LAYOUT)
+	signoff sim signoff/arlclamp.toml tlp
 
 # Layout picture for the documents
 picture: layout

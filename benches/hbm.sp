@@ -8,7 +8,7 @@ Cdomain vdd 0 200p
 Vsense vdd clamp 0
 xdut clamp 0 arlclamp
 
-.save v(charge) v(vdd) i(vsense) v(xdut.body) v(xdut.gate)
+.save v(charge) v(vdd) i(vsense) v(xdut.body) v(xdut.xcore.gate)
 .tran 1n 1.5u uic
 
 .meas tran charge_start_v max v(charge) from=0 to=1n

@@ -8,12 +8,12 @@ Cdomain vdd 0 200p
 Vsense vdd clamp 0
 xdut clamp 0 arlclamp
 
-.save v(vdd) i(vsense) v(xdut.body) v(xdut.gate)
+.save v(vdd) i(vsense) v(xdut.body) v(xdut.xcore.gate)
 .tran 1n 3.2u
 
 * On-voltage at 200 mA and release voltage (gate through 0.9 V) on the falling rail
 .meas tran v_on_v find v(vdd) when i(vsense)=0.2 fall=1 from=200n
-.meas tran v_h_v find v(vdd) when v(xdut.gate)=0.9 fall=1 from=200n
-.meas tran i_at_release find i(vsense) when v(xdut.gate)=0.9 fall=1 from=200n
+.meas tran v_h_v find v(vdd) when v(xdut.xcore.gate)=0.9 fall=1 from=200n
+.meas tran i_at_release find i(vsense) when v(xdut.xcore.gate)=0.9 fall=1 from=200n
 .meas tran body_at_on_v find v(xdut.body) when i(vsense)=0.2 fall=1 from=200n
 .end

@@ -12,7 +12,7 @@ xdut clamp 0 arlclamp
 * Rectify the clamp current, so that a negative current cannot pass the end figure
 Bmagnitude magnitude 0 V=abs(i(vsense))
 
-.save v(vdd) i(vsense) v(magnitude) v(xdut.gate)
+.save v(vdd) i(vsense) v(magnitude) v(xdut.xcore.gate)
 .tran 1n 5u
 
 .meas tran i_transient_a max i(vsense) from=1u to=1.1u

@@ -9,11 +9,11 @@ Cdomain vdd 0 200p
 Vsense vdd clamp 0
 xdut clamp 0 arlclamp
 
-.save v(source) v(vdd) i(vsense) v(xdut.gate)
+.save v(source) v(vdd) i(vsense) v(xdut.xcore.gate)
 .tran 0.1n 2u
 
 .meas tran i_event_a max i(vsense) from=1u to=1.1u
-.meas tran gate_fall_s when v(xdut.gate)=0.9 fall=last
+.meas tran gate_fall_s when v(xdut.xcore.gate)=0.9 fall=last
 
 * Write the stimulus and the clamp current for the on-time
 .control

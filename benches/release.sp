@@ -8,7 +8,7 @@ Cdomain vdd 0 200p
 Vsense vdd clamp 0
 xdut clamp 0 arlclamp
 
-.save v(vdd) i(vsense) v(xdut.gate)
+.save v(vdd) i(vsense) v(xdut.xcore.gate)
 .tran 1n 4u
 
 .meas tran i_hold_a avg i(vsense) from=50n to=100n

@@ -8,7 +8,7 @@ Cdomain vdd 0 200p
 Vsense vdd clamp 0
 xdut clamp 0 arlclamp
 
-.save v(vdd) i(vsense) v(xdut.body) v(xdut.gate)
+.save v(vdd) i(vsense) v(xdut.body) v(xdut.xcore.gate)
 
 * Stop 6 ns after the pulse. As the rail recovers, the coupling diodes pass
 * 0.1 V forward slowly, where ngspice steps their sidewall charge and stalls.
@@ -18,5 +18,5 @@ xdut clamp 0 arlclamp
 .meas tran vdd_flat_v avg v(vdd) from=50n to=100n
 .meas tran i_flat_a avg i(vsense) from=50n to=100n
 .meas tran body_flat_v avg v(xdut.body) from=50n to=100n
-.meas tran gate_flat_v avg v(xdut.gate) from=50n to=100n
+.meas tran gate_flat_v avg v(xdut.xcore.gate) from=50n to=100n
 .end

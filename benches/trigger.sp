@@ -9,10 +9,10 @@ Vsense vdd clamp 0
 xdut clamp 0 arlclamp
 
 * Run 15 ns past the top of the edge into the hold
-.save v(vdd) i(vsense) v(xdut.body) v(xdut.gate)
+.save v(vdd) i(vsense) v(xdut.body) v(xdut.xcore.gate)
 .tran 10p 20n
 
-.meas tran gate_at when v(xdut.gate)=0.9 cross=1
+.meas tran gate_at when v(xdut.xcore.gate)=0.9 cross=1
 .meas tran gate_delay_ns param='gate_at*1e9'
 .meas tran body_at when v(xdut.body)=0.6 cross=1
 .meas tran body_0v6_ns param='body_at*1e9'

@@ -2,7 +2,9 @@
 
 # Sizes
 set out [lindex $argv end]
-set groups {10 10 10 9 9 9} ;# 57 BigFET fingers, a tap stripe at most ten fingers apart
+set groups {10 9 9 9 9 9 9} ;# 64 BigFET fingers, a tap stripe at most ten fingers apart
+set mp_fingers 12 ;# Mp 60 um in fingers of 5 um
+set coupling_width 6 ;# four coupling diodes of 6 um x 12.5 um
 set rn_segments 5
 set rn_length 12.18  ;# five segments and four bends extract as l = 60
 set rp_length 12
@@ -101,7 +103,7 @@ proc wire_mos {x y nf w pitch type join_side ring_half} {
     return $join
 }
 
-load arlclamp -silent
+load arlclamp_core -silent
 box 0um 0um 0um 0um
 
 # BigFET groups, sharing their tap rings
@@ -152,13 +154,14 @@ paint_rect metal1 [expr {-$row_half - 0.13}] -1.1 [expr {-$row_half + 0.13}] 1.1
 paint_rect viali [expr {-$row_half - 0.085}] -1.0 [expr {-$row_half + 0.085}] 1.0
 
 # Coupling diodes above the BigFET, rings shared with each other
-set diode_pitch 8.85
+set diode_pitch [expr {$coupling_width + 0.85}]
 set diode_y [expr {2.785 + 0.6 + 6.675}]
 for {set k 0} {$k < 4} {incr k} {
     set x [expr {($k - 1.5) * $diode_pitch}]
-    place coupling$k sky130_fd_pr__diode_pw2nd_05v5 $x $diode_y w 8 l 12.5
-    via1_rect [expr {$x - 3.7}] [expr {$diode_y - 5.9}] [expr {$x + 3.7}] [expr {$diode_y + 5.9}]
-    via2_rect [expr {$x - 3.6}] [expr {$diode_y - 5.8}] [expr {$x + 3.6}] [expr {$diode_y + 5.8}]
+    set reach [expr {$coupling_width / 2.0 - 0.3}]
+    place coupling$k sky130_fd_pr__diode_pw2nd_05v5 $x $diode_y w $coupling_width l 12.5
+    via1_rect [expr {$x - $reach}] [expr {$diode_y - 5.9}] [expr {$x + $reach}] [expr {$diode_y + 5.9}]
+    via2_rect [expr {$x - $reach + 0.1}] [expr {$diode_y - 5.8}] [expr {$x + $reach - 0.1}] [expr {$diode_y + 5.8}]
 }
 set inner_top [expr {$diode_y + 6.675 + 0.085}]
 
@@ -208,19 +211,20 @@ for {set k 0} {$k < $reverse_stripes} {incr k} {
 # Control stage and body discharge, left of the tub
 set rp_x [expr {-$ring_x - 3.2}]
 set rbody_x [expr {$rp_x - 3.0}]
-set mos_x [expr {$rbody_x - 4.0}]
-set rn_x [expr {$mos_x - 8.5}]
+set mp_half [expr {$mp_fingers * 0.24}]
+set mos_x [expr {$rbody_x - 2.56 - $mp_half}]
+set rn_x [expr {$mos_x - 7.06 - $mp_half}]
 set mp_y 5.5
 set mn_y -3.0
 set mnd_y -8.8
 place rp sky130_fd_pr__res_high_po_0p69 $rp_x 0 w 1.0 wmax 1.0 l $rp_length
 place rbody sky130_fd_pr__res_high_po_0p69 $rbody_x 0 w 1.0 wmax 1.0 l $rbody_length
 place rn sky130_fd_pr__res_high_po_0p69 $rn_x 0 w 1.0 wmax 1.0 l $rn_length nx $rn_segments snake 1
-place mp sky130_fd_pr__pfet_01v8 $mos_x $mp_y w 5 l 0.15 nf 6 viagt 100
+place mp sky130_fd_pr__pfet_01v8 $mos_x $mp_y w 5 l 0.15 nf $mp_fingers viagt 100
 place mn sky130_fd_pr__nfet_01v8 $mos_x $mn_y w 5 l 0.15 nf 4 viagb 100
 place mnd sky130_fd_pr__nfet_01v8 $mos_x $mnd_y w 1 l 1 nf 1 viagb 100
 
-set mp_join [wire_mos $mos_x $mp_y 6 5 0.48 pfet -1 2.01]
+set mp_join [wire_mos $mos_x $mp_y $mp_fingers 5 0.48 pfet -1 [expr {$mp_half + 0.57}]]
 set mn_join [wire_mos $mos_x $mn_y 4 5 0.48 nfet 1 1.53]
 
 # Rails of the control stage
@@ -270,8 +274,9 @@ via1_rect [expr {$rn_pad_x - 0.15}] -8.0 [expr {$rn_pad_x + 0.15}] -7.7
 # VDD: Rn top, Mp sources and ring
 paint_rect metal2 [expr {$rn_top_x - 0.2}] 7.7 [expr {$rn_top_x + 0.2}] $vdd_bus
 via1_rect [expr {$rn_top_x - 0.15}] 7.7 [expr {$rn_top_x + 0.15}] 8.0
-paint_rect metal2 [expr {$mos_x - 2.5}] [expr {$mp_y - 0.25}] [expr {$mos_x - 1.2}] [expr {$mp_y - 2.05}]
-paint_rect metal2 [expr {$mos_x - 2.5}] [expr {$mp_y - 2.05}] [expr {$mos_x - 2.1}] $vdd_bus
+set mp_tap [expr {$mos_x - $mp_half - 0.36}]
+paint_rect metal2 [expr {$mp_tap - 0.4}] [expr {$mp_y - 0.25}] [expr {$mp_tap + 0.9}] [expr {$mp_y - 2.05}]
+paint_rect metal2 [expr {$mp_tap - 0.4}] [expr {$mp_y - 2.05}] $mp_tap $vdd_bus
 via1_rect [expr {$mos_x - 0.5}] [expr {$mp_y + 3.2}] [expr {$mos_x + 0.5}] [expr {$mp_y + 3.46}]
 paint_rect metal2 [expr {$mos_x - 0.5}] [expr {$mp_y + 3.2}] [expr {$mos_x + 0.5}] $vdd_bus
 
@@ -298,13 +303,13 @@ paint_rect metal4 -$ring_x [expr {$dnwell_top + 0.3}] $strap_right $ring_top
 label_rect VDD metal3 -2.0 [expr {$inner_top - 3.0}] 2.0 [expr {$inner_top - 1.0}] 1
 label_rect VSS metal4 -2.0 [expr {$strap_bottom + 1.0}] 2.0 [expr {$strap_bottom + 3.0}] 1
 label_rect gate metal2 [expr {$gate_left - 1.0}] 2.1 [expr {$gate_left - 0.5}] 2.45
-label_rect body metal1 [expr {-$row_half - 1.5}] -0.15 [expr {-$row_half - 1.0}] 0.15
+label_rect BODY metal1 [expr {-$row_half - 1.5}] -0.15 [expr {-$row_half - 1.0}] 0.15 1
 
 label_rect pgate metal2 [expr {$rn_pad_x - 0.2}] [expr {$pgate_y - 0.15}] [expr {$rn_pad_x + 0.2}] [expr {$pgate_y + 0.15}]
 
 # Write the cell
 select top cell
 lassign [box values] x1 y1 x2 y2
-puts [format "arlclamp: %.2f um x %.2f um" [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
+puts [format "arlclamp_core: %.2f um x %.2f um" [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
 gds write $out
 quit -noprompt

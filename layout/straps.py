@@ -1,19 +1,28 @@
-"""BigFET strap and contact resistance from the drawn clamp."""
+"""BigFET and reverse diode strap and contact resistance from the drawn clamp."""
 
 import argparse
 import sys
 
 import klayout.db as db
 
-# Sheet resistance (ohm/sq) and resistance per cut (ohm), from the kit's Magic technology file
+# Sheet resistance (ohm/sq) and resistance per cut (ohm), from the kit's Magic technology file.
+# A contact on p+ diffusion (pdc, pdic) is 585 ohm there, against 185 ohm on n+ (ndc, nsc).
 SHEET = {"metal1": 0.125, "metal3": 0.047, "metal4": 0.047}
-CUT = {"licon": 185.0, "mcon": 9.3, "via1": 4.5, "via2": 3.41, "via3": 3.41}
+CUT = {
+    "licon": 185.0, "licon_pdiff": 585.0, "mcon": 9.3, "via1": 4.5, "via2": 3.41, "via3": 3.41,
+}
 
 LAYERS = {
-    "dnwell": (64, 18), "diff": (65, 20), "poly": (66, 20), "licon": (66, 44),
-    "mcon": (67, 44), "via1": (68, 44), "via2": (69, 44), "via3": (70, 44),
-    "metal3": (70, 20), "metal4": (71, 20),
+    "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "metal1": (68, 20), "via1": (68, 44),
+    "metal2": (69, 20), "via2": (69, 44), "metal3": (70, 20), "via3": (70, 44), "metal4": (71, 20),
+    "nplus": (93, 44), "pplus": (94, 20), "diode": (81, 23),
 }
+
+# Reverse diode
+REACH = 1.0  # um beside a p+ stripe within which an n+ tap counts for the cathode
+CATHODE_STACK = (("licon", "li"), ("mcon", "metal1"), ("via1", "metal2"), ("via2", "metal3"))
+ANODE_STACK = CATHODE_STACK + (("via3", "metal4"),)
 
 
 class StrapError(Exception):
@@ -99,23 +108,101 @@ def straps(regions, dbu, height=4.0):
     return result
 
 
+def climb(regions, start, stack, window):
+    """Cuts of each level of a via stack, following the conductors up from start."""
+    counts = {}
+    conductor = start
+    for cut, layer in stack:
+        cuts = regions[cut].interacting(conductor).interacting(window)
+        counts[cut] = cuts.count()
+        if not counts[cut]:
+            break
+        conductor = regions[layer].interacting(cuts)
+    return counts
+
+
+def reverse(regions, dbu):
+    """Anode and cathode contact resistance of the reverse diode.
+
+    The anode is the p+ diffusion in the n-well under the kit's diode marker.
+    The cathode counts the n+ taps beside each stripe along its length, the
+    long rows of the ring that the kit draws round each stripe, the row between
+    two stripes shared. The ring's short ends reach metal only through a thin
+    run of local interconnect and are left out.
+
+    The n-well's spreading resistance, from under the p+ out to the taps, is
+    left out too: the kit's pd2nw model carries its own series resistance (rs).
+    """
+    anode = (regions["diff"] & regions["pplus"] & regions["nwell"] & regions["diode"]).merged()
+    if anode.is_empty():
+        raise StrapError("the layout has no reverse diode (p+ diffusion in n-well, diode marker)")
+    window = anode.sized(0, int(round(REACH / dbu)), 2)
+    taps = (regions["tap"] & regions["nplus"] & regions["nwell"] & window).merged()
+
+    # Cuts on each side
+    anode_cuts = climb(regions, anode, ANODE_STACK, window)
+    cathode_cuts = climb(regions, taps, CATHODE_STACK, window)
+    sides = (("anode", ANODE_STACK, anode_cuts), ("cathode", CATHODE_STACK, cathode_cuts))
+    for side, stack, cuts in sides:
+        missing = [cut for cut, _ in stack if not cuts.get(cut)]
+        if missing:
+            raise StrapError(f"the reverse diode's {side} has no {missing[0]} on its way up")
+
+    # Levels in series, each level's cuts in parallel
+    # The vias stand over the contacts, so no lateral metal is added as for the BigFET.
+    anode_ohm = CUT["licon_pdiff"] / anode_cuts["licon"]
+    anode_ohm += sum(CUT[cut] / anode_cuts[cut] for cut, _ in ANODE_STACK[1:])
+    cathode_ohm = sum(CUT[cut] / cathode_cuts[cut] for cut, _ in CATHODE_STACK)
+    return {
+        "reverse_stripes": anode.count(),
+        "anode_cuts": anode_cuts,
+        "cathode_cuts": cathode_cuts,
+        "reverse_anode_ohm": anode_ohm,
+        "reverse_cathode_ohm": cathode_ohm,
+    }
+
+
+def write_spice(path, cell, result):
+    with open(path, "w", encoding="utf-8") as stream:
+        stream.write(f"* straps of {cell}, measured from GDS by layout/straps.py\n")
+        stream.write(f".param strap_drain={result['vdd_ohm']:.4f}"
+                     f" strap_source={result['vss_ohm']:.4f}"
+                     f" strap_anode={result['reverse_anode_ohm']:.4f}"
+                     f" strap_cathode={result['reverse_cathode_ohm']:.4f}\n")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="straps", description=__doc__)
     parser.add_argument("gds")
-    parser.add_argument("--cell", default="arlclamp")
+    parser.add_argument("--cell", default="arlclamp_core")
     parser.add_argument("--current", type=float, default=0.2, help="clamp current in A (default 0.2)")
+    parser.add_argument("--spice", metavar="PATH", help="write the four resistances as a .param file")
     args = parser.parse_args(argv)
+    print(f"straps: measuring {args.cell} in {args.gds}")
     try:
         regions, dbu = load(args.gds, args.cell)
         result = straps(regions, dbu)
+        result.update(reverse(regions, dbu))
     except StrapError as error:
         print(f"straps: {error}", file=sys.stderr)
         return 1
+
+    # Report
+    anode, cathode = result["anode_cuts"], result["cathode_cuts"]
+    print(f"straps: reverse diode of {result['reverse_stripes']} p+ stripes, anode cuts "
+          + ", ".join(f"{anode[cut]} {cut}" for cut, _ in ANODE_STACK) + ", cathode cuts "
+          + ", ".join(f"{cathode[cut]} {cut}" for cut, _ in CATHODE_STACK))
     print(f"drains = {result['drains']}")
     print(f"sources = {result['sources']}")
     for key in ("vdd_ohm", "vss_ohm", "total_ohm"):
         print(f"{key} = {result[key]:.4f}")
     print(f"drop_v = {result['total_ohm'] * args.current:.4f}")
+    for key in ("reverse_anode_ohm", "reverse_cathode_ohm"):
+        print(f"{key} = {result[key]:.4f}")
+
+    if args.spice:
+        write_spice(args.spice, args.cell, result)
+        print(f"straps: wrote {args.spice}")
     return 0
 
 

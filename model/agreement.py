@@ -5,7 +5,7 @@ import sys
 
 from model.simulate import SimulationError, measures
 
-CORNERS = ["tt", "ss_cold", "ff_hot"]
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 FIGURES = ["vdd_peak_extracted_v", "vdd_peak_model_v", "vdd_peak_error_pct", "bigfet_fit_rms_pct",
            "body_current_fit_max_pct", "leakage_fit_max_pct"]
 

@@ -6,7 +6,7 @@
 module arlclamp_model(vdd, vss);
     inout vdd, vss;
     electrical vdd, vss;
-    electrical body, junction, gate, reverse;
+    electrical body, junction, gate, reverse, drain, source;
 
     // Coupling and body discharge
     parameter real cc = 1e-12 from [0:inf);
@@ -41,6 +41,8 @@ module arlclamp_model(vdd, vss);
     parameter real vjd = 0.7 from (0:inf);
     parameter real mjd = 0.4 from [0:1);
     parameter real cdw = 0.0 from [0:inf);
+    parameter real rdrain = 0.0 from [0:inf);
+    parameter real rsource = 0.0 from [0:inf);
 
     // Body current
     parameter real aimp = 1.0 from [0:inf);
@@ -61,7 +63,7 @@ module arlclamp_model(vdd, vss);
     parameter real tnomleak = 27.0;
     parameter real vnomleak = 1.8;
 
-    real vd, vb, vg, ut, vov, vtb, vsat, id, excess, isub, target, dt;
+    real vd, vb, vg, vds, vgs, vbs, ut, vov, vtb, vsat, id, excess, isub, target, dt;
 
     // Junction charge at reverse bias v, continued linearly past half of vj forward
     analog function real junction_charge;
@@ -87,6 +89,9 @@ module arlclamp_model(vdd, vss);
         vd = V(vdd, vss);
         vb = V(body, vss);
         vg = V(gate, vss);
+        vds = V(drain, source);
+        vgs = V(gate, source);
+        vbs = V(body, source);
         ut = $vt;
 
         // Coupling into the body and its discharge
@@ -100,24 +105,34 @@ module arlclamp_model(vdd, vss);
         I(gate, vss) <+ vg - target;
         I(gate, vss) <+ ddt(tau * vg);
 
+        // Drain and source straps of the BigFET. A strap of zero joins its node to the pin.
+        if (rdrain > 0)
+            I(vdd, drain) <+ V(vdd, drain) / rdrain;
+        else
+            V(vdd, drain) <+ 0;
+        if (rsource > 0)
+            I(source, vss) <+ V(source, vss) / rsource;
+        else
+            V(source, vss) <+ 0;
+
         // BigFET channel, velocity saturated, with the threshold lowered by the body
-        vtb = vt0 - gbody * vb;
-        vov = vsmooth * softplus((vg - vtb) / vsmooth);
+        vtb = vt0 - gbody * vbs;
+        vov = vsmooth * softplus((vgs - vtb) / vsmooth);
         vsat = ksat * vov + vsat0;
-        id = kfet * vov * vov / (vov + vcrit) * tanh(max(vd, 0) / vsat) * (1 + lambda * max(vd, 0));
-        I(vdd, vss) <+ id;
+        id = kfet * vov * vov / (vov + vcrit) * tanh(max(vds, 0) / vsat) * (1 + lambda * max(vds, 0));
+        I(drain, source) <+ id;
         I(vdd, vss) <+ ddt(junction_charge(vd, cd, vjd, mjd) + cdw * vd);
 
         // Impact-ionisation body current that holds the latch, from the drain's
         // excess over saturation
-        excess = 0.05 * softplus((vd - kimp * vov) / 0.05) + 1e-3;
+        excess = 0.05 * softplus((vds - kimp * vov) / 0.05) + 1e-3;
         isub = id * aimp * excess * exp(-bimp / excess);
-        I(vdd, body) <+ isub;
+        I(drain, body) <+ isub;
 
         // BigFET body to source junction with its well resistance. The channel
         // current lifts the source through rsrc, so the junction sees less bias.
         I(body, junction) <+ V(body, junction) / rsj;
-        I(junction, vss) <+ isj * (limexp((V(junction, vss) - rsrc * id) / (nj * ut)) - 1);
+        I(junction, source) <+ isj * (limexp((V(junction, source) - rsrc * id) / (nj * ut)) - 1);
 
         // Reverse diode with its series resistance, forward only, because its
         // reverse leakage is part of the standby fit below

@@ -18,6 +18,10 @@ LEAKAGE_TEMPERATURES = [-40.0, 27.0, 85.0]
 STAGE_SUPPLY = 2.5
 VSMOOTH = 0.02
 IMPACT_SMOOTH = 0.05
+TUB = os.path.join("build", "layout", "tub.spice")
+
+# Magic's plain capacitance for the tub, as spice/arlclamp.spice takes it back out
+MAGIC_TUB_FARAD_PER_UM2 = 0.12e-15
 
 
 def softplus(x):
@@ -39,7 +43,7 @@ def deck(name, tokens):
     return text
 
 
-def wire_capacitance(netlist, cell="arlclamp"):
+def wire_capacitance(netlist, cell="arlclamp_core"):
     """Extracted capacitors of a cell, summed by the pair of nets they join."""
     try:
         with open(netlist, encoding="utf-8") as stream:
@@ -68,6 +72,35 @@ def wire_capacitance(netlist, cell="arlclamp"):
     if not found:
         raise SimulationError(f"{netlist}: no .subckt {cell}")
     return pairs
+
+
+def read_tub(path):
+    """Area in um2 and edge in um of the drawn tub, from the parameter file that layout/tub.py writes."""
+    try:
+        with open(path, encoding="utf-8") as stream:
+            text = stream.read()
+    except OSError as error:
+        raise SimulationError(f"{path}: cannot read ({error})") from None
+    values = {}
+    for name in ("tub_area", "tub_perim"):
+        found = re.findall(rf"\b{name}\s*=\s*(\S+)", text)
+        if len(found) != 1:
+            raise SimulationError(f"{path}: needs one value for {name}")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise SimulationError(f"{path}: {name} is not a number: {found[0]}") from None
+        if not values[name] > 0:
+            raise SimulationError(f"{path}: {name} must be above zero")
+    return values["tub_area"], values["tub_perim"]
+
+
+def wire_coupling(wires, tub_area):
+    """Extracted VDD to body capacitance less Magic's share of the tub, which the kit's junction replaces."""
+    coupling = wires.get(frozenset({"vdd", "body"}), 0.0) - MAGIC_TUB_FARAD_PER_UM2 * tub_area
+    if coupling < 0:
+        raise fit.FitError(f"the extracted VDD to body capacitance is below Magic's tub share by {-coupling:g} F")
+    return coupling
 
 
 def accumulate(time, current):
@@ -119,8 +152,10 @@ class Characterisation:
         run(self.directory, name, deck(deck_name or name, {**self.tokens, **(tokens or {})}))
         return read_table(os.path.join(self.directory, output or f"{name}.dat"), output_columns)
 
-    # Coupling from VDD into the body, and the body's load to VSS
+    # Coupling from VDD into the body with the tub junction, and the body's load to VSS
     def coupling(self, wires):
+        area, perimeter = read_tub(os.path.join(self.tokens["ROOT"], TUB))
+        print(f"model: tub junction of {area:.1f} um2 and {perimeter:.1f} um in the coupling", flush=True)
         time, vdd, current = self.simulate("coupling", ["time", "v(vdd)", "i(vbody)"])
         coupling = accumulate(time, current)
         cc, vjc, mjc = junction_fit(vdd, coupling)
@@ -129,9 +164,9 @@ class Characterisation:
         cb = -charge(time, body, current, level) / level
         if cb <= 0:
             raise fit.FitError(f"the body's load to VSS is not positive: {cb:g} F")
-        self.parameters.update(cc=cc, vjc=vjc, mjc=mjc, ccw=wires.get(frozenset({"vdd", "body"}), 0.0))
+        self.parameters.update(cc=cc, vjc=vjc, mjc=mjc, ccw=wire_coupling(wires, area))
         self.parameters["cb"] = cb + wires.get(frozenset({"vss", "body"}), 0.0) + wires.get(frozenset({"gate", "body"}), 0.0)
-        self.figures["coupling_leaves_ff"] = cc * 1e15
+        self.figures["coupling_junctions_ff"] = cc * 1e15
 
         # Take the rest of the rail's load, beyond the coupling, with the body held
         time, vdd, current, body_current = self.simulate("supply", ["time", "v(vdd)", "i(vdd)", "i(vbody)"])
@@ -333,6 +368,16 @@ class Characterisation:
         self.reverse()
         self.leakage()
         return self.parameters
+
+
+def strapped(parameters, straps):
+    """The parameters with the drawn straps: the BigFET's in rdrain and rsource, the reverse diode's in rrev."""
+    out = dict(parameters)
+    out.update(rdrain=straps["strap_drain"], rsource=straps["strap_source"])
+
+    # Add the reverse diode's straps to its series resistance, because the model has no node between them
+    out["rrev"] = parameters["rrev"] + straps["strap_anode"] + straps["strap_cathode"]
+    return out
 
 
 def model_card(parameters, name="arlclamp_fit", module="arlclamp_model"):

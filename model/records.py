@@ -99,11 +99,12 @@ class Records:
         self.directory = directory
         self.tokens = {"HEADER": os.path.join(bench, "header.spice"),
                        "PARAMETERS": os.path.join(bench, "arlclamp_fit.spice"),
-                       "NETLIST": os.path.join(bench, "cells.spice"),
+                       "NETLIST": os.path.join(bench, "cells_strapped.spice"),
                        "OSDI": osdi}
         for path in self.tokens.values():
             if not os.path.isfile(path):
                 raise SimulationError(f"{path} is missing")
+        self.tokens["ROOT"] = ROOT
 
     def simulate(self, name, template, tokens):
         return run(self.directory, name, deck(template, {**self.tokens, **tokens}))
@@ -162,7 +163,7 @@ def pulse_tables(bench):
     model = read_table(os.path.join(bench, "pulse_model.dat"),
                        ["time", "v(vdd)", "v(nmodel#gate)", "v(nmodel#body)", "i(vsense)"])
     extracted = read_table(os.path.join(bench, "pulse_extracted.dat"),
-                           ["time", "v(vdd)", "v(xdut.gate)", "v(xdut.body)", "i(vsense)"])
+                           ["time", "v(vdd)", "v(xdut.xcore.gate)", "v(xdut.body)", "i(vsense)"])
     return model, extracted
 
 
@@ -266,7 +267,7 @@ def document(results, run_name, corner, path):
               f"``make records``. The model's parameters and the kit's models are those of the model",
               f"bench at {corner} (``signoff sim signoff/arlclamp.toml model --corner {corner}``),",
               "and each record is checked at three points against the extracted clamp of the same",
-              "bench run.", ""]
+              "bench run. Both carry the drawn straps and the kit's tub junction.", ""]
 
     lines += ["TLP I-V", "~~~~~~~", "",
               "Each pulse has 2 ns edges and a 100 ns flat top from a 50 ohm source into the clamp",

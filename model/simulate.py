@@ -65,7 +65,7 @@ def run(directory, name, text, minutes=10):
     if not os.path.exists(init):
         with open(init, "w", encoding="utf-8") as stream:
             stream.write(SPICEINIT)
-    print(f"model: running {name}", flush=True)
+    print(f"{name}: running ngspice", flush=True)
     try:
         result = subprocess.run(["ngspice", "-b", deck], cwd=directory, capture_output=True, text=True,
                                 timeout=60 * minutes)
@@ -78,9 +78,12 @@ def run(directory, name, text, minutes=10):
     output = result.stdout + result.stderr
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {result.returncode} (see {log})")
+
+    # Leave out failed measures, which the reader of each figure refuses on its own
+    output = "\n".join(line for line in output.lower().splitlines() if not line.startswith("error: measure"))
     for pattern in ("simulation interrupted", "error:", "error on line", "timestep too small",
                     "doanalyses:", "singular matrix", "can't find model"):
-        if pattern in output.lower():
+        if pattern in output:
             raise SimulationError(f"{name}: ngspice reported '{pattern}' (see {log})")
     return log
 

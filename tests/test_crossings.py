@@ -1,4 +1,4 @@
-"""Crossing netlists and the crossing table."""
+"""Crossing table."""
 
 import sys
 from pathlib import Path
@@ -6,15 +6,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "crossings"))
-import netlists  # noqa: E402
 import table  # noqa: E402
-
-NETLIST = """* arlclamp, extracted by Magic
-.subckt arlclamp VDD VSS
-X0 body VDD sky130_fd_pr__diode_pw2nd_05v5 perim=41 area=100
-Cw1 VDD body 1.2e-13
-.ends arlclamp
-"""
 
 TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -22,18 +14,6 @@ TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 | Mean \\|clamp current\\| at the end | at most 10 | 0.02 | uA | ss_hot | 0.02 | 0.02 | met |
 | Peak clamp current, 10 ns ramp | at most 1 | 72.1 | mA | ss_hot | 72.1 | 72.1 | missed |
 """
-
-
-def test_tub_capacitor_is_the_kit_excess():
-    text = netlists.with_tub(NETLIST, 1000.0)
-    card = next(line for line in text.splitlines() if line.startswith("Ctub_kit"))
-    assert card == "Ctub_kit body VDD 270.0f"
-    assert text.index("Ctub_kit") < text.index(".ends")
-
-
-def test_tub_needs_a_subcircuit_end():
-    with pytest.raises(SystemExit):
-        netlists.with_tub(NETLIST.replace(".ends arlclamp", ""), 1000.0)
 
 
 def test_table_reads_escaped_pipes(tmp_path):

@@ -1,4 +1,4 @@
-"""Strap resistance of the drawn BigFET."""
+"""Strap resistance of the drawn BigFET and reverse diode."""
 
 import sys
 from pathlib import Path
@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
 import straps  # noqa: E402
 
 UM = 1000
+CELL = "arlclamp_core"
 
 
 def box(cell, layout, name, x1, y1, x2, y2):
@@ -24,11 +25,53 @@ def cuts(cell, layout, name, x, y_start, number, pitch=0.4, size=0.17):
         box(cell, layout, name, x - size / 2, y, x + size / 2, y + size)
 
 
-def write_finger(path, licon=10, mcon=8, via1_drain=4, via1_source=2, via2=20, via3=30):
-    """One gate between a drain (left) and a source (right), 4 um tall."""
+def row(cell, layout, name, x_start, y, number, pitch=0.4, size=0.17):
+    for step in range(number):
+        x = x_start + step * pitch
+        box(cell, layout, name, x, y, x + size, y + size)
+
+
+def draw_reverse(cell, layout, anode, cathode):
+    """One p+ stripe at y = 20 with an n+ tap row on either side.
+
+    anode holds the licon, mcon, via1, via2 and via3 counts of the stripe,
+    cathode the licon, mcon, via1 and via2 counts of each tap row.
+    """
+    box(cell, layout, "nwell", -6, 17, 6, 24)
+
+    # Anode up to the metal4 plane
+    for name in ("diff", "pplus", "diode"):
+        box(cell, layout, name, -4, 19.5, 4, 20.5)
+    for name in ("li", "metal1", "metal2", "metal3"):
+        box(cell, layout, name, -4, 19.6, 4, 20.4)
+    box(cell, layout, "metal4", -5, 19.5, 5, 20.5)
+    for name, number in zip(("licon", "mcon", "via1", "via2", "via3"), anode):
+        row(cell, layout, name, -3.8, 19.9, number)
+
+    # Cathode taps up to the metal3 plane, each row within a micron of the stripe
+    for bottom in (18.7, 21.0):
+        for name in ("tap", "nplus"):
+            box(cell, layout, name, -4.5, bottom, 4.5, bottom + 0.3)
+        for name in ("li", "metal1", "metal2"):
+            box(cell, layout, name, -4.5, bottom, 4.5, bottom + 0.3)
+        box(cell, layout, "metal3", -5, bottom - 0.2, 5, bottom + 0.5)
+        for name, number in zip(("licon", "mcon", "via1", "via2"), cathode):
+            row(cell, layout, name, -3.8, bottom + 0.065, number)
+
+    # A tap row too far from the stripe to count
+    for name in ("tap", "nplus", "li"):
+        box(cell, layout, name, -4.5, 22.5, 4.5, 22.8)
+    row(cell, layout, "licon", -4.3, 22.565, 20)
+
+
+def write_finger(path, licon=10, mcon=8, via1_drain=4, via1_source=2, via2=20, via3=30,
+                 anode=(12, 9, 7, 6, 5), cathode=(8, 11, 3, 4)):
+    """One gate between a drain (left) and a source (right), 4 um tall, and a diode above."""
     layout = db.Layout()
     layout.dbu = 0.001
-    cell = layout.create_cell("arlclamp")
+    cell = layout.create_cell(CELL)
+    if anode:
+        draw_reverse(cell, layout, anode, cathode)
     box(cell, layout, "dnwell", -10, -8, 10, 8)
     box(cell, layout, "diff", -1.0, -2.0, 1.0, 2.0)
     box(cell, layout, "poly", -0.1, -2.5, 0.1, 2.5)
@@ -53,7 +96,7 @@ def expected_piece(licon, mcon, via1, band):
 def test_one_finger(tmp_path):
     path = tmp_path / "finger.gds"
     write_finger(path)
-    regions, dbu = straps.load(str(path), "arlclamp")
+    regions, dbu = straps.load(str(path), CELL)
     result = straps.straps(regions, dbu)
     assert result["drains"] == 1 and result["sources"] == 1
     drain_band = 3 * 0.32 + 0.15
@@ -69,32 +112,85 @@ def test_contacts_set_the_figure(tmp_path):
     few, many = tmp_path / "few.gds", tmp_path / "many.gds"
     write_finger(few, licon=5)
     write_finger(many, licon=10)
-    low = straps.straps(*straps.load(str(many), "arlclamp"))["vdd_ohm"]
-    high = straps.straps(*straps.load(str(few), "arlclamp"))["vdd_ohm"]
+    low = straps.straps(*straps.load(str(many), CELL))["vdd_ohm"]
+    high = straps.straps(*straps.load(str(few), CELL))["vdd_ohm"]
     assert high - low == pytest.approx(straps.CUT["licon"] / 5 - straps.CUT["licon"] / 10, rel=1e-6)
 
 
 def test_missing_file_fails(tmp_path):
     with pytest.raises(straps.StrapError):
-        straps.load(str(tmp_path / "none.gds"), "arlclamp")
+        straps.load(str(tmp_path / "none.gds"), CELL)
 
 
 def test_garbled_file_fails(tmp_path):
     path = tmp_path / "garbled.gds"
     path.write_bytes(b"not a layout")
     with pytest.raises(straps.StrapError):
-        straps.load(str(path), "arlclamp")
+        straps.load(str(path), CELL)
 
 
 def test_no_tub_fails(tmp_path):
     layout = db.Layout()
-    layout.create_cell("arlclamp")
+    layout.create_cell(CELL)
     path = tmp_path / "empty.gds"
     layout.write(str(path))
     with pytest.raises(straps.StrapError, match="deep n-well"):
-        straps.straps(*straps.load(str(path), "arlclamp"))
+        straps.straps(*straps.load(str(path), CELL))
 
 
 def test_main_reports_failure(tmp_path, capsys):
     assert straps.main([str(tmp_path / "none.gds")]) == 1
     assert "straps:" in capsys.readouterr().err
+
+
+def test_reverse_diode(tmp_path):
+    path = tmp_path / "reverse.gds"
+    write_finger(path)
+    result = straps.reverse(*straps.load(str(path), CELL))
+    assert result["reverse_stripes"] == 1
+    assert result["anode_cuts"] == {"licon": 12, "mcon": 9, "via1": 7, "via2": 6, "via3": 5}
+    assert result["cathode_cuts"] == {"licon": 16, "mcon": 22, "via1": 6, "via2": 8}
+    anode = (straps.CUT["licon_pdiff"] / 12 + straps.CUT["mcon"] / 9 + straps.CUT["via1"] / 7
+             + straps.CUT["via2"] / 6 + straps.CUT["via3"] / 5)
+    cathode = (straps.CUT["licon"] / 16 + straps.CUT["mcon"] / 22 + straps.CUT["via1"] / 6
+               + straps.CUT["via2"] / 8)
+    assert result["reverse_anode_ohm"] == pytest.approx(anode, rel=1e-6)
+    assert result["reverse_cathode_ohm"] == pytest.approx(cathode, rel=1e-6)
+
+
+def test_no_reverse_diode_fails(tmp_path, capsys):
+    path, spice = tmp_path / "bare.gds", tmp_path / "straps.spice"
+    write_finger(path, anode=None)
+    with pytest.raises(straps.StrapError, match="no reverse diode"):
+        straps.reverse(*straps.load(str(path), CELL))
+    assert straps.main([str(path), "--spice", str(spice)]) == 1
+    assert "reverse diode" in capsys.readouterr().err
+    assert not spice.exists()
+
+
+def test_reverse_diode_without_via3_fails(tmp_path):
+    path = tmp_path / "open.gds"
+    write_finger(path, anode=(12, 9, 7, 6, 0))
+    with pytest.raises(straps.StrapError, match="anode has no via3"):
+        straps.reverse(*straps.load(str(path), CELL))
+
+
+def test_spice_file(tmp_path, capsys):
+    path, spice = tmp_path / "finger.gds", tmp_path / "straps.spice"
+    write_finger(path)
+    assert straps.main([str(path), "--spice", str(spice)]) == 0
+    regions, dbu = straps.load(str(path), CELL)
+    result = straps.straps(regions, dbu)
+    result.update(straps.reverse(regions, dbu))
+    lines = spice.read_text().splitlines()
+    assert lines == [
+        f"* straps of {CELL}, measured from GDS by layout/straps.py",
+        f".param strap_drain={result['vdd_ohm']:.4f} strap_source={result['vss_ohm']:.4f}"
+        f" strap_anode={result['reverse_anode_ohm']:.4f}"
+        f" strap_cathode={result['reverse_cathode_ohm']:.4f}",
+    ]
+    printed = capsys.readouterr().out
+    assert f"reverse_anode_ohm = {result['reverse_anode_ohm']:.4f}" in printed
+    assert f"reverse_cathode_ohm = {result['reverse_cathode_ohm']:.4f}" in printed
+    order = [printed.index(key) for key in ("drop_v", "reverse_anode_ohm", "reverse_cathode_ohm")]
+    assert order == sorted(order)

@@ -12,16 +12,16 @@ Isub/Id of one finger at Vgs = Vds = 2.5 V, body at 0 V (isub bench, kit device)
 fingers (bin 7) gives no body current at ff_hot. L = 0.25 and 0.30 um
 give 3.3 to 3.4 times less at tt and 5 times less at ff_hot.
 
-W = 228 um (57 fingers) sets the on-voltage at 200 mA with the gate
-at VDD to 2.58 V tt, 2.52 V ss_cold, 2.69 V ff_hot, and the release
-voltage to 2.27, 2.32 and 2.28 V, at least 0.20 V below (hold bench,
-extracted clamp). In the schematic runs 60 fingers left 0.14 V between
-them at ss_cold, and 56 fingers put the on-voltage at 2.80 V at ff_hot.
+W = 256 um (64 fingers) holds the 13 V pulse at 2.87 V at ss_hot with the
+drawn straps and the kit's tub, where 57 fingers reached 3.10 V. At the
+cold corners the hold regulates with the gate below VDD. V_h stays at
+least 2.1 V at ff_hot and ff_cold (hold bench, probe of the extracted
+netlist, doc/failures.rst).
 
-Diffusion values assume 29 shared drain and 29 source stripes
+Diffusion values assume 32 shared drain and 32 source stripes
 of 0.29 um. nrd = nrs = 0.29 / W. The layout draws the fingers in
-six groups (10, 10, 10, 9, 9, 9) between body tap stripes, and the
-tub junction comes from the extraction.} -160 170 0 0 0.25 0.25 {}
+seven groups (10, 9, 9, 9, 9, 9, 9) between body tap stripes, and the
+top level adds the tub junction.} -160 170 0 0 0.25 0.25 {}
 N -160 -120 20 -120 {lab=VDD}
 N 20 -120 200 -120 {lab=VDD}
 N 20 -120 20 -30 {lab=VDD}
@@ -32,14 +32,14 @@ N 20 0 200 0 {lab=BODY}
 N 200 0 280 0 {lab=BODY}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MESD
 L=0.2
-W=228
-nf=57
-ad=33.64
-as=33.64
-pd=248.82
-ps=248.82
-nrd=0.0013
-nrs=0.0013
+W=256
+nf=64
+ad=37.12
+as=37.12
+pd=274.56
+ps=274.56
+nrd=0.0011
+nrs=0.0011
 sa=0
 sb=0
 sd=0

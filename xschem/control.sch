@@ -12,10 +12,12 @@ T {About 20 kohm at 325 ohm/sq with heads
 Holds MP off at rest
 RN x C(pgate) near 1 ns keeps the pgate lag
 under 0.1 V on a 20 ns supply ramp} 260 -420 0 0 0.25 0.25 {}
-T {Drives GATE (about 0.5 pF of BigFET)
+T {Drives GATE (about 0.6 pF of BigFET)
 past 0.9 V within 1 ns of MN turning on,
-then holds it near VDD against RP
-(6 fingers of 5 um)} 720 -420 0 0 0.25 0.25 {}
+then holds it near VDD against RP.
+60 um keeps the first edge of the 13 V pulse
+under 3.0 V at ss_hot with 64 fingers
+(12 fingers of 5 um)} 720 -420 0 0 0.25 0.25 {}
 T {About 4.3 kohm
 Holds GATE at VSS at rest and
 discharges it after the stage turns off} 720 180 0 0 0.25 0.25 {}
@@ -76,14 +78,14 @@ C {devices/lab_pin.sym} 380 120 0 1 {name=l2 lab=VSS}
 C {devices/lab_wire.sym} 400 -120 0 0 {name=l5 lab=pgate}
 C {sky130_fd_pr/pfet_01v8.sym} 680 -300 0 0 {name=MP
 L=0.15
-W=30
-nf=6
-ad=4.35
-as=5.8
-pd=31.74
-ps=42.32
-nrd=0.0097
-nrs=0.0097
+W=60
+nf=12
+ad=8.7
+as=10.15
+pd=63.48
+ps=74.06
+nrd=0.0048
+nrs=0.0048
 sa=0
 sb=0
 sd=0

@@ -5,15 +5,13 @@ V {}
 S {}
 E {}
 T {Body coupling} -200 -200 0 0 0.6 0.6 {}
-T {Four 8 um x 12.5 um n+/p-well diodes, 400 um2 in all, give about
-546 fF at zero bias (1.35 fF/um2) and 336 fF at 1.5 V reverse
-bias. This sets Cc so that Rbody x Cc is about 2 ns with Rbody near
-4 kohm. The BigFET drain-body junction and the tub junction add to it.
-
-On the extracted clamp the gate passes 0.9 V 2.31 ns after the start
-of the 4 V / 5 ns edge at tt and 2.53 ns at ss_cold (trigger bench).
-On the 20 ns supply ramp the body peaks at 0.22 V at tt and 0.24 V
-at ff_hot (ramp bench).} -200 140 0 0 0.25 0.25 {}
+T {Four 6 um x 12.5 um n+/p-well diodes, 300 um2 in all, give about
+405 fF at zero bias (1.35 fF/um2). The kit's tub junction (about
+0.39 fF/um2 over 900 um2) and the BigFET drain-body junction add to
+it. 300 um2 keeps the trigger at ss_hot under 4 ns (3.61 ns) while the
+10 ns, 1.98 V ramp at ff_hot draws 0.28 mA, not firing the clamp
+(trigger and ramp_fast benches, probe of the extracted netlist with
+the kit's tub and the straps).} -200 140 0 0 0.25 0.25 {}
 N -200 -80 0 -80 {lab=VDD}
 N 0 -80 240 -80 {lab=VDD}
 N 240 -80 480 -80 {lab=VDD}
@@ -32,26 +30,26 @@ N 480 30 480 80 {lab=BODY}
 N 720 30 720 80 {lab=BODY}
 C {sky130_fd_pr/diode.sym} 0 0 0 0 {name=DC1
 model=diode_pw2nd_05v5
-area=100
-perim=41
+area=75
+perim=37
 spiceprefix=X
 }
 C {sky130_fd_pr/diode.sym} 240 0 0 0 {name=DC2
 model=diode_pw2nd_05v5
-area=100
-perim=41
+area=75
+perim=37
 spiceprefix=X
 }
 C {sky130_fd_pr/diode.sym} 480 0 0 0 {name=DC3
 model=diode_pw2nd_05v5
-area=100
-perim=41
+area=75
+perim=37
 spiceprefix=X
 }
 C {sky130_fd_pr/diode.sym} 720 0 0 0 {name=DC4
 model=diode_pw2nd_05v5
-area=100
-perim=41
+area=75
+perim=37
 spiceprefix=X
 }
 C {devices/iopin.sym} -200 -80 0 1 {name=p1 lab=VDD}

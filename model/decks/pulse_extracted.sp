@@ -1,6 +1,7 @@
 model pulse: 13 V through 50 ohm on the extracted clamp
 .include @HEADER@
 .include @NETLIST@
+.include @ROOT@/spice/arlclamp.spice
 
 Vsource source 0 PWL(0 0 2n 13 102n 13 104n 0)
 Rsource source vdd 50
@@ -11,9 +12,9 @@ xdut clamp 0 arlclamp
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) i(vsense) v(xdut.body) v(xdut.gate)
+save v(vdd) i(vsense) v(xdut.body) v(xdut.xcore.gate)
 tran 20p 150n
 meas tran vdd_max max v(vdd) from=0 to=104n
-wrdata pulse_extracted.dat v(vdd) i(vsense) v(xdut.body) v(xdut.gate)
+wrdata pulse_extracted.dat v(vdd) i(vsense) v(xdut.body) v(xdut.xcore.gate)
 .endc
 .end

@@ -1,6 +1,7 @@
 arlclamp record edge: supply 0 to 1.98 V through 1 ohm in @RISE@ ns on the extracted clamp
 .include @HEADER@
 .include @NETLIST@
+.include @ROOT@/spice/arlclamp.spice
 
 Vsource source 0 PWL(0 0 @RISE@n 1.98 400n 1.98)
 Rsource source vdd 1

@@ -1,6 +1,7 @@
 arlclamp record leakage: standby current of the extracted clamp at @SUPPLY@ V, @TEMP@ C
 .include @HEADER@
 .include @NETLIST@
+.include @ROOT@/spice/arlclamp.spice
 .temp @TEMP@
 
 * Return gmin to the ngspice default, so that the standby current is the

@@ -1,6 +1,7 @@
 arlclamp record tlp: @LEVEL@ V through 50 ohm on the extracted clamp
 .include @HEADER@
 .include @NETLIST@
+.include @ROOT@/spice/arlclamp.spice
 
 Vsource source 0 PWL(0 0 2n @LEVEL@ 102n @LEVEL@ 104n 0)
 Rsource source vdd 50

@@ -1,0 +1,11 @@
+* arlclamp drawn cell
+
+* Hand-written. It holds only what Magic extracts, so LVS matches it. The
+* leaves are xschem schematics netlisted into build/.
+.subckt arlclamp_core VDD VSS BODY
+xbigfet VDD gate VSS BODY bigfet
+xcoupling VDD BODY coupling
+xcontrol VDD BODY gate VSS control
+xdischarge BODY VSS discharge
+xreverse VDD VSS reverse
+.ends arlclamp_core

@@ -1,0 +1,89 @@
+"""Drawn straps in the extracted clamp."""
+
+import re
+
+from strap.junctions import COPIES
+
+CELL = "arlclamp_core"
+BIGFET = "sky130_fd_pr__nfet_01v8"
+REVERSE = "sky130_fd_pr__diode_pd2nw_05v5"
+COUPLING = "sky130_fd_pr__diode_pw2nd_05v5"
+STRAPS = ("strap_drain", "strap_source", "strap_anode", "strap_cathode")
+
+
+class SplitError(Exception):
+    pass
+
+
+def read_straps(path):
+    """Strap values in ohm from the parameter file that layout/straps.py writes."""
+    try:
+        with open(path, encoding="utf-8") as stream:
+            text = stream.read()
+    except OSError as error:
+        raise SplitError(f"{path}: cannot read ({error})") from None
+    values = {}
+    for name, value in re.findall(r"\b(strap_\w+)\s*=\s*(\S+)", text):
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise SplitError(f"{path}: {name} is not a number: {value}") from None
+    missing = [name for name in STRAPS if name not in values]
+    if missing:
+        raise SplitError(f"{path}: no value for {' '.join(missing)}")
+    bad = [name for name in STRAPS if not values[name] > 0]
+    if bad:
+        raise SplitError(f"{path}: {' '.join(bad)} must be above zero")
+    return values
+
+
+def split(netlist, straps, cell=CELL):
+    """Put the BigFET and the reverse diode behind their straps, the rest on the pins, and
+    the drawn junctions on the copies at rs = 0."""
+    lines = netlist.splitlines()
+    inside = False
+    fingers = diodes = 0
+    ends = None
+    out = []
+    for line in lines:
+        fields = line.split()
+        head = fields[0].lower() if fields else ""
+        if head == ".subckt":
+            inside = len(fields) > 1 and fields[1] == cell
+        elif head == ".ends" and inside:
+            inside = False
+            ends = len(out)
+        elif inside and head.startswith("x") and BIGFET in fields:
+            drain, gate, source = fields[1], fields[2], fields[3]
+            if gate == "gate" and {drain, source} == {"VDD", "VSS"}:
+                names = {"VDD": "bigfet_drain", "VSS": "bigfet_source"}
+                fields[1], fields[3] = names[drain], names[source]
+                line = " ".join(fields)
+                fingers += 1
+        elif inside and head.startswith("x") and REVERSE in fields:
+            if fields[1:3] != ["VSS", "VDD"]:
+                raise SplitError(f"reverse diode not from VSS to VDD: {line}")
+            fields[1], fields[2] = "reverse_anode", "reverse_cathode"
+            fields[fields.index(REVERSE)] = COPIES[REVERSE]
+            line = " ".join(fields)
+            diodes += 1
+        elif inside and head.startswith("x") and COUPLING in fields:
+            fields[fields.index(COUPLING)] = COPIES[COUPLING]
+            line = " ".join(fields)
+        out.append(line)
+    if ends is None:
+        raise SplitError(f"the netlist has no .subckt {cell}")
+    if not fingers:
+        raise SplitError(f"no BigFET finger between VDD and VSS in {cell}")
+    if not diodes:
+        raise SplitError(f"no reverse diode in {cell}")
+
+    # Add the straps as lumped resistors
+    out[ends:ends] = [
+        f"* drawn straps and contacts: {fingers} BigFET fingers, {diodes} reverse diodes",
+        f"Rstrap_drain VDD bigfet_drain {straps['strap_drain']:.6g}",
+        f"Rstrap_source bigfet_source VSS {straps['strap_source']:.6g}",
+        f"Rstrap_anode VSS reverse_anode {straps['strap_anode']:.6g}",
+        f"Rstrap_cathode reverse_cathode VDD {straps['strap_cathode']:.6g}",
+    ]
+    return "\n".join(out) + "\n", fingers, diodes

@@ -1,0 +1,127 @@
+"""Straps split out of the extracted rails."""
+
+import pytest
+
+from strap import bench, split
+
+NETLIST = """* arlclamp_core, extracted by Magic
+.subckt arlclamp_core VDD VSS BODY
+X0 gate VSS VSS sky130_fd_pr__res_high_po w=1 l=12
+X1 VSS gate VDD BODY sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.29 as=0.58 ps=4.29 w=4 l=0.2
+X2 VDD gate VSS BODY sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.29 as=0.58 ps=4.29 w=4 l=0.2
+X3 VSS BODY BODY VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=1
+X4 BODY VDD sky130_fd_pr__diode_pw2nd_05v5 perim=41 area=100
+X5 VSS VDD sky130_fd_pr__diode_pd2nw_05v5 perim=78 area=108
+X6 gate pgate VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15
+Cw0 VDD VSS 3e-13
+.ends arlclamp_core
+"""
+
+STRAPS = {"strap_drain": 0.66, "strap_source": 0.62, "strap_anode": 0.36, "strap_cathode": 0.64}
+
+
+def device(text, name):
+    return next(line.split() for line in text.splitlines() if line.split()[:1] == [name])
+
+
+def test_fingers_and_diode_move_behind_their_straps():
+    text, fingers, diodes = split.split(NETLIST, STRAPS)
+    assert (fingers, diodes) == (2, 1)
+    assert device(text, "X1")[1:5] == ["bigfet_source", "gate", "bigfet_drain", "BODY"]
+    assert device(text, "X2")[1:5] == ["bigfet_drain", "gate", "bigfet_source", "BODY"]
+    assert device(text, "X5")[1:3] == ["reverse_anode", "reverse_cathode"]
+
+    # Mnd, the coupling diode, Mp and the wiring stay on the pins
+    assert device(text, "X3")[1:5] == ["VSS", "BODY", "BODY", "VSS"]
+    assert device(text, "X4")[1:3] == ["BODY", "VDD"]
+    assert device(text, "X6")[3:5] == ["VDD", "VDD"]
+    assert device(text, "Cw0")[1:3] == ["VDD", "VSS"]
+
+
+def test_straps_have_their_own_values_inside_the_cell():
+    text, _, _ = split.split(NETLIST, STRAPS)
+    assert device(text, "Rstrap_drain") == ["Rstrap_drain", "VDD", "bigfet_drain", "0.66"]
+    assert device(text, "Rstrap_source") == ["Rstrap_source", "bigfet_source", "VSS", "0.62"]
+    assert device(text, "Rstrap_anode") == ["Rstrap_anode", "VSS", "reverse_anode", "0.36"]
+    assert device(text, "Rstrap_cathode") == ["Rstrap_cathode", "reverse_cathode", "VDD", "0.64"]
+    assert text.index("Rstrap_cathode") < text.index(".ends")
+
+
+def test_a_netlist_without_fingers_fails():
+    plain = "\n".join(line for line in NETLIST.splitlines() if "w=4 l=0.2" not in line)
+    with pytest.raises(split.SplitError, match="no BigFET finger"):
+        split.split(plain, STRAPS)
+
+
+def test_a_netlist_without_the_reverse_diode_fails():
+    plain = NETLIST.replace("sky130_fd_pr__diode_pd2nw_05v5", "sky130_fd_pr__diode_pw2nd_05v5")
+    with pytest.raises(split.SplitError, match="no reverse diode"):
+        split.split(plain, STRAPS)
+
+
+def test_another_cell_fails():
+    with pytest.raises(split.SplitError, match="no .subckt arlclamp_core"):
+        split.split(NETLIST.replace("arlclamp_core", "other"), STRAPS)
+
+
+def test_strap_file_is_read(tmp_path):
+    path = tmp_path / "straps.spice"
+    path.write_text("* straps\n.param strap_drain=0.6606 strap_source=0.6153 strap_anode=0.3629 strap_cathode=0.6393\n")
+    assert split.read_straps(path) == {"strap_drain": 0.6606, "strap_source": 0.6153,
+                                       "strap_anode": 0.3629, "strap_cathode": 0.6393}
+
+
+@pytest.mark.parametrize("text", [
+    ".param strap_drain=0.66 strap_source=0.62 strap_anode=0.36\n",
+    ".param strap_drain=0.66 strap_source=0 strap_anode=0.36 strap_cathode=0.64\n",
+    ".param strap_drain=0.66 strap_source=x strap_anode=0.36 strap_cathode=0.64\n",
+    "",
+])
+def test_a_missing_or_bad_strap_value_fails(tmp_path, text):
+    path = tmp_path / "straps.spice"
+    path.write_text(text)
+    with pytest.raises(split.SplitError):
+        split.read_straps(path)
+
+
+def test_a_missing_strap_file_fails(tmp_path):
+    with pytest.raises(split.SplitError, match="cannot read"):
+        split.read_straps(tmp_path / "none.spice")
+
+
+def write_deck(tmp_path, text):
+    deck = tmp_path / "tlp.sp"
+    deck.write_text(text)
+    header = tmp_path / "header.spice"
+    header.write_text("* tt level=9.0\n.option seed=1\n.param vdd=1.8\n.param level=9.0\n")
+    return str(deck), str(header)
+
+
+def test_deck_takes_the_strapped_cell(tmp_path):
+    deck, header = write_deck(tmp_path, "arlclamp tlp\n.include spice/arlclamp.spice\nxdut clamp 0 arlclamp\n.end\n")
+    text = bench.strapped_deck(deck, header, "/run/cells.spice", "/root")
+    assert text.splitlines()[:4] == ["arlclamp tlp", f".include {header}",
+                                     ".include /run/cells.spice", ".include /root/spice/arlclamp.spice"]
+
+
+def test_header_parameters_replace_the_deck_defaults(tmp_path):
+    deck, header = write_deck(tmp_path, "arlclamp stress\n.include spice/arlclamp.spice\n"
+                              ".param level=4\n.param rise=2n level=4 width=100n\nxdut clamp 0 arlclamp\n.end\n")
+    lines = bench.strapped_deck(deck, header, "/run/cells.spice", "/root").splitlines()
+    assert ".param level=4" not in lines
+    assert ".param rise=2n width=100n" in lines
+
+
+def test_deck_without_the_top_level_fails(tmp_path):
+    deck, header = write_deck(tmp_path, "arlclamp tlp\nxdut clamp 0 arlclamp\n.end\n")
+    with pytest.raises(bench.SimulationError):
+        bench.strapped_deck(deck, header, "/run/cells.spice", "/root")
+
+
+def test_failed_measures_are_left_out(tmp_path):
+    log = tmp_path / "tlp.log"
+    log.write_text("vdd_max_v           =  2.770786e+00 at=  6.634049e-08\n"
+                   "t_200ma_s           =  failed\n")
+    assert bench.results(str(log), ["vdd_max_v", "t_200ma_s"]) == [("vdd_max_v", "2.77079")]
+    with pytest.raises(bench.SimulationError):
+        bench.results(str(log), ["t_200ma_s"])
