@@ -342,16 +342,19 @@ part of each end pad, away from the mcon. Five segments of 11.456 um extracted
 as l = 57.17 um and of 12.022 um as l = 59.22 um, outside LVS's 1 % against the
 schematic's 60 um, and 12.18 um gives a match.
 
-Layout: resistive extraction merges the body with VSS
------------------------------------------------------
+Layout: resistive extraction of the drawn clamp
+-----------------------------------------------
 
-The tlp bench at tt run once on a ``parasitics = "rc"`` extraction (a scratch
-configuration, not in CI, on the 60-finger drawing) gave a peak VDD of 9.38 V
-with the body at 0 V. The rc netlist holds ``Rlabel2 body VSS 1`` and puts the
-BigFET bulks on VSS nodes, so the isolated p-well is treated as substrate and
-the clamp has no hold. The sign-off runs keep capacitance-only extraction, and
-the strap and contact resistance is computed from the drawn geometry instead
-(``make straps``).
+An earlier note said that a resistive extraction ties the body to VSS. That
+came from the 60-finger drawing. On the 57-finger drawing, ``signoff extract``
+with ``parasitics = "rc"`` (a scratch copy of ``signoff/arlclamp_layout.toml``)
+keeps the body apart: its pieces are named ``BODY__*`` and no resistor joins
+them to VSS. The netlist holds 2900 resistors and 40 capacitors. The tlp deck at
+tt on it, with the kit's tub junction in the top level, stopped at 1.11 ns with
+a time step too small at ``vsense#branch`` after 24 s, before the junction copies
+of the next note existed. Without the tub junction the same run did not end in
+15 minutes. The sign-off runs keep capacitance-only extraction, and the drawn
+straps are split out of it by ``strap.bench`` instead.
 
 Planted body fault moved into the layout
 ----------------------------------------
@@ -388,8 +391,11 @@ ff_hot with the kit's tub value the body reaches about 0.6 V against a lower
 threshold. The slope ratio of 4 between the two edges is taken up by Rbody
 (res low against res high), the lower coupling at the trigger edge's higher
 reverse bias, the tub value and Mn's threshold, so no choice of Cc, Rbody or
-Mnd serves both crossings. The drawn clamp is kept, with 72.1 mA as the
-figure at this crossing.
+Mnd serves both crossings. The drawn clamp was kept, with 72.1 mA as the
+figure at this crossing. That crossing modelled the kit's tub as a constant
+capacitor. Every row now runs with the kit's junction over the tub, copied at
+rs = 0, and the 10 ns ramp at ff_hot draws well under 1 mA on the 64-finger
+clamp (ramp_fast row, README).
 
 Crossing: the reversed pulse stalls at tt with res and cap low
 -------------------------------------------------------------
@@ -415,6 +421,13 @@ above). Three attempts on the extracted clamp left it unmended:
 Which corners stop depends on the step history as the body passes 0.1 V above
 VDD, so the deck keeps gear integration, under which the three CI corners and
 five crossings complete. The case stays listed.
+
+On the 64-finger clamp, with the straps split out and every drawn junction on
+its copy at rs = 0, the reverse bench stops at ss_hot at 1.24 ns with a time
+step too small at the gate (CI run), where the coupling diodes again pass 0.1 V
+forward on the falling edge. The copies at rs = 0 (the fourth attempt) remove
+the rail-current noise of the junction note below but not this charge step.
+The row stays listed for ss_hot.
 
 Model channel current stopped growing above 171 mA
 --------------------------------------------------
@@ -490,8 +503,10 @@ The hold voltage falls with width, but from 64 fingers on the peak is the
 overshoot before the clamp takes the current, because the wider gate is slower
 to drive, and it stays above 3.0 V. 60 fingers already left only 0.14 V between
 on-voltage and release voltage at ss_cold (hold bench, schematic, above), so
-width alone cannot close the case. It stays on the pending list with the
-design's figure of 3.18 V.
+width alone cannot close the case. These runs put the whole strap resistance
+in series with the clamp. With the straps split as drawn and the junction
+copies at rs = 0, 64 fingers and Mp 60 um closed the case (``Window: the 13 V
+pulse at ss_hot with the straps`` below).
 
 Model records: standby current counted twice
 --------------------------------------------
@@ -549,3 +564,81 @@ diagonal's. With the drain at 2.4 V and the body at 0.5 V (bigfet deck, tt) it i
 kimp Vov``, as ``aimp Vx exp(-bimp / Vx)``, fitted where the drain is at least
 2.0 V, with an RMS error of 18 % in the logarithm. The model then releases at
 2.31 V and 33.7 mA (``make records``, tt).
+
+Tub junction stopped the tlp and trigger runs
+---------------------------------------------
+
+With the kit's ``sky130_fd_pr__model__parasitic__diode_pw2dn`` added from body to
+VDD over the drawn tub, ngspice stopped with a time step too small on one or two
+tlp and trigger runs at the five corners, a different run for every option set
+and junction form tried. The runs that did complete were slow (tlp took 55 s at
+tt and over 5 minutes at ss_cold, against 10 s before) and wrong: a DC run of the
+lone junction at 1 V forward of its cathode returned -122 uA at every reverse
+bias from 0 to 2 V.
+
+The kit writes rs as 600e-12 to 981e-12 and ngspice divides it by the area,
+given in um2, so the tub has 1.1e-12 ohm in series and each coupling diode
+9.8e-12 ohm. A double holds the voltage across such a resistor only in steps of
+about 1e-16 V near 0.8 V, so the branch current moves in steps of 1e-5 to 1e-4 A.
+That is above the tolerance on the rail current while the clamp draws microamps
+to milliamperes, so Newton cannot settle and the step is cut until it is too
+small. A lone tub junction on the trigger edge (0 to 4 V in 5 ns through 1 ohm,
+200 pF, 400 fF and 20 kohm on the body) stopped at 1.14 ns with the kit's model,
+with or without the negative capacitor, and completed with rs = 0 or with rs at
+1.12 ohm, where the two runs agree within 1.6 nA of 161 uA. The negative
+capacitor, the PWL corners, the forward-bias switch of the charge (the junction
+stays reversed on these edges) and gmin were ruled out. With the tub at rs = 0
+but the coupling diodes at the kit's rs, the trigger at ss_hot still stopped at
+1.24 ns.
+
+``strap/junctions.py`` now writes copies of the kit's pw2dn, pw2nd_05v5 and
+pd2nw_05v5 subcircuits at rs = 0 from the kit's file at build time. Every other
+parameter is the kit's, so the junction charge follows the kit at every bias and
+corner. The top level uses the pw2dn copy for the tub, and ``strap.bench`` puts
+the drawn coupling and reverse diodes of the extracted netlist on their copies.
+The tlp bench then takes 4 to 9 s at every corner, and every bench completes at
+the five corners (CI run).
+
+Window: the 13 V pulse at ss_hot with the straps
+------------------------------------------------
+
+With the kit's tub and the straps split as drawn (0.66 ohm to the drains, 0.62
+ohm from the sources), the 57-finger clamp held the 13 V pulse at 3.10 V at
+ss_hot (tlp bench, extracted clamp), against the 3.0 V limit. The straps add
+0.13 to 0.22 V to the on-voltage, and ss_hot has the highest on-voltage. Each
+change below was first tried on probes of the extracted netlist, with fingers,
+Mp, coupling and Rn edited, the tub and the straps scaled to the probe, and the
+junction copies of the note above in place. The hold arithmetic of the design
+review (V_h at least 2.1 V at ff_hot and ff_cold) was checked on the hold bench
+first.
+
+1. 64 fingers, Mp 60 um and 4 x 75 um2 of coupling, with the junctions at the
+   kit's rs. The 10 ns ramp at ff_hot fired (18.1 mA, ramp_fast bench), and
+   several runs stopped or ran past their time-out, which led to the junction
+   note above.
+2. 64 fingers, Mp 60 um, 4 x 50 um2 of coupling, with the junction copies.
+   The pulse at ss_hot held at 2.87 V with the straps and the 10 ns ramp at
+   ff_hot drew 0.21 mA, but the trigger at ss_hot took 3.88 ns. Rn raised from
+   60 to 80 squares brought the trigger to 3.47 ns (trigger bench, ss_hot), and
+   Mp 80 um instead took the pulse to 3.00 V.
+3. 64 fingers, Mp 60 um, 4 x 75 um2 of coupling, Rn unchanged, with the
+   junction copies. The pulse at ss_hot held at 2.87 V, the trigger at ss_hot
+   took 3.61 ns, the 10 ns ramp at ff_hot drew 0.28 mA, and V_h was 2.30 V at
+   ff_cold and 2.39 V at ff_hot with V_on 2.43 and 2.64 V (hold bench). The hold
+   regulates at the cold corners with the gate below VDD and stays stable with
+   the straps.
+
+The third was drawn (2982 um2). Two contact columns a stripe were not needed.
+The figures of the drawn clamp at the five corners are in the README.
+
+Model: the body holds higher in the extracted clamp at ff_cold
+--------------------------------------------------------------
+
+With the straps and the kit's tub on both sides, the 57-finger model held the
+13 V pulse at 2.669 V against 2.480 V for the extracted clamp at ff_cold (model
+bench), a 7.6 % error within the 10 % limit. The extracted body sits at 0.98 V
+and the model's at 0.70 V. The fit's body levels stop at 0.8 V, below the 0.98
+to 1.03 V at which the extracted body holds at -40 C, so the model's body
+current is extrapolated there. The row is met. Extending the body levels of the
+bigfet characterisation past 0.9 V at the cold corners is the next step if the
+margin shrinks.
