@@ -427,7 +427,15 @@ its copy at rs = 0, the reverse bench stops at ss_hot at 1.24 ns with a time
 step too small at the gate (CI run), where the coupling diodes again pass 0.1 V
 forward on the falling edge. The copies at rs = 0 (the fourth attempt) remove
 the rail-current noise of the junction note below but not this charge step.
-The row stays listed for ss_hot.
+
+The coupling diodes' sidewall grades with mjsw = 0.0009, so its capacitance is
+flat within 0.3 % from 0 to 3 V reverse. Their copy now carries the sidewall as
+a linear capacitor over the perimeter, with the kit's cjsw and its corner
+factor, and the diode model keeps only the bottom junction. At 0 V and ss_hot a
+75 um2, 37 um diode gives 121.59 fF of bottom junction and 1.53 fF of sidewall,
+123.12 fF in all, the same as the kit's model (ngspice operating point). The
+reverse bench then completes at ss_hot (-1.12 V) and at the other corners (CI
+run).
 
 Model channel current stopped growing above 171 mA
 --------------------------------------------------

@@ -19,6 +19,12 @@ COPIES = {
     "sky130_fd_pr__diode_pd2nw_05v5": "arlclamp_pd2nw",
 }
 
+# Past 0.1 V forward, ngspice-45 takes a diode's sidewall charge with the bottom
+# junction's terms, so the charge steps and the reversed pulse stalls where the
+# coupling diodes pass that point. Their sidewall grades with mjsw = 0.0009, flat
+# within 0.3 % to 3 V reverse, so it becomes a linear capacitor of the same value.
+LINEAR_SIDEWALL = {"sky130_fd_pr__diode_pw2nd_05v5"}
+
 
 class JunctionError(Exception):
     pass
@@ -37,7 +43,22 @@ def copy(text, source, name):
     body, count = re.subn(r"^(\+\s*rs\s*=\s*).*$", r"\g<1>0", body, flags=re.M)
     if count != 1:
         raise JunctionError(f"{source} has {count} rs lines, not one")
-    return f"* {name}: {source} at rs = 0, written by strap/junctions.py\n{body}\n"
+    note = "at rs = 0"
+    if source in LINEAR_SIDEWALL:
+        body, note = linear_sidewall(body, source), "at rs = 0, sidewall as a capacitor"
+    return f"* {name}: {source} {note}, written by strap/junctions.py\n{body}\n"
+
+
+def linear_sidewall(body, source):
+    """The sidewall charge moved from the diode model to a capacitor over the perimeter."""
+    found = re.findall(r"^\+\s*cjsw\s*=\s*\{(.+)\}\s*$", body, re.M)
+    if len(found) != 1:
+        raise JunctionError(f"{source} has {len(found)} cjsw lines, not one")
+    body = re.sub(r"^(\+\s*cjsw\s*=\s*).*$", r"\g<1>0", body, flags=re.M)
+    device = re.compile(r"^(D\S+\s+a\s+c\s)", re.M)
+    if len(device.findall(body)) != 1:
+        raise JunctionError(f"{source} has no single diode from a to c")
+    return device.sub(lambda match: f"Csidewall a c {{{found[0]}*perim}}\n{match.group(1)}", body)
 
 
 def main(argv=None):

@@ -29,11 +29,11 @@ def test_fingers_and_diode_move_behind_their_straps():
     assert (fingers, diodes) == (2, 1)
     assert device(text, "X1")[1:5] == ["bigfet_source", "gate", "bigfet_drain", "BODY"]
     assert device(text, "X2")[1:5] == ["bigfet_drain", "gate", "bigfet_source", "BODY"]
-    assert device(text, "X5")[1:3] == ["reverse_anode", "reverse_cathode"]
+    assert device(text, "X5")[1:4] == ["reverse_anode", "reverse_cathode", "arlclamp_pd2nw"]
 
     # Mnd, the coupling diode, Mp and the wiring stay on the pins
     assert device(text, "X3")[1:5] == ["VSS", "BODY", "BODY", "VSS"]
-    assert device(text, "X4")[1:3] == ["BODY", "VDD"]
+    assert device(text, "X4")[1:4] == ["BODY", "VDD", "arlclamp_pw2nd"]
     assert device(text, "X6")[3:5] == ["VDD", "VDD"]
     assert device(text, "Cw0")[1:3] == ["VDD", "VSS"]
 
