@@ -434,8 +434,11 @@ a linear capacitor over the perimeter, with the kit's cjsw and its corner
 factor, and the diode model keeps only the bottom junction. At 0 V and ss_hot a
 75 um2, 37 um diode gives 121.59 fF of bottom junction and 1.53 fF of sidewall,
 123.12 fF in all, the same as the kit's model (ngspice operating point). The
-reverse bench then completes at ss_hot (-1.12 V) and at the other corners (CI
-run).
+reverse bench then completes at ss_hot (-1.12 V), tt, ss_cold and ff_hot (CI
+run), but now stops at ff_cold, 1.88 ns into the pulse, with a time step too
+small at the gate as VDD falls below VSS (the fifth attempt). The gate is held
+by Rp and Mp's drain junction in the VDD n-well there, which was not traced
+further. The row stays listed for ff_cold.
 
 Model channel current stopped growing above 171 mA
 --------------------------------------------------

@@ -29,6 +29,12 @@ The model has five parts.
        ``Vov`` the smoothed overdrive over ``vt0 - gbody Vb`` and ``Vdsat =
        vsat0 + ksat Vov``
      - kfet, vcrit, vt0, gbody, vsat0, ksat, lambda
+   * - Straps
+     - the channel, its body current and the body-to-source junction sit
+       between inner drain and source nodes, ``rdrain`` below VDD and
+       ``rsource`` above VSS, while the stage and the body network stay on the
+       pins
+     - rdrain, rsource
    * - Hold
      - body current ``aimp Vx exp(-bimp / Vx) Id`` into the body, where ``Vx =
        Vds - kimp Vov`` is the drain's excess over saturation, against the
@@ -65,13 +71,15 @@ through the corner's header:
      - What is fitted
    * - ``coupling``, ``body``, ``supply``
      - ``cc``, ``vjc`` and ``mjc`` from the charge that a 0 to 3 V ramp on VDD
-       pushes into the held body (coupling diodes and the BigFET's drain
-       junction), ``cb`` from a 0 to 0.5 V ramp of the body with VDD following
+       pushes into the held body (coupling diodes, the BigFET's drain
+       junction and the kit's tub junction over the drawn tub), ``cb`` from a 0 to 0.5 V ramp of the body with VDD following
        it, and ``cd``, ``vjd`` and ``mjd`` from the rest of the charge that a
        0 to 2 V ramp draws into every leaf with the body held. The extracted
-       capacitors from VDD to the body (the tub overlap), from VDD to VSS and
-       the gate, and from the body to VSS and the gate are taken from the
-       extracted netlist.
+       capacitors from VDD to the body (less Magic's 0.12 fF/um2 share of the
+       tub, which the junction replaces), from VDD to VSS and the gate, and
+       from the body to VSS and the gate are taken from the extracted netlist.
+       ``rdrain`` and ``rsource`` are the drawn straps (``build/layout/straps.spice``),
+       and the reverse diode's two straps are added to ``rrev``.
    * - ``discharge``
      - ``rbody`` below 0.25 V, then Mnd's square law
    * - ``junction``
@@ -91,7 +99,9 @@ through the corner's header:
    * - ``leakage``
      - the leaves at 1.62, 1.8 and 1.98 V and at -40, 27 and 85 C
    * - ``pulse_model``, ``pulse_extracted``
-     - the 13 V, 50 ohm pulse on the fitted model and on the extracted clamp
+     - the 13 V, 50 ohm pulse on the fitted model and on the extracted clamp,
+       both with the drawn straps (the extracted one split by ``strap.split``)
+       and the kit's tub junction
 
 The bench prints ``vdd_peak_error_pct``, the difference of the two peaks in per
 cent of the extracted one, which the model_agreement row holds to 10 %. The

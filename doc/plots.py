@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import tables  # noqa: E402
 from tables import ROOT, fail, read_specs, read_values  # noqa: E402
 
-CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold")
 EDGES = {"ramp": "20 ns ramp", "ramp_fast": "10 ns ramp", "powergate": "power-gate edges"}
 MISMATCH = "powergate_mismatch"
 
@@ -52,9 +52,9 @@ def sample_figures(values):
 
 def plot_corners(figures, limit, run, path):
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    width = 0.25
+    width = 0.8 / len(CORNERS)
     for index, corner in enumerate(CORNERS):
-        positions = [row + (index - 1) * width for row in range(len(EDGES))]
+        positions = [row + (index - (len(CORNERS) - 1) / 2) * width for row in range(len(EDGES))]
         axes.bar(positions, [figures[row][index] for row in EDGES], width, label=corner)
     axes.axhline(limit, color="black", linestyle="--", linewidth=1)
     axes.text(len(EDGES) - 0.5, limit, f"limit {limit:g} mA", ha="right", va="bottom", fontsize=8)

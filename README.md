@@ -3,7 +3,7 @@
 arlclamp is a 1.8 V power-rail ESD clamp for SKY130. It holds a 200 mA discharge
 at or below 3.0 V, leaks a few nanoamperes in standby, and does not trigger on
 power-up or power-gate edges, so it suits power-gated core domains with a small
-standby budget. It is drawn as one cell of 2683 um2.
+standby budget. It is drawn as one cell of 2982 um2.
 
 The clamp is a BigFET whose body sits in an isolated p-well over deep n-well. A
 fast positive edge on VDD couples into that body through the BigFET's drain-body
@@ -36,9 +36,10 @@ detection mechanism and high area efficiency, Section II).
 
 | View | Source | Made by |
 |---|---|---|
-| Schematic | `xschem/` leaves (bigfet, coupling, control, discharge, reverse) and the hand-written top level `spice/arlclamp.spice` | `make netlists`, into `build/` (`build/arlclamp.spice` is the whole clamp for LVS) |
-| Layout | `layout/arlclamp.tcl`, a Magic script that places the kit's devices and wires them | `make layout`, into `build/layout/arlclamp.gds` |
-| Extracted netlist | Magic's capacitance-only extraction of the layout, matched to the schematic by Netgen | `signoff run`, or `signoff extract signoff/arlclamp_layout.toml arlclamp` into `build/extracted/` |
+| Schematic | `xschem/` leaves (bigfet, coupling, control, discharge, reverse) and the hand-written drawn cell `spice/arlclamp_core.spice` (ports VDD, VSS, BODY) | `make netlists`, into `build/` (`build/arlclamp_core.spice` is the drawn cell for LVS) |
+| Top level | the hand-written `spice/arlclamp.spice` (ports VDD, VSS), which every bench instantiates: the drawn cell and the kit's tub junction | `make layout` measures the tub into `build/layout/tub.spice` (`layout/tub.py`), `make netlists` copies the kit's junctions at rs = 0 into `build/models/junctions.spice` (`strap/junctions.py`) |
+| Layout | `layout/arlclamp.tcl`, a Magic script that places the kit's devices and wires them | `make layout`, into `build/layout/arlclamp_core.gds`, with the strap resistance in `build/layout/straps.spice` (`layout/straps.py`) |
+| Extracted netlist | Magic's capacitance-only extraction of the layout, matched to the schematic by Netgen | `signoff run`, or `signoff extract signoff/arlclamp_layout.toml arlclamp_core` into `build/extracted/` |
 | Verilog-A model | `model/arlclamp.va` | `make osdi`, compiled with OpenVAF into `build/` |
 | Datasheet | `doc/datasheet.rst`, with `doc/electrical.rst` and the peak current plots written by `doc/tables.py` and `doc/plots.py` from a run's `values.csv` | `make plots` for the table and plots |
 
