@@ -61,26 +61,26 @@ table names another run.
      - Source
    * - Supply VDD
      - 1.62 to 1.98 V
-     - the specification, corners ss_cold (1.62 V), tt (1.8 V) and ff_hot
-       (1.98 V)
+     - the specification, corners ss_cold and ss_hot (1.62 V), tt (1.8 V),
+       ff_hot and ff_cold (1.98 V)
    * - Temperature
      - -40 to 85 C
-     - the specification, corners ss_cold and ff_hot
+     - the specification, corners ss_cold and ff_cold (-40 C), ss_hot and
+       ff_hot (85 C)
    * - Supply ramp from 0 to 1.98 V
      - 20 ns or slower
-     - ramp row, at most 0.139 mA. A 10 ns ramp stays at or below 0.257 mA at the
-       three corners but fires the clamp (72.1 mA) at ff_hot with the kit's
-       tub junction (crossing ff_hot_tub, ``make crossings``)
+     - ramp row, at most 0.145 mA. A 10 ns ramp stays at or below 0.318 mA at
+       the five corners (ramp_fast row)
    * - Power-gate edges
      - 20 ns edges, 1 us apart
-     - powergate row, at most 0.120 mA over ten edges and 20 mismatch samples
+     - powergate row, at most 0.121 mA over ten edges and 20 mismatch samples
    * - Domain capacitance
      - 200 pF
      - every bench. Other values were not simulated
    * - Stiff supply after a trigger
-     - below 2.27 V
-     - lowest release voltage of the three corners (hold bench, ``make
-       char``, extracted). A stiff supply above it keeps a triggered clamp on
+     - below 2.30 V
+     - lowest release voltage of the five corners (hold bench at ff_cold,
+       extracted). A stiff supply above it keeps a triggered clamp on
 
 No absolute maximum rating has been established. No run took the clamp to
 failure, no silicon has been measured, and snapback is not modelled. As the
@@ -94,34 +94,36 @@ on a clean clone.
    :widths: 40 35 25
 
    * - Stress on the unpowered rail
-     - Response over tt, ss_cold and ff_hot
+     - Response over the five corners
      - Row
    * - 13 V through 50 ohm, 2 ns rise, 100 ns flat (about 200 mA)
-     - peak VDD 2.59 to 2.73 V
+     - peak VDD 2.49 to 2.87 V
      - clamp
    * - 9 V through 50 ohm
-     - peak VDD 2.39 to 2.67 V
+     - peak VDD 2.63 to 2.89 V
      - stress_low
    * - 4 and 6 V through 50 ohm
      - not held at every corner, see `The floor of the hold`_
      - stress_low
    * - -13 V through 50 ohm
-     - lowest VDD -1.12 V (ss_cold)
+     - lowest VDD -1.33 V (ss_cold), not measured at ff_cold, where ngspice
+       stops
      - reverse
    * - 100 pF at 300 V through 1.5 kohm
-     - peak VDD 4.51 to 10.52 V, VDD at 1.5 us 3.46 to 8.34 V
+     - peak VDD 4.14 to 10.51 V, VDD at 1.5 us 2.66 to 6.74 V
      - hbm_end (stretch)
 
-The HBM run at ss_cold brings the rail to 10.52 V, close to the junction
+The HBM run at ss_cold brings the rail to 10.51 V, close to the junction
 breakdown of the kit's model, so that figure is near the edge of what the model
 covers. Higher HBM levels, the machine model and CDM were not simulated.
 
 Electrical characteristics
 --------------------------
 
-The table below is from the CI run on a clean clone (``signoff run
-signoff/arlclamp.toml``). It simulates the extracted clamp at tt, ss_cold and
-ff_hot, and 20 fixed-seed mismatch samples at tt on the power-gate row.
+The table below is from the CI run on a clean clone of commit 333fc69 (``signoff run
+signoff/arlclamp.toml``). It simulates the extracted clamp at tt, ss_cold,
+ff_hot, ss_hot and ff_cold, with the kit's tub junction and the drawn straps,
+and 20 fixed-seed mismatch samples at tt on the power-gate row.
 
 .. include:: electrical.rst
 
@@ -129,20 +131,18 @@ ff_hot, and 20 fixed-seed mismatch samples at tt on the power-gate row.
    :width: 600
 
    Peak clamp current on the 20 ns and 10 ns supply ramps and on ten power-gate
-   edges at each corner, against the 1 mA limit (CI run on a clean clone,
-   extracted clamp).
+   edges at each corner, against the 1 mA limit (CI run on a clean clone of commit 333fc69, extracted clamp).
 
 .. figure:: peak_current_mismatch.png
    :width: 600
 
    Peak clamp current over ten power-gate edges for each of the 20 mismatch
-   samples at tt, against the 1 mA limit (CI run on a clean clone, extracted
-   clamp).
+   samples at tt, against the 1 mA limit (CI run on a clean clone of commit 333fc69, extracted clamp).
 
-The characterisation benches (``make char``) give the hold of the extracted
-clamp and the leakage with the simulator's default gmin. Every CI figure
-carries a gmin of 1e-10 S across each junction, so the leakage rows above are
-pessimistic.
+The characterisation benches give the hold of the extracted clamp and the
+leakage with the simulator's default gmin (``signoff sim`` on commit 333fc69).
+Every CI figure carries a gmin of 1e-10 S across each junction, so the leakage
+rows above are pessimistic.
 
 .. list-table::
    :header-rows: 1
@@ -151,26 +151,36 @@ pessimistic.
      - tt
      - ss_cold
      - ff_hot
+     - ss_hot
+     - ff_cold
      - Bench
    * - On-voltage at 200 mA, gate at VDD
-     - 2.58 V
+     - 2.57 V
      - 2.52 V
-     - 2.69 V
+     - 2.64 V
+     - 2.85 V
+     - 2.42 V
      - hold
    * - Release voltage
-     - 2.27 V
-     - 2.32 V
-     - 2.28 V
+     - 2.39 V
+     - 2.36 V
+     - 2.39 V
+     - 2.53 V
+     - 2.30 V
      - hold
    * - Standby leakage at the corner's supply, default gmin
-     - 2.75 nA
-     - 0.12 nA
-     - 962 nA
+     - 5.32 nA
+     - 0.14 nA
+     - 1901 nA
+     - 11.9 nA
+     - 1.63 nA
      - leakage_gmin
    * - Clamp current reaches 200 mA in the 13 V pulse
-     - 6.25 ns
-     - 5.95 ns
-     - 7.08 ns
+     - 6.49 ns
+     - 6.36 ns
+     - 6.93 ns
+     - 5.80 ns
+     - 7.16 ns
      - tlp (CI run)
 
 The floor of the hold
@@ -180,8 +190,8 @@ The hold needs the BigFET's body current through Rbody to keep Mn on, so it has
 a floor in current. A discharge that delivers less than about 75 mA at the
 release voltage cannot keep the clamp on, and a weak source recharges the rail
 after a release no faster than a power-up edge, so the coupling does not fire
-the stage again. The stress_low row shows this with pulses through 50 ohm (CI
-run on a clean clone, extracted clamp):
+the stage again. The stress_low row shows this with pulses through 50 ohm
+(CI run on a clean clone of commit 333fc69, extracted clamp):
 
 .. list-table::
    :header-rows: 1
@@ -190,38 +200,45 @@ run on a clean clone, extracted clamp):
      - tt
      - ss_cold
      - ff_hot
+     - ss_hot
+     - ff_cold
    * - 4 V
+     - 4.00 V
+     - 4.00 V
      - 4.00 V
      - 4.00 V
      - 4.00 V
    * - 6 V
      - 6.00 V
      - 6.00 V
-     - 2.80 V
+     - 2.78 V
+     - 6.00 V
+     - 5.99 V
    * - 9 V
-     - 2.54 V
-     - 2.67 V
-     - 2.39 V
+     - 2.70 V
+     - 2.76 V
+     - 2.63 V
+     - 2.89 V
+     - 2.65 V
 
 At 4 V the coupling lifts the body to about 0.5 V, under Mn's threshold, and
-the rail charges to the source voltage. At 6 V the stage fires at tt but lets
-go at once, because the rail is then far below the release voltage, and at
-ss_cold it never fires. At ff_hot the clamp relaxes, and the peak stays at
-2.80 V. At 9 V the clamp keeps VDD under 3.0 V at every corner. The body and
-gate figures behind this account are from the schematic runs in
-``doc/failures.rst``. You must therefore expect the
-circuits of the domain to see the full voltage of a weak source, up to 6.0 V in
-these runs. The row is on the pending list with its best figure of 6.0 V. The
-three attempts to lower it are recorded in ``doc/failures.rst``, and the 4 V
-level cannot be reached by slope, because its recharge at about 0.17 V/ns is
-slower than the 10 ns supply ramp (0.2 V/ns) that must not fire the clamp.
+the rail charges to the source voltage. At 6 V the stage either never fires or
+fires while the rail is far below the release voltage and lets go at once. At
+ff_hot the clamp relaxes and the peak stays at 2.78 V. At 9 V the clamp keeps
+VDD under 3.0 V at every corner. The body and gate figures behind this account
+are from the schematic runs in ``doc/failures.rst``. You must therefore expect
+the circuits of the domain to see the full voltage of a weak source, up to
+6.0 V in these runs. The row is on the pending list with its best figure of
+6.0 V. The three attempts to lower it are recorded in ``doc/failures.rst``, and
+the 4 V level cannot be reached by slope, because its recharge at about
+0.17 V/ns is slower than the 10 ns supply ramp (0.2 V/ns) that must not fire the
+clamp.
 
 The tail of an HBM discharge meets the same floor. With 100 pF at 300 V through
-1.5 kohm (hbm bench, CI run on a clean clone, extracted clamp), the clamp holds
-the first part of the discharge (about 150 ns in the schematic run) and stops
-conducting at tens of milliamperes,
-while the source still holds tens of volts and shares its charge with the rail.
-The rail then climbs until the clamp fires again, in a chain of relaxations.
+1.5 kohm (hbm bench, CI run on a clean clone of commit 333fc69, extracted clamp), the clamp holds the first part of
+the discharge and stops conducting at tens of milliamperes, while the source
+still holds tens of volts and shares its charge with the rail. The rail then
+climbs until the clamp fires again, in a chain of relaxations.
 
 .. list-table::
    :header-rows: 1
@@ -230,20 +247,28 @@ The rail then climbs until the clamp fires again, in a chain of relaxations.
      - tt
      - ss_cold
      - ff_hot
+     - ss_hot
+     - ff_cold
    * - Peak VDD
-     - 8.09 V
-     - 10.52 V
-     - 4.51 V
+     - 7.59 V
+     - 10.51 V
+     - 4.14 V
+     - 9.26 V
+     - 6.15 V
    * - VDD 1.5 us into the discharge (stretch row hbm_end, at most 3.0 V)
-     - 7.56 V
-     - 8.34 V
-     - 3.46 V
+     - 6.74 V
+     - 6.11 V
+     - 2.66 V
+     - 4.79 V
+     - 5.00 V
    * - Last time the clamp current exceeds 1 mA
-     - 0.443 us
-     - 0.439 us
-     - 0.627 us
+     - 0.464 us
+     - 0.539 us
+     - 0.712 us
+     - 0.624 us
+     - 0.536 us
 
-The stretch row gates nothing and is unmet at every corner. The topology has no
+The stretch row gates nothing and is unmet at four corners. The topology has no
 level-sensitive path below the coupling threshold, and no diode or MOS stack
 gives a level reference inside the 1.98 to 3.0 V window over the corners, so no
 fix was found inside it.
@@ -256,62 +281,23 @@ connections to its metal3 and metal4 planes. The 3.0 V limit holds at the
 clamp's terminals, and every ohm of rail between a protected circuit and the
 clamp adds 0.2 V at 200 mA.
 
-The clamp's own strap and contact resistance is not in the capacitance-only
-extraction of the CI run. ``make straps`` counts the cuts of every BigFET drain
-and source in the GDS and gives 0.66 ohm on the VDD side and 0.62 ohm on the VSS
-side, 1.28 ohm in all, or 0.26 V at 200 mA. The tlp_straps bench runs the 13 V
-pulse through that resistance into the extracted clamp. The table gives what is
-left under 3.0 V for your rail.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Peak VDD, no straps
-     - Peak VDD with straps
-     - Left under 3.0 V
-     - Rail resistance at 200 mA
-   * - tt
-     - 2.64 V
-     - 2.86 V
-     - 0.14 V
-     - 0.7 ohm
-   * - ss_cold
-     - 2.59 V
-     - 2.81 V
-     - 0.19 V
-     - 0.95 ohm
-   * - ff_hot
-     - 2.73 V
-     - 2.96 V
-     - 0.04 V
-     - 0.2 ohm
-   * - ss, 85 C, 1.62 V (crossing ss_hot)
-     - 2.99 V
-     - 3.18 V
-     - none
-     - none
-
-The peaks without straps are from the CI run on a clean clone, and at ss_hot
-from ``make crossings``. The peaks with straps are from ``make straps`` at the
-three corners and from the tlp_straps bench on the ss_hot crossing netlist. With
-its own straps the clamp passes the 3.0 V limit at ss, 85 C and 1.62 V, where
-the current never reaches 200 mA, so the clamp leaves you no rail resistance
-that holds at every corner. This case is on the pending list. At the three CI
-corners the tightest figure is 0.2 ohm at ff_hot, counting VDD and VSS together.
-Keep the rail from each protected circuit to the clamp as far below that as you
-can.
+The clamp's own straps and contacts are in every figure above: 0.567 ohm from
+VDD to the BigFET's drains and 0.563 ohm from its sources to VSS, counted by
+``layout/straps.py`` from the GDS. The 13 V pulse peaks at 2.87 V at ss_hot,
+which leaves 0.13 V for your rail, or about 0.6 ohm of VDD and VSS together at
+200 mA. At the other corners it leaves 0.31 to 0.51 V. Keep the rail from each
+protected circuit to the clamp as far below 0.6 ohm as you can.
 
 One clamp holds the 200 mA of the specification's 13 V, 50 ohm pulse. The
-300 V HBM source can deliver no more than 200 mA through its 1.5 kohm. Use at least one clamp in each
-power-gated domain. Several clamps in parallel, the share of current between
-them, and bus resistance between clamps were not simulated, so no spacing rule
-or current rating for a group of clamps is given. A larger domain with long
-rails needs enough clamps that every protected circuit is within the rail
-resistance above of one of them.
+300 V HBM source can deliver no more than 200 mA through its 1.5 kohm. Use at
+least one clamp in each power-gated domain. Several clamps in parallel, the
+share of current between them, and bus resistance between clamps were not
+simulated, so no spacing rule or current rating for a group of clamps is given.
 
 The cell contains deep n-well, ringed by the VDD n-well, so the kit's deep
-n-well rules apply to what you place beside it.
+n-well rules apply to what you place beside it. The n-well's spreading
+resistance under the reverse diode is in no figure (about 5.5 ohm by hand, so
+up to 1.3 V more on the reversed 13 V pulse), which is listed as open.
 
 Drawn area
 ----------
@@ -322,15 +308,15 @@ Drawn area
    The clamp as drawn by ``make layout`` (``doc/layout.png``, made by ``make
    picture``).
 
-The clamp is one cell of 66.74 um by 40.20 um, a drawn area of 2683 um2 as
-sign-off measures it. The BigFET's 57 fingers lie in one row, in six groups of
-10, 10, 10, 9, 9 and 9 fingers between p+ tap stripes that tie the isolated
-p-well. The four coupling diodes share that p-well above the BigFET, and the
-two reverse diode stripes lie in the top side of the VDD n-well ring. The
-control stage, Mnd and the three res_high_po resistors sit to the left. VDD is
-carried in metal3 and VSS in metal4 over the whole cell. ``signoff run
-signoff/arlclamp_layout.toml`` finds zero errors in Magic's full rules and in
-the kit's KLayout deck, and an LVS match against ``build/arlclamp.spice``.
+The clamp is one cell of 74.19 um by 40.20 um, a drawn area of 2982 um2 as
+sign-off measures it. The BigFET's 64 fingers lie in one row, in seven groups
+of 10, 9, 9, 9, 9, 9 and 9 fingers between p+ tap stripes that tie the isolated
+p-well. The four coupling diodes (6 um by 12.5 um) share that p-well above the
+BigFET, and the two reverse diode stripes lie in the top side of the VDD n-well
+ring. The control stage, Mnd and the three res_high_po resistors sit to the
+left. VDD is carried in metal3 and VSS in metal4 over the whole cell. ``signoff
+run signoff/arlclamp_layout.toml`` finds zero errors in Magic's full rules and
+in the kit's KLayout deck, and an LVS match against ``build/arlclamp_core.spice``.
 
 Behavioural model
 -----------------
@@ -354,48 +340,53 @@ The following was run.
    * - Run
      - What it covers
    * - ``signoff run signoff/arlclamp.toml`` (CI)
-     - every row on the extracted clamp at tt, ss_cold and ff_hot, 20 fixed-seed
+     - every row on the extracted clamp with the kit's tub junction and the
+       drawn straps at tt, ss_cold, ff_hot, ss_hot and ff_cold, 20 fixed-seed
        mismatch samples at tt on the power-gate row, the model bench (leaf
        characterisation, fit, and the model against the extracted clamp) at the
-       three corners, and the planted faults body_to_vss, which fails
+       five corners, and the planted faults body_to_vss, which fails
        clamp_typical, and rbody_short, which fails model_agreement
    * - ``signoff run signoff/arlclamp_layout.toml`` (CI)
      - Magic's full design rules, the kit's KLayout design rules, LVS with
-       Netgen, the trigger row on the extraction at the three corners, and the
+       Netgen, the trigger row on the extraction at the five corners, and the
        planted fault no_dnwell, which LVS catches
    * - ``make char``
      - body current of one finger, on-voltage and release voltage, hold loop
-       gain at the 13 V hold point, and leakage with the default gmin, at the
-       three corners
+       gain at the 13 V hold point, and leakage with the default gmin, at tt,
+       ss_cold and ff_hot (the hold and leakage figures above were run at the
+       five corners with ``signoff sim``)
    * - ``make straps``
      - strap and contact resistance from the drawn cuts, and the 13 V pulse
-       through it at tt, ss_cold and ff_hot
+       at every corner
    * - ``make records``
      - the model's TLP I-V from 2 to 15 V in both polarities, its mis-trigger
        threshold against rise time and its leakage from -40 to 85 C at tt, each
-       checked against the extracted clamp at three points
+       checked against the extracted clamp at three points, last run on the
+       57-finger clamp before the tub junction and the straps were added
    * - ``make crossings``
-     - every bench once on the extracted clamp at ss 85 C 1.62 V, ff -40 C
-       1.98 V, ff 85 C 1.62 V, tt with passives low and high, and ff_hot with
-       the kit's tub junction (``doc/crossings.rst``)
+     - every bench once on the extracted clamp with its tub and straps at
+       ff 85 C 1.62 V, tt with passives low and high, and ff and ss at -40 C
+       with passives high (``doc/crossings.rst``)
 
 The following was not run, or is not met:
 
 * Snapback and junction breakdown are not modelled, and no silicon has been
   measured.
-* The resistive extraction is not in CI. It was tried once and ties the body to
-  VSS, so the strap resistance is computed from the drawn cuts instead.
-* The 13 V pulse through the strap resistance was run at tt, ss_cold, ff_hot
-  and the ss_hot crossing only. It misses the 3.0 V limit at ss_hot (3.18 V),
-  and that case is on the pending list.
+* The resistive extraction is not in CI. On the present drawing it keeps the
+  body apart but gives 2900 resistors, and the 13 V pulse on it stopped or ran
+  past 15 minutes, so the straps are computed from the drawn cuts and split out
+  of the capacitance-only extraction in every bench.
+* The reverse bench stops in ngspice at ff_cold, and the n-well's spreading
+  resistance under the reverse diode is in no figure. Both are on the pending
+  list.
 * Several clamps in parallel, bus resistance between clamps, domain
   capacitance other than 200 pF, HBM levels above 300 V, the machine model and
   CDM were not simulated.
-* Two crossing cases miss and are on the pending list. The 10 ns ramp fires the
-  clamp (72.1 mA) at ff_hot with the kit's tub junction, and the reverse bench
-  stops in ngspice at 1.08 ns at tt with res and cap low.
+* The crossings were run once on the 64-finger clamp with its tub and straps.
+  ``doc/crossings.rst`` lists which benches ran at each crossing and which
+  were not run.
 * The stress_low row is unmet with its best figure of 6.0 V and is on the
-  pending list. The stretch row hbm_end is unmet at every corner.
+  pending list. The stretch row hbm_end is unmet at four corners.
 * The model is compared with the extracted clamp on the 13 V pulse in CI, and
   on three points of each record by ``make records``. Its other figures are
   not held to a limit.
@@ -440,19 +431,19 @@ the schematics and the runs named.
        the BigFET's body current into the hold voltage.
    * - BigFET size
      - 2000 um at L = 100 nm (Sections II.B and III)
-     - 57 fingers of 4 um (228 um) at L = 0.2 um
+     - 64 fingers of 4 um (256 um) at L = 0.2 um
      - L = 0.2 um with 4 um fingers (bin nshort_model.23) gives body current
        at every corner, where L = 0.18 um with 10 um fingers gives none at
-       ff_hot (isub bench). The width keeps the on-voltage at 200 mA at least
-       0.20 V above the release voltage (hold bench, extracted). 60 fingers
-       left 0.14 V at ss_cold and 56 put the on-voltage at 2.80 V at ff_hot
-       (schematic).
+       ff_hot (isub bench). The width holds the 13 V pulse at 2.87 V at ss_hot
+       with the kit's tub and the drawn straps, where 57 fingers gave 3.10 V,
+       and keeps the release voltage at least 2.1 V at ff_hot and ff_cold
+       (2.39 and 2.30 V, hold bench, extracted).
    * - Coupling capacitance
      - the BigFET's drain-body junction and the body to n-well guard ring
        junction, with no capacitor drawn (Section II.A)
-     - the same two junctions (the tub is 801 um2 over deep n-well) and four
-       drawn n+/p-well diodes (diode_pw2nd_05v5) of 8 um by 12.5 um, 400 um2
-       and about 546 fF at 0 V
+     - the same two junctions (the tub is 900 um2 over deep n-well, with the
+       kit's junction) and four drawn n+/p-well diodes (diode_pw2nd_05v5) of
+       6 um by 12.5 um, 300 um2 and about 405 fF at 0 V
      - The BigFET is 228 um wide against 2000 um, so its own junctions are
        smaller. The diodes set Rbody x Cc near 2 ns, so the gate passes 0.9 V
        2.10 to 2.53 ns into a 4 V, 5 ns edge while a 20 ns supply ramp draws at

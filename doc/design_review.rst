@@ -193,3 +193,123 @@ Second review
      - The release voltage is at least 2.27 V at every corner (hold bench),
        so the slow case also releases, to 0.98 uA at ff_hot.
      - ``release_slow`` at every corner
+
+Third review
+------------
+
+The drawn clamp was then run from a clean clone with nothing preinstalled, its
+extracted netlist was simulated with the kit's tub junction and the computed
+straps, and the plan was read again after probes of that netlist (cases 19 to
+32). Figures are from the CI run on a clean clone unless a line says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 19
+     - A test imports matplotlib, which CI did not install, so a clean machine
+       fails one test.
+     - serious
+     - ``requirements-test.txt`` names matplotlib, and CI is run in a fresh
+       virtual environment with an empty HOME.
+     - ``.ci/run`` on a clean clone in a fresh virtual environment
+   * - 20
+     - ss_hot (ss, 1.62 V, 85 C) was no sign-off corner, and the 13 V pulse
+       and the trigger are tightest there.
+     - serious
+     - ss_hot is a locked corner. With the straps and the kit's tub the 13 V
+       pulse peaks at 2.87 V and the trigger takes 3.52 ns there.
+     - every row at ss_hot
+   * - 21
+     - ff_cold (ff, 1.98 V, -40 C) was no sign-off corner, and V_on is lowest
+       there, close to V_h.
+     - serious
+     - ff_cold is a locked corner. V_on at 200 mA is 2.42 V against V_h
+       2.30 V (hold bench, extracted clamp), and the 13 V pulse holds at
+       2.49 V with a ripple under 1e-6 %.
+     - every row at ff_cold, ``hold`` at five corners
+   * - 22
+     - Magic gives the tub a third of the kit's junction, and adding the kit's
+       junction on top counts it twice.
+     - serious
+     - The top level adds the kit's pw2dn junction over the tub measured in
+       the GDS (900 um2, 126 um) and takes Magic's 0.12 fF/um2 back out. The
+       coupling was cut to 300 um2, and the 10 ns ramp at ff_hot draws
+       0.32 mA. A pending row says why signoff's extraction cannot give the
+       junction.
+     - every row, ``ramp_fast`` at ff_hot, ``extraction-tub`` in the pending
+       list
+   * - 23
+     - The straps (0.66 and 0.62 ohm) take the 13 V pulse at ss_hot to
+       3.10 V.
+     - serious
+     - 64 fingers and Mp 60 um, with every bench run on the straps split
+       out of the extraction. The pulse peaks at 2.87 V at ss_hot with 0.567
+       and 0.563 ohm.
+     - ``clamp`` at five corners
+   * - 24
+     - The straps decide whether the hold relaxes at the cold corners.
+     - serious
+     - The stage, Rbody, Mnd and the coupling diodes stay on the pins, the
+       BigFET sits behind its straps, and the ripple stays under 1e-6 % at
+       every corner.
+     - ``hold_stability`` at five corners, crossings at res and cap high
+   * - 25
+     - With the kit's junction in, ngspice stops with a time step too small on
+       some runs, a different one for each option set.
+     - serious
+     - The kit's rs, scaled by the area in um2, leaves about 1e-12 ohm in
+       series with each junction, whose current a double cannot resolve.
+       Copies at rs = 0 are written from the kit's file at build time, and
+       every bench completes at five corners but the reverse pulse at ff_cold,
+       which is listed.
+     - every bench at five corners, ``tests/test_junctions.py``
+   * - 26
+     - The failure note on the resistive extraction came from an older
+       drawing.
+     - moderate
+     - Corrected: on the present drawing the body stays apart, 2900 resistors,
+       and the 13 V pulse on it stops or runs past 15 minutes.
+     - ``doc/failures.rst``, the rc extraction run once
+   * - 27
+     - Round one required a saturated hold, which excluded designs that work.
+     - moderate
+     - The hold is chosen by hold_stability with the straps. With 64 fingers
+       the gate sits 0.02 to 0.07 V below VDD on the 13 V pulse, so it stays
+       saturated, and the ripple is under 1e-6 % at every corner.
+     - ``hold_stability`` at five corners
+   * - 28
+     - A shunt of Rbody switched by pgate is off on every edge from 0 V.
+     - moderate
+     - No such shunt was built.
+     - none needed
+   * - 29
+     - The cold corners with res and cap high have the hold's highest loop
+       gain.
+     - serious
+     - Run as crossings. At ff_cold and ss_cold with res and cap high the
+       13 V pulse holds at 2.41 and 2.51 V with no ripple, latchon releases in
+       0.021 and 0.019 us, and V_h is 2.30 and 2.36 V (tlp, latchon and hold
+       benches, extracted clamp).
+     - crossings ff_cold_rc_high and ss_cold_rc_high (``doc/crossings.rst``)
+   * - 30
+     - The reverse row leaves out the contact and strap resistance of the
+       reverse diode's path.
+     - moderate
+     - ``layout/straps.py`` counts the diode's cuts (0.36 ohm on the p+ side,
+       0.64 ohm on the n+ side), and the reverse bench runs with them: -1.23
+       to -1.33 V. The n-well's spreading resistance is in no figure yet and
+       is listed.
+     - ``reverse`` at five corners, ``reverse-well`` in the pending list
+   * - 31
+     - The strap split could not be built from the extraction as it stood.
+     - moderate
+     - ``strap.split`` moves the BigFET and the reverse diode of the
+       extracted netlist behind their straps in every bench, and its test
+       fails when the split or a strap value is missing.
+     - ``tests/test_split.py``

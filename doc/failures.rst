@@ -635,9 +635,10 @@ first.
 3. 64 fingers, Mp 60 um, 4 x 75 um2 of coupling, Rn unchanged, with the
    junction copies. The pulse at ss_hot held at 2.87 V, the trigger at ss_hot
    took 3.61 ns, the 10 ns ramp at ff_hot drew 0.28 mA, and V_h was 2.30 V at
-   ff_cold and 2.39 V at ff_hot with V_on 2.43 and 2.64 V (hold bench). The hold
-   regulates at the cold corners with the gate below VDD and stays stable with
-   the straps.
+   ff_cold and 2.39 V at ff_hot with V_on 2.43 and 2.64 V (hold bench). On the
+   flat of the 13 V pulse the gate sits 0.02 to 0.07 V below VDD, so the hold
+   stays saturated, and it is stable with the straps at the five corners and
+   at ff_cold and ss_cold with res and cap high.
 
 The third was drawn (2982 um2). Two contact columns a stripe were not needed.
 The figures of the drawn clamp at the five corners are in the README.

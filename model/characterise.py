@@ -9,6 +9,7 @@ import numpy as np
 from model import fit
 from model.simulate import SimulationError, read_table, run
 from model.simulate import measures as measures_of
+from strap.split import SplitError, read_parameters
 
 DECKS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "decks")
 BOLTZMANN_OVER_Q = 8.617333262e-5
@@ -77,21 +78,9 @@ def wire_capacitance(netlist, cell="arlclamp_core"):
 def read_tub(path):
     """Area in um2 and edge in um of the drawn tub, from the parameter file that layout/tub.py writes."""
     try:
-        with open(path, encoding="utf-8") as stream:
-            text = stream.read()
-    except OSError as error:
-        raise SimulationError(f"{path}: cannot read ({error})") from None
-    values = {}
-    for name in ("tub_area", "tub_perim"):
-        found = re.findall(rf"\b{name}\s*=\s*(\S+)", text)
-        if len(found) != 1:
-            raise SimulationError(f"{path}: needs one value for {name}")
-        try:
-            values[name] = float(found[0])
-        except ValueError:
-            raise SimulationError(f"{path}: {name} is not a number: {found[0]}") from None
-        if not values[name] > 0:
-            raise SimulationError(f"{path}: {name} must be above zero")
+        values = read_parameters(path, ("tub_area", "tub_perim"))
+    except SplitError as error:
+        raise SimulationError(str(error)) from None
     return values["tub_area"], values["tub_perim"]
 
 

@@ -15,26 +15,30 @@ class SplitError(Exception):
     pass
 
 
-def read_straps(path):
-    """Strap values in ohm from the parameter file that layout/straps.py writes."""
+def read_parameters(path, names):
+    """Positive values of named .param entries in a parameter file, one value each."""
     try:
         with open(path, encoding="utf-8") as stream:
             text = stream.read()
     except OSError as error:
         raise SplitError(f"{path}: cannot read ({error})") from None
     values = {}
-    for name, value in re.findall(r"\b(strap_\w+)\s*=\s*(\S+)", text):
+    for name in names:
+        found = re.findall(rf"\b{name}\s*=\s*(\S+)", text)
+        if len(found) != 1:
+            raise SplitError(f"{path}: needs one value for {name}")
         try:
-            values[name] = float(value)
+            values[name] = float(found[0])
         except ValueError:
-            raise SplitError(f"{path}: {name} is not a number: {value}") from None
-    missing = [name for name in STRAPS if name not in values]
-    if missing:
-        raise SplitError(f"{path}: no value for {' '.join(missing)}")
-    bad = [name for name in STRAPS if not values[name] > 0]
-    if bad:
-        raise SplitError(f"{path}: {' '.join(bad)} must be above zero")
+            raise SplitError(f"{path}: {name} is not a number: {found[0]}") from None
+        if not values[name] > 0:
+            raise SplitError(f"{path}: {name} must be above zero")
     return values
+
+
+def read_straps(path):
+    """Strap values in ohm from the parameter file that layout/straps.py writes."""
+    return read_parameters(path, STRAPS)
 
 
 def split(netlist, straps, cell=CELL):

@@ -13,10 +13,10 @@ fingers (bin 7) gives no body current at ff_hot. L = 0.25 and 0.30 um
 give 3.3 to 3.4 times less at tt and 5 times less at ff_hot.
 
 W = 256 um (64 fingers) holds the 13 V pulse at 2.87 V at ss_hot with the
-drawn straps and the kit's tub, where 57 fingers reached 3.10 V. At the
-cold corners the hold regulates with the gate below VDD. V_h stays at
-least 2.1 V at ff_hot and ff_cold (hold bench, probe of the extracted
-netlist, doc/failures.rst).
+drawn straps and the kit's tub, where 57 fingers reached 3.10 V. The
+hold stays saturated (gate 0.02 to 0.07 V below VDD), and V_h stays at
+least 2.1 V at ff_hot and ff_cold, 2.39 and 2.30 V (tlp and hold
+benches, extracted clamp).
 
 Diffusion values assume 32 shared drain and 32 source stripes
 of 0.29 um. nrd = nrs = 0.29 / W. The layout draws the fingers in

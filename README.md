@@ -45,126 +45,118 @@ detection mechanism and high area efficiency, Section II).
 
 ## Results
 
-Every row runs on the extracted clamp. The figures below are from the CI run on
-a clean clone (`signoff run signoff/arlclamp.toml`, the extracted netlist at tt,
-ss_cold and ff_hot, and 20 fixed-seed mismatch samples at tt on the power-gate
-row). After a run, `build/signoff/arlclamp/spec/table.md` holds the same table.
+Every row runs on the extracted clamp with the kit's tub junction and the drawn
+straps. The figures below are from the CI run on a clean clone of commit
+333fc69 (`signoff run signoff/arlclamp.toml`, the extracted netlist at five
+corners, and 20 fixed-seed mismatch samples at tt on the power-gate row). After
+a run, `build/signoff/arlclamp/spec/table.md` holds the same table.
 
-| Row | Limit | tt | ss_cold | ff_hot | Worst | Bench |
-|---|---|---|---|---|---|---|
-| Peak VDD, 13 V through 50 ohm (clamp_typical, clamp) | at most 3.0 V | 2.64 V | 2.59 V | 2.73 V | 2.73 V, ff_hot | tlp |
-| Hold ripple, 50 to 100 ns (hold_stability) | at most 20 % | 0.039 % | 0 % | 0 % | 0.039 %, tt | tlp |
-| Gate past 0.9 V on the 4 V, 5 ns edge (trigger) | at most 4 ns | 2.31 ns | 2.53 ns | 2.10 ns | 2.53 ns, ss_cold | trigger |
-| Peak current, 0 to 1.98 V in 20 ns (ramp) | at most 1 mA | 0.134 mA | 0.139 mA | 0.132 mA | 0.139 mA, ss_cold | ramp |
-| Peak current, ten power-gate edges (powergate) | at most 1 mA | 0.115 mA | 0.112 mA | 0.120 mA | 0.120 mA, ff_hot | powergate |
-| Same, 20 mismatch samples at tt (powergate_mismatch) | at most 1 mA | 0.114 to 0.120 mA | | | 0.120 mA, sample 17 | powergate |
-| Release after 4 V for 10 ns on the rail (latchon) | at most 1 us | 0.018 us | 0.018 us | 0.020 us | 0.020 us, ff_hot | latchon |
-| Standby leakage at 1.8 V, 27 C (leakage) | at most 200 nA | 15.8 nA | | | 15.8 nA, tt | leakage |
-| Leakage at 1.98 V, 85 C, stretch (leakage_hot) | at most 2 uA | | | 0.98 uA | 0.98 uA, ff_hot | leakage |
-| Model against extracted transistors, peak VDD on the 13 V pulse (model_agreement) | at most 10 % | 3.42 % | 1.78 % | 2.85 % | 3.42 %, tt | model |
-| Peak VDD, 4, 6 and 9 V through 50 ohm (stress_low) | at most 3.0 V | 6.00 V | 6.00 V | 4.00 V | 6.00 V, ss_cold at 6 V | stress |
-| Current 2 us after a slow fall to 1.98 V (release_slow) | at most 10 uA | 0.018 uA | 0.014 uA | 0.98 uA | 0.98 uA, ff_hot | release |
-| Lowest VDD, -13 V through 50 ohm (reverse) | at least -1.5 V | -1.01 V | -1.12 V | -0.89 V | -1.12 V, ss_cold | reverse |
-| Peak current, 0 to 1.98 V in 10 ns (ramp_fast) | at most 1 mA | 0.253 mA | 0.257 mA | 0.246 mA | 0.257 mA, ss_cold | ramp_fast |
-| Mean \|current\| at the end, rail on 0.5 ohm and 50 nH (latchon_inductive) | at most 10 uA | 0.016 uA | 0.012 uA | 0.98 uA | 0.98 uA, ff_hot | inductive |
-| Current below 10 uA after a 4 V event ends, 2 and 10 ns flat (ontime) | at most 20 ns | 4.48 ns | 3.39 ns | 6.44 ns | 6.44 ns, ff_hot | ontime |
-| VDD 1.5 us into 300 V, 100 pF, 1.5 kohm, stretch (hbm_end) | at most 3.0 V | 7.56 V | 8.34 V | 3.46 V | 8.34 V, ss_cold | hbm |
+| Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | Bench |
+|---|---|---|---|---|---|---|---|
+| Peak VDD, 13 V through 50 ohm (clamp_typical, clamp) | at most 3.0 V | 2.60 V | 2.55 V | 2.69 V | 2.87 V | 2.49 V | tlp |
+| Hold ripple, 50 to 100 ns (hold_stability) | at most 20 % | 0 % | 0 % | 0 % | 0 % | 5e-7 % | tlp |
+| Gate past 0.9 V on the 4 V, 5 ns edge (trigger) | at most 4 ns | 2.22 ns | 2.31 ns | 2.07 ns | 3.52 ns | 2.15 ns | trigger |
+| Peak current, 0 to 1.98 V in 20 ns (ramp) | at most 1 mA | 0.130 mA | 0.139 mA | 0.119 mA | 0.145 mA | 0.116 mA | ramp |
+| Peak current, ten power-gate edges (powergate) | at most 1 mA | 0.119 mA | 0.115 mA | 0.119 mA | 0.121 mA | 0.116 mA | powergate |
+| Same, 20 mismatch samples at tt (powergate_mismatch) | at most 1 mA | 0.119 mA (all) | | | | | powergate |
+| Release after 4 V for 10 ns on the rail (latchon) | at most 1 us | 0.020 us | 0.020 us | 0.023 us | 0.023 us | 0.019 us | latchon |
+| Standby leakage at 1.8 V, 27 C (leakage) | at most 200 nA | 20.8 nA | | | | | leakage |
+| Leakage at 1.98 V, 85 C, stretch (leakage_hot) | at most 2 uA | | | 1.92 uA | | | leakage |
+| Model against extracted transistors, peak VDD on the 13 V pulse (model_agreement) | at most 10 % | 4.45 % | 5.68 % | 2.57 % | 1.93 % | 3.06 % | model |
+| Peak VDD, 4, 6 and 9 V through 50 ohm (stress_low) | at most 3.0 V | 6.00 V | 6.00 V | 4.00 V | 6.00 V | 5.99 V | stress |
+| Current 2 us after a slow fall to 1.98 V (release_slow) | at most 10 uA | 0.025 uA | 0.017 uA | 1.92 uA | 0.037 uA | 0.019 uA | release |
+| Lowest VDD, -13 V through 50 ohm (reverse) | at least -1.5 V | -1.23 V | -1.33 V | -1.12 V | -1.12 V | not measured | reverse |
+| Peak current, 0 to 1.98 V in 10 ns (ramp_fast) | at most 1 mA | 0.244 mA | 0.260 mA | 0.318 mA | 0.276 mA | 0.221 mA | ramp_fast |
+| Mean \|current\| at the end, rail on 0.5 ohm and 50 nH (latchon_inductive) | at most 10 uA | 0.021 uA | 0.014 uA | 1.92 uA | 0.026 uA | 0.019 uA | inductive |
+| Current below 10 uA after a 4 V event ends, 2 and 10 ns flat (ontime) | at most 20 ns | 5.80 ns | 3.98 ns | 8.59 ns | 7.88 ns | 5.35 ns | ontime |
+| VDD 1.5 us into 300 V, 100 pF, 1.5 kohm, stretch (hbm_end) | at most 3.0 V | 6.74 V | 6.11 V | 2.66 V | 4.79 V | 5.00 V | hbm |
 
 The model bench (`python3 -m model.bench`) characterises the leaf schematics at
 each corner, fits the Verilog-A model's parameters, and runs the model and the
-extracted clamp on the 13 V pulse. In the CI run of commit d3cc397 the model
-peaks at 2.728, 2.638 and 2.811 V against 2.638, 2.592 and 2.733 V extracted at
-tt, ss_cold and ff_hot. `make records` (run on commit d2b8de7) uses the model at tt for the TLP I-V, the supply-ramp threshold and the
-leakage against temperature (`doc/records.rst`). Each record is checked against
-the extracted clamp at three points. At 13 V and -13 V the TLP voltage and
-current agree within 4.3 %, and at 4 V, where the clamp stays off, the model's
-416 nA is 26 % above the extracted 330 nA. The 2 ns edge agrees within 8 %, but the model draws
-17 % too little on the 10 and 40 ns ramps. The leakage agrees within 10 % at
-27 C and 85 C and is 6.5 times lower at -40 C, where the extracted figure is
-mostly the simulator's gmin (`doc/failures.rst`). On the hold bench's falling
-rail the model releases at 2.31 V against 2.27 V extracted.
+extracted clamp on the 13 V pulse, both with the straps and the kit's tub
+(`doc/model_agreement.rst`). The records of `make records` (`doc/records.rst`)
+were made on the 57-finger clamp before the tub junction and the straps entered
+the benches, and were not rerun.
 
-One row is not met and stands on the pending list. stress_low is out of reach
-by the floor of the hold after three recorded attempts (`doc/failures.rst`). At 9 V the stress bench gives 2.54,
-2.67 and 2.39 V. The stretch row hbm_end is unmet at every corner, and the hbm
-bench also prints the peak VDD (8.09 V tt, 10.52 V ss_cold, 4.51 V ff_hot) and
-the last time the clamp current exceeds 1 mA (0.443, 0.439 and 0.627 us). The
-ontime figure is the same for the 2 ns and the 10 ns events at every corner, so
-the on-time follows the stress and no RC timer holds the clamp.
+Two rows are not met and stand on the pending list with the reasons in
+`doc/failures.rst`. stress_low is out of reach by the floor of the hold after
+three recorded attempts. At 9 V the stress bench gives 2.63 to 2.89 V over the
+five corners. The reverse bench stops in ngspice at ff_cold, 1.88 ns into the
+pulse. The stretch row hbm_end is unmet at four corners, and the hbm bench also
+prints the peak VDD (7.59 V tt, 10.51 V ss_cold, 4.14 V ff_hot, 9.26 V ss_hot,
+6.15 V ff_cold). The ontime figure is the same for the 2 ns and the 10 ns events
+at every corner, so the on-time follows the stress and no RC timer holds the
+clamp.
 
 The standby leakage carries the configuration's gmin of 1e-10 S across every
-junction of the extracted netlist, where each finger is its own device. With the
-default gmin (leakage_gmin bench, extracted) it is 2.75 nA at tt, 0.12 nA at
-ss_cold and 962 nA at ff_hot.
+junction of the extracted netlist. With the default gmin (leakage_gmin bench,
+extracted, `signoff sim` on commit 333fc69) it is 5.32 nA at tt, 0.14 nA at
+ss_cold, 1901 nA at ff_hot, 11.9 nA at ss_hot and 1.63 nA at ff_cold.
 
-The characterisation benches (`make char`, extracted clamp unless noted, no
-rows) give:
+The hold bench (extracted, `signoff sim` on commit 333fc69, no row) gives:
 
-| Figure | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|
-| On-voltage at 200 mA, gate at VDD | 2.58 V | 2.52 V | 2.69 V | hold |
-| Release voltage | 2.27 V | 2.32 V | 2.28 V | hold |
-| Margin between them | 0.30 V | 0.20 V | 0.41 V | hold |
-| Isub/Id of one 4 um finger at L = 0.2 um, Vgs = Vds = 2.5 V (kit device) | 1.26e-3 | 1.75e-3 | 0.96e-3 | isub |
-| Hold loop gain at 1 kHz at the 13 V hold point (schematic leaves) | 5.9 dB | 10.1 dB | 3.0 dB | loopgain |
-| Clamp current reaches 200 mA in the 13 V pulse | 6.25 ns | 5.95 ns | 7.08 ns | tlp |
+| Figure | tt | ss_cold | ff_hot | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| On-voltage at 200 mA, gate at VDD | 2.57 V | 2.52 V | 2.64 V | 2.85 V | 2.42 V |
+| Release voltage | 2.39 V | 2.36 V | 2.39 V | 2.53 V | 2.30 V |
+| Clamp current reaches 200 mA in the 13 V pulse (tlp, CI run) | 6.49 ns | 6.36 ns | 6.93 ns | 5.80 ns | 7.16 ns |
+
+On the flat of the 13 V pulse the gate sits 0.02 to 0.07 V below VDD (tlp, CI
+run), so the hold stays saturated, closest to regulation at ff_cold.
 
 ## Layout
 
 ![arlclamp layout](doc/layout.png)
 
-The clamp is one cell, 66.74 um by 40.20 um in its bounding box, with a drawn
-area of 2683 um2 as sign-off measures it. The BigFET's 57 fingers of 4 um at
-L = 0.2 um lie in one row, in six groups of 10, 10, 10, 9, 9 and 9 fingers
-between p+ tap stripes that tie the isolated p-well. Four coupling diodes of
-8 um by 12.5 um share that p-well above the BigFET. The deep n-well under both
-is ringed by the VDD n-well, whose top side holds the two reverse diode stripes
-(36 um by 3 um each, p+ at VSS). The control stage, Mnd and the three
-res_high_po resistors sit to the left. VDD is carried in metal3 over the drains,
-the coupling diodes and the reverse diodes, VSS in metal4 over the sources and
-the control stage, and the drains and sources reach them through metal2 bars
-with stacked vias. VDD and VSS are labelled on metal3 and metal4, and `gate`,
-`body` and `pgate` on their wires.
+The clamp is one cell, `arlclamp_core`, 74.19 um by 40.20 um in its bounding
+box, with a drawn area of 2982 um2 as sign-off measures it. The BigFET's 64
+fingers of 4 um at L = 0.2 um lie in one row, in seven groups of 10, 9, 9, 9, 9,
+9 and 9 fingers between p+ tap stripes that tie the isolated p-well. Four
+coupling diodes of 6 um by 12.5 um share that p-well above the BigFET. The deep
+n-well under both is ringed by the VDD n-well, whose top side holds the two
+reverse diode stripes (36 um by 3 um each, p+ at VSS). The control stage (Mp of
+12 fingers of 5 um), Mnd and the three res_high_po resistors sit to the left.
+VDD is carried in metal3 over the drains, the coupling diodes and the reverse
+diodes, VSS in metal4 over the sources and the control stage, and the drains
+and sources reach them through metal2 bars with stacked vias. VDD and VSS are
+labelled on metal3 and metal4 and BODY on metal1 as pins, and `gate` and
+`pgate` on their wires.
 
 `signoff run signoff/arlclamp_layout.toml` checks the drawn clamp on its own:
 zero errors in Magic's full rules and in the kit's KLayout deck, an LVS match
-against `build/arlclamp.spice`, and the trigger row on the extraction at the
-three corners (2.31, 2.53 and 2.10 ns). Its planted fault
+against `build/arlclamp_core.spice`, and the trigger row on the extraction with
+the tub and the straps at the five corners. Its planted fault
 `tests/faults/no_dnwell.patch` stops the deep n-well short of the BigFET, and
 LVS catches it.
 
-You can check that the rows simulate the extracted clamp in any run folder,
-for example `build/signoff/arlclamp/spec/tlp/tt/`. There `run.sp` includes
-`cells.spice` in place of the deck's `.include spice/arlclamp.spice`, and
-`cells.spice` begins with `* arlclamp, extracted by Magic`, with one device for
-each BigFET finger and the extracted capacitors (`Cw0` to `Cw9`) inside
-`.subckt arlclamp`. This was read in the CI run's tlp deck at tt. Removing the
-extracted 120 fF from VDD to body in a copy of that netlist moved the trigger
-figure at tt from 2.31 ns to 2.52 ns (`signoff sim`), so the tub overlap is in
-the simulated netlist.
+Magic's extraction leaves out two parasitics that decide rows, and every bench
+adds them. The tub junction is the kit's pw2dn model over the tub that
+`layout/tub.py` measures in the GDS (900 um2, 126 um of edge), added by the top
+level `spice/arlclamp.spice`, which takes Magic's 0.12 fF/um2 of that area back
+out. The straps are counted by `layout/straps.py`, which adds the kit's
+resistance per cut (185 ohm per n+ diffusion contact, 585 ohm per p+ one, 9.3
+ohm per mcon, 4.5 ohm per via1, 3.41 ohm per via2 and via3, from the kit's Magic
+technology file) for every BigFET drain and source and for the reverse diode.
+It gives 0.567 ohm from VDD to the drains, 0.563 ohm from the sources to VSS,
+and 0.363 and 0.639 ohm on the p+ and n+ sides of the reverse diode. Every bench
+is a command (`python3 -m strap.bench DECK`) that splits those straps out of the
+extracted rails, so the BigFET and the reverse diode sit behind them while the
+stage, Rbody, Mnd and the coupling diodes stay on the pins, and then runs the
+plain deck. You can read the split netlist in any run folder, for example
+`build/signoff/arlclamp/spec/tlp/tt/cells_strapped.spice`, which begins with
+`* arlclamp_core, extracted by Magic` and ends with the four `Rstrap` lines.
 
-Capacitance-only extraction leaves out the strap and contact resistance.
-`make straps` counts the contacts and vias of every BigFET drain and source in
-the GDS and adds the kit's resistance per cut (185 ohm per diffusion contact,
-9.3 ohm per mcon, 4.5 ohm per via1, 3.41 ohm per via2 and via3, from the kit's
-Magic technology file). It gives 0.66 ohm on the VDD side and 0.62 ohm on the
-VSS side, 1.28 ohm in all, or 0.26 V at 200 mA, most of it in the diffusion
-contacts. The 13 V pulse through that resistance (tlp_straps bench, extracted)
-peaks at 2.86 V at tt, 2.81 V at ss_cold and 2.96 V at ff_hot. At the ss_hot
-crossing (ss, 85 C, 1.62 V) it peaks at 3.18 V, over the 3.0 V limit, and that
-case is on the pending list. A resistive extraction
-(`parasitics = "rc"`) was tried once outside CI and failed: it ties the body to
-VSS, so the clamp had no hold (`doc/failures.rst`).
+The kit gives its diodes an rs that ngspice scales to about 1e-12 ohm, a branch
+whose current a double cannot resolve, so runs stopped or crawled.
+`strap/junctions.py` copies the kit's tub, coupling and reverse diode models at
+rs = 0 at build time (`doc/failures.rst`), and the benches use the copies.
 
 ## Crossings
 
-`make crossings` runs every bench once on the extracted clamp at ss 85 C 1.62 V,
-ff -40 C 1.98 V, ff 85 C 1.62 V, tt with res and cap low and with res and cap
-high, and ff_hot with the tub junction at the kit's diode value. The table is in
-`doc/crossings.rst`. Two cases miss and are on the pending list. The 10 ns ramp
-fires the clamp (72.1 mA) at ff_hot with the kit's tub value, and the reverse
-bench stops in ngspice at tt with res and cap low. The tightest met figures are
-the 13 V peak (2.99 V) and the trigger (3.96 ns) at ss 85 C 1.62 V.
+`make crossings` runs every bench once on the extracted clamp, with its tub and
+straps, at ff 85 C 1.62 V, tt with res and cap low and with res and cap high, and
+ff_cold and ss_cold with res and cap high, where the hold's loop gain is
+highest. The table is in `doc/crossings.rst`.
 
 ## Quick start
 
@@ -192,7 +184,7 @@ Run the main bench alone, the 13 V pulse at the typical corner:
 | `make signoff` | both sign-off configurations, whole |
 | `make check` | all of the above, as CI runs it |
 | `make char` | the characterisation benches at tt, ss_cold and ff_hot |
-| `make straps` | the strap and contact resistance and the 13 V pulse through it |
+| `make straps` | the strap and contact resistance, then the 13 V pulse at every corner |
 | `make crossings` | every bench once at the crossing corners, into `doc/crossings.rst` |
 | `make picture` | `doc/layout.png` from the layout |
 | `make plots` | the datasheet's table `doc/electrical.rst` and its peak current plots from the last sign-off run, named by `RUN` (needs `requirements-doc.txt`) |
@@ -203,56 +195,57 @@ Run the main bench alone, the 13 V pulse at the typical corner:
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf schematics: bigfet, coupling, control, discharge, reverse |
-| `spice/arlclamp.spice` | hand-written top level with the nets `body` and `gate` |
-| `layout/` | the Magic layout script, the strap resistance script and the picture script |
+| `spice/` | the hand-written drawn cell `arlclamp_core.spice` and top level `arlclamp.spice` |
+| `layout/` | the Magic layout script, the tub and strap resistance scripts and the picture script |
+| `strap/` | the command that runs each bench on the extraction with its straps split out, and the junction copies |
 | `benches/` | ngspice decks, one for each bench |
 | `measure/` | waveform measurements that the decks cannot make (ripple, release time, per-cycle peaks) |
 | `signoff/` | the configurations `arlclamp.toml` (every row, extracted) and `arlclamp_layout.toml` (DRC, LVS, one row), the benches and project rows in `arlclamp.benches.toml`, the locked limits and the pending list |
-| `crossings/` | the crossing configuration, its netlist script and its table script |
+| `crossings/` | the crossing configuration and its table script |
 | `model/` | the Verilog-A model, the model bench (`bench.py`, `characterise.py`, `fit.py`, `simulate.py`) with its characterisation decks in `model/decks/`, and the agreement table script |
 | `tests/` | pytest tests, test inputs and the planted faults |
 | `doc/` | the datasheet and its table and plot generators, the design review, the design failures, the crossing table and the layout picture |
 
-The planted fault `tests/faults/body_to_vss.patch` straps the BigFET's tap ring
-to VSS in the layout and must fail the clamp_typical row. It gives 9.55 V at tt
-on the extracted clamp in the CI run. The planted fault
-`tests/faults/rbody_short.patch` types Rbody a decade short in the discharge
-leaf's schematic. The layout and every row on the extracted clamp are
-unchanged, but the model fitted from the leaves no longer triggers, and
-model_agreement fails by 136 to 398 % over the three corners in the CI run.
+The planted fault `tests/faults/body_to_vss.patch` ties the drawn cell's BODY
+to VSS in the top level and must fail the clamp_typical row. It gives 8.87 V at
+tt in the CI run. The planted fault `tests/faults/rbody_short.patch` types Rbody
+a decade short in the discharge leaf's schematic. The layout and every row on
+the extracted clamp are unchanged, but the model fitted from the leaves no
+longer triggers, and model_agreement fails by 130 to 373 % over the five
+corners in the CI run.
 
 ## Run time
 
-The whole CI run on a clean clone of commit d3cc397, with the model bench and
-its fault, took 190 s with `-j 8` on 8 cores (3 min 12 s with the setup). The
-bench times at ff_hot below are from an earlier CI run without the model, where
-eight runs shared the cores, and the model bench's from `signoff sim` alone.
+The whole CI run on a clean clone of commit 333fc69, in a fresh virtual
+environment with an empty HOME, took 243 s for `make check` with `-j 8` on 8
+cores. The times below are ngspice's analysis time at ff_hot in that run, and
+for the power-gate and model benches the wall clock of their run folder.
 
 | Bench | Runs in CI | Time at ff_hot |
 |---|---|---|
-| tlp | 3 | 9.6 s |
-| trigger | 3 + 3 in the layout configuration | 2.7 s |
-| ramp | 3 | 7.8 s |
-| powergate | 3 + 20 mismatch | about 36 s (wall clock of the run folder) |
-| latchon | 3 | 5.8 s |
-| leakage | 2 | 1.6 s |
-| stress | 9 | 7.1 to 11.9 s |
-| release | 3 | 2.6 s |
-| reverse | 3 | 2.4 s |
-| ramp_fast | 3 | 6.9 s |
-| inductive | 3 | 3.2 s |
-| ontime | 6 | 16.8 s each |
-| hbm | 3 | 2.6 s |
-| fault body_to_vss (tlp at tt) | 1 | 4.6 s at tt |
-| model (17 characterisation decks, then the model and the extracted clamp on the 13 V pulse) | 3 | 26 s for the whole command |
-| fault rbody_short (model) | 3 | 38 s for the three runs in the CI run |
+| tlp | 5 | 6.8 s |
+| trigger | 5 + 5 in the layout configuration | 0.7 s |
+| ramp | 5 | 5.4 s |
+| powergate | 5 + 20 mismatch | 46 s |
+| latchon | 5 | 3.4 s |
+| leakage | 2 | 0.8 s |
+| stress | 15 | 2.4 to 2.6 s |
+| release | 5 | 1.4 s |
+| reverse | 5 | 1.9 s |
+| ramp_fast | 5 | 5.0 s |
+| inductive | 5 | 1.8 s |
+| ontime | 10 | 12.6 s each |
+| hbm | 5 | 1.1 s |
+| fault body_to_vss (tlp at tt) | 1 | |
+| model (characterisation decks, then the model and the extracted clamp on the 13 V pulse) | 5 | 51 s |
+| fault rbody_short (model) | 5 | |
 
 ## Simulation settings
 
 Every run uses gear integration and a gmin of 1e-10 S. The trapezoidal rule rings
 at the forward-biased body in hold, and a clamp with no hold stops ngspice with
 the default gmin. The larger gmin sits across every junction, so it makes the
-leakage figures pessimistic (15.8 nA at tt against 2.75 nA with the default gmin
+leakage figures pessimistic (20.8 nA at tt against 5.32 nA with the default gmin
 on the extracted clamp). The leakage_gmin bench runs the same stimulus with its
 own `.options gmin=1e-12`, which ngspice applies over the configuration's line.
 Standby leakage is taken from a settled transient (the last 1 us of 5 us), never
