@@ -106,8 +106,7 @@ on a clean clone.
      - not held at every corner, see `The floor of the hold`_
      - stress_low
    * - -13 V through 50 ohm
-     - lowest VDD -1.33 V (ss_cold), not measured at ff_cold, where ngspice
-       stops
+     - lowest VDD -1.33 V (ss_cold and ff_cold)
      - reverse
    * - 100 pF at 300 V through 1.5 kohm
      - peak VDD 4.14 to 10.51 V, VDD at 1.5 us 2.66 to 6.74 V
@@ -376,9 +375,8 @@ The following was not run, or is not met:
   body apart but gives 2900 resistors, and the 13 V pulse on it stopped or ran
   past 15 minutes, so the straps are computed from the drawn cuts and split out
   of the capacitance-only extraction in every bench.
-* The reverse bench stops in ngspice at ff_cold, and the n-well's spreading
-  resistance under the reverse diode is in no figure. Both are on the pending
-  list.
+* The n-well's spreading resistance under the reverse diode is in no figure,
+  and it is on the pending list.
 * Several clamps in parallel, bus resistance between clamps, domain
   capacitance other than 200 pF, HBM levels above 300 V, the machine model and
   CDM were not simulated.

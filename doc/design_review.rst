@@ -265,9 +265,10 @@ straps, and the plan was read again after probes of that netlist (cases 19 to
      - serious
      - The kit's rs, scaled by the area in um2, leaves about 1e-12 ohm in
        series with each junction, whose current a double cannot resolve.
-       Copies at rs = 0 are written from the kit's file at build time, and
-       every bench completes at five corners but the reverse pulse at ff_cold,
-       which is listed.
+       Copies at rs = 0 are written from the kit's file at build time, with
+       the sidewalls of the coupling diodes and the tub taken apart from the
+       bottom junction where ngspice-45 steps their forward charge, and every
+       bench completes at five corners.
      - every bench at five corners, ``tests/test_junctions.py``
    * - 26
      - The failure note on the resistive extraction came from an older

@@ -436,9 +436,18 @@ factor, and the diode model keeps only the bottom junction. At 0 V and ss_hot a
 123.12 fF in all, the same as the kit's model (ngspice operating point). The
 reverse bench then completes at ss_hot (-1.12 V), tt, ss_cold and ff_hot (CI
 run), but now stops at ff_cold, 1.88 ns into the pulse, with a time step too
-small at the gate as VDD falls below VSS (the fifth attempt). The gate is held
-by Rp and Mp's drain junction in the VDD n-well there, which was not traced
-further. The row stays listed for ff_cold.
+small at the gate as VDD falls below VSS (the fifth attempt). At that moment the body sits 0.32 V forward of
+VDD, just past the 0.27 to 0.29 V where the tub junction's sidewall and bottom
+charge change to their forward form, and the tub's sidewall (0.37 fF/um over
+126 um, mjsw 0.23) has the same charge step of about 2 fC. It grades too much
+to be a linear capacitor, so the tub's copy now carries its sidewall as a
+second diode over the perimeter, with the kit's cjsw, mjsw, php, ctp, tphp and
+jsw as that diode's bottom terms. Both parts then take their forward charge
+from their own terms. At 0, 1.5 and 3 V reverse and 0.2 V forward, at ff_cold
+and tt, the pair gives the kit's capacitance to seven digits (ngspice operating
+point, 900 um2 and 126 um), and the second diode adds one more gmin path. The
+reverse bench then completes at ff_cold, -1.33 V (``signoff sim``, extracted),
+and at every corner in the CI run.
 
 Model channel current stopped growing above 171 mA
 --------------------------------------------------

@@ -25,6 +25,12 @@ COPIES = {
 # within 0.3 % to 3 V reverse, so it becomes a linear capacitor of the same value.
 LINEAR_SIDEWALL = {"sky130_fd_pr__diode_pw2nd_05v5"}
 
+# The tub's sidewall grades (mjsw = 0.23), so it becomes a diode of its own over
+# the perimeter, with the kit's sidewall terms as its bottom terms, and both
+# parts keep a charge that is continuous past forward bias.
+OWN_SIDEWALL = {"sky130_fd_pr__model__parasitic__diode_pw2dn"}
+SIDEWALL_TERMS = {"cj": "cjsw", "mj": "mjsw", "pb": "php", "cta": "ctp", "tpb": "tphp", "js": "jsw"}
+
 
 class JunctionError(Exception):
     pass
@@ -46,6 +52,8 @@ def copy(text, source, name):
     note = "at rs = 0"
     if source in LINEAR_SIDEWALL:
         body, note = linear_sidewall(body, source), "at rs = 0, sidewall as a capacitor"
+    elif source in OWN_SIDEWALL:
+        body, note = own_sidewall(body, source, name), "at rs = 0, sidewall as a diode of its own"
     return f"* {name}: {source} {note}, written by strap/junctions.py\n{body}\n"
 
 
@@ -59,6 +67,36 @@ def linear_sidewall(body, source):
     if len(device.findall(body)) != 1:
         raise JunctionError(f"{source} has no single diode from a to c")
     return device.sub(lambda match: f"Csidewall a c {{{found[0]}*perim}}\n{match.group(1)}", body)
+
+
+def term(model, key):
+    found = re.findall(rf"^\+\s*{key}\s*=\s*(.+?)\s*$", model, re.M)
+    if len(found) != 1:
+        raise JunctionError(f"the model has {len(found)} {key} lines, not one")
+    return found[0]
+
+
+def with_term(model, key, value):
+    return re.sub(rf"^(\+\s*{key}\s*=\s*).*$", lambda match: match.group(1) + value, model, flags=re.M)
+
+
+def own_sidewall(body, source, name):
+    """The sidewall taken out of the diode model into a second diode over the perimeter."""
+    start = body.index(".model")
+    end = body.index(".ends")
+    model = body[start:end]
+    sidewall = model.replace(f".model {name}_junction ", f".model {name}_sidewall ")
+    for bottom, side in SIDEWALL_TERMS.items():
+        sidewall = with_term(sidewall, bottom, term(model, side))
+    for key in ("cjsw", "jsw"):
+        sidewall = with_term(sidewall, key, "0")
+        model = with_term(model, key, "0")
+    device = re.compile(r"^(D\S+\s+a\s+c\s.*)$", re.M)
+    if len(device.findall(body[:start])) != 1:
+        raise JunctionError(f"{source} has no single diode from a to c")
+    head = device.sub(lambda match: f"{match.group(1)}\nDsidewall a c {name}_sidewall area = {{perim}}",
+                      body[:start])
+    return head + model + sidewall + body[end:]
 
 
 def main(argv=None):

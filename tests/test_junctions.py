@@ -64,3 +64,38 @@ def test_two_rs_lines_fail():
 def test_missing_kit_file_fails(tmp_path):
     assert junctions.main([str(tmp_path / "out.spice"), "--kit", str(tmp_path / "none.spice")]) == 1
     assert not (tmp_path / "out.spice").exists()
+
+
+TUB = """.subckt  sky130_fd_pr__model__parasitic__diode_pw2dn a c mult=1
++ area=1 perim=1
+Dsky130_fd_pr__model__parasitic__diode_pw2dn a c diodeint area = {area} pj = {perim}
+.model diodeint d
++ level = 3
++ cj = {sw_pw_dnw_cj*1e-12}
++ mj = 0.33982
++ pb = 0.58758
++ cjsw = {3.743e-010*1e-6*sw_func_pw_dnw_cj}
++ mjsw = 0.23357
++ php = 0.5348
++ cta = 0.0016157
++ ctp = 0.0008
++ tpb = 0.0025003
++ tphp = 0.001675
++ js = 1.4693e-017
++ jsw = 7.41e-018
++ rs = {900*1e-12}
+.ends sky130_fd_pr__model__parasitic__diode_pw2dn
+"""
+
+
+def test_tub_copy_carries_its_sidewall_as_a_second_diode():
+    text = junctions.copy(TUB, "sky130_fd_pr__model__parasitic__diode_pw2dn", "arlclamp_pw2dn")
+    bottom = text[text.index(".model arlclamp_pw2dn_junction"):text.index(".model arlclamp_pw2dn_sidewall")]
+    sidewall = text[text.index(".model arlclamp_pw2dn_sidewall"):text.index(".ends")]
+    assert "Dsidewall a c arlclamp_pw2dn_sidewall area = {perim}" in text
+    assert "+ cj = {sw_pw_dnw_cj*1e-12}" in bottom and "+ cjsw = 0" in bottom and "+ jsw = 0" in bottom
+    for line in ("+ cj = {3.743e-010*1e-6*sw_func_pw_dnw_cj}", "+ mj = 0.23357", "+ pb = 0.5348",
+                 "+ cta = 0.0008", "+ tpb = 0.001675", "+ js = 7.41e-018", "+ cjsw = 0", "+ jsw = 0",
+                 "+ rs = 0"):
+        assert line in sidewall.splitlines(), line
+    assert "+ mj = 0.33982" in bottom and "+ pb = 0.58758" in bottom
