@@ -84,7 +84,7 @@ clean:
 	rm -rf build
 
 # Characterisation benches (no rows): bins and body current, hold, loop gain
-CORNERS := tt ss_cold ff_hot
+CORNERS := tt ss_cold ff_hot ss_hot ff_cold
 char: netlists
 	@for corner in $(CORNERS); do \
 	    echo "characterising at $$corner"; \

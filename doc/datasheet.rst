@@ -351,9 +351,9 @@ The following was run.
        planted fault no_dnwell, which LVS catches
    * - ``make char``
      - body current of one finger, on-voltage and release voltage, hold loop
-       gain at the 13 V hold point, and leakage with the default gmin, at tt,
-       ss_cold and ff_hot (the hold and leakage figures above were run at the
-       five corners with ``signoff sim``)
+       gain at the 13 V hold point, and leakage with the default gmin, at the
+       five corners (the hold and leakage figures above were run with
+       ``signoff sim``, which runs the same benches)
    * - ``make straps``
      - strap and contact resistance from the drawn cuts, and the 13 V pulse
        at every corner
@@ -474,15 +474,16 @@ the schematics and the runs named.
        under 0.1 V on a 20 ns supply ramp.
    * - Mp
      - listed in Table 1 (Section II.B)
-     - pfet_01v8, 6 fingers of 5 um at L = 0.15 um
-     - It drives the BigFET gate (about 0.5 pF) past 0.9 V within 1 ns of Mn
-       turning on and holds it near VDD against Rp.
+     - pfet_01v8, 12 fingers of 5 um at L = 0.15 um
+     - It drives the BigFET gate (about 0.6 pF) past 0.9 V within 1 ns of Mn
+       turning on and holds it near VDD against Rp. 60 um keeps the first edge
+       of the 13 V pulse under 3.0 V at ss_hot with 64 fingers.
    * - Rp
      - listed in Table 1 (Section II.B)
      - res_high_po 1 um by 12 um, about 4.3 kohm
      - It holds the gate at VSS at rest. Rp x C(gate) stays near 2 ns, so the
-       clamp lets go within 3.4 to 6.4 ns of the end of a 4 V event (ontime
-       row).
+       clamp lets go within 4.0 to 8.6 ns of the end of a 4 V event (ontime
+       row, CI run).
        A slow gate (Rp near 39 kohm) fired on a 10 ns ramp and oscillated on an
        inductive supply (``doc/design_review.rst``, case 10).
    * - Hold window

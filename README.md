@@ -74,9 +74,15 @@ a run, `build/signoff/arlclamp/spec/table.md` holds the same table.
 The model bench (`python3 -m model.bench`) characterises the leaf schematics at
 each corner, fits the Verilog-A model's parameters, and runs the model and the
 extracted clamp on the 13 V pulse, both with the straps and the kit's tub
-(`doc/model_agreement.rst`). The records of `make records` (`doc/records.rst`)
-were made on the 57-finger clamp before the tub junction and the straps entered
-the benches, and were not rerun.
+(`doc/model_agreement.rst`). `make records` (run on commit 30f7fdc) uses the
+model at tt for the TLP I-V, the supply-ramp threshold and the leakage against
+temperature (`doc/records.rst`), each checked against the extracted clamp with
+its tub and straps. At 13 V and -13 V the TLP voltage and current agree within
+4.6 %. At 4 V, where the clamp stays off, the model's 1.16 uA is twice the
+extracted 512 nA. The 2 ns edge agrees within 8 % and the 10 and 40 ns ramps
+within 2 %. The leakage agrees within 15 % at 27 C and 85 C and is 6 times lower
+at -40 C, where the extracted figure is mostly the simulator's gmin. On the hold
+bench's falling rail the model releases at 2.33 V against 2.39 V extracted.
 
 One row is not met and stands on the pending list. stress_low is out of reach
 by the floor of the hold after three recorded attempts (`doc/failures.rst`). At
@@ -181,7 +187,7 @@ Run the main bench alone, the 13 V pulse at the typical corner:
 | `make test` | the pytest tests of the measurements and scripts |
 | `make signoff` | both sign-off configurations, whole |
 | `make check` | all of the above, as CI runs it |
-| `make char` | the characterisation benches at tt, ss_cold and ff_hot |
+| `make char` | the characterisation benches at the five corners |
 | `make straps` | the strap and contact resistance, then the 13 V pulse at every corner |
 | `make crossings` | every bench once at the crossing corners, into `doc/crossings.rst` |
 | `make picture` | `doc/layout.png` from the layout |
