@@ -50,11 +50,11 @@ def build(folder, corners, title, config):
 
     # Write the table
     lines = [title, "=" * len(title), "",
-             "This page is written by ``crossings/table.py`` from the runs of ``make crossings``.",
-             "Each bench was run once with ``signoff sim`` on the extracted clamp at each",
+             "This page is written by ``crossings/table.py`` from the sign-off tables of the runs",
+             "that ``make crossings`` makes. Each bench was run once with ``signoff sim`` on the extracted clamp at each",
              "crossing corner of ``crossings/arlclamp_crossings.toml``, the power-gate row with",
-             "its 20 mismatch samples too, with the kit's tub junction and, on the 13 V and the",
-             "reversed pulse, the drawn straps. Each cell gives the figure that sign-off printed and its verdict,",
+             "its 20 mismatch samples too, with the kit's tub junction and the drawn straps.",
+             "Each cell gives the figure that sign-off printed and its verdict,",
              "worst over the levels of a row that has several. The specification sets the",
              "leakage rows at tt and ff_hot only, so their verdicts here are for information.", ""]
     lines += corner_lines(config, corners)

@@ -160,7 +160,14 @@ rs = 0 at build time (`doc/failures.rst`), and the benches use the copies.
 `make crossings` runs every bench once on the extracted clamp, with its tub and
 straps, at ff 85 C 1.62 V, tt with res and cap low and with res and cap high, and
 ff_cold and ss_cold with res and cap high, where the hold's loop gain is
-highest. The table is in `doc/crossings.rst`.
+highest. The table is in `doc/crossings.rst` (run on commit 30f7fdc). Every
+locked row is met at every crossing, but the standby leakage row, which the
+specification sets at tt alone and which reads 945 nA at ff 85 C 1.62 V. Every
+project row is met too, but the stress_low and hbm_end rows that are unmet at
+the sign-off corners as well. The
+13 V pulse peaks at 2.69 V at ff 85 C 1.62 V, and at ff_cold and ss_cold with
+res and cap high the hold shows no ripple and the hold bench gives V_h = 2.30
+and 2.36 V.
 
 ## Quick start
 
