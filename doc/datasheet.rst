@@ -109,17 +109,17 @@ on a clean clone.
      - lowest VDD -1.33 V (ss_cold and ff_cold)
      - reverse
    * - 100 pF at 300 V through 1.5 kohm
-     - peak VDD 4.14 to 10.51 V, VDD at 1.5 us 2.66 to 6.74 V
+     - peak VDD 4.14 to 10.54 V, VDD at 1.5 us 2.64 to 6.93 V
      - hbm_end (stretch)
 
-The HBM run at ss_cold brings the rail to 10.51 V, close to the junction
+The HBM run at ss_cold brings the rail to 10.54 V, close to the junction
 breakdown of the kit's model, so that figure is near the edge of what the model
 covers. Higher HBM levels, the machine model and CDM were not simulated.
 
 Electrical characteristics
 --------------------------
 
-The table below is from the CI run on a clean clone of commit 333fc69 (``signoff run
+The table below is from the CI run on a clean clone of commit caa29a7 (``signoff run
 signoff/arlclamp.toml``). It simulates the extracted clamp at tt, ss_cold,
 ff_hot, ss_hot and ff_cold, with the kit's tub junction and the drawn straps,
 and 20 fixed-seed mismatch samples at tt on the power-gate row.
@@ -130,16 +130,16 @@ and 20 fixed-seed mismatch samples at tt on the power-gate row.
    :width: 600
 
    Peak clamp current on the 20 ns and 10 ns supply ramps and on ten power-gate
-   edges at each corner, against the 1 mA limit (CI run on a clean clone of commit 333fc69, extracted clamp).
+   edges at each corner, against the 1 mA limit (CI run on a clean clone of commit caa29a7, extracted clamp).
 
 .. figure:: peak_current_mismatch.png
    :width: 600
 
    Peak clamp current over ten power-gate edges for each of the 20 mismatch
-   samples at tt, against the 1 mA limit (CI run on a clean clone of commit 333fc69, extracted clamp).
+   samples at tt, against the 1 mA limit (CI run on a clean clone of commit caa29a7, extracted clamp).
 
 The characterisation benches give the hold of the extracted clamp and the
-leakage with the simulator's default gmin (``signoff sim`` on commit 333fc69).
+leakage with the simulator's default gmin (``signoff sim`` on commit caa29a7).
 Every CI figure carries a gmin of 1e-10 S across each junction, so the leakage
 rows above are pessimistic.
 
@@ -172,7 +172,7 @@ rows above are pessimistic.
      - 0.14 nA
      - 1901 nA
      - 11.9 nA
-     - 1.63 nA
+     - 1.64 nA
      - leakage_gmin
    * - Clamp current reaches 200 mA in the 13 V pulse
      - 6.49 ns
@@ -190,7 +190,7 @@ a floor in current. A discharge that delivers less than about 75 mA at the
 release voltage cannot keep the clamp on, and a weak source recharges the rail
 after a release no faster than a power-up edge, so the coupling does not fire
 the stage again. The stress_low row shows this with pulses through 50 ohm
-(CI run on a clean clone of commit 333fc69, extracted clamp):
+(CI run on a clean clone of commit caa29a7, extracted clamp):
 
 .. list-table::
    :header-rows: 1
@@ -234,7 +234,7 @@ the 4 V level cannot be reached by slope, because its recharge at about
 clamp.
 
 The tail of an HBM discharge meets the same floor. With 100 pF at 300 V through
-1.5 kohm (hbm bench, CI run on a clean clone of commit 333fc69, extracted clamp), the clamp holds the first part of
+1.5 kohm (hbm bench, CI run on a clean clone of commit caa29a7, extracted clamp), the clamp holds the first part of
 the discharge and stops conducting at tens of milliamperes, while the source
 still holds tens of volts and shares its charge with the rail. The rail then
 climbs until the clamp fires again, in a chain of relaxations.
@@ -249,23 +249,23 @@ climbs until the clamp fires again, in a chain of relaxations.
      - ss_hot
      - ff_cold
    * - Peak VDD
-     - 7.59 V
-     - 10.51 V
+     - 7.60 V
+     - 10.54 V
      - 4.14 V
-     - 9.26 V
-     - 6.15 V
+     - 9.23 V
+     - 6.12 V
    * - VDD 1.5 us into the discharge (stretch row hbm_end, at most 3.0 V)
-     - 6.74 V
-     - 6.11 V
-     - 2.66 V
-     - 4.79 V
-     - 5.00 V
+     - 6.78 V
+     - 6.93 V
+     - 2.64 V
+     - 5.65 V
+     - 5.65 V
    * - Last time the clamp current exceeds 1 mA
-     - 0.464 us
-     - 0.539 us
-     - 0.712 us
-     - 0.624 us
-     - 0.536 us
+     - 0.463 us
+     - 0.494 us
+     - 0.715 us
+     - 0.542 us
+     - 0.496 us
 
 The stretch row gates nothing and is unmet at four corners. The topology has no
 level-sensitive path below the coupling threshold, and no diode or MOS stack

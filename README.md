@@ -47,20 +47,20 @@ detection mechanism and high area efficiency, Section II).
 
 Every row runs on the extracted clamp with the kit's tub junction and the drawn
 straps. The figures below are from the CI run on a clean clone of commit
-333fc69 (`signoff run signoff/arlclamp.toml`, the extracted netlist at five
+caa29a7 (`signoff run signoff/arlclamp.toml`, the extracted netlist at five
 corners, and 20 fixed-seed mismatch samples at tt on the power-gate row). After
 a run, `build/signoff/arlclamp/spec/table.md` holds the same table.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|---|
 | Peak VDD, 13 V through 50 ohm (clamp_typical, clamp) | at most 3.0 V | 2.60 V | 2.55 V | 2.69 V | 2.87 V | 2.49 V | tlp |
-| Hold ripple, 50 to 100 ns (hold_stability) | at most 20 % | 0 % | 0 % | 0 % | 0 % | 5e-7 % | tlp |
+| Hold ripple, 50 to 100 ns (hold_stability) | at most 20 % | 0 % | 0 % | 0 % | 0 % | 0 % | tlp |
 | Gate past 0.9 V on the 4 V, 5 ns edge (trigger) | at most 4 ns | 2.22 ns | 2.31 ns | 2.07 ns | 3.52 ns | 2.15 ns | trigger |
 | Peak current, 0 to 1.98 V in 20 ns (ramp) | at most 1 mA | 0.130 mA | 0.139 mA | 0.119 mA | 0.145 mA | 0.116 mA | ramp |
 | Peak current, ten power-gate edges (powergate) | at most 1 mA | 0.119 mA | 0.115 mA | 0.119 mA | 0.121 mA | 0.116 mA | powergate |
 | Same, 20 mismatch samples at tt (powergate_mismatch) | at most 1 mA | 0.119 mA (all) | | | | | powergate |
 | Release after 4 V for 10 ns on the rail (latchon) | at most 1 us | 0.020 us | 0.020 us | 0.023 us | 0.023 us | 0.019 us | latchon |
-| Standby leakage at 1.8 V, 27 C (leakage) | at most 200 nA | 20.8 nA | | | | | leakage |
+| Standby leakage at 1.8 V, 27 C (leakage) | at most 200 nA | 21.0 nA | | | | | leakage |
 | Leakage at 1.98 V, 85 C, stretch (leakage_hot) | at most 2 uA | | | 1.92 uA | | | leakage |
 | Model against extracted transistors, peak VDD on the 13 V pulse (model_agreement) | at most 10 % | 4.45 % | 5.68 % | 2.57 % | 1.93 % | 3.06 % | model |
 | Peak VDD, 4, 6 and 9 V through 50 ohm (stress_low) | at most 3.0 V | 6.00 V | 6.00 V | 4.00 V | 6.00 V | 5.99 V | stress |
@@ -69,7 +69,7 @@ a run, `build/signoff/arlclamp/spec/table.md` holds the same table.
 | Peak current, 0 to 1.98 V in 10 ns (ramp_fast) | at most 1 mA | 0.244 mA | 0.260 mA | 0.318 mA | 0.276 mA | 0.221 mA | ramp_fast |
 | Mean \|current\| at the end, rail on 0.5 ohm and 50 nH (latchon_inductive) | at most 10 uA | 0.021 uA | 0.014 uA | 1.92 uA | 0.026 uA | 0.019 uA | inductive |
 | Current below 10 uA after a 4 V event ends, 2 and 10 ns flat (ontime) | at most 20 ns | 5.80 ns | 3.98 ns | 8.59 ns | 7.88 ns | 5.35 ns | ontime |
-| VDD 1.5 us into 300 V, 100 pF, 1.5 kohm, stretch (hbm_end) | at most 3.0 V | 6.74 V | 6.11 V | 2.66 V | 4.79 V | 5.00 V | hbm |
+| VDD 1.5 us into 300 V, 100 pF, 1.5 kohm, stretch (hbm_end) | at most 3.0 V | 6.78 V | 6.93 V | 2.64 V | 5.65 V | 5.65 V | hbm |
 
 The model bench (`python3 -m model.bench`) characterises the leaf schematics at
 each corner, fits the Verilog-A model's parameters, and runs the model and the
@@ -87,17 +87,17 @@ bench's falling rail the model releases at 2.33 V against 2.39 V extracted.
 One row is not met and stands on the pending list. stress_low is out of reach
 by the floor of the hold after three recorded attempts (`doc/failures.rst`). At
 9 V the stress bench gives 2.63 to 2.89 V over the five corners. The stretch row hbm_end is unmet at four corners, and the hbm bench also
-prints the peak VDD (7.59 V tt, 10.51 V ss_cold, 4.14 V ff_hot, 9.26 V ss_hot,
-6.15 V ff_cold). The ontime figure is the same for the 2 ns and the 10 ns events
+prints the peak VDD (7.60 V tt, 10.54 V ss_cold, 4.14 V ff_hot, 9.23 V ss_hot,
+6.12 V ff_cold). The ontime figure is the same for the 2 ns and the 10 ns events
 at every corner, so the on-time follows the stress and no RC timer holds the
 clamp.
 
 The standby leakage carries the configuration's gmin of 1e-10 S across every
 junction of the extracted netlist. With the default gmin (leakage_gmin bench,
-extracted, `signoff sim` on commit 333fc69) it is 5.32 nA at tt, 0.14 nA at
-ss_cold, 1901 nA at ff_hot, 11.9 nA at ss_hot and 1.63 nA at ff_cold.
+extracted, `signoff sim` on commit caa29a7) it is 5.32 nA at tt, 0.14 nA at
+ss_cold, 1901 nA at ff_hot, 11.9 nA at ss_hot and 1.64 nA at ff_cold.
 
-The hold bench (extracted, `signoff sim` on commit 333fc69, no row) gives:
+The hold bench (extracted, `signoff sim` on commit caa29a7, no row) gives:
 
 | Figure | tt | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -227,36 +227,35 @@ corners in the CI run.
 
 ## Run time
 
-The whole CI run on a clean clone of commit 333fc69, in a fresh virtual
-environment with an empty HOME, took 243 s for `make check` with `-j 8` on 8
+The whole CI run on a clean clone of commit caa29a7, in a fresh virtual
+environment with an empty HOME, took 282 s for `make check` with `-j 8` on 8
 cores. The times below are ngspice's analysis time at ff_hot in that run, and
 for the power-gate and model benches the wall clock of their run folder.
 
 | Bench | Runs in CI | Time at ff_hot |
 |---|---|---|
-| tlp | 5 | 6.8 s |
-| trigger | 5 + 5 in the layout configuration | 0.7 s |
-| ramp | 5 | 5.4 s |
-| powergate | 5 + 20 mismatch | 46 s |
-| latchon | 5 | 3.4 s |
-| leakage | 2 | 0.8 s |
-| stress | 15 | 2.4 to 2.6 s |
-| release | 5 | 1.4 s |
-| reverse | 5 | 1.9 s |
-| ramp_fast | 5 | 5.0 s |
-| inductive | 5 | 1.8 s |
-| ontime | 10 | 12.6 s each |
-| hbm | 5 | 1.1 s |
-| fault body_to_vss (tlp at tt) | 1 | |
-| model (characterisation decks, then the model and the extracted clamp on the 13 V pulse) | 5 | 51 s |
-| fault rbody_short (model) | 5 | |
+| tlp | 5 | 8.7 s |
+| trigger | 5 + 5 in the layout configuration | 0.8 s |
+| ramp | 5 | 5.5 s |
+| powergate | 5 + 20 mismatch | 41 s |
+| latchon | 5 | 4.5 s |
+| leakage | 2 | 1.5 s |
+| stress | 15 | 2.6 to 3.1 s |
+| release | 5 | 2.4 s |
+| reverse | 5 | 2.4 s |
+| ramp_fast | 5 | 6.2 s |
+| inductive | 5 | 2.1 s |
+| ontime | 10 | 15.7 s each |
+| hbm | 5 | 1.9 s |
+| model (characterisation decks, then the model and the extracted clamp on the 13 V pulse) | 5 | 64 s |
+| faults body_to_vss (tlp at tt) and rbody_short (model at five corners) | 6 | 50 s for both in the faults check |
 
 ## Simulation settings
 
 Every run uses gear integration and a gmin of 1e-10 S. The trapezoidal rule rings
 at the forward-biased body in hold, and a clamp with no hold stops ngspice with
 the default gmin. The larger gmin sits across every junction, so it makes the
-leakage figures pessimistic (20.8 nA at tt against 5.32 nA with the default gmin
+leakage figures pessimistic (21.0 nA at tt against 5.32 nA with the default gmin
 on the extracted clamp). The leakage_gmin bench runs the same stimulus with its
 own `.options gmin=1e-12`, which ngspice applies over the configuration's line.
 Standby leakage is taken from a settled transient (the last 1 us of 5 us), never
