@@ -660,6 +660,7 @@ With the straps and the kit's tub on both sides, the 57-finger model held the
 bench), a 7.6 % error within the 10 % limit. The extracted body sits at 0.98 V
 and the model's at 0.70 V. The fit's body levels stop at 0.8 V, below the 0.98
 to 1.03 V at which the extracted body holds at -40 C, so the model's body
-current is extrapolated there. The row is met. Extending the body levels of the
-bigfet characterisation past 0.9 V at the cold corners is the next step if the
-margin shrinks.
+current is extrapolated there. The row is met, and on the 64-finger clamp the
+error at ff_cold is 3.06 % (CI run). Extending the body levels of the bigfet
+characterisation past 0.9 V at the cold corners is the next step if the margin
+shrinks.
