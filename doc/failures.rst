@@ -364,6 +364,12 @@ longer reaches the simulated netlist, so the body_to_vss patch was moved to the
 layout script. It straps the BigFET's left tap ring to the source stripe beside
 it, which puts the whole isolated p-well at VSS.
 
+Once BODY became a pin of the drawn cell, that layout slip shorted the BODY and
+VSS pins, and signoff refused to extract the cell ("the ports VSS and BODY are
+shorted"), so the fault crashed instead of being caught (CI run). The patch now
+ties BODY to VSS in the hand-written top level, where the drawn cell still
+extracts, and clamp_typical fails with 8.87 V at tt (faults check, CI run).
+
 Crossing: the 10 ns ramp fires with the kit's tub junction
 ---------------------------------------------------------
 

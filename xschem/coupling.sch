@@ -8,10 +8,10 @@ T {Body coupling} -200 -200 0 0 0.6 0.6 {}
 T {Four 6 um x 12.5 um n+/p-well diodes, 300 um2 in all, give about
 405 fF at zero bias (1.35 fF/um2). The kit's tub junction (about
 0.39 fF/um2 over 900 um2) and the BigFET drain-body junction add to
-it. 300 um2 keeps the trigger at ss_hot under 4 ns (3.61 ns) while the
-10 ns, 1.98 V ramp at ff_hot draws 0.28 mA, not firing the clamp
-(trigger and ramp_fast benches, probe of the extracted netlist with
-the kit's tub and the straps).} -200 140 0 0 0.25 0.25 {}
+it. 300 um2 keeps the trigger at ss_hot under 4 ns (3.52 ns) while the
+10 ns, 1.98 V ramp at ff_hot draws 0.32 mA, not firing the clamp
+(trigger and ramp_fast benches, CI run of commit caa29a7, extracted
+clamp with the kit's tub and the straps).} -200 140 0 0 0.25 0.25 {}
 N -200 -80 0 -80 {lab=VDD}
 N 0 -80 240 -80 {lab=VDD}
 N 240 -80 480 -80 {lab=VDD}
