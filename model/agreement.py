@@ -3,7 +3,7 @@
 import os
 import sys
 
-from model.simulate import SimulationError, measures
+from simulation.ngspice import SimulationError, measures
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 FIGURES = ["vdd_peak_extracted_v", "vdd_peak_model_v", "vdd_peak_error_pct", "bigfet_fit_rms_pct",

@@ -6,7 +6,7 @@ import sys
 
 from model import fit
 from model.characterise import Characterisation, deck, model_card, strapped, wire_capacitance
-from model.simulate import SimulationError, measures, run
+from simulation.ngspice import SimulationError, measures, run
 from strap.split import SplitError, read_straps, split
 
 STRAPS = os.path.join("build", "layout", "straps.spice")

@@ -7,8 +7,8 @@ import re
 import numpy as np
 
 from model import fit
-from model.simulate import SimulationError, read_table, run
-from model.simulate import measures as measures_of
+from simulation.ngspice import SimulationError, read_table, run
+from simulation.ngspice import measures as measures_of
 from strap.split import SplitError, read_parameters
 
 DECKS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "decks")

@@ -11,7 +11,7 @@ import tomllib
 import numpy as np
 
 from model.characterise import deck
-from model.simulate import SimulationError, measures, read_table, run
+from simulation.ngspice import SimulationError, measures, read_table, run
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NS = 1e-9

@@ -7,7 +7,7 @@ import shlex
 import subprocess
 import sys
 
-from model.simulate import NUMBER, SimulationError, run
+from simulation.ngspice import NUMBER, SimulationError, run
 from strap.split import SplitError, read_straps, split
 
 TOP = os.path.join("spice", "arlclamp.spice")

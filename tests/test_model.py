@@ -9,7 +9,7 @@ import pytest
 from model import fit
 from model.characterise import (Characterisation, charge, model_card, read_tub, strapped, wire_capacitance,
                                  wire_coupling)
-from model.simulate import SimulationError, measures, read_table
+from simulation.ngspice import SimulationError, measures, read_table
 
 THERMAL = 0.025852
 
@@ -212,7 +212,7 @@ def test_the_bench_fails_outside_signoff(monkeypatch, capsys):
 
 
 def test_a_deck_that_ngspice_rejects_fails(tmp_path):
-    from model.simulate import run
+    from simulation.ngspice import run
     text = "broken deck\nR1 a 0 1k\nXmissing a 0 nosuchcell\n.tran 1n 10n\n.end\n"
     with pytest.raises(SimulationError, match="broken"):
         run(str(tmp_path), "broken", text)
@@ -266,7 +266,7 @@ def test_junction_fit_rejects_a_falling_charge():
 
 @pytest.mark.parametrize("rdrain, rsource", [(0.6, 0.4), (0.25, 0.0)])
 def test_model_channel_sits_behind_its_straps(tmp_path, rdrain, rsource):
-    from model.simulate import run
+    from simulation.ngspice import run
     osdi = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "build", "model", "arlclamp.osdi")
     if not os.path.isfile(osdi):
         pytest.skip("no compiled model (make osdi)")

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import records  # noqa: E402
-from model.simulate import SimulationError  # noqa: E402
+from simulation.ngspice import SimulationError  # noqa: E402
 
 NS = 1e-9
 

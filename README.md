@@ -208,12 +208,13 @@ Run the main bench alone, the 13 V pulse at the typical corner:
 | `xschem/` | leaf schematics: bigfet, coupling, control, discharge, reverse |
 | `spice/` | the hand-written drawn cell `arlclamp_core.spice` and top level `arlclamp.spice` |
 | `layout/` | the Magic layout script, the tub and strap resistance scripts and the picture script |
+| `simulation/` | the ngspice runner and table reader that `model/` and `strap/` share |
 | `strap/` | the command that runs each bench on the extraction with its straps split out, and the junction copies |
 | `benches/` | ngspice decks, one for each bench |
 | `measure/` | waveform measurements that the decks cannot make (ripple, release time, per-cycle peaks) |
 | `signoff/` | the configurations `arlclamp.toml` (every row, extracted) and `arlclamp_layout.toml` (DRC, LVS, one row), the benches and project rows in `arlclamp.benches.toml`, the locked limits and the pending list |
 | `crossings/` | the crossing configuration and its table script |
-| `model/` | the Verilog-A model, the model bench (`bench.py`, `characterise.py`, `fit.py`, `simulate.py`) with its characterisation decks in `model/decks/`, and the agreement table script |
+| `model/` | the Verilog-A model, the model bench (`bench.py`, `characterise.py`, `fit.py`) with its characterisation decks in `model/decks/`, and the agreement table script |
 | `tests/` | pytest tests, test inputs and the planted faults |
 | `doc/` | the datasheet and its table and plot generators, the design review, the design failures, the crossing table and the layout picture |
 
