@@ -184,12 +184,12 @@ prints the pending list):
 
 Run the main bench alone, the 13 V pulse at the typical corner:
 
-    make netlists layout && signoff sim signoff/arlclamp.toml tlp --corner tt
+    make netlists layout osdi && signoff sim signoff/arlclamp.toml tlp --corner tt
 
 | Target | What it does |
 |---|---|
-| `make netlists` | netlists the leaves and writes `build/arlclamp.spice` |
-| `make layout` | draws `build/layout/arlclamp.gds` with Magic in batch mode |
+| `make netlists` | netlists the leaves into `build/`, writes the drawn cell's schematic `build/arlclamp_core.spice` and copies the kit's junctions at rs = 0 into `build/models/junctions.spice` |
+| `make layout` | draws `build/layout/arlclamp_core.gds` with Magic in batch mode, and measures the tub and the straps from it into `build/layout/` |
 | `make osdi` | compiles the Verilog-A model into `build/model/arlclamp.osdi` with OpenVAF |
 | `make test` | the pytest tests of the measurements and scripts |
 | `make signoff` | both sign-off configurations, whole |
