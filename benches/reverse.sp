@@ -10,13 +10,17 @@ xdut clamp 0 arlclamp
 
 .save v(vdd) i(vsense) v(xdut.body) v(xdut.xcore.gate)
 
-* Stop 6 ns after the pulse. As the rail recovers, the coupling diodes pass
-* 0.1 V forward slowly, where ngspice steps their sidewall charge and stalls.
-.tran 20p 110n
+* Run through the recovery, so a clamp left on after the pulse shows
+.tran 20p 300n
 
 .meas tran vdd_min_v min v(vdd) from=0 to=104n
 .meas tran vdd_flat_v avg v(vdd) from=50n to=100n
 .meas tran i_flat_a avg i(vsense) from=50n to=100n
 .meas tran body_flat_v avg v(xdut.body) from=50n to=100n
 .meas tran gate_flat_v avg v(xdut.xcore.gate) from=50n to=100n
+.meas tran vdd_end_v find v(vdd) at=300n
+.meas tran body_end_v find v(xdut.body) at=300n
+.meas tran gate_end_v find v(xdut.xcore.gate) at=300n
+.meas tran i_end_a find i(vsense) at=300n
+.meas tran i_end_ua param='abs(i_end_a)*1e6'
 .end

@@ -9,9 +9,9 @@ set rn_segments 5
 set rn_length 12.18  ;# five segments and four bends extract as l = 60
 set rp_length 12
 set rbody_length 11
-set reverse_length 36 ;# p+ stripes of 36 um x 3 um
-set reverse_width 3
-set reverse_stripes 2
+set reverse_length 70 ;# seven p+ stripes of 70 um x 1.5 um, n+ taps on both sides of each
+set reverse_width 1.5 ;# spreading under the p+ equals the kit's 600 ohm um2 floor at this width
+set reverse_stripes 7
 
 # Drawing helpers
 proc um {value} {
@@ -175,45 +175,58 @@ set dnwell_top [expr {$tub_top + 1.05}]
 set ring_x [expr {$dnwell_x + 0.5}]
 set ring_bottom [expr {$dnwell_bottom - 0.5}]
 
-# Reverse diodes in the top of the ring, p+ to VSS
-set reverse_pitch [expr {$reverse_width + 0.85}]
-set reverse_well [expr {$reverse_width / 2.0 + 0.69}]
-set reverse_first [expr {$dnwell_top + 0.6 + $reverse_well}]
-for {set k 0} {$k < $reverse_stripes} {incr k} {
-    set y [expr {$reverse_first + $k * $reverse_pitch}]
-    place reverse$k sky130_fd_pr__diode_pd2nw_05v5 0 $y w $reverse_length l $reverse_width guard 0 viagt 100 viagb 100
-}
-set reverse_last [expr {$reverse_first + ($reverse_stripes - 1) * $reverse_pitch}]
-set ring_top [expr {$reverse_last + $reverse_well + 0.3}]
-
-paint_rect dnwell -$dnwell_x $dnwell_bottom $dnwell_x $dnwell_top
-paint_rect nwell -$ring_x $ring_bottom $ring_x $ring_top
-paint_rect pwell -$tub_x $tub_bottom $tub_x $tub_top
-
-# Reverse diode wiring: p+ through a slot in VDD metal3 to VSS metal4
-set strap_right [expr {$ring_x + 3.0}]
-set half_reverse [expr {$reverse_length / 2.0}]
-paint_rect metal3 -$ring_x 0.25 $ring_x $ring_top
-for {set k 0} {$k < $reverse_stripes} {incr k} {
-    set y [expr {$reverse_first + $k * $reverse_pitch}]
-    set core [expr {$reverse_width / 2.0 - 0.5}]
-    via1_rect [expr {-$half_reverse + 0.3}] [expr {$y - $core}] [expr {$half_reverse - 0.3}] [expr {$y + $core}]
-    erase_rect metal3 [expr {-$half_reverse - 0.2}] [expr {$y - $core - 0.5}] [expr {$half_reverse + 0.2}] [expr {$y + $core + 0.5}]
-    via2_rect [expr {-$half_reverse + 0.3}] [expr {$y - $core}] [expr {$half_reverse - 0.3}] [expr {$y + $core}]
-    via3_rect [expr {-$half_reverse + 0.4}] [expr {$y - $core + 0.05}] [expr {$half_reverse - 0.4}] [expr {$y + $core - 0.05}]
-    foreach side {-1 1} {
-        set ry [expr {$y + $side * ($reverse_width / 2.0 + 0.425)}]
-        via1_rect [expr {-$half_reverse + 0.3}] [expr {$ry - 0.13}] [expr {$half_reverse - 0.3}] [expr {$ry + 0.13}]
-        via2_rect [expr {-$half_reverse + 0.3}] [expr {$ry - 0.14}] [expr {$half_reverse - 0.3}] [expr {$ry + 0.14}]
-    }
-}
-
-# Control stage and body discharge, left of the tub
+# Columns of the control stage, left of the tub
 set rp_x [expr {-$ring_x - 3.2}]
 set rbody_x [expr {$rp_x - 3.0}]
 set mp_half [expr {$mp_fingers * 0.24}]
 set mos_x [expr {$rbody_x - 2.56 - $mp_half}]
 set rn_x [expr {$mos_x - 7.06 - $mp_half}]
+set control_left [expr {$rn_x - 4.5}]
+set cell_left [expr {$control_left - 0.5}]
+set cell_right [expr {$ring_x + 3.0}]
+
+# Reverse diode above the tub, p+ to VSS
+# One array of the kit's diode, whose n+ tap rows are shared between stripes,
+# spans the cell's width, so the n-well's spreading path stays short.
+set reverse_pitch [expr {$reverse_width + 0.85}]
+set reverse_height [expr {($reverse_stripes - 1) * $reverse_pitch + $reverse_width + 1.38}]
+set reverse_y [expr {$dnwell_top + 0.6 + $reverse_height / 2.0}]
+set reverse_x [expr {($cell_left + $cell_right) / 2.0}]
+set reverse_first [expr {$reverse_y - ($reverse_stripes - 1) / 2.0 * $reverse_pitch}]
+
+# The kit's abutment box is the array's top stripe, and the rest lie below it
+set reverse_top [expr {$reverse_first + ($reverse_stripes - 1) * $reverse_pitch}]
+place reverse sky130_fd_pr__diode_pd2nw_05v5 $reverse_x $reverse_top w $reverse_length l $reverse_width \
+    ny $reverse_stripes doverlap 1 guard 0 viagt 100 viagb 100
+set ring_top [expr {$reverse_y + $reverse_height / 2.0 + 0.3}]
+
+paint_rect dnwell -$dnwell_x $dnwell_bottom $dnwell_x $dnwell_top
+paint_rect nwell -$ring_x $ring_bottom $ring_x $ring_top
+paint_rect pwell -$tub_x $tub_bottom $tub_x $tub_top
+
+# Reverse diode wiring: p+ through a slot in VDD metal3 to VSS metal4,
+# n+ tap rows up to the VDD metal3 between the slots
+set strap_right $cell_right
+set half_reverse [expr {$reverse_length / 2.0}]
+set reverse_left [expr {$reverse_x - $half_reverse}]
+set reverse_right [expr {$reverse_x + $half_reverse}]
+paint_rect metal3 -$ring_x 0.25 $ring_x $ring_top
+paint_rect metal3 $cell_left [expr {$dnwell_top + 0.3}] $cell_right $ring_top
+set core [expr {$reverse_width / 2.0 - 0.5}]
+for {set k 0} {$k < $reverse_stripes} {incr k} {
+    set y [expr {$reverse_first + $k * $reverse_pitch}]
+    via1_rect [expr {$reverse_left + 0.3}] [expr {$y - $core}] [expr {$reverse_right - 0.3}] [expr {$y + $core}]
+    erase_rect metal3 [expr {$reverse_left - 0.2}] [expr {$y - $core - 0.5}] [expr {$reverse_right + 0.2}] [expr {$y + $core + 0.5}]
+    via2_rect [expr {$reverse_left + 0.3}] [expr {$y - $core}] [expr {$reverse_right - 0.3}] [expr {$y + $core}]
+    via3_rect [expr {$reverse_left + 0.4}] [expr {$y - $core + 0.05}] [expr {$reverse_right - 0.4}] [expr {$y + $core - 0.05}]
+}
+for {set k 0} {$k <= $reverse_stripes} {incr k} {
+    set ry [expr {$reverse_first + ($k - 0.5) * $reverse_pitch}]
+    via1_rect [expr {$reverse_left + 0.3}] [expr {$ry - 0.13}] [expr {$reverse_right - 0.3}] [expr {$ry + 0.13}]
+    via2_rect [expr {$reverse_left + 0.3}] [expr {$ry - 0.14}] [expr {$reverse_right - 0.3}] [expr {$ry + 0.14}]
+}
+
+# Control stage and body discharge, left of the tub
 set mp_y 5.5
 set mn_y -3.0
 set mnd_y -8.8
@@ -228,13 +241,12 @@ set mp_join [wire_mos $mos_x $mp_y $mp_fingers 5 0.48 pfet -1 [expr {$mp_half + 
 set mn_join [wire_mos $mos_x $mn_y 4 5 0.48 nfet 1 1.53]
 
 # Rails of the control stage
-set control_left [expr {$rn_x - 4.5}]
 set control_right [expr {$rp_x + 1.2}]
 set vdd_bus 12.0
 set vss_bus -11.2
 paint_rect metal2 $control_left $vdd_bus $control_right [expr {$vdd_bus + 1.0}]
 via2_rect [expr {$control_left + 0.1}] [expr {$vdd_bus + 0.1}] [expr {$control_right - 0.1}] [expr {$vdd_bus + 0.9}]
-paint_rect metal3 [expr {$control_left - 0.5}] [expr {$vdd_bus - 0.2}] -$ring_x $ring_top
+paint_rect metal3 $cell_left [expr {$vdd_bus - 0.2}] -$ring_x [expr {$dnwell_top + 0.3}]
 paint_rect metal2 $control_left $vss_bus $control_right [expr {$vss_bus + 0.9}]
 via2_rect [expr {$control_left + 0.1}] [expr {$vss_bus + 0.1}] [expr {$control_right - 0.1}] [expr {$vss_bus + 0.8}]
 via3_rect [expr {$control_left + 0.1}] [expr {$vss_bus + 0.1}] [expr {$control_right - 0.1}] [expr {$vss_bus + 0.8}]
@@ -297,7 +309,7 @@ foreach {x length} [list $rp_x $rp_length $rbody_x $rbody_length] {
 set strap_bottom [expr {$vss_bus - 1.0}]
 paint_rect metal4 [expr {$control_left - 0.5}] $strap_bottom $strap_right -0.25
 paint_rect metal4 [expr {$ring_x + 0.5}] $strap_bottom $strap_right $ring_top
-paint_rect metal4 -$ring_x [expr {$dnwell_top + 0.3}] $strap_right $ring_top
+paint_rect metal4 $cell_left [expr {$dnwell_top + 0.3}] $strap_right $ring_top
 
 # Pins
 label_rect VDD metal3 -2.0 [expr {$inner_top - 3.0}] 2.0 [expr {$inner_top - 1.0}] 1

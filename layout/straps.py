@@ -1,6 +1,8 @@
-"""BigFET and reverse diode strap and contact resistance from the drawn clamp."""
+"""BigFET and reverse diode strap, contact and well resistance from the drawn clamp."""
 
 import argparse
+import os
+import re
 import sys
 
 import klayout.db as db
@@ -21,6 +23,17 @@ LAYERS = {
 
 # Reverse diode
 REACH = 1.0  # um beside a p+ stripe within which an n+ tap counts for the cathode
+SEARCH = 2.0  # um beside a p+ stripe within which the n-well's spreading path may end on a tap
+COVER = 0.9  # share of a stripe's length that a tap row must run beside it
+
+# n-well sheet resistance of the kit's high-resistance corner, from the extraction rules of the
+# kit's Magic technology file (950 ohm/sq nominal, 1350 at the high corner). The spreading
+# path is judged there at every corner, since the strap file holds one value.
+NWELL_SHEET = 1350.0
+
+KIT_DIODES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined",
+                          "continuous", "models_diodes.spice")
+KIT_REVERSE = "sky130_fd_pr__diode_pd2nw_05v5"
 CATHODE_STACK = (("licon", "li"), ("mcon", "metal1"), ("via1", "metal2"), ("via2", "metal3"))
 ANODE_STACK = CATHODE_STACK + (("via3", "metal4"),)
 
@@ -131,7 +144,7 @@ def reverse(regions, dbu):
     run of local interconnect and are left out.
 
     The n-well's spreading resistance, from under the p+ out to the taps, is
-    left out too: the kit's pd2nw model carries its own series resistance (rs).
+    the well() figure, in series with the cathode.
     """
     anode = (regions["diff"] & regions["pplus"] & regions["nwell"] & regions["diode"]).merged()
     if anode.is_empty():
@@ -162,13 +175,114 @@ def reverse(regions, dbu):
     }
 
 
+def kit_series(path=KIT_DIODES, device=KIT_REVERSE):
+    """The kit's series resistance of a diode read per um2 (rs_int written as ohm um2 times 1e-12)."""
+    try:
+        with open(path, encoding="utf-8") as stream:
+            text = stream.read()
+    except OSError as error:
+        raise StrapError(f"{path}: cannot read ({error})") from None
+    body = re.search(rf"^\.subckt\s+{device}\s.*?^\.ends", text, re.M | re.S)
+    if body is None:
+        raise StrapError(f"{path}: no subcircuit {device}")
+    found = re.findall(r"^\.param\s+rs_int\s*=\s*\{\s*([0-9.eE+-]+)\s*\*\s*1e-12\s*\}", body.group(0), re.M)
+    if len(found) != 1:
+        raise StrapError(f"{path}: {device} has no single rs_int of the form {{N*1e-12}}")
+    value = float(found[0])
+    if not value > 0:
+        raise StrapError(f"{path}: {device} has rs_int {value}, not above zero")
+    return value
+
+
+def gap(stripe, taps, side, dbu):
+    """Distance in um from one long side of a stripe to the n+ tap row beside it, or None.
+
+    A row counts when it lies within SEARCH of that side and runs beside at least COVER of
+    the stripe's length."""
+    horizontal = stripe.width() >= stripe.height()
+    reach = int(round(SEARCH / dbu))
+    if horizontal:
+        near = db.Box(stripe.left, stripe.top, stripe.right, stripe.top + reach) if side > 0 else \
+            db.Box(stripe.left, stripe.bottom - reach, stripe.right, stripe.bottom)
+        length = stripe.width()
+    else:
+        near = db.Box(stripe.right, stripe.bottom, stripe.right + reach, stripe.top) if side > 0 else \
+            db.Box(stripe.left - reach, stripe.bottom, stripe.left, stripe.top)
+        length = stripe.height()
+    found = (taps & db.Region(near)).merged()
+    if found.is_empty():
+        return None
+
+    # Take the nearest row that runs along the stripe
+    best = None
+    for polygon in found.each():
+        box = polygon.bbox()
+        run = box.width() if horizontal else box.height()
+        if run < COVER * length:
+            continue
+        if horizontal:
+            distance = box.bottom - stripe.top if side > 0 else stripe.bottom - box.top
+        else:
+            distance = box.left - stripe.right if side > 0 else stripe.left - box.right
+        best = distance if best is None else min(best, distance)
+    return None if best is None else best * dbu
+
+
+def spreading(width, length, gaps, sheet=NWELL_SHEET):
+    """n-well resistance in ohm from under one p+ stripe out to its taps.
+
+    The junction current enters evenly over the stripe, so half of it crosses a
+    third of the half width to each side's edge and then the gap to the tap.
+    With a tap on one side only, all of it crosses a third of the whole width."""
+    sides = [value for value in gaps if value is not None]
+    if not sides:
+        raise StrapError(f"a reverse diode stripe of {width:.2f} um x {length:.2f} um has no n+ tap beside it")
+    if len(sides) == 1:
+        return sheet * (width / 3.0 + sides[0]) / length
+    one, two = (sheet * (width / 6.0 + value) / length for value in sides)
+    return one * two / (one + two)
+
+
+def well(regions, dbu, rs_area=None):
+    """The n-well's spreading resistance of the reverse diode, never below the kit's figure.
+
+    The kit's own figure is its series resistance per um2 over the drawn p+ area."""
+    anode = (regions["diff"] & regions["pplus"] & regions["nwell"] & regions["diode"]).merged()
+    if anode.is_empty():
+        raise StrapError("the layout has no reverse diode (p+ diffusion in n-well, diode marker)")
+    taps = (regions["tap"] & regions["nplus"] & regions["nwell"]).merged()
+    rs_area = kit_series() if rs_area is None else rs_area
+
+    conductance = 0.0
+    area = 0.0
+    widths = []
+    for polygon in anode.each():
+        stripe = polygon.bbox()
+        width = min(stripe.width(), stripe.height()) * dbu
+        length = max(stripe.width(), stripe.height()) * dbu
+        gaps = (gap(stripe, taps, -1, dbu), gap(stripe, taps, 1, dbu))
+        conductance += 1.0 / spreading(width, length, gaps)
+        area += polygon.area() * dbu * dbu
+        widths.append(width)
+    geometry = 1.0 / conductance
+    kit = rs_area / area
+    return {
+        "well_stripe_width": max(widths),
+        "well_area_um2": area,
+        "well_geometry_ohm": geometry,
+        "well_kit_ohm": kit,
+        "reverse_well_ohm": max(geometry, kit),
+    }
+
+
 def write_spice(path, cell, result):
     with open(path, "w", encoding="utf-8") as stream:
         stream.write(f"* straps of {cell}, measured from GDS by layout/straps.py\n")
         stream.write(f".param strap_drain={result['vdd_ohm']:.4f}"
                      f" strap_source={result['vss_ohm']:.4f}"
                      f" strap_anode={result['reverse_anode_ohm']:.4f}"
-                     f" strap_cathode={result['reverse_cathode_ohm']:.4f}\n")
+                     f" strap_cathode={result['reverse_cathode_ohm']:.4f}"
+                     f" strap_well={result['reverse_well_ohm']:.4f}\n")
 
 
 def main(argv=None):
@@ -183,6 +297,7 @@ def main(argv=None):
         regions, dbu = load(args.gds, args.cell)
         result = straps(regions, dbu)
         result.update(reverse(regions, dbu))
+        result.update(well(regions, dbu))
     except StrapError as error:
         print(f"straps: {error}", file=sys.stderr)
         return 1
@@ -199,6 +314,10 @@ def main(argv=None):
     print(f"drop_v = {result['total_ohm'] * args.current:.4f}")
     for key in ("reverse_anode_ohm", "reverse_cathode_ohm"):
         print(f"{key} = {result[key]:.4f}")
+    print(f"straps: n-well under {result['well_area_um2']:.1f} um2 of p+, {result['well_geometry_ohm']:.4f} ohm"
+          f" from the drawn spreading at {NWELL_SHEET:.0f} ohm/sq, {result['well_kit_ohm']:.4f} ohm"
+          f" from the kit's series resistance per um2")
+    print(f"reverse_well_ohm = {result['reverse_well_ohm']:.4f}")
 
     if args.spice:
         write_spice(args.spice, args.cell, result)

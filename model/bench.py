@@ -38,8 +38,8 @@ def main():
         with open(cells, "w", encoding="utf-8") as stream:
             stream.write(text)
         print(f"model: {fingers} fingers behind {straps['strap_drain']:.4g} and {straps['strap_source']:.4g} ohm, "
-              f"{diodes} reverse diodes behind {straps['strap_anode']:.4g} and {straps['strap_cathode']:.4g} ohm",
-              flush=True)
+              f"{diodes} reverse diodes behind {straps['strap_anode']:.4g} and {straps['strap_cathode']:.4g} ohm "
+              f"and {straps['strap_well']:.4g} ohm of n-well", flush=True)
 
         # Characterise the blocks and fit the model
         study = Characterisation(directory, header, root, temperature)

@@ -365,7 +365,7 @@ def strapped(parameters, straps):
     out.update(rdrain=straps["strap_drain"], rsource=straps["strap_source"])
 
     # Add the reverse diode's straps to its series resistance, because the model has no node between them
-    out["rrev"] = parameters["rrev"] + straps["strap_anode"] + straps["strap_cathode"]
+    out["rrev"] = parameters["rrev"] + straps["strap_anode"] + straps["strap_cathode"] + straps["strap_well"]
     return out
 
 

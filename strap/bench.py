@@ -113,7 +113,8 @@ def main(argv=None):
             stream.write(text)
         print(f"{name}: {fingers} fingers behind {straps['strap_drain']:.4g} and "
               f"{straps['strap_source']:.4g} ohm, {diodes} reverse diodes behind "
-              f"{straps['strap_anode']:.4g} and {straps['strap_cathode']:.4g} ohm", flush=True)
+              f"{straps['strap_anode']:.4g} and {straps['strap_cathode']:.4g} ohm and "
+              f"{straps['strap_well']:.4g} ohm of n-well", flush=True)
 
         # Run the deck and read its figures
         text = strapped_deck(args.deck, header, cells, root)

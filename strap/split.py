@@ -8,7 +8,7 @@ CELL = "arlclamp_core"
 BIGFET = "sky130_fd_pr__nfet_01v8"
 REVERSE = "sky130_fd_pr__diode_pd2nw_05v5"
 COUPLING = "sky130_fd_pr__diode_pw2nd_05v5"
-STRAPS = ("strap_drain", "strap_source", "strap_anode", "strap_cathode")
+STRAPS = ("strap_drain", "strap_source", "strap_anode", "strap_cathode", "strap_well")
 
 
 class SplitError(Exception):
@@ -43,7 +43,10 @@ def read_straps(path):
 
 def split(netlist, straps, cell=CELL):
     """Put the BigFET and the reverse diode behind their straps, the rest on the pins, and
-    the drawn junctions on the copies at rs = 0."""
+    the drawn junctions on the copies at rs = 0.
+
+    The reverse diode's cathode reaches its contacts through the n-well's spreading
+    resistance, which the copy at rs = 0 no longer carries."""
     lines = netlist.splitlines()
     inside = False
     fingers = diodes = 0
@@ -67,7 +70,7 @@ def split(netlist, straps, cell=CELL):
         elif inside and head.startswith("x") and REVERSE in fields:
             if fields[1:3] != ["VSS", "VDD"]:
                 raise SplitError(f"reverse diode not from VSS to VDD: {line}")
-            fields[1], fields[2] = "reverse_anode", "reverse_cathode"
+            fields[1], fields[2] = "reverse_anode", "reverse_well"
             fields[fields.index(REVERSE)] = COPIES[REVERSE]
             line = " ".join(fields)
             diodes += 1
@@ -84,10 +87,11 @@ def split(netlist, straps, cell=CELL):
 
     # Add the straps as lumped resistors
     out[ends:ends] = [
-        f"* drawn straps and contacts: {fingers} BigFET fingers, {diodes} reverse diodes",
+        f"* drawn straps, contacts and n-well: {fingers} BigFET fingers, {diodes} reverse diodes",
         f"Rstrap_drain VDD bigfet_drain {straps['strap_drain']:.6g}",
         f"Rstrap_source bigfet_source VSS {straps['strap_source']:.6g}",
         f"Rstrap_anode VSS reverse_anode {straps['strap_anode']:.6g}",
         f"Rstrap_cathode reverse_cathode VDD {straps['strap_cathode']:.6g}",
+        f"Rstrap_well reverse_well reverse_cathode {straps['strap_well']:.6g}",
     ]
     return "\n".join(out) + "\n", fingers, diodes

@@ -144,12 +144,13 @@ def test_wire_coupling_below_the_tub_share_fails():
 
 # Straps
 def test_straps_go_to_the_bigfet_and_the_reverse_diode():
-    straps = {"strap_drain": 0.6606, "strap_source": 0.6153, "strap_anode": 0.3629, "strap_cathode": 0.6393}
+    straps = {"strap_drain": 0.6606, "strap_source": 0.6153, "strap_anode": 0.3629, "strap_cathode": 0.6393,
+              "strap_well": 0.8163}
     fitted = {"rrev": 0.25, "rbody": 3950.0}
     parameters = strapped(fitted, straps)
     assert parameters["rdrain"] == pytest.approx(0.6606)
     assert parameters["rsource"] == pytest.approx(0.6153)
-    assert parameters["rrev"] == pytest.approx(1.2522)
+    assert parameters["rrev"] == pytest.approx(2.0685)
     assert parameters["rbody"] == 3950.0
     assert fitted["rrev"] == 0.25
 

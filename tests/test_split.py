@@ -17,7 +17,8 @@ Cw0 VDD VSS 3e-13
 .ends arlclamp_core
 """
 
-STRAPS = {"strap_drain": 0.66, "strap_source": 0.62, "strap_anode": 0.36, "strap_cathode": 0.64}
+STRAPS = {"strap_drain": 0.66, "strap_source": 0.62, "strap_anode": 0.36, "strap_cathode": 0.64,
+          "strap_well": 0.82}
 
 
 def device(text, name):
@@ -29,7 +30,7 @@ def test_fingers_and_diode_move_behind_their_straps():
     assert (fingers, diodes) == (2, 1)
     assert device(text, "X1")[1:5] == ["bigfet_source", "gate", "bigfet_drain", "BODY"]
     assert device(text, "X2")[1:5] == ["bigfet_drain", "gate", "bigfet_source", "BODY"]
-    assert device(text, "X5")[1:4] == ["reverse_anode", "reverse_cathode", "arlclamp_pd2nw"]
+    assert device(text, "X5")[1:4] == ["reverse_anode", "reverse_well", "arlclamp_pd2nw"]
 
     # Mnd, the coupling diode, Mp and the wiring stay on the pins
     assert device(text, "X3")[1:5] == ["VSS", "BODY", "BODY", "VSS"]
@@ -44,7 +45,8 @@ def test_straps_have_their_own_values_inside_the_cell():
     assert device(text, "Rstrap_source") == ["Rstrap_source", "bigfet_source", "VSS", "0.62"]
     assert device(text, "Rstrap_anode") == ["Rstrap_anode", "VSS", "reverse_anode", "0.36"]
     assert device(text, "Rstrap_cathode") == ["Rstrap_cathode", "reverse_cathode", "VDD", "0.64"]
-    assert text.index("Rstrap_cathode") < text.index(".ends")
+    assert device(text, "Rstrap_well") == ["Rstrap_well", "reverse_well", "reverse_cathode", "0.82"]
+    assert text.index("Rstrap_well") < text.index(".ends")
 
 
 def test_a_netlist_without_fingers_fails():
@@ -66,13 +68,15 @@ def test_another_cell_fails():
 
 def test_strap_file_is_read(tmp_path):
     path = tmp_path / "straps.spice"
-    path.write_text("* straps\n.param strap_drain=0.6606 strap_source=0.6153 strap_anode=0.3629 strap_cathode=0.6393\n")
+    path.write_text("* straps\n.param strap_drain=0.6606 strap_source=0.6153 strap_anode=0.3629 strap_cathode=0.6393"
+                    " strap_well=0.8163\n")
     assert split.read_straps(path) == {"strap_drain": 0.6606, "strap_source": 0.6153,
-                                       "strap_anode": 0.3629, "strap_cathode": 0.6393}
+                                       "strap_anode": 0.3629, "strap_cathode": 0.6393, "strap_well": 0.8163}
 
 
 @pytest.mark.parametrize("text", [
     ".param strap_drain=0.66 strap_source=0.62 strap_anode=0.36\n",
+    ".param strap_drain=0.66 strap_source=0.62 strap_anode=0.36 strap_cathode=0.64\n",
     ".param strap_drain=0.66 strap_source=0 strap_anode=0.36 strap_cathode=0.64\n",
     ".param strap_drain=0.66 strap_source=x strap_anode=0.36 strap_cathode=0.64\n",
     "",

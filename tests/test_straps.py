@@ -182,15 +182,121 @@ def test_spice_file(tmp_path, capsys):
     regions, dbu = straps.load(str(path), CELL)
     result = straps.straps(regions, dbu)
     result.update(straps.reverse(regions, dbu))
+    result.update(straps.well(regions, dbu))
     lines = spice.read_text().splitlines()
     assert lines == [
         f"* straps of {CELL}, measured from GDS by layout/straps.py",
         f".param strap_drain={result['vdd_ohm']:.4f} strap_source={result['vss_ohm']:.4f}"
         f" strap_anode={result['reverse_anode_ohm']:.4f}"
-        f" strap_cathode={result['reverse_cathode_ohm']:.4f}",
+        f" strap_cathode={result['reverse_cathode_ohm']:.4f}"
+        f" strap_well={result['reverse_well_ohm']:.4f}",
     ]
     printed = capsys.readouterr().out
     assert f"reverse_anode_ohm = {result['reverse_anode_ohm']:.4f}" in printed
     assert f"reverse_cathode_ohm = {result['reverse_cathode_ohm']:.4f}" in printed
-    order = [printed.index(key) for key in ("drop_v", "reverse_anode_ohm", "reverse_cathode_ohm")]
+    assert f"reverse_well_ohm = {result['reverse_well_ohm']:.4f}" in printed
+    order = [printed.index(key) for key in ("drop_v", "reverse_anode_ohm", "reverse_cathode_ohm",
+                                            "reverse_well_ohm")]
     assert order == sorted(order)
+
+
+# n-well spreading under the reverse diode
+def write_stripes(path, width=1.0, length=8.0, gaps=(0.5, 0.5), stripes=1, pitch=None):
+    """Horizontal p+ stripes in one n-well, each with a tap row at the given gaps below and above."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(CELL)
+    pitch = pitch or width + 3.0
+    box(cell, layout, "nwell", -10, -5, 10, 5 + stripes * pitch)
+    for index in range(stripes):
+        bottom = index * pitch
+        for name in ("diff", "pplus", "diode"):
+            box(cell, layout, name, -length / 2, bottom, length / 2, bottom + width)
+        for side, distance in zip((-1, 1), gaps):
+            if distance is None:
+                continue
+            y = bottom - distance - 0.3 if side < 0 else bottom + width + distance
+            for name in ("tap", "nplus"):
+                box(cell, layout, name, -length / 2, y, length / 2, y + 0.3)
+    layout.write(str(path))
+    return straps.load(str(path), CELL)
+
+
+def test_spreading_with_taps_on_both_sides(tmp_path):
+    result = straps.well(*write_stripes(tmp_path / "both.gds"), rs_area=1.0)
+    expected = straps.NWELL_SHEET * (1.0 / 12 + 0.5 / 2) / 8.0
+    assert result["well_geometry_ohm"] == pytest.approx(expected, rel=1e-6)
+    assert result["reverse_well_ohm"] == pytest.approx(expected, rel=1e-6)
+    assert result["well_area_um2"] == pytest.approx(8.0)
+
+
+def test_one_sided_taps_spread_further(tmp_path):
+    both = straps.well(*write_stripes(tmp_path / "both.gds"), rs_area=1.0)["well_geometry_ohm"]
+    below = straps.well(*write_stripes(tmp_path / "below.gds", gaps=(0.5, None)), rs_area=1.0)
+    above = straps.well(*write_stripes(tmp_path / "above.gds", gaps=(None, 0.5)), rs_area=1.0)
+    one = straps.NWELL_SHEET * (1.0 / 3 + 0.5) / 8.0
+    assert below["well_geometry_ohm"] == pytest.approx(one, rel=1e-6)
+    assert above["well_geometry_ohm"] == pytest.approx(one, rel=1e-6)
+    assert one > 2 * both
+
+
+def test_unequal_gaps_in_either_order(tmp_path):
+    near_first = straps.well(*write_stripes(tmp_path / "a.gds", gaps=(0.3, 1.2)), rs_area=1.0)
+    far_first = straps.well(*write_stripes(tmp_path / "b.gds", gaps=(1.2, 0.3)), rs_area=1.0)
+    one = straps.NWELL_SHEET * (1.0 / 6 + 0.3) / 8.0
+    two = straps.NWELL_SHEET * (1.0 / 6 + 1.2) / 8.0
+    expected = one * two / (one + two)
+    assert near_first["well_geometry_ohm"] == pytest.approx(expected, rel=1e-6)
+    assert far_first["well_geometry_ohm"] == pytest.approx(expected, rel=1e-6)
+
+
+def test_stripes_in_parallel(tmp_path):
+    one = straps.well(*write_stripes(tmp_path / "one.gds"), rs_area=1.0)["well_geometry_ohm"]
+    three = straps.well(*write_stripes(tmp_path / "three.gds", stripes=3), rs_area=1.0)
+    assert three["well_geometry_ohm"] == pytest.approx(one / 3, rel=1e-6)
+    assert three["well_area_um2"] == pytest.approx(24.0)
+
+
+def test_kit_figure_is_the_floor(tmp_path):
+    regions = write_stripes(tmp_path / "both.gds")
+    geometry = straps.well(*regions, rs_area=1.0)["well_geometry_ohm"]
+    result = straps.well(*regions, rs_area=600.0)
+    assert result["well_kit_ohm"] == pytest.approx(600.0 / 8.0)
+    assert result["reverse_well_ohm"] == pytest.approx(600.0 / 8.0)
+    assert result["reverse_well_ohm"] > geometry
+
+
+def test_a_stripe_without_taps_fails(tmp_path):
+    with pytest.raises(straps.StrapError, match="no n\\+ tap"):
+        straps.well(*write_stripes(tmp_path / "bare.gds", gaps=(None, None)), rs_area=1.0)
+
+
+def test_a_short_tap_row_does_not_count(tmp_path):
+    regions, dbu = write_stripes(tmp_path / "short.gds", gaps=(0.5, None))
+    short = db.Region(db.Box(-1000, 1500, 1000, 1800))
+    regions["tap"] = (regions["tap"] + short).merged()
+    regions["nplus"] = (regions["nplus"] + short).merged()
+    result = straps.well(regions, dbu, rs_area=1.0)
+    assert result["well_geometry_ohm"] == pytest.approx(straps.NWELL_SHEET * (1.0 / 3 + 0.5) / 8.0, rel=1e-6)
+
+
+def test_kit_series_resistance_is_read(tmp_path):
+    path = tmp_path / "diodes.spice"
+    path.write_text(".subckt sky130_fd_pr__diode_pd2nw_05v5 a c mult=1\n.param  rs_int = {600*1e-12}\n"
+                    "D1 a c pdiode area = {area}\n.ends sky130_fd_pr__diode_pd2nw_05v5\n")
+    assert straps.kit_series(str(path)) == pytest.approx(600.0)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    ".subckt sky130_fd_pr__diode_pd2nw_05v5 a c\n.param rs_int = {0*1e-12}\n.ends\n",
+    ".subckt sky130_fd_pr__diode_pd2nw_05v5 a c\n.param rs_int = 600e-12\n.ends\n",
+    ".subckt sky130_fd_pr__diode_pw2nd_05v5 a c\n.param rs_int = {600*1e-12}\n.ends\n",
+])
+def test_a_missing_or_garbled_kit_figure_fails(tmp_path, text):
+    path = tmp_path / "diodes.spice"
+    path.write_text(text)
+    with pytest.raises(straps.StrapError):
+        straps.kit_series(str(path))
+    with pytest.raises(straps.StrapError, match="cannot read"):
+        straps.kit_series(str(tmp_path / "none.spice"))
