@@ -294,9 +294,7 @@ share of current between them, and bus resistance between clamps were not
 simulated, so no spacing rule or current rating for a group of clamps is given.
 
 The cell contains deep n-well, ringed by the VDD n-well, so the kit's deep
-n-well rules apply to what you place beside it. The n-well's spreading
-resistance under the reverse diode is in no figure (about 5.5 ohm by hand, so
-up to 1.3 V more on the reversed 13 V pulse), which is listed as open.
+n-well rules apply to what you place beside it.
 
 Drawn area
 ----------
@@ -311,8 +309,8 @@ The clamp is one cell of 74.19 um by 40.20 um, a drawn area of 2982 um2 as
 sign-off measures it. The BigFET's 64 fingers lie in one row, in seven groups
 of 10, 9, 9, 9, 9, 9 and 9 fingers between p+ tap stripes that tie the isolated
 p-well. The four coupling diodes (6 um by 12.5 um) share that p-well above the
-BigFET, and the two reverse diode stripes lie in the top side of the VDD n-well
-ring. The control stage, Mnd and the three res_high_po resistors sit to the
+BigFET. The seven reverse diode stripes (70 um by 1.5 um, p+ at VSS, n+ taps
+on both sides) lie in the VDD n-well above the tub and span the cell's width. The control stage, Mnd and the three res_high_po resistors sit to the
 left. VDD is carried in metal3 and VSS in metal4 over the whole cell. ``signoff
 run signoff/arlclamp_layout.toml`` finds zero errors in Magic's full rules and
 in the kit's KLayout deck, and an LVS match against ``build/arlclamp_core.spice``.
@@ -375,8 +373,10 @@ The following was not run, or is not met:
   body apart but gives 2900 resistors, and the 13 V pulse on it stopped or ran
   past 15 minutes, so the straps are computed from the drawn cuts and split out
   of the capacitance-only extraction in every bench.
-* The n-well's spreading resistance under the reverse diode is in no figure,
-  and it is on the pending list.
+* The n-well's spreading under the reverse diode is a computed figure (0.82
+  ohm at the kit's high n-well resistance, never below the kit's own series
+  resistance per um2), not an extraction. The pinching of the n-well under the
+  p+ is not in it, since the kit gives no figure for it.
 * Several clamps in parallel, bus resistance between clamps, domain
   capacitance other than 200 pF, HBM levels above 300 V, the machine model and
   CDM were not simulated.
@@ -457,11 +457,14 @@ the schematics and the runs named.
    * - Reverse diode
      - none drawn. The body is the substrate at VSS, and its junction with the
        drain lies from VSS to VDD (Section II.A)
-     - two diode_pd2nw_05v5 stripes of 36 um by 3 um (108 um2 each), p+ at VSS
-       in the VDD n-well ring
+     - seven diode_pd2nw_05v5 stripes of 70 um by 1.5 um (105 um2 each) in one
+       array above the tub, p+ at VSS in the VDD n-well, n+ taps on both sides
+       of each stripe
      - The isolated p-well leaves the BigFET no body diode. Without the diode a
        -13 V pulse through 50 ohm took VDD to -5.42 V at tt (reverse bench,
-       schematic). With it VDD stays at -1.12 V or above (CI run).
+       schematic). The stripes are 1.5 um wide because there the n-well's
+       spreading out to the taps equals the kit's own series resistance per
+       um2, and the path to the pins is 1.05 ohm in all.
    * - Mn
      - listed in Table 1 (Section II.B)
      - nfet_01v8, 4 fingers of 5 um at L = 0.15 um

@@ -310,6 +310,14 @@ misstating the coupling junctions. The reverse bench stops at 110 ns, 6 ns
 after the pulse has ended and well before the slow crossing, and completes at
 every corner. The simulator options are unchanged.
 
+Once the coupling diodes' sidewall became a linear capacitor in their copy at
+rs = 0 (see "Crossing: the reversed pulse stalls at tt with res and cap low" below), nothing
+steps at 0.1 V any more. The reverse bench now runs to 300 ns, through the
+recovery, and completes at every corner of the extracted clamp with its tub and
+straps, with the body and the gate back within 1 nV of VSS and the clamp
+current near 1 pA at 300 ns (``signoff sim signoff/arlclamp.toml reverse``, five
+corners, redrawn reverse path).
+
 Layout: tap rings of different kit cells may not overlap
 --------------------------------------------------------
 
@@ -670,3 +678,58 @@ current is extrapolated there. The row is met, and on the 64-finger clamp the
 error at ff_cold is 3.06 % (CI run). Extending the body levels of the bigfet
 characterisation past 0.9 V at the cold corners is the next step if the margin
 shrinks.
+
+Reverse path: the n-well's spreading was in no figure
+-----------------------------------------------------
+
+The two reverse stripes of 36 um by 3 um carried only their contacts (0.36 and
+0.64 ohm) in the reverse row. The kit's pd2nw_05v5 writes rs_int as 600e-12, so
+ngspice divides it by the area in um2 and the junction copy at rs = 0 drops it.
+Read per um2 it is 600 ohm um2, 2.8 ohm over the 216 um2 of those stripes, and
+a lateral estimate of the n-well under 3 um stripes tapped on one side gives
+about 5.5 ohm. With that much in series the reversed 13 V pulse reaches -1.67 to
+-2.24 V over the five corners, against -1.5 V.
+
+layout/straps.py now computes the n-well's spreading from the drawn stripes and
+their taps (strap_well). The junction current enters evenly under each stripe,
+so half of it crosses a third of the half width and then the gap to the tap on
+each side, at 1350 ohm/sq, the high-resistance n-well of the kit's extraction
+rules (950 nominal). That figure is never taken below the kit's 600 ohm um2 over
+the drawn p+ area. The narrow 0.29 um stripes of the first sizing (about 460 um
+of stripe) would sit on that floor at 4.5 ohm, so the width was chosen where
+the two figures meet. At 1.5 um with taps 0.34 um away on both sides, both give
+about 400 ohm um over the stripe length.
+
+Attempt 1 met the row. Seven stripes of 70 um by 1.5 um in one kit array above
+the tub share their tap rows and span the cell's width (735 um2). The straps
+are 0.112 ohm on the p+ side, 0.123 ohm on the n+ side and 0.816 ohm of n-well
+(0.813 ohm by the drawing, 0.816 by the kit's floor), 1.05 ohm in all against
+1.0 ohm of contacts alone before. The reverse bench on the extraction with the
+tub and the straps gives -1.18 V at tt, -1.30 V at ss_cold, -1.06 V at ss_hot,
+-1.30 V at ff_cold and -1.06 V at ff_hot (``signoff sim signoff/arlclamp.toml
+reverse``, five corners). The cell grew from 2982 um2 to 3632 um2, and the 10 ns
+ramp at ff_hot draws 0.46 mA against 0.32 mA before (``signoff sim``,
+ramp_fast at ff_hot), from the larger diode and n-well.
+
+The pinching of the n-well under the p+ is not in the figure, since the kit
+gives no sheet resistance for it, and neither is the deep n-well to substrate
+junction, which conducts in parallel through about 37 ohm of p-well.
+
+Layout: the kit's diode array lies below its abutment box
+---------------------------------------------------------
+
+The first drawing of the seven-stripe array centred the array's abutment box
+above the tub, as for one device. The kit's generator gives an array with ny
+above 1 the box of its top device and draws the others below it, so five
+stripes lay over the tub and the coupling diodes. layout/tub.py then measured
+676 um2 of tub instead of 900 um2. The array is now placed by its top stripe.
+
+Layout: the control stage's VDD plane shorted the reverse anodes
+----------------------------------------------------------------
+
+With the stripes spanning the cell's width, the metal3 VDD plane over the
+control stage, drawn after the slots of the reverse anodes, filled the slots
+left of the tub. LVS reported VDD and VSS shorted (``signoff run
+signoff/arlclamp_layout.toml``). That plane now stops below the diode array,
+which has its own plane with the slots cut in it.
+

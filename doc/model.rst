@@ -80,7 +80,8 @@ through the corner's header:
        tub, which the junction replaces), from VDD to VSS and the gate, and
        from the body to VSS and the gate are taken from the extracted netlist.
        ``rdrain`` and ``rsource`` are the drawn straps (``build/layout/straps.spice``),
-       and the reverse diode's two straps are added to ``rrev``.
+       and the reverse diode's two straps and its n-well spreading are added
+       to ``rrev``.
    * - ``discharge``
      - ``rbody`` below 0.25 V, then Mnd's square law
    * - ``junction``

@@ -112,13 +112,14 @@ run), so the hold stays saturated, closest to regulation at ff_cold.
 
 ![arlclamp layout](doc/layout.png)
 
-The clamp is one cell, `arlclamp_core`, 74.19 um by 40.20 um in its bounding
-box, with a drawn area of 2982 um2 as sign-off measures it. The BigFET's 64
+The clamp is one cell, `arlclamp_core`, 74.19 um by 48.95 um in its bounding
+box, with a drawn area of 3632 um2 as sign-off measures it. The BigFET's 64
 fingers of 4 um at L = 0.2 um lie in one row, in seven groups of 10, 9, 9, 9, 9,
 9 and 9 fingers between p+ tap stripes that tie the isolated p-well. Four
 coupling diodes of 6 um by 12.5 um share that p-well above the BigFET. The deep
-n-well under both is ringed by the VDD n-well, whose top side holds the two
-reverse diode stripes (36 um by 3 um each, p+ at VSS). The control stage (Mp of
+n-well under both is ringed by the VDD n-well. Above it, the reverse diode is
+one array of seven p+ stripes of 70 um by 1.5 um at VSS that spans the cell's
+width, with n+ tap rows to VDD on both sides of every stripe. The control stage (Mp of
 12 fingers of 5 um), Mnd and the three res_high_po resistors sit to the left.
 VDD is carried in metal3 over the drains, the coupling diodes and the reverse
 diodes, VSS in metal4 over the sources and the control stage, and the drains
@@ -133,7 +134,7 @@ the tub and the straps at the five corners. Its planted fault
 `tests/faults/no_dnwell.patch` stops the deep n-well short of the BigFET, and
 LVS catches it.
 
-Magic's extraction leaves out two parasitics that decide rows, and every bench
+Magic's extraction leaves out three parasitics that decide rows, and every bench
 adds them. The tub junction is the kit's pw2dn model over the tub that
 `layout/tub.py` measures in the GDS (900 um2, 126 um of edge), added by the top
 level `spice/arlclamp.spice`, which takes Magic's 0.12 fF/um2 of that area back
@@ -142,13 +143,19 @@ resistance per cut (185 ohm per n+ diffusion contact, 585 ohm per p+ one, 9.3
 ohm per mcon, 4.5 ohm per via1, 3.41 ohm per via2 and via3, from the kit's Magic
 technology file) for every BigFET drain and source and for the reverse diode.
 It gives 0.567 ohm from VDD to the drains, 0.563 ohm from the sources to VSS,
-and 0.363 and 0.639 ohm on the p+ and n+ sides of the reverse diode. Every bench
+and 0.112 and 0.123 ohm on the p+ and n+ sides of the reverse diode. The same
+script computes the n-well's spreading from under each p+ stripe out to its
+taps, at 1350 ohm/sq (the high-resistance n-well of the kit's Magic extraction
+rules, 950 nominal) and never below the kit's own 600 ohm um2 of pd2nw_05v5
+over the drawn p+ area, which it reads from the kit's model. For the seven
+stripes that is 0.813 ohm by the drawing and 0.816 ohm by the kit's floor, so
+0.816 ohm (`strap_well`) goes in series with the diode's cathode. Every bench
 is a command (`python3 -m strap.bench DECK`) that splits those straps out of the
 extracted rails, so the BigFET and the reverse diode sit behind them while the
 stage, Rbody, Mnd and the coupling diodes stay on the pins, and then runs the
 plain deck. You can read the split netlist in any run folder, for example
 `build/signoff/arlclamp/spec/tlp/tt/cells_strapped.spice`, which begins with
-`* arlclamp_core, extracted by Magic` and ends with the four `Rstrap` lines.
+`* arlclamp_core, extracted by Magic` and ends with the five `Rstrap` lines.
 
 The kit gives its diodes an rs that ngspice scales to about 1e-12 ohm, a branch
 whose current a double cannot resolve, so runs stopped or crawled.
