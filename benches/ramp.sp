@@ -1,9 +1,11 @@
-arlclamp ramp: supply 0 to 1.98 V through 1 ohm in 20 ns
+arlclamp ramp: supply 0 to 1.98 V in ramp_time through source_res, 20 ns and 1 ohm by default
 .include spice/arlclamp.spice
 
-* Fast power-up
-Vsource source 0 PWL(0 0 20n {1.98 + 0} 400n {1.98 + 0})
-Rsource source vdd 1
+.param ramp_time=20e-9 source_res=1
+
+* Power-up
+Vsource source 0 PWL(0 0 {ramp_time} {1.98 + 0} 400n {1.98 + 0})
+Rsource source vdd {source_res}
 Cdomain vdd 0 200p
 Vsense vdd clamp 0
 xdut clamp 0 arlclamp
@@ -15,4 +17,8 @@ xdut clamp 0 arlclamp
 .meas tran i_peak_ma param='i_peak*1e3'
 .meas tran body_peak_v max v(xdut.body) from=0 to=300n
 .meas tran gate_peak_v max v(xdut.xcore.gate) from=0 to=300n
+
+* 10-90 % rise of the rail
+.meas tran rise_time trig v(vdd) val=0.198 rise=1 targ v(vdd) val=1.782 rise=1
+.meas tran rise_ns param='rise_time*1e9'
 .end

@@ -34,15 +34,19 @@ def inline(path):
     return "\n".join(out)
 
 
-def strapped_deck(deck, header, cells, root):
+def strapped_deck(deck, header, cells, root, overrides=None):
     """The deck with the signoff models and the strapped cell in place of its top-level include.
 
     A parameter that the header sets (the corner's supply, a level of the row) replaces the
-    deck's own default of it."""
+    deck's own default of it, and so does one of the bench's overrides."""
+    overrides = {name.lower(): value for name, value in (overrides or {}).items()}
     with open(deck, encoding="utf-8") as stream:
         lines = stream.read().splitlines()
     with open(header, encoding="utf-8") as stream:
-        given = set(re.findall(r"^\.param\s+(\w+)\s*=", stream.read(), re.MULTILINE | re.IGNORECASE))
+        given = {name.lower() for name in
+                 re.findall(r"^\.param\s+(\w+)\s*=", stream.read(), re.MULTILINE | re.IGNORECASE)}
+    if both := sorted(given & set(overrides)):
+        raise SimulationError(f"{deck}: {', '.join(both)} is set both by the bench and by the header")
     include = re.compile(rf"^\.include\s+{re.escape(TOP)}\s*$", re.IGNORECASE)
     found = [index for index, line in enumerate(lines) if include.match(line.strip())]
     if len(found) != 1:
@@ -50,17 +54,38 @@ def strapped_deck(deck, header, cells, root):
     lines[found[0]:found[0] + 1] = [f".include {header}", f".include {cells}",
                                     f".include {os.path.join(root, TOP)}"]
 
-    # Drop the deck's defaults of the header's parameters
-    out = []
+    # Drop the deck's defaults of the header's parameters, and replace those of the overrides
+    out, replaced = [], set()
     for line in lines:
         if re.match(r"^\.param\s", line, re.IGNORECASE):
-            kept = [item for item in re.findall(r"(\w+\s*=\s*\S+)", line[6:])
-                    if item.split("=")[0].strip().lower() not in {name.lower() for name in given}]
+            kept = []
+            for item in re.findall(r"(\w+\s*=\s*\S+)", line[6:]):
+                name = item.split("=")[0].strip().lower()
+                if name in overrides:
+                    kept.append(f"{name}={overrides[name]}")
+                    replaced.add(name)
+                elif name not in given:
+                    kept.append(item)
             if not kept:
                 continue
             line = ".param " + " ".join(kept)
         out.append(line)
+    if unknown := sorted(set(overrides) - replaced):
+        raise SimulationError(f"{deck}: has no .param default of {', '.join(unknown)} to replace")
     return "\n".join(out) + "\n"
+
+
+def overrides_of(words):
+    """NAME=VALUE words as a dictionary of parameters."""
+    found = {}
+    for word in words:
+        name, sign, value = word.partition("=")
+        if not sign or not re.fullmatch(r"[a-z]\w*", name, re.IGNORECASE) or not re.fullmatch(r"\S+", value):
+            raise SimulationError(f"--param takes NAME=VALUE, not {word!r}")
+        if name.lower() in found:
+            raise SimulationError(f"--param sets {name} twice")
+        found[name.lower()] = value
+    return found
 
 
 def results(log, names):
@@ -97,9 +122,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="strap.bench", description=__doc__)
     parser.add_argument("deck", help="plain deck that includes spice/arlclamp.spice")
     parser.add_argument("--post", metavar="MODULE ARGS", help="measurement module run on what the deck wrote")
+    parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
+                        help="replace the deck's default of a parameter")
     args = parser.parse_args(argv)
     name = os.path.splitext(os.path.basename(args.deck))[0]
     try:
+        overrides = overrides_of(args.param)
         directory = environment("SIGNOFF_DIR")
         header = environment("SIGNOFF_HEADER")
         netlist = environment("SIGNOFF_NETLIST")
@@ -116,7 +144,7 @@ def main(argv=None):
               f"{straps['strap_anode']:.4g} and {straps['strap_cathode']:.4g} ohm", flush=True)
 
         # Run the deck and read its figures
-        text = strapped_deck(args.deck, header, cells, root)
+        text = strapped_deck(args.deck, header, cells, root, overrides)
         names = MEASURE.findall(text)
         if not names and not args.post:
             raise SimulationError(f"{args.deck}: no .meas line and no --post")

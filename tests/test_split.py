@@ -112,6 +112,30 @@ def test_header_parameters_replace_the_deck_defaults(tmp_path):
     assert ".param rise=2n width=100n" in lines
 
 
+def test_bench_overrides_replace_the_deck_defaults(tmp_path):
+    deck, header = write_deck(tmp_path, "arlclamp ramp\n.include spice/arlclamp.spice\n"
+                              ".param ramp_time=20e-9 source_res=1\nxdut clamp 0 arlclamp\n.end\n")
+    lines = bench.strapped_deck(deck, header, "/run/cells.spice", "/root",
+                                bench.overrides_of(["ramp_time=10e-9"])).splitlines()
+    assert ".param ramp_time=10e-9 source_res=1" in lines
+    assert ".param ramp_time=20e-9 source_res=1" not in lines
+
+
+def test_override_of_an_unknown_or_header_parameter_fails(tmp_path):
+    deck, header = write_deck(tmp_path, "arlclamp ramp\n.include spice/arlclamp.spice\n"
+                              ".param ramp_time=20e-9 level=4\nxdut clamp 0 arlclamp\n.end\n")
+    with pytest.raises(bench.SimulationError, match="no .param default of rise_time"):
+        bench.strapped_deck(deck, header, "/run/cells.spice", "/root", {"rise_time": "10e-9"})
+    with pytest.raises(bench.SimulationError, match="both by the bench and by the header"):
+        bench.strapped_deck(deck, header, "/run/cells.spice", "/root", {"level": "5"})
+
+
+@pytest.mark.parametrize("words", [["ramp_time"], ["ramp_time="], ["=1"], ["a=1", "A=2"]])
+def test_garbled_overrides_fail(words):
+    with pytest.raises(bench.SimulationError):
+        bench.overrides_of(words)
+
+
 def test_deck_without_the_top_level_fails(tmp_path):
     deck, header = write_deck(tmp_path, "arlclamp tlp\nxdut clamp 0 arlclamp\n.end\n")
     with pytest.raises(bench.SimulationError):
