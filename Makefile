@@ -14,7 +14,7 @@ JOBS ?= 8
 RUN ?= CI run on a clean clone
 VALUES := build/signoff/arlclamp/spec/values.csv
 
-.PHONY: all netlists layout osdi test signoff check char crossings straps picture plots records clean
+.PHONY: all netlists layout osdi test signoff check char crossings straps picture plots records rise clean
 
 all: netlists layout osdi
 
@@ -136,3 +136,13 @@ RECORDS_RUN ?= make records on commit $(shell git describe --always --dirty 2>/d
 records: netlists layout osdi
 	signoff sim signoff/arlclamp.toml model --corner tt
 	$(PYTHON) -m model.records $(RECORDS_BENCH) build/records doc --run "$(RECORDS_RUN)"
+
+# Peak clamp current against the rail's rise time at the sign-off corners, on the
+# extracted clamp (not in CI). signoff exits 1 when a row is missed, which is
+# recorded; the script stops on any run that gave no figure.
+RISE_SPEC := build/signoff/arlclamp_rise.sim.ramp/spec
+RISE_RUN ?= make rise on commit $(shell git describe --always --dirty 2>/dev/null || echo unknown), extracted clamp with tub and straps, five corners
+rise: netlists layout osdi
+	@rm -rf build/signoff/arlclamp_rise.sim.*
+	signoff sim rise/arlclamp_rise.toml ramp -j $(JOBS) || [ $$? -eq 1 ]
+	$(PYTHON) doc/rise_time.py $(RISE_SPEC)/values.csv doc --run "$(RISE_RUN)"
