@@ -8,6 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/arlclamp_core.gds
 TUB := build/layout/tub.spice
 STRAPS := build/layout/straps.spice
+LEF := build/layout/arlclamp_core.lef
 JUNCTIONS := build/models/junctions.spice
 PYTHON ?= python3
 JOBS ?= 8
@@ -31,7 +32,7 @@ build/arlclamp_core.spice: $(NETLISTS) spice/arlclamp_core.spice
 
 # Draw the clamp with Magic in batch mode. Magic exits 0 after a script
 # error, so the log must hold the area line and the GDS must be new.
-layout: $(LAYOUT) $(TUB) $(STRAPS)
+layout: $(LAYOUT) $(TUB) $(STRAPS) $(LEF)
 
 $(LAYOUT): layout/arlclamp.tcl
 	@mkdir -p build/layout
@@ -49,6 +50,12 @@ $(TUB): $(LAYOUT) layout/tub.py
 $(STRAPS): $(LAYOUT) layout/straps.py
 	@$(PYTHON) layout/straps.py $(LAYOUT) --spice $@ >build/layout/straps.txt || { cat build/layout/straps.txt; exit 1; }
 	@cat build/layout/straps.txt
+
+# Abstract for placing the clamp, with the outline round every keep-out. VDD and VSS
+# are pins on the metal where the strap figures end, which is no higher than metal4.
+# BODY is a port of the drawn cell, so it is a pin as well, which a user leaves open.
+$(LEF): $(LAYOUT) layout/lef.py
+	@$(PYTHON) layout/lef.py $(LAYOUT) $@ --pins VDD VSS BODY --top-metal met4
 
 # Netlist each leaf as a subcircuit. xschem needs its own folder in HOME,
 # and an in-memory undo store when several runs start at once.
