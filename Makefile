@@ -10,12 +10,15 @@ TUB := build/layout/tub.spice
 STRAPS := build/layout/straps.spice
 LEF := build/layout/arlclamp_core.lef
 JUNCTIONS := build/models/junctions.spice
+ABUT := build/abut/arlclamp_abut.gds
+ROW_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
+ROW_SYMBOLS := $(PDK_ROOT)/sky130A/libs.tech/xschem/sky130_stdcells
 PYTHON ?= python3
 JOBS ?= 8
 RUN ?= CI run on a clean clone
 VALUES := build/signoff/arlclamp/spec/values.csv
 
-.PHONY: all netlists layout osdi test signoff check char crossings straps picture plots records clean
+.PHONY: all netlists layout views osdi test signoff check char crossings straps picture plots records clean
 
 all: netlists layout osdi
 
@@ -57,6 +60,35 @@ $(STRAPS): $(LAYOUT) layout/straps.py
 $(LEF): $(LAYOUT) layout/lef.py
 	@$(PYTHON) layout/lef.py $(LAYOUT) $@ --pins VDD VSS BODY --top-metal met4
 
+# The symbol's bench, and two clamps abutted at their outlines inside rows of the
+# kit's cells with the LVS netlist of their schematic. xschem/xschemrc adds the
+# symbol's folder to the kit's settings.
+views: build/arlclamp_tb.spice build/abut/lvs.spice
+
+build/arlclamp_tb.spice: xschem/arlclamp_tb.sch xschem/arlclamp.sym xschem/xschemrc
+	@mkdir -p build "$(HOME)/.xschem"
+	@echo "netlisting $<"
+	@PDK_ROOT=$(PDK_ROOT) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
+	    -o build $< >build/arlclamp_tb.xschem.log 2>&1 || { cat build/arlclamp_tb.xschem.log; exit 1; }
+	@grep -q '^xdut clamp 0 arlclamp$$' $@ || { echo "$@: the symbol did not netlist"; exit 1; }
+
+$(ABUT): $(LAYOUT) $(LEF) layout/abut.py
+	@$(PYTHON) layout/abut.py $(LAYOUT) $(LEF) $(ROW_CELLS) $(ROW_SYMBOLS) build/abut
+
+build/abut/arlclamp_abut.sch: $(ABUT)
+	@test -s $@ || { echo "$@ was not written"; exit 1; }
+
+# LVS netlist: each symbol becomes the drawn cell with its BODY inside
+build/abut/lvs.spice: build/abut/arlclamp_abut.sch build/arlclamp_core.spice xschem/arlclamp.sym xschem/xschemrc
+	@mkdir -p build/abut/xschem "$(HOME)/.xschem"
+	@echo "netlisting $< for LVS"
+	@PDK_ROOT=$(PDK_ROOT) xschem -n -s -q -x --rcfile xschem/xschemrc \
+	    --tcl 'set top_is_subckt 1; set lvs_netlist 1; set undo_type memory' -o build/abut/xschem $< \
+	    >build/abut/xschem.log 2>&1 || { cat build/abut/xschem.log; exit 1; }
+	@test "$$(grep -c ' arlclamp_core$$' build/abut/xschem/arlclamp_abut.spice)" = 2 \
+	    || { echo "build/abut/xschem/arlclamp_abut.spice: the symbols did not netlist as the drawn cell"; exit 1; }
+	@cat build/arlclamp_core.spice build/abut/xschem/arlclamp_abut.spice >$@
+
 # Netlist each leaf as a subcircuit. xschem needs its own folder in HOME,
 # and an in-memory undo store when several runs start at once.
 build/%.spice: xschem/%.sch
@@ -79,11 +111,12 @@ build/model/arlclamp.osdi: model/arlclamp.va
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout osdi
+signoff: netlists layout views osdi
 	signoff run signoff/arlclamp_layout.toml -j $(JOBS)
+	signoff run signoff/arlclamp_abut.toml -j $(JOBS)
 	signoff run signoff/arlclamp.toml -j $(JOBS)
 
-check: netlists layout osdi test signoff
+check: netlists layout views osdi test signoff
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
 
