@@ -73,8 +73,8 @@ table names another run.
        the five corners (ramp_fast row)
    * - Power switch edge into 200 pF, 10 to 90 %
      - 8.9 ns or slower
-     - shortest swept switch edge under 1 mA at every corner, 20 ohm at
-       ff_hot (``make rise`` on commit c9316fa, see `Rise time`_)
+     - shortest swept switch edge under 1 mA at every corner, 20 ohm into
+       200 pF (``make rise`` on commit 3e6e7a2, see `Rise time`_)
    * - Power-gate edges
      - 20 ns edges, 1 us apart
      - powergate row, at most 0.121 mA over ten edges and 20 mismatch samples
@@ -201,25 +201,28 @@ measures the peak clamp current and the 10 to 90 % rise time of VDD.
 
    Peak clamp current against the 10 to 90 % rise time of VDD, linear ramps
    and switch steps at each corner, against the 1 mA limit (``make rise`` on
-   commit c9316fa, extracted clamp with tub and straps, five corners).
+   commit 3e6e7a2, extracted clamp with tub and straps, five corners).
 
 .. include:: rise_time.rst
 
-Below the threshold the current is at most 0.76 mA and falls as the edge slows.
-Where the stage fires, the peak jumps to between 6 and 146 mA. At ss_hot the
-stage does not fire on any swept edge, but the gate reaches 0.44 V and the 2 and
-3 ns ramps and the 5 and 7 ohm steps exceed 1 mA.
+Where the stage does not fire, the peak is the displacement current of the
+clamp's own capacitance, at most 0.90 mA on the swept edges that stay under
+1 mA. It passes 1 mA without firing on the steepest edges, the 14 ohm switch
+step (1.03 to 1.17 mA at four corners) and, at ss_hot, the 2 and 3 ns ramps and
+the 5 to 10 ohm steps (up to 3.1 mA). Where the stage fires, the peak jumps to
+between 6 and 146 mA.
 
-To size a power switch, take ff_hot. Its edge into the domain must rise from 10
-to 90 % in 8.9 ns or more, which for an RC edge (2.2 RC) and 200 pF is a switch
-resistance of 20 ohm or more. The 14 ohm switch (7.4 ns) fires the clamp at
-ff_hot with 21 mA, so the true bound lies between the two. An RC edge is
-steepest at its start, where its slope is 2.75 times its average from 10 to
-90 %, so by its first slope a 20 ns switch edge would act like a linear ramp of
-7.3 ns from 10 to 90 %. The body follows the rail through a time constant of
-about 2 ns, though, and the runs show that a switch edge is nearly as safe as a
-linear ramp of the same 10 to 90 % rise time (8.9 ns and 8.0 ns at ff_hot). Other
-domain capacitances were not simulated.
+To size a power switch, take the bound of every corner. The edge into the
+domain must rise from 10 to 90 % in 8.9 ns or more, which for an RC edge (2.2
+RC) and 200 pF is a switch resistance of 20 ohm or more. A 14 ohm switch (6.2
+ns) draws just over 1 mA at four corners and fires the clamp at ff_hot with 21
+mA, so the true bound lies between the two. A linear ramp is safe from 10 ns
+(8.0 ns from 10 to 90 %) at every corner, and ff_hot sets that bound, because
+there the 7 ns ramp fires the clamp (112 mA). An RC edge is steepest at its
+start, where its slope is 2.75 times its average from 10 to 90 %, but the body
+follows the rail through a time constant of about 2 ns, so the runs show a
+switch edge nearly as safe as a linear ramp of the same 10 to 90 % rise time
+(8.9 ns and 8.0 ns at ff_hot). Other domain capacitances were not simulated.
 
 The floor of the hold
 ---------------------
@@ -403,7 +406,7 @@ The following was run.
      - peak clamp current and VDD rise time on the extracted clamp with its
        tub and straps at the five corners, for linear ramps of 2 to 50 ns
        through 1 ohm and 0.1 ns steps through 5 to 100 ohm into 200 pF
-       (`Rise time`_, run on commit c9316fa)
+       (`Rise time`_, run on commit 3e6e7a2)
    * - ``make crossings``
      - every bench once on the extracted clamp with its tub and straps at
        ff 85 C 1.62 V, tt with passives low and high, and ff and ss at -40 C

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design by reviewers with no part in it, who worked
 concrete cases by hand (cases 1 to 8). The first cut was then read as netlists
 and waveforms and run against further stresses, and the changed plan was read
-again (cases 9 to 18). Each case below has the run in this project that covers
+again (cases 9 to 18). The drawn clamp was read twice more, as its parasitics
+were added (cases 19 to 32) and as its users would take it (cases 33 to 40). Each case below has the run in this project that covers
 it. Unless a line says otherwise, a figure is from the CI run of
 ``signoff run signoff/arlclamp.toml`` on the extracted clamp.
 
@@ -303,10 +304,9 @@ straps, and the plan was read again after probes of that netlist (cases 19 to
        reverse diode's path.
      - moderate
      - ``layout/straps.py`` counts the diode's cuts (0.36 ohm on the p+ side,
-       0.64 ohm on the n+ side), and the reverse bench runs with them: -1.23
-       to -1.33 V. The n-well's spreading resistance is in no figure yet and
-       is listed.
-     - ``reverse`` at five corners, ``reverse-well`` in the pending list
+       0.64 ohm on the n+ side on the first drawing), and the reverse bench
+       runs with them. The n-well's spreading followed in case 34.
+     - ``reverse`` at five corners
    * - 31
      - The strap split could not be built from the extraction as it stood.
      - moderate
@@ -322,3 +322,104 @@ straps, and the plan was read again after probes of that netlist (cases 19 to
        Vth(Mn) + 0.1 V below the body's ceiling at five corners before it is
        sized.
      - none yet, listed as ``arlclamp5v`` in the pending list
+
+Fourth review
+-------------
+
+The signed-off clamp was then cloned and built as a new user would, its
+extraction was run with the parasitics on further stresses, and the changes for
+the reverse path, the rise-time curves and the views were read again (cases 33
+to 40).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 33
+     - The README's command for the main job printed every row "not
+       measured" on a fresh clone, because every simulation loads the model's
+       OSDI and nothing built it.
+     - serious
+     - The command builds the model too (``make netlists layout osdi``), and
+       ``.ci/run`` reads that line from the README's Quick start and runs it
+       first on its fresh build, failing on any figure not measured.
+     - the README's line in ``.ci/run``
+   * - 34
+     - The reverse row left out the n-well's spreading under the reverse
+       diode. With the kit's 600 ohm um2 over 216 um2 the reversed pulse
+       reaches -1.67 to -1.82 V, with a lateral estimate -2.13 to -2.24 V.
+     - serious
+     - ``layout/straps.py`` computes the spreading from the drawn stripes and
+       taps (``strap_well``), never below the kit's figure per um2, and the
+       reverse diode was redrawn as seven 1.5 um stripes tapped on both sides
+       (735 um2). The path is 1.05 ohm in all, and the reversed pulse reaches
+       -1.06 to -1.30 V.
+     - ``reverse`` at five corners, ``tests/test_straps.py``
+   * - 35
+     - A rise-time curve of linear ramps calls a 10 ns switch edge safe, but
+       a switch charging 200 pF makes an RC edge whose first slope is 2.3
+       times its average.
+     - serious
+     - ``make rise`` runs the ramp bench by parameter at five corners on the
+       extracted clamp, for linear ramps of 2 to 50 ns and for 1.98 V steps
+       through 5 to 100 ohm into 200 pF, and the datasheet gives the shortest
+       edge under 1 mA per corner. The runs show that the 10 to 90 % rise
+       time, not the first slope, sets the bound (ramps from 8.0 ns and
+       switch edges from 8.9 ns are safe at every corner).
+     - the rise-time record (``make rise``, ``doc/rise_time.rst``), its plot
+       in the datasheet
+   * - 36
+     - The reverse sizing took the wrong kit figures: pw2nd's rs_int, 185 ohm
+       for a p+ cut, and the nominal n-well.
+     - moderate
+     - ``layout/straps.py`` counts 585 ohm a p+ cut, reads pd2nw_05v5's rs_int
+       from the kit's model at build time, and takes the n-well at 1350
+       ohm/sq, the kit's high-resistance figure, at every corner. The kit's
+       own floor (600 ohm um2) rules out the narrow 0.29 um stripes of the
+       first sizing, which would give 4.5 ohm.
+     - ``reverse`` at ss_hot and ss_cold (CI)
+   * - 37
+     - A LEF abstract with its outline at the cell's edge lets an abutting
+       n-well sit too close to the deep n-well, and pins above metal4 add a
+       via stack that no strap figure holds.
+     - moderate
+     - ``layout/lef.py`` writes the LEF from the GDS with an outline that
+       holds 6.3 um round the deep n-well and the kit's spacing plus 0.24 um
+       round every other layer, on whole unithd sites (77.74 um by 43.52 um).
+       VDD is a pin on metal3 and VSS on metal4, where the strap figures end.
+     - ``signoff/arlclamp_abut.toml``: DRC of two clamps abutted at their
+       outlines inside rows of the kit's standard cells, the lef check of
+       ``signoff/arlclamp_layout.toml``, and the planted fault
+       ``tests/faults/edge_outline.patch``
+   * - 38
+     - A symbol whose netlist is the top level fails a user's LVS, since that
+       level holds devices that Magic does not extract.
+     - moderate
+     - ``xschem/arlclamp.sym`` netlists as ``arlclamp`` (the top level) for
+       simulation and as ``arlclamp_core`` with BODY inside for LVS. Its test
+       schematic runs the 13 V pulse on the extracted clamp (2.49 to 2.87 V
+       over the five corners).
+     - LVS of ``signoff/arlclamp_abut.toml``, whose schematic xschem writes
+       in LVS mode with the symbol placed twice, matched by Netgen against
+       Magic's extraction
+   * - 39
+     - The 5 V reverse diode cannot copy the 1.8 V remedy, since pd2nw_11v0
+       has almost no sidewall current and drops more at -40 C.
+     - moderate
+     - The 5 V clamp is not built yet. Its reverse diode must be sized on its
+       own diode, by area, before layout.
+     - none yet; covered by reverse5v at five corners when the 5 V clamp is
+       built (``arlclamp5v`` in the pending list)
+   * - 40
+     - The reverse bench stopped 6 ns after the pulse, so a clamp that does not
+       recover after a reversed pulse would go unseen.
+     - moderate
+     - The bench runs to 300 ns. At every corner the body and the gate are back
+       within 1 nV of VSS and the clamp current is near 1 pA at 300 ns
+       (``signoff sim``, extracted, redrawn reverse path).
+     - ``reverse`` to 300 ns at five corners (``body_end_v``, ``gate_end_v``)

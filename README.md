@@ -39,6 +39,9 @@ detection mechanism and high area efficiency, Section II).
 | Schematic | `xschem/` leaves (bigfet, coupling, control, discharge, reverse) and the hand-written drawn cell `spice/arlclamp_core.spice` (ports VDD, VSS, BODY) | `make netlists`, into `build/` (`build/arlclamp_core.spice` is the drawn cell for LVS) |
 | Top level | the hand-written `spice/arlclamp.spice` (ports VDD, VSS), which every bench instantiates: the drawn cell and the kit's tub junction | `make layout` measures the tub into `build/layout/tub.spice` (`layout/tub.py`), `make netlists` copies the kit's junctions at rs = 0 into `build/models/junctions.spice` (`strap/junctions.py`) |
 | Layout | `layout/arlclamp.tcl`, a Magic script that places the kit's devices and wires them | `make layout`, into `build/layout/arlclamp_core.gds`, with the strap resistance in `build/layout/straps.spice` (`layout/straps.py`) |
+| LEF abstract | `layout/lef.py`, which reads the drawn cell's GDS | `make layout`, into `build/layout/arlclamp_core.lef`, judged by the lef check of `signoff/arlclamp_layout.toml` |
+| Symbol | `xschem/arlclamp.sym` (VDD, VSS), with its test schematic `xschem/arlclamp_tb.sch` and the settings `xschem/xschemrc` | `make views`. It netlists as `arlclamp` (the top level) for simulation and as `arlclamp_core` with BODY inside for LVS |
+| Abutment test | `layout/abut.py`: two clamps at their LEF outlines inside rows of sky130_fd_sc_hd cells, and its schematic with the symbol placed twice | `make views`, into `build/abut/`, judged by `signoff run signoff/arlclamp_abut.toml` (DRC, LVS, the symbol's bench) |
 | Extracted netlist | Magic's capacitance-only extraction of the layout, matched to the schematic by Netgen | `signoff run`, or `signoff extract signoff/arlclamp_layout.toml arlclamp_core` into `build/extracted/` |
 | Verilog-A model | `model/arlclamp.va` | `make osdi`, compiled with OpenVAF into `build/` |
 | Datasheet | `doc/datasheet.rst`, with `doc/electrical.rst` and the peak current plots written by `doc/tables.py` and `doc/plots.py` from a run's `values.csv` | `make plots` for the table and plots |
@@ -134,6 +137,19 @@ the tub and the straps at the five corners. Its planted fault
 `tests/faults/no_dnwell.patch` stops the deep n-well short of the BigFET, and
 LVS catches it.
 
+To place the clamp, use the LEF abstract `build/layout/arlclamp_core.lef`. Its
+outline holds 6.3 um round the deep n-well, enough for another deep n-well and
+for the 4.5 um to any n-well outside it, and the kit's spacing plus 0.24 um round
+every other layer, grown to whole unithd sites. VDD is a pin on metal3 and VSS
+on metal4, where the strap figures end, BODY is a pin on metal1 that you leave
+open, and all other metal is obstruction. `signoff run
+signoff/arlclamp_abut.toml` places two clamps at their outlines inside rows of
+the kit's standard cells and checks the result in Magic's full rules and the
+kit's KLayout deck. Its LVS matches the netlist that xschem writes from the
+symbol `xschem/arlclamp.sym` in LVS mode (the drawn cell with BODY inside)
+against Magic's extraction, and its planted fault
+`tests/faults/edge_outline.patch` (the outline at the drawn edge) fails DRC.
+
 Magic's extraction leaves out three parasitics that decide rows, and every bench
 adds them. The tub junction is the kit's pw2dn model over the tub that
 `layout/tub.py` measures in the GDS (900 um2, 126 um of edge), added by the top
@@ -161,6 +177,17 @@ The kit gives its diodes an rs that ngspice scales to about 1e-12 ohm, a branch
 whose current a double cannot resolve, so runs stopped or crawled.
 `strap/junctions.py` copies the kit's tub, coupling and reverse diode models at
 rs = 0 at build time (`doc/failures.rst`), and the benches use the copies.
+
+## Rise time
+
+`make rise` (run on commit 3e6e7a2, extracted clamp with tub and straps, five
+corners) gives the peak clamp current against the 10 to 90 % rise time of VDD
+for linear ramps and for 1.98 V switch steps into the 200 pF domain
+(`doc/rise_time.rst`, plotted in the datasheet). Every swept edge of 8.9 ns or
+slower stays under 1 mA at every corner. A linear ramp is safe from 10 ns (8.0
+ns from 10 to 90 %), with ff_hot setting the bound, and a switch step from 20
+ohm (8.9 ns). The 14 ohm step draws 1.03 to 1.17 mA at four corners without
+firing and fires the clamp at ff_hot (21 mA).
 
 ## Crossings
 
@@ -196,10 +223,11 @@ Run the main bench alone, the 13 V pulse at the typical corner:
 | Target | What it does |
 |---|---|
 | `make netlists` | netlists the leaves into `build/`, writes the drawn cell's schematic `build/arlclamp_core.spice` and copies the kit's junctions at rs = 0 into `build/models/junctions.spice` |
-| `make layout` | draws `build/layout/arlclamp_core.gds` with Magic in batch mode, and measures the tub and the straps from it into `build/layout/` |
+| `make layout` | draws `build/layout/arlclamp_core.gds` with Magic in batch mode, measures the tub and the straps from it and writes the LEF abstract, all into `build/layout/` |
+| `make views` | netlists the symbol's test schematic, and draws the abutment test cell with its LVS netlist into `build/abut/` |
 | `make osdi` | compiles the Verilog-A model into `build/model/arlclamp.osdi` with OpenVAF |
 | `make test` | the pytest tests of the measurements and scripts |
-| `make signoff` | both sign-off configurations, whole |
+| `make signoff` | the three sign-off configurations, whole |
 | `make check` | all of the above, as CI runs it |
 | `make char` | the characterisation benches at the five corners |
 | `make straps` | the strap and contact resistance, then the 13 V pulse at every corner |
@@ -207,19 +235,21 @@ Run the main bench alone, the 13 V pulse at the typical corner:
 | `make picture` | `doc/layout.png` from the layout |
 | `make plots` | the datasheet's table `doc/electrical.rst` and its peak current plots from the last sign-off run, named by `RUN` (needs `requirements-doc.txt`) |
 | `make records` | the model bench at tt, then the model's TLP I-V, supply ramp threshold and leakage against temperature, each checked at three points on the extracted clamp, into `build/records/`, `doc/records.rst` and its plots (about 2.5 minutes, needs `requirements-doc.txt`) |
+| `make rise` | the ramp bench on the extracted clamp with its tub and straps at the five corners, linear ramps of 2 to 50 ns through 1 ohm and 0.1 ns steps through 5 to 100 ohm into 200 pF, into `doc/rise_time.png` and `doc/rise_time.rst` (95 runs, about 4.5 minutes with `JOBS=3`, needs `requirements-doc.txt`) |
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf schematics: bigfet, coupling, control, discharge, reverse |
+| `xschem/` | leaf schematics (bigfet, coupling, control, discharge, reverse), the clamp's symbol and its test schematic |
 | `spice/` | the hand-written drawn cell `arlclamp_core.spice` and top level `arlclamp.spice` |
 | `layout/` | the Magic layout script, the tub and strap resistance scripts and the picture script |
 | `simulation/` | the ngspice runner and table reader that `model/` and `strap/` share |
 | `strap/` | the command that runs each bench on the extraction with its straps split out, and the junction copies |
-| `benches/` | ngspice decks, one for each bench |
+| `benches/` | ngspice decks, one for each bench; the ramp deck serves ramp, ramp_fast and `make rise` by parameter |
 | `measure/` | waveform measurements that the decks cannot make (ripple, release time, per-cycle peaks) |
 | `signoff/` | the configurations `arlclamp.toml` (every row, extracted) and `arlclamp_layout.toml` (DRC, LVS, one row), the benches and project rows in `arlclamp.benches.toml`, the locked limits and the pending list |
+| `rise/` | the rise-time configuration that `make rise` runs |
 | `crossings/` | the crossing configuration and its table script |
 | `model/` | the Verilog-A model, the model bench (`bench.py`, `characterise.py`, `fit.py`) with its characterisation decks in `model/decks/`, and the agreement table script |
 | `tests/` | pytest tests, test inputs and the planted faults |
