@@ -69,7 +69,7 @@ table names another run.
        ff_hot (85 C)
    * - Supply ramp from 0 to 1.98 V
      - 20 ns or slower
-     - ramp row, at most 0.145 mA. A 10 ns ramp stays at or below 0.318 mA at
+     - ramp row, at most 0.226 mA. A 10 ns ramp stays at or below 0.457 mA at
        the five corners (ramp_fast row)
    * - Power switch edge into 200 pF, 10 to 90 %
      - 8.9 ns or slower
@@ -77,7 +77,7 @@ table names another run.
        200 pF (``make rise`` on commit 3e6e7a2, see `Rise time`_)
    * - Power-gate edges
      - 20 ns edges, 1 us apart
-     - powergate row, at most 0.121 mA over ten edges and 20 mismatch samples
+     - powergate row, at most 0.196 mA over ten edges and 20 mismatch samples
    * - Domain capacitance
      - 200 pF
      - every bench. Other values were not simulated
@@ -110,10 +110,11 @@ on a clean clone.
      - not held at every corner, see `The floor of the hold`_
      - stress_low
    * - -13 V through 50 ohm
-     - lowest VDD -1.33 V (ss_cold and ff_cold)
+     - lowest VDD -1.30 V (ss_cold and ff_cold), with the reverse diode's
+       contacts and n-well spreading (1.05 ohm)
      - reverse
    * - 100 pF at 300 V through 1.5 kohm
-     - peak VDD 4.14 to 10.54 V, VDD at 1.5 us 2.64 to 6.93 V
+     - peak VDD 4.14 to 10.54 V, VDD at 1.5 us 2.49 to 6.36 V
      - hbm_end (stretch)
 
 The HBM run at ss_cold brings the rail to 10.54 V, close to the junction
@@ -123,7 +124,7 @@ covers. Higher HBM levels, the machine model and CDM were not simulated.
 Electrical characteristics
 --------------------------
 
-The table below is from the CI run on a clean clone of commit caa29a7 (``signoff run
+The table below is from the CI run on a clean clone of commit afe713e (``signoff run
 signoff/arlclamp.toml``). It simulates the extracted clamp at tt, ss_cold,
 ff_hot, ss_hot and ff_cold, with the kit's tub junction and the drawn straps,
 and 20 fixed-seed mismatch samples at tt on the power-gate row.
@@ -134,16 +135,16 @@ and 20 fixed-seed mismatch samples at tt on the power-gate row.
    :width: 600
 
    Peak clamp current on the 20 ns and 10 ns supply ramps and on ten power-gate
-   edges at each corner, against the 1 mA limit (CI run on a clean clone of commit caa29a7, extracted clamp).
+   edges at each corner, against the 1 mA limit (CI run on a clean clone of commit afe713e, extracted clamp).
 
 .. figure:: peak_current_mismatch.png
    :width: 600
 
    Peak clamp current over ten power-gate edges for each of the 20 mismatch
-   samples at tt, against the 1 mA limit (CI run on a clean clone of commit caa29a7, extracted clamp).
+   samples at tt, against the 1 mA limit (CI run on a clean clone of commit afe713e, extracted clamp).
 
 The characterisation benches give the hold of the extracted clamp and the
-leakage with the simulator's default gmin (``signoff sim`` on commit caa29a7).
+leakage with the simulator's default gmin (``signoff sim`` on commit afe713e).
 Every CI figure carries a gmin of 1e-10 S across each junction, so the leakage
 rows above are pessimistic.
 
@@ -172,17 +173,17 @@ rows above are pessimistic.
      - 2.30 V
      - hold
    * - Standby leakage at the corner's supply, default gmin
-     - 5.32 nA
-     - 0.14 nA
-     - 1901 nA
-     - 11.9 nA
-     - 1.64 nA
+     - 5.33 nA
+     - 0.15 nA
+     - 1902 nA
+     - 12.7 nA
+     - 1.65 nA
      - leakage_gmin
    * - Clamp current reaches 200 mA in the 13 V pulse
-     - 6.49 ns
-     - 6.36 ns
-     - 6.93 ns
-     - 5.80 ns
+     - 6.51 ns
+     - 6.38 ns
+     - 6.94 ns
+     - 5.81 ns
      - 7.16 ns
      - tlp (CI run)
 
@@ -232,7 +233,7 @@ a floor in current. A discharge that delivers less than about 75 mA at the
 release voltage cannot keep the clamp on, and a weak source recharges the rail
 after a release no faster than a power-up edge, so the coupling does not fire
 the stage again. The stress_low row shows this with pulses through 50 ohm
-(CI run on a clean clone of commit caa29a7, extracted clamp):
+(CI run on a clean clone of commit afe713e, extracted clamp):
 
 .. list-table::
    :header-rows: 1
@@ -276,7 +277,7 @@ the 4 V level cannot be reached by slope, because its recharge at about
 clamp.
 
 The tail of an HBM discharge meets the same floor. With 100 pF at 300 V through
-1.5 kohm (hbm bench, CI run on a clean clone of commit caa29a7, extracted clamp), the clamp holds the first part of
+1.5 kohm (hbm bench, CI run on a clean clone of commit afe713e, extracted clamp), the clamp holds the first part of
 the discharge and stops conducting at tens of milliamperes, while the source
 still holds tens of volts and shares its charge with the rail. The rail then
 climbs until the clamp fires again, in a chain of relaxations.
@@ -291,23 +292,23 @@ climbs until the clamp fires again, in a chain of relaxations.
      - ss_hot
      - ff_cold
    * - Peak VDD
-     - 7.60 V
+     - 7.61 V
      - 10.54 V
      - 4.14 V
-     - 9.23 V
-     - 6.12 V
+     - 9.25 V
+     - 6.14 V
    * - VDD 1.5 us into the discharge (stretch row hbm_end, at most 3.0 V)
-     - 6.78 V
-     - 6.93 V
-     - 2.64 V
-     - 5.65 V
-     - 5.65 V
+     - 6.36 V
+     - 4.74 V
+     - 2.49 V
+     - 5.10 V
+     - 5.22 V
    * - Last time the clamp current exceeds 1 mA
-     - 0.463 us
-     - 0.494 us
-     - 0.715 us
-     - 0.542 us
-     - 0.496 us
+     - 0.479 us
+     - 0.706 us
+     - 0.753 us
+     - 0.586 us
+     - 0.521 us
 
 The stretch row gates nothing and is unmet at four corners. The topology has no
 level-sensitive path below the coupling threshold, and no diode or MOS stack
@@ -336,7 +337,15 @@ share of current between them, and bus resistance between clamps were not
 simulated, so no spacing rule or current rating for a group of clamps is given.
 
 The cell contains deep n-well, ringed by the VDD n-well, so the kit's deep
-n-well rules apply to what you place beside it.
+n-well rules apply to what you place beside it. Place it by its LEF abstract
+(``build/layout/arlclamp_core.lef``, written by ``make layout``), whose outline
+of 77.74 um by 51.68 um holds that keep-out, and connect VDD on metal3 and VSS
+on metal4, where the strap figures end. Leave the BODY pin open. Two clamps
+abutted at their outlines inside rows of the kit's standard cells pass DRC in
+Magic's full rules and the kit's KLayout deck (``signoff run
+signoff/arlclamp_abut.toml``, CI run). The xschem symbol ``xschem/arlclamp.sym``
+simulates with the top level and gives the drawn cell with BODY inside as its
+LVS netlist.
 
 Drawn area
 ----------
@@ -347,7 +356,7 @@ Drawn area
    The clamp as drawn by ``make layout`` (``doc/layout.png``, made by ``make
    picture``).
 
-The clamp is one cell of 74.19 um by 40.20 um, a drawn area of 2982 um2 as
+The clamp is one cell of 74.19 um by 48.95 um, a drawn area of 3632 um2 as
 sign-off measures it. The BigFET's 64 fingers lie in one row, in seven groups
 of 10, 9, 9, 9, 9, 9 and 9 fingers between p+ tap stripes that tie the isolated
 p-well. The four coupling diodes (6 um by 12.5 um) share that p-well above the

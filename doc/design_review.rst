@@ -390,7 +390,7 @@ to 40).
      - moderate
      - ``layout/lef.py`` writes the LEF from the GDS with an outline that
        holds 6.3 um round the deep n-well and the kit's spacing plus 0.24 um
-       round every other layer, on whole unithd sites (77.74 um by 43.52 um).
+       round every other layer, on whole unithd sites (77.74 um by 51.68 um).
        VDD is a pin on metal3 and VSS on metal4, where the strap figures end.
      - ``signoff/arlclamp_abut.toml``: DRC of two clamps abutted at their
        outlines inside rows of the kit's standard cells, the lef check of

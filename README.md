@@ -3,7 +3,7 @@
 arlclamp is a 1.8 V power-rail ESD clamp for SKY130. It holds a 200 mA discharge
 at or below 3.0 V, leaks a few nanoamperes in standby, and does not trigger on
 power-up or power-gate edges, so it suits power-gated core domains with a small
-standby budget. It is drawn as one cell of 2982 um2.
+standby budget. It is drawn as one cell of 3632 um2.
 
 The clamp is a BigFET whose body sits in an isolated p-well over deep n-well. A
 fast positive edge on VDD couples into that body through the BigFET's drain-body
@@ -50,7 +50,7 @@ detection mechanism and high area efficiency, Section II).
 
 Every row runs on the extracted clamp with the kit's tub junction and the drawn
 straps. The figures below are from the CI run on a clean clone of commit
-caa29a7 (`signoff run signoff/arlclamp.toml`, the extracted netlist at five
+afe713e (`signoff run signoff/arlclamp.toml`, the extracted netlist at five
 corners, and 20 fixed-seed mismatch samples at tt on the power-gate row). After
 a run, `build/signoff/arlclamp/spec/table.md` holds the same table.
 
@@ -59,20 +59,20 @@ a run, `build/signoff/arlclamp/spec/table.md` holds the same table.
 | Peak VDD, 13 V through 50 ohm (clamp_typical, clamp) | at most 3.0 V | 2.60 V | 2.55 V | 2.69 V | 2.87 V | 2.49 V | tlp |
 | Hold ripple, 50 to 100 ns (hold_stability) | at most 20 % | 0 % | 0 % | 0 % | 0 % | 0 % | tlp |
 | Gate past 0.9 V on the 4 V, 5 ns edge (trigger) | at most 4 ns | 2.22 ns | 2.31 ns | 2.07 ns | 3.52 ns | 2.15 ns | trigger |
-| Peak current, 0 to 1.98 V in 20 ns (ramp) | at most 1 mA | 0.130 mA | 0.139 mA | 0.119 mA | 0.145 mA | 0.116 mA | ramp |
-| Peak current, ten power-gate edges (powergate) | at most 1 mA | 0.119 mA | 0.115 mA | 0.119 mA | 0.121 mA | 0.116 mA | powergate |
-| Same, 20 mismatch samples at tt (powergate_mismatch) | at most 1 mA | 0.119 mA (all) | | | | | powergate |
+| Peak current, 0 to 1.98 V in 20 ns (ramp) | at most 1 mA | 0.208 mA | 0.217 mA | 0.196 mA | 0.226 mA | 0.191 mA | ramp |
+| Peak current, ten power-gate edges (powergate) | at most 1 mA | 0.190 mA | 0.180 mA | 0.196 mA | 0.188 mA | 0.192 mA | powergate |
+| Same, 20 mismatch samples at tt (powergate_mismatch) | at most 1 mA | 0.190 mA (all) | | | | | powergate |
 | Release after 4 V for 10 ns on the rail (latchon) | at most 1 us | 0.020 us | 0.020 us | 0.023 us | 0.023 us | 0.019 us | latchon |
-| Standby leakage at 1.8 V, 27 C (leakage) | at most 200 nA | 21.0 nA | | | | | leakage |
+| Standby leakage at 1.8 V, 27 C (leakage) | at most 200 nA | 21.9 nA | | | | | leakage |
 | Leakage at 1.98 V, 85 C, stretch (leakage_hot) | at most 2 uA | | | 1.92 uA | | | leakage |
-| Model against extracted transistors, peak VDD on the 13 V pulse (model_agreement) | at most 10 % | 4.45 % | 5.68 % | 2.57 % | 1.93 % | 3.06 % | model |
+| Model against extracted transistors, peak VDD on the 13 V pulse (model_agreement) | at most 10 % | 4.45 % | 5.68 % | 2.57 % | 1.93 % | 3.04 % | model |
 | Peak VDD, 4, 6 and 9 V through 50 ohm (stress_low) | at most 3.0 V | 6.00 V | 6.00 V | 4.00 V | 6.00 V | 5.99 V | stress |
-| Current 2 us after a slow fall to 1.98 V (release_slow) | at most 10 uA | 0.025 uA | 0.017 uA | 1.92 uA | 0.037 uA | 0.019 uA | release |
-| Lowest VDD, -13 V through 50 ohm (reverse) | at least -1.5 V | -1.23 V | -1.33 V | -1.12 V | -1.12 V | -1.33 V | reverse |
-| Peak current, 0 to 1.98 V in 10 ns (ramp_fast) | at most 1 mA | 0.244 mA | 0.260 mA | 0.318 mA | 0.276 mA | 0.221 mA | ramp_fast |
-| Mean \|current\| at the end, rail on 0.5 ohm and 50 nH (latchon_inductive) | at most 10 uA | 0.021 uA | 0.014 uA | 1.92 uA | 0.026 uA | 0.019 uA | inductive |
+| Current 2 us after a slow fall to 1.98 V (release_slow) | at most 10 uA | 0.026 uA | 0.018 uA | 1.92 uA | 0.039 uA | 0.020 uA | release |
+| Lowest VDD, -13 V through 50 ohm (reverse) | at least -1.5 V | -1.18 V | -1.30 V | -1.06 V | -1.06 V | -1.30 V | reverse |
+| Peak current, 0 to 1.98 V in 10 ns (ramp_fast) | at most 1 mA | 0.393 mA | 0.411 mA | 0.457 mA | 0.429 mA | 0.366 mA | ramp_fast |
+| Mean \|current\| at the end, rail on 0.5 ohm and 50 nH (latchon_inductive) | at most 10 uA | 0.022 uA | 0.015 uA | 1.92 uA | 0.028 uA | 0.020 uA | inductive |
 | Current below 10 uA after a 4 V event ends, 2 and 10 ns flat (ontime) | at most 20 ns | 5.80 ns | 3.98 ns | 8.59 ns | 7.88 ns | 5.35 ns | ontime |
-| VDD 1.5 us into 300 V, 100 pF, 1.5 kohm, stretch (hbm_end) | at most 3.0 V | 6.78 V | 6.93 V | 2.64 V | 5.65 V | 5.65 V | hbm |
+| VDD 1.5 us into 300 V, 100 pF, 1.5 kohm, stretch (hbm_end) | at most 3.0 V | 6.36 V | 4.74 V | 2.49 V | 5.10 V | 5.22 V | hbm |
 
 The model bench (`python3 -m model.bench`) characterises the leaf schematics at
 each corner, fits the Verilog-A model's parameters, and runs the model and the
@@ -89,24 +89,25 @@ bench's falling rail the model releases at 2.33 V against 2.39 V extracted.
 
 One row is not met and stands on the pending list. stress_low is out of reach
 by the floor of the hold after three recorded attempts (`doc/failures.rst`). At
-9 V the stress bench gives 2.63 to 2.89 V over the five corners. The stretch row hbm_end is unmet at four corners, and the hbm bench also
-prints the peak VDD (7.60 V tt, 10.54 V ss_cold, 4.14 V ff_hot, 9.23 V ss_hot,
-6.12 V ff_cold). The ontime figure is the same for the 2 ns and the 10 ns events
+9 V the stress bench gives 2.63 to 2.89 V over the five corners. The stretch
+row hbm_end is unmet at four corners, and the hbm bench also
+prints the peak VDD (7.61 V tt, 10.54 V ss_cold, 4.14 V ff_hot, 9.25 V ss_hot,
+6.14 V ff_cold). The ontime figure is the same for the 2 ns and the 10 ns events
 at every corner, so the on-time follows the stress and no RC timer holds the
 clamp.
 
 The standby leakage carries the configuration's gmin of 1e-10 S across every
 junction of the extracted netlist. With the default gmin (leakage_gmin bench,
-extracted, `signoff sim` on commit caa29a7) it is 5.32 nA at tt, 0.14 nA at
-ss_cold, 1901 nA at ff_hot, 11.9 nA at ss_hot and 1.64 nA at ff_cold.
+extracted, `signoff sim` on commit afe713e) it is 5.33 nA at tt, 0.15 nA at
+ss_cold, 1902 nA at ff_hot, 12.7 nA at ss_hot and 1.65 nA at ff_cold.
 
-The hold bench (extracted, `signoff sim` on commit caa29a7, no row) gives:
+The hold bench (extracted, `signoff sim` on commit afe713e, no row) gives:
 
 | Figure | tt | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|
 | On-voltage at 200 mA, gate at VDD | 2.57 V | 2.52 V | 2.64 V | 2.85 V | 2.42 V |
 | Release voltage | 2.39 V | 2.36 V | 2.39 V | 2.53 V | 2.30 V |
-| Clamp current reaches 200 mA in the 13 V pulse (tlp, CI run) | 6.49 ns | 6.36 ns | 6.93 ns | 5.80 ns | 7.16 ns |
+| Clamp current reaches 200 mA in the 13 V pulse (tlp, CI run) | 6.51 ns | 6.38 ns | 6.94 ns | 5.81 ns | 7.16 ns |
 
 On the flat of the 13 V pulse the gate sits 0.02 to 0.07 V below VDD (tlp, CI
 run), so the hold stays saturated, closest to regulation at ff_cold.
@@ -265,35 +266,39 @@ corners in the CI run.
 
 ## Run time
 
-The whole CI run on a clean clone of commit caa29a7, in a fresh virtual
-environment with an empty HOME, took 282 s for `make check` with `-j 8` on 8
-cores. The times below are ngspice's analysis time at ff_hot in that run, and
-for the power-gate and model benches the wall clock of their run folder.
+The whole CI run on a clean clone of commit afe713e, in a fresh virtual
+environment with an empty HOME, took 311 s with `-j 8` on 8 cores, for the
+README's main command first and then `make check`. The sign-off of the drawn
+clamp took about 20 s, the abutment test about 45 s and the rows about 255 s.
+The times below are ngspice's analysis time at ff_hot in that run, and for the
+power-gate and model benches the wall clock of their run folder.
 
 | Bench | Runs in CI | Time at ff_hot |
 |---|---|---|
-| tlp | 5 | 8.7 s |
-| trigger | 5 + 5 in the layout configuration | 0.8 s |
-| ramp | 5 | 5.5 s |
-| powergate | 5 + 20 mismatch | 41 s |
-| latchon | 5 | 4.5 s |
-| leakage | 2 | 1.5 s |
-| stress | 15 | 2.6 to 3.1 s |
-| release | 5 | 2.4 s |
-| reverse | 5 | 2.4 s |
-| ramp_fast | 5 | 6.2 s |
-| inductive | 5 | 2.1 s |
-| ontime | 10 | 15.7 s each |
-| hbm | 5 | 1.9 s |
-| model (characterisation decks, then the model and the extracted clamp on the 13 V pulse) | 5 | 64 s |
-| faults body_to_vss (tlp at tt) and rbody_short (model at five corners) | 6 | 50 s for both in the faults check |
+| tlp | 5, and 1 for the README's main command | 5.8 s |
+| trigger | 5 + 5 in the layout configuration | 0.7 s |
+| ramp | 5 | 6.5 s |
+| powergate | 5 + 20 mismatch | 44 s |
+| latchon | 5 | 4.6 s |
+| leakage | 2 | 1.0 s |
+| stress | 15 | 4.0 to 4.7 s |
+| release | 5 | 2.5 s |
+| reverse (to 300 ns) | 5 | 6.8 s |
+| ramp_fast | 5 | 6.7 s |
+| inductive | 5 | 3.1 s |
+| ontime | 10 | 19.1 to 19.4 s each |
+| hbm | 5 | 1.2 s |
+| symbol (13 V pulse for 30 ns, abutment configuration) | 5 | 0.5 s |
+| model (characterisation decks, then the model and the extracted clamp on the 13 V pulse) | 5 | 45 s |
+| faults body_to_vss (tlp at tt) and rbody_short (model at five corners) | 6 | 26 s for both in the faults check |
+| faults no_dnwell (LVS) and edge_outline (DRC of the abutment) | 2 | 4 s and 15 s |
 
 ## Simulation settings
 
 Every run uses gear integration and a gmin of 1e-10 S. The trapezoidal rule rings
 at the forward-biased body in hold, and a clamp with no hold stops ngspice with
 the default gmin. The larger gmin sits across every junction, so it makes the
-leakage figures pessimistic (21.0 nA at tt against 5.32 nA with the default gmin
+leakage figures pessimistic (21.9 nA at tt against 5.33 nA with the default gmin
 on the extracted clamp). The leakage_gmin bench runs the same stimulus with its
 own `.options gmin=1e-12`, which ngspice applies over the configuration's line.
 Standby leakage is taken from a settled transient (the last 1 us of 5 us), never
