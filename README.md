@@ -77,15 +77,19 @@ a run, `build/signoff/arlclamp/spec/table.md` holds the same table.
 The model bench (`python3 -m model.bench`) characterises the leaf schematics at
 each corner, fits the Verilog-A model's parameters, and runs the model and the
 extracted clamp on the 13 V pulse, both with the straps and the kit's tub
-(`doc/model_agreement.rst`). `make records` (run on commit 30f7fdc) uses the
+(`doc/model_agreement.rst`). `make records` (run on commit 834574f) uses the
 model at tt for the TLP I-V, the supply-ramp threshold and the leakage against
 temperature (`doc/records.rst`), each checked against the extracted clamp with
 its tub and straps. At 13 V and -13 V the TLP voltage and current agree within
-4.6 %. At 4 V, where the clamp stays off, the model's 1.16 uA is twice the
-extracted 512 nA. The 2 ns edge agrees within 8 % and the 10 and 40 ns ramps
-within 2 %. The leakage agrees within 15 % at 27 C and 85 C and is 6 times lower
-at -40 C, where the extracted figure is mostly the simulator's gmin. On the hold
-bench's falling rail the model releases at 2.33 V against 2.39 V extracted.
+4.5 %. At 4 V, where the clamp stays off, the model's 947 nA is 53 % above the
+extracted 619 nA. The 2 ns edge agrees within 8 % and the 10 and 40 ns ramps
+within 1.1 %. The leakage agrees within 12 % at 27 C and 85 C and is 5 times
+lower at -40 C, where the extracted figure is mostly the simulator's gmin. On the
+hold bench's falling rail the model releases at 2.33 V against 2.39 V extracted.
+The model fires on the 7 ns ramp at tt (44 mA), where the extracted clamp draws
+0.58 mA and fires first at 5 ns (`make rise`, tt), so its threshold is one
+sweep step early. That point is not among the records' checks, and it is on the
+pending list.
 
 One row is not met and stands on the pending list. stress_low is out of reach
 by the floor of the hold after three recorded attempts (`doc/failures.rst`). At
