@@ -409,8 +409,8 @@ The following was run.
    * - ``make records``
      - the model's TLP I-V from 2 to 15 V in both polarities, its mis-trigger
        threshold against rise time and its leakage from -40 to 85 C at tt, each
-       checked against the extracted clamp at three points, last run on the
-       57-finger clamp before the tub junction and the straps were added
+       checked against the extracted clamp with its tub and straps at three
+       points (run on commit 834574f, ``doc/records.rst``)
    * - ``make rise``
      - peak clamp current and VDD rise time on the extracted clamp with its
        tub and straps at the five corners, for linear ramps of 2 to 50 ns

@@ -55,8 +55,8 @@ The model has five parts.
 The hold comes from the same balance as in the transistors, body current
 against the junction and Rbody, so the model lets go when the current falls too
 low to keep the body up. On the hold bench's falling rail at tt (``make
-records`` on commit 30f7fdc) the model holds 200 mA at 2.70 V and releases at
-2.33 V and 29.1 mA, against 2.57 V, 2.39 V and 23.3 mA for the extracted clamp
+records`` on commit 834574f) the model holds 200 mA at 2.70 V and releases at
+2.33 V and 29.2 mA, against 2.57 V, 2.39 V and 25.2 mA for the extracted clamp
 with its tub and straps.
 
 The parameters are fitted at each corner by the model bench (``model`` in
