@@ -6,7 +6,6 @@ import dataclasses
 import itertools
 import math
 import sys
-import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -17,7 +16,7 @@ from matplotlib.lines import Line2D  # noqa: E402
 from matplotlib.ticker import NullFormatter  # noqa: E402
 
 import tables  # noqa: E402
-from tables import ROOT, escape, fail, figure  # noqa: E402
+from tables import ROOT, escape, fail, figure, load  # noqa: E402
 
 LIMIT_ROW = "ramp"
 
@@ -50,16 +49,6 @@ class Point:
     setting: float
     rise_ns: float
     peak_ma: float
-
-
-def load(path):
-    if not path.is_file():
-        fail(f"{path} is missing")
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        fail(f"{path}: {error}")
 
 
 def read_config(config, root=ROOT):

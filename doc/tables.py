@@ -18,17 +18,19 @@ def fail(message):
     raise SystemExit(f"{PROG}: {message}")
 
 
+def load(path):
+    """One TOML file of a sign-off configuration."""
+    if not path.is_file():
+        fail(f"{path} is missing")
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        fail(f"{path}: {error}")
+
+
 def read_specs(config, root=ROOT):
     """Every [[spec]] of a sign-off configuration and of the files it includes, in order."""
-    def load(path):
-        if not path.is_file():
-            fail(f"{path} is missing")
-        try:
-            with open(path, "rb") as handle:
-                return tomllib.load(handle)
-        except tomllib.TOMLDecodeError as error:
-            fail(f"{path}: {error}")
-
     top = load(config)
     specs = {}
     for data in [load(root / name) for name in top.get("include", [])] + [top]:
