@@ -733,3 +733,15 @@ left of the tub. LVS reported VDD and VSS shorted (``signoff run
 signoff/arlclamp_layout.toml``). That plane now stops below the diode array,
 which has its own plane with the slots cut in it.
 
+Model: the ramp threshold is one sweep step early
+-------------------------------------------------
+
+``make records`` on commit 834574f finds that the model at tt fires on the 7 ns
+supply ramp (44.2 mA). The extracted clamp with its tub and straps draws 0.578
+mA on that ramp and fires first at 5 ns (``make rise`` on commit 3e6e7a2, tt).
+The records check the model against the extraction only at 2, 10 and 40 ns,
+where it agrees within 8 %, so the miss went unseen until the rise-time sweep.
+The cause, in the fitted coupling or in the stage's delay near the threshold,
+is not found yet, and the case stands on the pending list as
+``model-edge-threshold``.
+

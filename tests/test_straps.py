@@ -298,5 +298,8 @@ def test_a_missing_or_garbled_kit_figure_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(straps.StrapError):
         straps.kit_series(str(path))
+
+
+def test_a_missing_kit_file_fails(tmp_path):
     with pytest.raises(straps.StrapError, match="cannot read"):
         straps.kit_series(str(tmp_path / "none.spice"))
