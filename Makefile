@@ -4,6 +4,8 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := bigfet coupling control discharge reverse
 NETLISTS := $(LEAVES:%=build/%.spice)
+LEAVES5V := bigfet5v coupling5v control5v discharge5v reverse5v
+NETLISTS5V := $(LEAVES5V:%=build/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/arlclamp_core.gds
 TUB := build/layout/tub.spice
@@ -18,11 +20,11 @@ JOBS ?= 8
 RUN ?= CI run on a clean clone
 VALUES := build/signoff/arlclamp/spec/values.csv
 
-.PHONY: all netlists layout views osdi test signoff check char crossings straps picture plots records rise clean
+.PHONY: all netlists layout views osdi test signoff check char char5v crossings straps picture plots records rise clean
 
 all: netlists layout osdi
 
-netlists: $(NETLISTS) build/arlclamp_core.spice $(JUNCTIONS)
+netlists: $(NETLISTS) build/arlclamp_core.spice $(JUNCTIONS) build/arlclamp5v_leaves.spice
 
 # Kit junctions at rs = 0 for the simulations
 $(JUNCTIONS): strap/junctions.py
@@ -32,6 +34,10 @@ $(JUNCTIONS): strap/junctions.py
 # Drawn cell for LVS: the leaves and the cell that joins them
 build/arlclamp_core.spice: $(NETLISTS) spice/arlclamp_core.spice
 	@cat $(NETLISTS) spice/arlclamp_core.spice >$@
+
+# The 5 V clamp's leaves, simulated from their schematics until it is drawn
+build/arlclamp5v_leaves.spice: $(NETLISTS5V)
+	@cat $(NETLISTS5V) >$@
 
 # Draw the clamp with Magic in batch mode. Magic exits 0 after a script
 # error, so the log must hold the area line and the GDS must be new.
@@ -115,6 +121,7 @@ signoff: netlists layout views osdi
 	signoff run signoff/arlclamp_layout.toml -j $(JOBS)
 	signoff run signoff/arlclamp_abut.toml -j $(JOBS)
 	signoff run signoff/arlclamp.toml -j $(JOBS)
+	signoff run signoff/arlclamp5v.toml -j $(JOBS)
 
 check: netlists layout views osdi test signoff
 	@echo "pending items (signoff/pending):"
@@ -132,6 +139,24 @@ char: netlists
 	    grep -h -A8 "bin limits of" build/signoff/arlclamp.sim.isub+hold+loopgain+leakage_gmin/spec/isub/$$corner/run.log \
 	        | grep -E "bin limits|lmin|lmax|wmin|wmax"; \
 	done
+
+# The 5 V clamp's characterisation at its five corners (no rows): Mn's threshold
+# against the body's ceiling, the body current of the BigFET's candidates with
+# their bins, and V_on and V_h of the clamp as sized, with tt also at -40 and 85 C
+CORNERS5V := tt ss_cold ss_hot ff_hot ff_cold
+CHAR5V := build/signoff/arlclamp5v.sim.mn5v+isub5v+hold5v/spec
+char5v: netlists
+	@for corner in $(CORNERS5V); do \
+	    echo "characterising arlclamp5v at $$corner"; \
+	    signoff sim signoff/arlclamp5v.toml mn5v isub5v hold5v --corner $$corner >build/char5v_$$corner.log 2>&1 \
+	        || { tail -20 build/char5v_$$corner.log; exit 1; }; \
+	    grep -h -A6 "bin limits of" $(CHAR5V)/isub5v/$$corner/run.log | grep -E "bin limits|model "; \
+	    grep -E "^(mn5v|hold5v) " build/char5v_$$corner.log; \
+	    grep -h -E "^isub_id_x(l050w10|l100w10|nf22)_vds(55|60|65) " $(CHAR5V)/isub5v/$$corner/run.log; \
+	done
+	signoff sim signoff/arlclamp5v.toml isub5v --corner tt --at temp=-40,85 >build/char5v_tt_temp.log 2>&1 \
+	    || { tail -20 build/char5v_tt_temp.log; exit 1; }
+	@grep -E "^isub_id_x(l050w10|l100w10)_vds(55|60|65) " build/signoff/arlclamp5v.sim.isub5v/spec/isub5v/tt_temp_*/run.log
 
 # Crossing corners, each bench once on the extracted clamp (not in CI).
 # A missed row is printed and kept in the table; only a run that cannot be read stops.

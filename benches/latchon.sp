@@ -1,8 +1,10 @@
-arlclamp latchon: 4 V, 10 ns transient on the biased rail
+arlclamp latchon: transient to level (4 V by default) for 10 ns on the biased rail
 .include spice/arlclamp.spice
 
+.param level=4
+
 * Slow power-up, then the transient at 1 us
-Vsource source 0 PWL(0 0 500n {vdd} 1u {vdd} 1.002u 4 1.012u 4 1.014u {vdd} 5u {vdd})
+Vsource source 0 PWL(0 0 500n {vdd} 1u {vdd} 1.002u {level} 1.012u {level} 1.014u {vdd} 5u {vdd})
 Rsource source vdd 1
 Cdomain vdd 0 200p
 Vsense vdd clamp 0

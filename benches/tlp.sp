@@ -1,8 +1,10 @@
-arlclamp tlp: 13 V through 50 ohm, 2 ns edges, 100 ns flat
+arlclamp tlp: level (13 V by default) through 50 ohm, 2 ns edges, 100 ns flat
 .include spice/arlclamp.spice
 
+.param level=13
+
 * Stress on the unpowered rail
-Vsource source 0 PWL(0 0 2n 13 102n 13 104n 0)
+Vsource source 0 PWL(0 0 2n {level} 102n {level} 104n 0)
 Rsource source vdd 50
 Cdomain vdd 0 200p
 Vsense vdd clamp 0

@@ -5,7 +5,8 @@ The plan was reviewed before design by reviewers with no part in it, who worked
 concrete cases by hand (cases 1 to 8). The first cut was then read as netlists
 and waveforms and run against further stresses, and the changed plan was read
 again (cases 9 to 18). The drawn clamp was read twice more, as its parasitics
-were added (cases 19 to 32) and as its users would take it (cases 33 to 40). Each case below has the run in this project that covers
+were added (cases 19 to 32) and as its users would take it (cases 33 to 40), and the 5 V clamp's cases were
+taken up when it was built (cases 41 and 42). Each case below has the run in this project that covers
 it. Unless a line says otherwise, a figure is from the CI run of
 ``signoff run signoff/arlclamp.toml`` on the extracted clamp.
 
@@ -318,10 +319,18 @@ straps, and the plan was read again after probes of that netlist (cases 19 to
      - In the 5 V clamp, Mn of the thick-oxide kind cannot fire, because the
        BigFET's source junction clamps the body below its threshold.
      - serious
-     - The 5 V clamp is not built yet. Its Mn must pass the hand check of
-       Vth(Mn) + 0.1 V below the body's ceiling at five corners before it is
-       sized.
-     - none yet, listed as ``arlclamp5v`` in the pending list
+     - The hand check was worked with the kit's junction figures (0.67 V at
+       1 mA and 27 C) and run on the kit's devices at the five corners
+       (``mn5v``): the body's ceiling at 1 mA is 0.58 to 0.80 V. A thick Mn
+       with its body on VSS misses by 0.12 to 0.27 V. The native device passes
+       but lies below the 10 ns ramp's body lift. Mn in the isolated p-well
+       with its body on BODY was chosen: it passes at tt, ss_cold and ff_cold,
+       meets it at ff_hot and misses at ss_hot by 0.065 V, which stays in the
+       pending list (``arlclamp5v-mn-ceiling``). On the schematic the gate
+       passes 2.5 V within 3.22 to 3.74 ns on the 10 V edge, and the 18 V pulse
+       holds at 7.15 to 7.71 V (``doc/arlclamp5v.rst``).
+     - ``mn5v`` (``make char5v``), ``trigger5v`` and ``clamp5v`` at five
+       corners in ``signoff/arlclamp5v.toml``
 
 Fourth review
 -------------
@@ -411,10 +420,12 @@ to 40).
      - The 5 V reverse diode cannot copy the 1.8 V remedy, since pd2nw_11v0
        has almost no sidewall current and drops more at -40 C.
      - moderate
-     - The 5 V clamp is not built yet. Its reverse diode must be sized on its
-       own diode, by area, before layout.
-     - none yet; covered by reverse5v at five corners when the 5 V clamp is
-       built (``arlclamp5v`` in the pending list)
+     - reverse5v is one diode_pd2nw_11v0 of 1050 um2 (ten stripes of 70 um by
+       1.5 um), sized by area before layout, with the kit's 600 ohm um2 over
+       that area (0.57 ohm) in series as the n-well's estimate. The -13 V
+       pulse holds VDD at -1.20 to -1.29 V on the schematic, and the bench runs
+       to 300 ns at every corner.
+     - ``reverse5v`` at five corners in ``signoff/arlclamp5v.toml``
    * - 40
      - The reverse bench stopped 6 ns after the pulse, so a clamp that does not
        recover after a reversed pulse would go unseen.
@@ -423,3 +434,41 @@ to 40).
        within 1 nV of VSS and the clamp current is near 1 pA at 300 ns
        (``signoff sim``, extracted, redrawn reverse path).
      - ``reverse`` to 300 ns at five corners (``body_end_v``, ``gate_end_v``)
+
+The 5 V clamp
+-------------
+
+Two cases of the third round concern the 5 V clamp alone and were taken up when
+it was built (cases 41 and 42). Cases 32 and 39 above were closed then too.
+Figures are from ``make char5v`` and ``signoff run signoff/arlclamp5v.toml`` on
+the schematic (``doc/arlclamp5v.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 41
+     - The 5 V limits did not fit together: V_h of at least 6.0 V at ff_hot
+       and V_on spreading by 1.26 to 1.33 gave 8.2 to 8.6 V at ss_hot against
+       8.0 V.
+     - serious
+     - V_h at least 5.8 V at ff_hot and ff_cold, the straps at most 0.3 V,
+       ff_cold a 5 V corner, and the body current, V_on and V_h characterised
+       before the sizes were fixed. The hold is regulated (gate 0.17 to 0.83 V
+       below VDD), so V_on spreads by 1.07: 7.01 to 7.47 V with 0.24 V of
+       estimated straps, and V_h is 6.15 to 6.30 V.
+     - ``isub5v`` and ``hold5v`` at five corners (``make char5v``), the row
+       ``release5v`` at ff_hot and ff_cold, ``clamp5v`` at five corners
+   * - 42
+     - The 5 V trigger edge (10 V in 5 ns) kept a smaller ratio to the 20 ns
+       ramp's slope than arlclamp's.
+     - moderate
+     - 10 V in 4.5 ns, the ratio 8.1 of arlclamp. The gate passes 2.5 V within
+       3.22 to 3.74 ns, while the 20 ns and 10 ns ramps draw at most 0.47 and
+       0.86 mA.
+     - ``trigger5v``, ``ramp5v`` and ``ramp_fast5v`` at five corners

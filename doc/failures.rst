@@ -379,7 +379,7 @@ ties BODY to VSS in the hand-written top level, where the drawn cell still
 extracts, and clamp_typical fails with 8.87 V at tt (faults check, CI run).
 
 Crossing: the 10 ns ramp fires with the kit's tub junction
----------------------------------------------------------
+----------------------------------------------------------
 
 With the tub junction at the kit's 0.39 fF/um2 instead of the 0.12 fF/um2 that
 Magic extracts (crossing ff_hot_tub, 216 fF more from body to VDD over the
@@ -412,7 +412,7 @@ rs = 0, and the 10 ns ramp at ff_hot draws well under 1 mA on the 64-finger
 clamp (ramp_fast row, README).
 
 Crossing: the reversed pulse stalls at tt with res and cap low
--------------------------------------------------------------
+--------------------------------------------------------------
 
 At tt with res and cap low the reverse bench stops at 1.08 ns with a time step
 too small at the gate (extracted clamp). At that point VDD is -0.36 V and the
@@ -745,3 +745,77 @@ The cause, in the fitted coupling or in the stage's delay near the threshold,
 is not found yet, and the case stands on the pending list as
 ``model-edge-threshold``.
 
+
+arlclamp5v: a thick-oxide Mn cannot reach its threshold on the body
+-------------------------------------------------------------------
+
+The plan's Mn for the 5 V clamp was an nfet_g5v0d10v5 with its gate on BODY and
+its body on VSS. The BigFET's n+ sources clamp the body at 0.58 V (85 C) to 0.80
+V (-40 C) with 1 mA in it, while that Mn needs 0.65 to 0.93 V at 100 nA x W/L
+(``mn5v`` bench, ``make char5v``), so it never turns on. The check of Vth(Mn) +
+0.1 V below the ceiling at five corners was worked for three connections:
+
+- Attempt 1, the thick device with its body on VSS: misses by 0.12 to 0.27 V at
+  every corner.
+- Attempt 2, the kit's native nfet_05v0_nvt: passes by 0.4 V and more, but its
+  threshold of 0.02 to 0.21 V lies below the 0.15 to 0.30 V that the 10 ns
+  supply ramp lifts the body to, so the clamp would fire on power-up. A thin
+  device under a thick cascode was not tried: its cascode needs a bias near 2 V
+  that a clamp with only VDD and VSS lacks.
+- Attempt 3, the thick device in the isolated p-well with its body on BODY
+  (chosen): passes at tt (+0.020 V), ss_cold (+0.049 V) and ff_cold (+0.101 V),
+  meets it at ff_hot (+0.0003 V) and misses at ss_hot by 0.065 V.
+
+The shortfall at ss_hot is open in ``signoff/pending`` as
+``arlclamp5v-mn-ceiling``. The trigger and the hold do not rest on the check's
+1 mA: on the 10 V, 4.5 ns edge the gate passes 2.5 V in 3.74 ns at ss_hot
+(trigger5v), and in the hold BODY sits at 0.56 to 0.73 V with tens of mA of body
+current (tlp5v), both on the schematic.
+
+arlclamp5v: Rbody alone cannot give both the trigger and the release voltage
+----------------------------------------------------------------------------
+
+With the plan's discharge (a diode-connected Mnd and Rbody), a trial netlist of
+30 BigFET fingers and 300 ohm released at 5.12 to 5.33 V and not at all above
+5.2 V at ff_hot and ff_cold, against 5.8 V. Isub/Id of one finger is 0.036 at
+6.0 V (tt, isub5v), against 1.26e-3 for arlclamp's BigFET at 2.5 V (isub), so
+the body holds down to low voltages unless its resistance is low. At 100 ohm and 22
+fingers V_h was 5.96 to 6.23 V, but the 10 V edge must then drive about 6 mA
+into the body through the coupling, about 3 pF, and with that coupling even the
+20 ns ramp drew 1.03 to 1.55 mA, nearly all of it capacitive. The trigger and
+the release ask for the same resistance at the same body voltage.
+
+Fix: a hold shunt MNH (nfet_g5v0d10v5 with its body on BODY) from BODY to VSS
+with its gate on GATE, beside a 1 kohm RBODY. It is off while the clamp is off,
+so the coupling of 150 um2 lifts the body on the trigger edge, and it puts about
+100 ohm beside RBODY while the gate is high, so the hold needs ten times the
+body current. With 2, 6 and 15 fingers of 10 um V_h was 5.54 to 6.06 V, 6.17 to
+6.52 V and 6.88 to 7.15 V (trial netlist); 6 fingers were kept, and on the
+schematic V_h is 6.15 to 6.30 V (hold5v). discharge5v gains the port GATE.
+
+arlclamp5v: 40 um of Mp let the first edge of the 18 V pulse through
+--------------------------------------------------------------------
+
+With MP of 40 um the 18 V pulse reached 11.36 V at ss_cold on its first edge
+before the gate was up, while the hold settled at 7.0 V (trial netlist). MP of
+80 um brings the gate up in time, and the pulse peaks at 7.18 V at ss_cold and
+7.71 V at ss_hot on the schematic (tlp5v).
+
+arlclamp5v: the reversed pulse stopped on the 11v0 diodes' sidewall
+-------------------------------------------------------------------
+
+The reverse bench on the first schematic stopped with a time step too small at
+124 ns at every corner, in the recovery after the -13 V pulse. The copies at rs
+= 0 of diode_pw2nd_11v0 and diode_pd2nw_11v0 kept their graded sidewalls
+(mjsw = 0.038 and 0.25) in the diode model, whose charge ngspice takes with the
+bottom junction's terms past forward bias, as with the tub before.
+``strap/junctions.py`` now gives both a sidewall diode of its own, as for the
+tub, and the bench runs to 300 ns at every corner (-1.20 to -1.29 V).
+
+arlclamp5v: one BigFET device of 22 fingers
+-------------------------------------------
+
+The first bigfet5v was one device with nf = 22. The kit's model gives it about
+half the body current per um of a single finger (isub5v, ``xnf22``), and its
+body resistance network does not scale with nf, as arlclamp found on the
+extraction. It is now 22 devices of one finger, which is how it will be drawn.

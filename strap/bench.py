@@ -8,9 +8,14 @@ import subprocess
 import sys
 
 from simulation.ngspice import NUMBER, SimulationError, run
-from strap.split import SplitError, read_straps, split
+from strap.split import SplitError, on_copies, read_straps, split
 
 TOP = os.path.join("spice", "arlclamp.spice")
+# Clamps that a deck written for arlclamp can run on, each by its top level.
+# arlclamp5v is not drawn yet: its top level holds estimated straps, loads and
+# tub, and its leaves come from their schematics.
+CLAMPS = {"arlclamp": TOP, "arlclamp5v": os.path.join("spice", "arlclamp5v.spice")}
+INSTANCE = re.compile(r"^(x\S*(?:\s+\S+)+\s+)arlclamp\s*$", re.IGNORECASE)
 STRAPS = os.path.join("build", "layout", "straps.spice")
 FIGURE = re.compile(r"^([a-z]\w*) = (\S+)$", re.IGNORECASE)
 MEASURE = re.compile(r"^\.meas(?:ure)?\s+tran\s+(\w+)", re.MULTILINE | re.IGNORECASE)
@@ -34,11 +39,12 @@ def inline(path):
     return "\n".join(out)
 
 
-def strapped_deck(deck, header, cells, root, overrides=None):
+def strapped_deck(deck, header, cells, root, overrides=None, clamp="arlclamp"):
     """The deck with the signoff models and the strapped cell in place of its top-level include.
 
     A parameter that the header sets (the corner's supply, a level of the row) replaces the
-    deck's own default of it, and so does one of the bench's overrides."""
+    deck's own default of it, and so does one of the bench's overrides. For another clamp,
+    its top level replaces arlclamp's and its name the subcircuit of arlclamp's instances."""
     overrides = {name.lower(): value for name, value in (overrides or {}).items()}
     with open(deck, encoding="utf-8") as stream:
         lines = stream.read().splitlines()
@@ -52,7 +58,13 @@ def strapped_deck(deck, header, cells, root, overrides=None):
     if len(found) != 1:
         raise SimulationError(f"{deck}: needs exactly one '.include {TOP}'")
     lines[found[0]:found[0] + 1] = [f".include {header}", f".include {cells}",
-                                    f".include {os.path.join(root, TOP)}"]
+                                    f".include {os.path.join(root, CLAMPS[clamp])}"]
+    if clamp != "arlclamp":
+        instances = [index for index, line in enumerate(lines) if INSTANCE.match(line.strip())]
+        if not instances:
+            raise SimulationError(f"{deck}: has no instance of arlclamp to put {clamp} in")
+        for index in instances:
+            lines[index] = INSTANCE.sub(lambda match: match.group(1) + clamp, lines[index].strip())
 
     # Drop the deck's defaults of the header's parameters, and replace those of the overrides
     out, replaced = [], set()
@@ -124,6 +136,8 @@ def main(argv=None):
     parser.add_argument("--post", metavar="MODULE ARGS", help="measurement module run on what the deck wrote")
     parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
                         help="replace the deck's default of a parameter")
+    parser.add_argument("--clamp", choices=sorted(CLAMPS), default="arlclamp",
+                        help="clamp that the deck runs on (default arlclamp)")
     args = parser.parse_args(argv)
     name = os.path.splitext(os.path.basename(args.deck))[0]
     try:
@@ -133,19 +147,25 @@ def main(argv=None):
         netlist = environment("SIGNOFF_NETLIST")
         root = os.getcwd()
 
-        # Split the extracted rails at the drawn straps
-        straps = read_straps(os.path.join(root, STRAPS))
-        text, fingers, diodes = split(inline(netlist), straps)
         cells = os.path.join(directory, "cells_strapped.spice")
+        if args.clamp == "arlclamp":
+            # Split the extracted rails at the drawn straps
+            straps = read_straps(os.path.join(root, STRAPS))
+            text, fingers, diodes = split(inline(netlist), straps)
+            print(f"{name}: {fingers} fingers behind {straps['strap_drain']:.4g} and "
+                  f"{straps['strap_source']:.4g} ohm, {diodes} reverse diodes behind "
+                  f"{straps['strap_anode']:.4g} and {straps['strap_cathode']:.4g} ohm and "
+                  f"{straps['strap_well']:.4g} ohm of n-well", flush=True)
+        else:
+            # Schematic leaves: the straps are in the top level, the junctions go on their copies
+            text, count = on_copies(inline(netlist))
+            print(f"{name}: {args.clamp} from its leaves, {count} junctions on copies at rs = 0",
+                  flush=True)
         with open(cells, "w", encoding="utf-8") as stream:
             stream.write(text)
-        print(f"{name}: {fingers} fingers behind {straps['strap_drain']:.4g} and "
-              f"{straps['strap_source']:.4g} ohm, {diodes} reverse diodes behind "
-              f"{straps['strap_anode']:.4g} and {straps['strap_cathode']:.4g} ohm and "
-              f"{straps['strap_well']:.4g} ohm of n-well", flush=True)
 
         # Run the deck and read its figures
-        text = strapped_deck(args.deck, header, cells, root, overrides)
+        text = strapped_deck(args.deck, header, cells, root, overrides, args.clamp)
         names = MEASURE.findall(text)
         if not names and not args.post:
             raise SimulationError(f"{args.deck}: no .meas line and no --post")

@@ -17,6 +17,9 @@ COPIES = {
     "sky130_fd_pr__model__parasitic__diode_pw2dn": "arlclamp_pw2dn",
     "sky130_fd_pr__diode_pw2nd_05v5": "arlclamp_pw2nd",
     "sky130_fd_pr__diode_pd2nw_05v5": "arlclamp_pd2nw",
+    # arlclamp5v's coupling and reverse diodes
+    "sky130_fd_pr__diode_pw2nd_11v0": "arlclamp_pw2nd_11v0",
+    "sky130_fd_pr__diode_pd2nw_11v0": "arlclamp_pd2nw_11v0",
 }
 
 # Past 0.1 V forward, ngspice-45 takes a diode's sidewall charge with the bottom
@@ -28,7 +31,11 @@ LINEAR_SIDEWALL = {"sky130_fd_pr__diode_pw2nd_05v5"}
 # The tub's sidewall grades (mjsw = 0.23), so it becomes a diode of its own over
 # the perimeter, with the kit's sidewall terms as its bottom terms, and both
 # parts keep a charge that is continuous past forward bias.
-OWN_SIDEWALL = {"sky130_fd_pr__model__parasitic__diode_pw2dn"}
+# The 11v0 diodes' sidewalls grade too (mjsw = 0.038 and 0.25), and the reversed
+# pulse stalled on arlclamp5v's recovery with them in the model, so they are
+# treated the same way.
+OWN_SIDEWALL = {"sky130_fd_pr__model__parasitic__diode_pw2dn", "sky130_fd_pr__diode_pw2nd_11v0",
+                "sky130_fd_pr__diode_pd2nw_11v0"}
 SIDEWALL_TERMS = {"cj": "cjsw", "mj": "mjsw", "pb": "php", "cta": "ctp", "tpb": "tphp", "js": "jsw"}
 
 

@@ -41,6 +41,24 @@ def read_straps(path):
     return read_parameters(path, STRAPS)
 
 
+def on_copies(netlist):
+    """Every kit junction that has a copy at rs = 0 put on that copy, with their count.
+
+    For leaves simulated from their schematics, whose drawn diodes are kit devices."""
+    count = 0
+    out = []
+    for line in netlist.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x"):
+            for index, field in enumerate(fields):
+                if field in COPIES:
+                    fields[index] = COPIES[field]
+                    count += 1
+                    line = " ".join(fields)
+        out.append(line)
+    return "\n".join(out) + "\n", count
+
+
 def split(netlist, straps, cell=CELL):
     """Put the BigFET and the reverse diode behind their straps, the rest on the pins, and
     the drawn junctions on the copies at rs = 0.

@@ -99,3 +99,14 @@ def test_tub_copy_carries_its_sidewall_as_a_second_diode():
                  "+ rs = 0"):
         assert line in sidewall.splitlines(), line
     assert "+ mj = 0.33982" in bottom and "+ pb = 0.58758" in bottom
+
+
+@pytest.mark.parametrize("source,name", [("sky130_fd_pr__diode_pw2nd_11v0", "arlclamp_pw2nd_11v0"),
+                                         ("sky130_fd_pr__diode_pd2nw_11v0", "arlclamp_pd2nw_11v0")])
+def test_5v_diodes_carry_their_sidewall_as_a_second_diode(source, name):
+    with open(junctions.KIT, encoding="utf-8") as stream:
+        text = junctions.copy(stream.read(), source, name)
+    assert junctions.COPIES[source] == name
+    assert f"Dsidewall a c {name}_sidewall area = {{perim}}" in text
+    bottom = text[text.index(f".model {name}_junction"):text.index(f".model {name}_sidewall")]
+    assert "+ cjsw = 0" in bottom.splitlines() and "+ rs = 0" in bottom.splitlines()

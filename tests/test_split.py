@@ -153,3 +153,31 @@ def test_failed_measures_are_left_out(tmp_path):
     assert bench.results(str(log), ["vdd_max_v", "t_200ma_s"]) == [("vdd_max_v", "2.77079")]
     with pytest.raises(bench.SimulationError):
         bench.results(str(log), ["t_200ma_s"])
+
+
+def test_deck_runs_on_the_5v_clamp_by_its_top_level(tmp_path):
+    deck, header = write_deck(tmp_path, "arlclamp tlp\n.include spice/arlclamp.spice\n"
+                              ".param level=13\nxdut clamp 0 arlclamp\n.end\n")
+    lines = bench.strapped_deck(deck, header, "/run/cells.spice", "/root",
+                                None,
+                                "arlclamp5v").splitlines()
+    assert ".include /root/spice/arlclamp5v.spice" in lines
+    assert ".include /root/spice/arlclamp.spice" not in lines
+    assert "xdut clamp 0 arlclamp5v" in lines
+
+
+def test_5v_clamp_needs_an_instance_of_arlclamp(tmp_path):
+    deck, header = write_deck(tmp_path, "arlclamp tlp\n.include spice/arlclamp.spice\nxdut clamp 0 other\n.end\n")
+    with pytest.raises(bench.SimulationError, match="no instance of arlclamp"):
+        bench.strapped_deck(deck, header, "/run/cells.spice", "/root", None, "arlclamp5v")
+
+
+def test_schematic_junctions_go_on_their_copies():
+    leaves = (".subckt coupling5v VDD BODY\nXDC1 BODY VDD sky130_fd_pr__diode_pw2nd_11v0 area=150 perim=49\n.ends\n"
+              ".subckt reverse5v VDD VSS\nXDR1 VSS VDD sky130_fd_pr__diode_pd2nw_11v0 area=1050 perim=1430\n.ends\n"
+              "* sky130_fd_pr__diode_pd2nw_11v0 in a comment stays\n")
+    text, count = split.on_copies(leaves)
+    assert count == 2
+    assert "XDC1 BODY VDD arlclamp_pw2nd_11v0 area=150 perim=49" in text
+    assert "XDR1 VSS VDD arlclamp_pd2nw_11v0 area=1050 perim=1430" in text
+    assert "* sky130_fd_pr__diode_pd2nw_11v0 in a comment stays" in text

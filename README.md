@@ -1,5 +1,8 @@
 # arlclamp
 
+arlclamp is a 1.8 V power-rail ESD clamp for SKY130, and arlclamp5v is its 5 V
+sibling of the kit's g5v0d10v5 devices (see "arlclamp5v, the 5 V clamp" below).
+
 arlclamp is a 1.8 V power-rail ESD clamp for SKY130. It holds a 200 mA discharge
 at or below 3.0 V, leaks a few nanoamperes in standby, and does not trigger on
 power-up or power-gate edges, so it suits power-gated core domains with a small
@@ -43,6 +46,7 @@ detection mechanism and high area efficiency, Section II).
 | Symbol | `xschem/arlclamp.sym` (VDD, VSS), with its test schematic `xschem/arlclamp_tb.sch` and the settings `xschem/xschemrc` | `make views`. It netlists as `arlclamp` (the top level) for simulation and as `arlclamp_core` with BODY inside for LVS |
 | Abutment test | `layout/abut.py`: two clamps at their LEF outlines inside rows of sky130_fd_sc_hd cells, and its schematic with the symbol placed twice | `make views`, into `build/abut/`, judged by `signoff run signoff/arlclamp_abut.toml` (DRC, LVS, the symbol's bench) |
 | Extracted netlist | Magic's capacitance-only extraction of the layout, matched to the schematic by Netgen | `signoff run`, or `signoff extract signoff/arlclamp_layout.toml arlclamp_core` into `build/extracted/` |
+| 5 V clamp | `xschem/` leaves bigfet5v, coupling5v, control5v, discharge5v and reverse5v, and the hand-written top level `spice/arlclamp5v.spice` (ports VDD, VSS) with the estimated straps, wire loads and tub | `make netlists`, into `build/` (`build/arlclamp5v_leaves.spice` holds the five leaves) |
 | Verilog-A model | `model/arlclamp.va` | `make osdi`, compiled with OpenVAF into `build/` |
 | Datasheet | `doc/datasheet.rst`, with `doc/electrical.rst` and the peak current plots written by `doc/tables.py` and `doc/plots.py` from a run's `values.csv` | `make plots` for the table and plots |
 
@@ -115,6 +119,68 @@ The hold bench (extracted, `signoff sim` on commit afe713e, no row) gives:
 
 On the flat of the 13 V pulse the gate sits 0.02 to 0.07 V below VDD (tlp, CI
 run), so the hold stays saturated, closest to regulation at ff_cold.
+
+## arlclamp5v, the 5 V clamp
+
+arlclamp5v carries the same technique to a 4.5 to 5.5 V rail with the kit's
+g5v0d10v5 devices (gate rated 5.5 V, drain 10.5 V). It holds a 200 mA
+discharge at or below 8.0 V, lets go at least 0.3 V above 5.5 V, and does not
+trigger on power-up or power-gate edges. Its rows are the project's own
+(`signoff/arlclamp5v.toml`), set by analogy with arlclamp's. It is not drawn
+yet: it runs on its schematic, with its straps, wire loads and tub estimated in
+the top level `spice/arlclamp5v.spice`.
+
+Two things differ from arlclamp, both forced by the 5 V devices
+(`doc/arlclamp5v.rst`, `doc/failures.rst`):
+
+- The BigFET's sources hold the body at 0.58 to 0.80 V, below a thick nfet's
+  threshold, so Mn sits in the BigFET's isolated p-well with its body on BODY,
+  which lowers its threshold to 0.48 to 0.65 V.
+- Half a volt above its supply the g5v0d10v5 device gives about 30 times the
+  body current per unit of drain current of arlclamp's BigFET (Isub/Id 0.036
+  at 6.0 V against 1.26e-3 at 2.5 V, tt, isub5v and isub benches), so the clamp
+  would hold far below 5.5 V on Rbody alone. A hold shunt MNH, an nfet from BODY to VSS with its gate on GATE,
+  puts about 100 ohm beside the 1 kohm Rbody only while the clamp is on, and
+  the release voltage rises to 6.15 to 6.30 V.
+
+| Block | Leaf | Devices |
+|---|---|---|
+| BigFET | `xschem/bigfet5v.sch` | 22 nfet_g5v0d10v5 of 10 um at L = 0.5 um, in the isolated p-well |
+| Coupling | `xschem/coupling5v.sch` | one diode_pw2nd_11v0 of 150 um2 |
+| Controlling stage | `xschem/control5v.sch` | MN (20 um, body on BODY), RN 10 kohm, MP pfet_g5v0d10v5 80 um, RP 10 kohm |
+| Body discharge and hold shunt | `xschem/discharge5v.sch` | MND 1 um diode-connected, RBODY 1 kohm, MNH 60 um gated by GATE |
+| Reverse diode | `xschem/reverse5v.sch` | diode_pd2nw_11v0 of 1050 um2 |
+
+Every bench is one of arlclamp's decks, run by parameter on the 5 V top level
+(`python3 -m strap.bench DECK --clamp arlclamp5v --param ...`). The figures
+below are from `signoff run signoff/arlclamp5v.toml` on the schematic at five
+corners, with 20 fixed-seed mismatch samples at tt on the power-gate row, in the
+CI run named under "Run time". `make char5v` runs the characterisation (Mn's
+threshold against the body's ceiling, the body current of the BigFET's
+candidates with their bins, V_on and V_h).
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Bench |
+|---|---|---|---|---|---|---|---|
+| Peak VDD, 18 V through 50 ohm, with the straps (clamp5v) | at most 8.0 V | 7.33 V | 7.18 V | 7.71 V | 7.46 V | 7.15 V | tlp5v |
+| Hold ripple, 50 to 100 ns (hold_stability5v) | at most 20 % | 0 % | 0 % | 0 % | 0 % | 0 % | tlp5v |
+| Gate past 2.5 V on the 10 V, 4.5 ns edge (trigger5v) | at most 4 ns | 3.34 ns | 3.34 ns | 3.74 ns | 3.35 ns | 3.22 ns | trigger5v |
+| Peak current, 0 to 5.5 V in 20 ns (ramp5v) | at most 1 mA | 0.412 mA | 0.438 mA | 0.470 mA | 0.376 mA | 0.359 mA | ramp5v |
+| Peak current, 0 to 5.5 V in 10 ns (ramp_fast5v) | at most 1 mA | 0.762 mA | 0.815 mA | 0.863 mA | 0.715 mA | 0.673 mA | ramp_fast5v |
+| Peak current, ten switch-ons to the supply (powergate5v) | at most 1 mA | 0.378 mA | 0.365 mA | 0.393 mA | 0.376 mA | 0.359 mA | powergate5v |
+| Same, 20 mismatch samples at tt (powergate5v_mismatch) | at most 1 mA | 0.378 mA (all) | | | | | powergate5v |
+| Release after 10 V for 10 ns on the rail (latchon5v) | at most 1 us | 0.027 us | 0.024 us | 0.025 us | 0.031 us | 0.025 us | latchon5v |
+| Standby leakage at 5.0 V, 27 C (leakage5v) | at most 200 nA | 15.5 nA | | | | | leakage5v |
+| Leakage at 5.5 V, 85 C, stretch (leakage5v_hot) | at most 2 uA | | | | 0.047 uA | | leakage5v |
+| Lowest VDD, -13 V through 50 ohm (reverse5v) | at least -1.5 V | -1.25 V | -1.29 V | -1.20 V | -1.20 V | -1.29 V | reverse5v |
+| Release voltage, stiff rail lowered from 9 V (release5v) | at least 5.8 V | | | | 6.15 V | 6.21 V | hold5v |
+
+The hold bench gives V_on at 200 mA of 7.21, 7.05, 7.47, 7.33 and 7.01 V and
+V_h of 6.18, 6.17, 6.30, 6.15 and 6.21 V (tt, ss_cold, ss_hot, ff_hot, ff_cold),
+and on the flat of the 18 V pulse the gate sits 0.17 to 0.83 V below VDD, so the
+hold is regulated. Open items, each in `signoff/pending`: the layout and its
+sign-off with the drawn tub and straps (`layout5v`), a planted fault
+(`fault5v`), and Mn's hand check, which misses at ss_hot by 0.065 V although the
+clamp fires and holds there (`arlclamp5v-mn-ceiling`).
 
 ## Layout
 
@@ -216,7 +282,7 @@ row. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN mean
 that everything that failed is on the pending list in `signoff/pending`.
 
 Set up, build and pass the tests (installs the Python packages, netlists the
-leaves, draws the layout, runs the tests and both sign-off configurations, then
+leaves, draws the layout, runs the tests and every sign-off configuration, then
 prints the pending list):
 
     bash .ci/run
@@ -232,9 +298,10 @@ Run the main bench alone, the 13 V pulse at the typical corner:
 | `make views` | netlists the symbol's test schematic, and draws the abutment test cell with its LVS netlist into `build/abut/` |
 | `make osdi` | compiles the Verilog-A model into `build/model/arlclamp.osdi` with OpenVAF |
 | `make test` | the pytest tests of the measurements and scripts |
-| `make signoff` | the three sign-off configurations, whole |
+| `make signoff` | the four sign-off configurations, whole |
 | `make check` | all of the above, as CI runs it |
 | `make char` | the characterisation benches at the five corners |
+| `make char5v` | the 5 V clamp's characterisation at its five corners: Mn's threshold against the body's ceiling (mn5v), the body current of the BigFET's candidates with their bins (isub5v, also at tt, -40 and 85 C) and V_on and V_h (hold5v) |
 | `make straps` | the strap and contact resistance, then the 13 V pulse at every corner |
 | `make crossings` | every bench once at the crossing corners, into `doc/crossings.rst` |
 | `make picture` | `doc/layout.png` from the layout |
@@ -246,19 +313,19 @@ Run the main bench alone, the 13 V pulse at the typical corner:
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf schematics (bigfet, coupling, control, discharge, reverse), the clamp's symbol and its test schematic |
-| `spice/` | the hand-written drawn cell `arlclamp_core.spice` and top level `arlclamp.spice` |
+| `xschem/` | leaf schematics (bigfet, coupling, control, discharge, reverse, and the 5 V clamp's with the suffix 5v), the clamp's symbol and its test schematic |
+| `spice/` | the hand-written drawn cell `arlclamp_core.spice`, the top level `arlclamp.spice` and the 5 V clamp's top level `arlclamp5v.spice` |
 | `layout/` | the Magic layout script, the tub and strap resistance scripts and the picture script |
 | `simulation/` | the ngspice runner and table reader that `model/` and `strap/` share |
 | `strap/` | the command that runs each bench on the extraction with its straps split out, and the junction copies |
-| `benches/` | ngspice decks, one for each bench; the ramp deck serves ramp, ramp_fast and `make rise` by parameter |
+| `benches/` | ngspice decks, one for each bench; the ramp deck serves ramp, ramp_fast and `make rise` by parameter, and the tlp, trigger, ramp, powergate, latchon, leakage, reverse and hold decks serve the 5 V clamp by parameter; `mn5v.sp` and `isub5v.sp` characterise its devices |
 | `measure/` | waveform measurements that the decks cannot make (ripple, release time, per-cycle peaks) |
-| `signoff/` | the configurations `arlclamp.toml` (every row, extracted) and `arlclamp_layout.toml` (DRC, LVS, one row), the benches and project rows in `arlclamp.benches.toml`, the locked limits and the pending list |
+| `signoff/` | the configurations `arlclamp.toml` (every row, extracted), `arlclamp_layout.toml` (DRC, LVS, one row), `arlclamp_abut.toml` (the abutment test) and `arlclamp5v.toml` (the 5 V clamp's rows on its schematic), the benches and project rows in `arlclamp.benches.toml`, the locked limits and the pending list |
 | `rise/` | the rise-time configuration that `make rise` runs |
 | `crossings/` | the crossing configuration and its table script |
 | `model/` | the Verilog-A model, the model bench (`bench.py`, `characterise.py`, `fit.py`) with its characterisation decks in `model/decks/`, and the agreement table script |
 | `tests/` | pytest tests, test inputs and the planted faults |
-| `doc/` | the datasheet and its table and plot generators, the design review, the design failures, the crossing table and the layout picture |
+| `doc/` | the datasheet and its table and plot generators, the design review, the design failures, the crossing table, the layout picture and the 5 V clamp's characterisation (`arlclamp5v.rst`) |
 
 The planted fault `tests/faults/body_to_vss.patch` ties the drawn cell's BODY
 to VSS in the top level and must fail the clamp_typical row. It gives 8.87 V at
