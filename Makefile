@@ -20,7 +20,7 @@ JOBS ?= 8
 RUN ?= CI run on a clean clone
 VALUES := build/signoff/arlclamp/spec/values.csv
 
-.PHONY: all netlists layout views osdi test signoff check char char5v crossings straps picture plots records rise clean
+.PHONY: all netlists layout views osdi test signoff check char char5v crossings crossings5v straps picture plots records rise clean
 
 all: netlists layout osdi
 
@@ -157,6 +157,16 @@ char5v: netlists
 	signoff sim signoff/arlclamp5v.toml isub5v --corner tt --at temp=-40,85 >build/char5v_tt_temp.log 2>&1 \
 	    || { tail -20 build/char5v_tt_temp.log; exit 1; }
 	@grep -E "^isub_id_x(l050w10|l100w10)_vds(55|60|65) " build/signoff/arlclamp5v.sim.isub5v/spec/isub5v/tt_temp_*/run.log
+
+# The 5 V clamp's hold at the cold corners with res and cap high (not in CI)
+CROSSINGS5V := ff_cold_rc_high ss_cold_rc_high
+crossings5v: netlists
+	@for corner in $(CROSSINGS5V); do \
+	    signoff sim crossings/arlclamp5v_crossings.toml tlp5v latchon5v hold5v --corner $$corner \
+	        >build/crossings5v_$$corner.log 2>&1; \
+	    grep -E "^(tlp5v|latchon5v|hold5v|row) " build/crossings5v_$$corner.log; \
+	    grep -q "SIGNOFF ERROR" build/crossings5v_$$corner.log && { tail -5 build/crossings5v_$$corner.log; exit 1; }; \
+	done; true
 
 # Crossing corners, each bench once on the extracted clamp (not in CI).
 # A missed row is printed and kept in the table; only a run that cannot be read stops.

@@ -10,9 +10,9 @@ yet: its straps, wire loads and tub are estimates in the top level
 
 Unless a line says otherwise, the figures come from ``make char5v`` (the
 ``mn5v``, ``isub5v`` and ``hold5v`` benches of ``signoff/arlclamp5v.toml`` at
-the five corners, kit devices or the schematic) and from ``signoff run
-signoff/arlclamp5v.toml`` on the schematic, both on the commit that added this
-page. "Trial netlist" marks figures from a hand-typed netlist of the same
+the five corners, kit devices or the schematic) on the sources of commit
+9eeb576, and from ``signoff run signoff/arlclamp5v.toml`` on the schematic in
+the CI run on a clean clone of that commit. "Trial netlist" marks figures from a hand-typed netlist of the same
 devices used while sizing, with the kit's diodes at their own rs and the BigFET
 as one device of 22 fingers. It is not kept in the project, so those figures are
 what led to a size, not sign-off figures.
@@ -371,6 +371,17 @@ The power-gate and ramp currents are almost all capacitive, so the 20 mismatch
 samples differ by less than 0.1 %. The leakage carries the configuration's gmin
 of 1e-10 S across every junction, as arlclamp's does.
 
+Cold corners with res and cap high (finding 30)
+-----------------------------------------------
+
+``make crossings5v`` runs the tlp5v, latchon5v and hold5v benches at ff_cold and
+ss_cold with res and cap high, where RBODY, RN and RP are highest and the
+hold's loop gain with them (``crossings/arlclamp5v_crossings.toml``, schematic,
+not in CI). The 18 V pulse peaks at 7.13 and 7.17 V with a ripple of at most
+0.001 %, latchon5v releases in 0.029 and 0.027 us, and V_h is 6.19 and 6.15 V,
+against 6.21 and 6.17 V with res and cap low. The hold mode chosen above stands
+at both.
+
 What is not done
 ----------------
 
@@ -378,6 +389,4 @@ What is not done
   of edge) are estimates, and the layout, its extraction, the sign-off with the
   drawn tub and straps and a planted fault stand in ``signoff/pending``
   (``layout5v``, ``fault5v``).
-- The crossings of finding 30 (ff_cold and ss_cold with res and cap high) were
-  not run for the 5 V clamp.
 - Mn's hand check misses at ss_hot (above).

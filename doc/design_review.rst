@@ -298,8 +298,12 @@ straps, and the plan was read again after probes of that netlist (cases 19 to
      - Run as crossings. At ff_cold and ss_cold with res and cap high the
        13 V pulse holds at 2.41 and 2.51 V with no ripple, latchon releases in
        0.021 and 0.019 us, and V_h is 2.30 and 2.36 V (tlp, latchon and hold
-       benches, extracted clamp).
-     - crossings ff_cold_rc_high and ss_cold_rc_high (``doc/crossings.rst``)
+       benches, extracted clamp). For the 5 V clamp, on its schematic, the 18 V
+       pulse holds at 7.13 and 7.17 V with no ripple above 0.001 %, latchon5v
+       releases in 0.029 and 0.027 us, and V_h is 6.19 and 6.15 V (``make
+       crossings5v``).
+     - crossings ff_cold_rc_high and ss_cold_rc_high (``doc/crossings.rst``,
+       and ``make crossings5v`` for the 5 V clamp)
    * - 30
      - The reverse row leaves out the contact and strap resistance of the
        reverse diode's path.

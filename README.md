@@ -155,7 +155,7 @@ Every bench is one of arlclamp's decks, run by parameter on the 5 V top level
 (`python3 -m strap.bench DECK --clamp arlclamp5v --param ...`). The figures
 below are from `signoff run signoff/arlclamp5v.toml` on the schematic at five
 corners, with 20 fixed-seed mismatch samples at tt on the power-gate row, in the
-CI run named under "Run time". `make char5v` runs the characterisation (Mn's
+CI run on a clean clone of commit 9eeb576 (see "Run time"). `make char5v` runs the characterisation (Mn's
 threshold against the body's ceiling, the body current of the BigFET's
 candidates with their bins, V_on and V_h).
 
@@ -301,6 +301,7 @@ Run the main bench alone, the 13 V pulse at the typical corner:
 | `make signoff` | the four sign-off configurations, whole |
 | `make check` | all of the above, as CI runs it |
 | `make char` | the characterisation benches at the five corners |
+| `make crossings5v` | the 5 V clamp's tlp5v, latchon5v and hold5v benches at ff_cold and ss_cold with res and cap high |
 | `make char5v` | the 5 V clamp's characterisation at its five corners: Mn's threshold against the body's ceiling (mn5v), the body current of the BigFET's candidates with their bins (isub5v, also at tt, -40 and 85 C) and V_on and V_h (hold5v) |
 | `make straps` | the strap and contact resistance, then the 13 V pulse at every corner |
 | `make crossings` | every bench once at the crossing corners, into `doc/crossings.rst` |
@@ -320,9 +321,9 @@ Run the main bench alone, the 13 V pulse at the typical corner:
 | `strap/` | the command that runs each bench on the extraction with its straps split out, and the junction copies |
 | `benches/` | ngspice decks, one for each bench; the ramp deck serves ramp, ramp_fast and `make rise` by parameter, and the tlp, trigger, ramp, powergate, latchon, leakage, reverse and hold decks serve the 5 V clamp by parameter; `mn5v.sp` and `isub5v.sp` characterise its devices |
 | `measure/` | waveform measurements that the decks cannot make (ripple, release time, per-cycle peaks) |
-| `signoff/` | the configurations `arlclamp.toml` (every row, extracted), `arlclamp_layout.toml` (DRC, LVS, one row), `arlclamp_abut.toml` (the abutment test) and `arlclamp5v.toml` (the 5 V clamp's rows on its schematic), the benches and project rows in `arlclamp.benches.toml`, the locked limits and the pending list |
+| `signoff/` | the configurations `arlclamp.toml` (every row, extracted), `arlclamp_layout.toml` (DRC, LVS, one row), `arlclamp_abut.toml` (the abutment test) and `arlclamp5v.toml` (the 5 V clamp's rows on its schematic, with its corners and benches in `arlclamp5v.corners.toml` and `arlclamp5v.benches.toml`), the benches and project rows in `arlclamp.benches.toml`, the locked limits and the pending list |
 | `rise/` | the rise-time configuration that `make rise` runs |
-| `crossings/` | the crossing configuration and its table script |
+| `crossings/` | the crossing configurations of both clamps and the table script |
 | `model/` | the Verilog-A model, the model bench (`bench.py`, `characterise.py`, `fit.py`) with its characterisation decks in `model/decks/`, and the agreement table script |
 | `tests/` | pytest tests, test inputs and the planted faults |
 | `doc/` | the datasheet and its table and plot generators, the design review, the design failures, the crossing table, the layout picture and the 5 V clamp's characterisation (`arlclamp5v.rst`) |
@@ -337,11 +338,13 @@ corners in the CI run.
 
 ## Run time
 
-The whole CI run on a clean clone of commit afe713e, in a fresh virtual
-environment with an empty HOME, took 311 s with `-j 8` on 8 cores, for the
+The whole CI run on a clean clone of commit 9eeb576, in a fresh virtual
+environment with an empty HOME, took 422 s with `-j 8` on 8 cores, for the
 README's main command first and then `make check`. The sign-off of the drawn
-clamp took about 20 s, the abutment test about 45 s and the rows about 255 s.
-The times below are ngspice's analysis time at ff_hot in that run, and for the
+clamp took about 20 s, the abutment test about 45 s, arlclamp's rows 251 s and
+arlclamp5v's rows 67 s. That run gave the same arlclamp figures as the run on
+commit afe713e (311 s, before the 5 V clamp), from which the times of arlclamp's
+benches below come. The times are ngspice's analysis time at ff_hot, and for the
 power-gate and model benches the wall clock of their run folder.
 
 | Bench | Runs in CI | Time at ff_hot |
@@ -363,6 +366,14 @@ power-gate and model benches the wall clock of their run folder.
 | model (characterisation decks, then the model and the extracted clamp on the 13 V pulse) | 5 | 45 s |
 | faults body_to_vss (tlp at tt) and rbody_short (model at five corners) | 6 | 26 s for both in the faults check |
 | faults no_dnwell (LVS) and edge_outline (DRC of the abutment) | 2 | 4 s and 15 s |
+| arlclamp5v: tlp5v, the 18 V pulse (commit 9eeb576) | 5 | 2.7 s |
+| arlclamp5v: trigger5v | 5 | 0.4 s |
+| arlclamp5v: ramp5v and ramp_fast5v | 5 + 5 | 2.4 s and 2.6 s |
+| arlclamp5v: powergate5v | 5 + 20 mismatch | 15 s |
+| arlclamp5v: latchon5v | 5 | 1.4 s |
+| arlclamp5v: leakage5v | 2 | 0.3 s |
+| arlclamp5v: reverse5v (to 300 ns) | 5 | 2.4 s |
+| arlclamp5v: hold5v | 2 | 0.6 s |
 
 ## Simulation settings
 
