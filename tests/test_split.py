@@ -158,9 +158,7 @@ def test_failed_measures_are_left_out(tmp_path):
 def test_deck_runs_on_the_5v_clamp_by_its_top_level(tmp_path):
     deck, header = write_deck(tmp_path, "arlclamp tlp\n.include spice/arlclamp.spice\n"
                               ".param level=13\nxdut clamp 0 arlclamp\n.end\n")
-    lines = bench.strapped_deck(deck, header, "/run/cells.spice", "/root",
-                                None,
-                                "arlclamp5v").splitlines()
+    lines = bench.strapped_deck(deck, header, "/run/cells.spice", "/root", None, "arlclamp5v").splitlines()
     assert ".include /root/spice/arlclamp5v.spice" in lines
     assert ".include /root/spice/arlclamp.spice" not in lines
     assert "xdut clamp 0 arlclamp5v" in lines
