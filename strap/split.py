@@ -44,7 +44,8 @@ def read_straps(path):
 def on_copies(netlist):
     """Every kit junction that has a copy at rs = 0 put on that copy, with their count.
 
-    For leaves simulated from their schematics, whose drawn diodes are kit devices."""
+    For leaves simulated from their schematics, whose drawn diodes are kit devices. A
+    netlist with none of them fails, since its junctions would run at the kit's rs."""
     count = 0
     out = []
     for line in netlist.splitlines():
@@ -56,6 +57,8 @@ def on_copies(netlist):
                     count += 1
                     line = " ".join(fields)
         out.append(line)
+    if not count:
+        raise SplitError("the netlist has no kit junction that has a copy at rs = 0")
     return "\n".join(out) + "\n", count
 
 

@@ -179,3 +179,8 @@ def test_schematic_junctions_go_on_their_copies():
     assert "XDC1 BODY VDD arlclamp_pw2nd_11v0 area=150 perim=49" in text
     assert "XDR1 VSS VDD arlclamp_pd2nw_11v0 area=1050 perim=1430" in text
     assert "* sky130_fd_pr__diode_pd2nw_11v0 in a comment stays" in text
+
+
+def test_schematic_without_copied_junctions_fails():
+    with pytest.raises(split.SplitError, match="no kit junction"):
+        split.on_copies(".subckt coupling5v VDD BODY\nXDC1 BODY VDD other_diode area=150 perim=49\n.ends\n")
