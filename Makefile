@@ -11,6 +11,9 @@ LAYOUT := build/layout/arlclamp_core.gds
 TUB := build/layout/tub.spice
 STRAPS := build/layout/straps.spice
 LEF := build/layout/arlclamp_core.lef
+LAYOUT5V := build/layout/arlclamp5v_core.gds
+TUB5V := build/layout/tub5v.spice
+STRAPS5V := build/layout/straps5v.spice
 JUNCTIONS := build/models/junctions.spice
 ABUT := build/abut/arlclamp_abut.gds
 ROW_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
@@ -24,7 +27,7 @@ VALUES := build/signoff/arlclamp/spec/values.csv
 
 all: netlists layout osdi
 
-netlists: $(NETLISTS) build/arlclamp_core.spice $(JUNCTIONS) build/arlclamp5v_leaves.spice
+netlists: $(NETLISTS) build/arlclamp_core.spice $(JUNCTIONS) build/arlclamp5v_core.spice
 
 # Kit junctions at rs = 0 for the simulations
 $(JUNCTIONS): strap/junctions.py
@@ -35,21 +38,30 @@ $(JUNCTIONS): strap/junctions.py
 build/arlclamp_core.spice: $(NETLISTS) spice/arlclamp_core.spice
 	@cat $(NETLISTS) spice/arlclamp_core.spice >$@
 
-# The 5 V clamp's leaves, simulated from their schematics until it is drawn
-build/arlclamp5v_leaves.spice: $(NETLISTS5V)
-	@cat $(NETLISTS5V) >$@
+# The 5 V clamp's drawn cell for LVS, likewise
+build/arlclamp5v_core.spice: $(NETLISTS5V) spice/arlclamp5v_core.spice
+	@cat $(NETLISTS5V) spice/arlclamp5v_core.spice >$@
 
 # Draw the clamp with Magic in batch mode. Magic exits 0 after a script
 # error, so the log must hold the area line and the GDS must be new.
-layout: $(LAYOUT) $(TUB) $(STRAPS) $(LEF)
+layout: $(LAYOUT) $(TUB) $(STRAPS) $(LEF) $(LAYOUT5V) $(TUB5V) $(STRAPS5V)
 
-$(LAYOUT): layout/arlclamp.tcl
+$(LAYOUT): layout/arlclamp.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	@echo "drawing $<"
 	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/arlclamp.tcl arlclamp_core.gds \
 	    >arlclamp.log 2>&1 </dev/null || { cat arlclamp.log; exit 1; }
 	@grep "^arlclamp_core: " build/layout/arlclamp.log || { cat build/layout/arlclamp.log; exit 1; }
+	@test -s $@ || { echo "$@ was not written"; exit 1; }
+
+$(LAYOUT5V): layout/arlclamp5v.tcl layout/draw.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	@echo "drawing $<"
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/arlclamp5v.tcl arlclamp5v_core.gds \
+	    >arlclamp5v.log 2>&1 </dev/null || { cat arlclamp5v.log; exit 1; }
+	@grep "^arlclamp5v_core: " build/layout/arlclamp5v.log || { cat build/layout/arlclamp5v.log; exit 1; }
 	@test -s $@ || { echo "$@ was not written"; exit 1; }
 
 # Measure the tub for the top level's junction, and the straps for the benches that carry amperes
@@ -59,6 +71,16 @@ $(TUB): $(LAYOUT) layout/tub.py
 $(STRAPS): $(LAYOUT) layout/straps.py
 	@$(PYTHON) layout/straps.py $(LAYOUT) --spice $@ >build/layout/straps.txt || { cat build/layout/straps.txt; exit 1; }
 	@cat build/layout/straps.txt
+
+# The same for the 5 V clamp, whose BigFET is the 10 um fingers of its row's
+# middle 23.5 um, as layout/arlclamp5v.tcl draws it
+$(TUB5V): $(LAYOUT5V) layout/tub.py
+	@$(PYTHON) layout/tub.py $(LAYOUT5V) $@ --cell arlclamp5v_core
+
+$(STRAPS5V): $(LAYOUT5V) layout/straps.py
+	@$(PYTHON) layout/straps.py $(LAYOUT5V) --cell arlclamp5v_core --height 10 --span -11.75 11.75 \
+	    --reverse sky130_fd_pr__diode_pd2nw_11v0 --spice $@ >build/layout/straps5v.txt || { cat build/layout/straps5v.txt; exit 1; }
+	@cat build/layout/straps5v.txt
 
 # Abstract for placing the clamp, with the outline round every keep-out. VDD and VSS
 # are pins on the metal where the strap figures end, which is no higher than metal4.
@@ -119,6 +141,7 @@ test:
 
 signoff: netlists layout views osdi
 	signoff run signoff/arlclamp_layout.toml -j $(JOBS)
+	signoff run signoff/arlclamp5v_layout.toml -j $(JOBS)
 	signoff run signoff/arlclamp_abut.toml -j $(JOBS)
 	signoff run signoff/arlclamp.toml -j $(JOBS)
 	signoff run signoff/arlclamp5v.toml -j $(JOBS)

@@ -63,17 +63,30 @@ def count(cuts, box):
     return cuts.interacting(db.Region(box)).count()
 
 
-def stripes(regions, dbu, height):
-    """Source and drain pieces of the BigFET, each with its path to the metal2 bars."""
+def span_box(regions, dbu, span=None):
+    """The BigFET's columns: the deep n-well's, or the span (x1, x2) in um within it."""
     tub = regions["dnwell"].bbox()
     if tub.empty():
         raise StrapError("the layout has no deep n-well, so no BigFET tub")
+    if span is None:
+        return tub
+    left, right = (int(round(value / dbu)) for value in span)
+    if not tub.left <= left < right <= tub.right:
+        raise StrapError(f"the span {span[0]:g} to {span[1]:g} um is not inside the deep n-well")
+    return db.Box(left, tub.bottom, right, tub.top)
+
+
+def stripes(regions, dbu, height, span=None):
+    """Source and drain pieces of the BigFET, each with its path to the metal2 bars."""
+    tub = span_box(regions, dbu, span)
     half = int(round(height / 2 / dbu))
     window = db.Region(db.Box(tub.left, -half, tub.right, half))
     pieces = ((regions["diff"] & window) - regions["poly"]).merged()
     found = {"VDD": [], "VSS": []}
     for polygon in pieces.each():
         box = polygon.bbox()
+        if box.center().x < tub.left or box.center().x > tub.right:
+            continue
         if box.height() < 0.9 * 2 * half:
             continue
         licon = count(regions["licon"], box)
@@ -101,8 +114,8 @@ def parallel(values):
     return 1.0 / sum(1.0 / value for value in values)
 
 
-def straps(regions, dbu, height=4.0):
-    found, tub = stripes(regions, dbu, height)
+def straps(regions, dbu, height=4.0, span=None):
+    found, tub = stripes(regions, dbu, height, span)
     half = int(round(height / 2 / dbu))
     upper = db.Box(tub.left, 0, tub.right, half)
     lower = db.Box(tub.left, -half, tub.right, 0)
@@ -243,15 +256,16 @@ def spreading(width, length, gaps, sheet=NWELL_SHEET):
     return one * two / (one + two)
 
 
-def well(regions, dbu, rs_area=None):
+def well(regions, dbu, rs_area=None, device=KIT_REVERSE):
     """The n-well's spreading resistance of the reverse diode, never below the kit's figure.
 
-    The kit's own figure is its series resistance per um2 over the drawn p+ area."""
+    The kit's own figure is its series resistance per um2 (of the kit's device) over the
+    drawn p+ area."""
     anode = (regions["diff"] & regions["pplus"] & regions["nwell"] & regions["diode"]).merged()
     if anode.is_empty():
         raise StrapError("the layout has no reverse diode (p+ diffusion in n-well, diode marker)")
     taps = (regions["tap"] & regions["nplus"] & regions["nwell"]).merged()
-    rs_area = kit_series() if rs_area is None else rs_area
+    rs_area = kit_series(device=device) if rs_area is None else rs_area
 
     conductance = 0.0
     area = 0.0
@@ -290,14 +304,20 @@ def main(argv=None):
     parser.add_argument("gds")
     parser.add_argument("--cell", default="arlclamp_core")
     parser.add_argument("--current", type=float, default=0.2, help="clamp current in A (default 0.2)")
+    parser.add_argument("--height", type=float, default=4.0,
+                        help="BigFET finger width in um, centred on y = 0 (default 4)")
+    parser.add_argument("--span", type=float, nargs=2, metavar=("X1", "X2"),
+                        help="x range of the BigFET's fingers in um (default: the deep n-well's)")
+    parser.add_argument("--reverse", default=KIT_REVERSE,
+                        help=f"the kit's device of the reverse diode (default {KIT_REVERSE})")
     parser.add_argument("--spice", metavar="PATH", help="write the four resistances as a .param file")
     args = parser.parse_args(argv)
     print(f"straps: measuring {args.cell} in {args.gds}")
     try:
         regions, dbu = load(args.gds, args.cell)
-        result = straps(regions, dbu)
+        result = straps(regions, dbu, args.height, args.span)
         result.update(reverse(regions, dbu))
-        result.update(well(regions, dbu))
+        result.update(well(regions, dbu, device=args.reverse))
     except StrapError as error:
         print(f"straps: {error}", file=sys.stderr)
         return 1

@@ -8,15 +8,15 @@ import subprocess
 import sys
 
 from simulation.ngspice import NUMBER, SimulationError, run
-from strap.split import SplitError, on_copies, read_straps, split
+from strap.split import SplitError, read_straps, split
 
 TOP = os.path.join("spice", "arlclamp.spice")
-# Clamps that a deck written for arlclamp can run on, each by its top level.
-# arlclamp5v is not drawn yet: its top level holds estimated straps, loads and
-# tub, and its leaves come from their schematics.
+# Clamps that a deck written for arlclamp can run on, each by its top level
+# and the straps measured from its drawing
 CLAMPS = {"arlclamp": TOP, "arlclamp5v": os.path.join("spice", "arlclamp5v.spice")}
+STRAPS = {"arlclamp": os.path.join("build", "layout", "straps.spice"),
+          "arlclamp5v": os.path.join("build", "layout", "straps5v.spice")}
 INSTANCE = re.compile(r"^(x\S*(?:\s+\S+)+\s+)arlclamp\s*$", re.IGNORECASE)
-STRAPS = os.path.join("build", "layout", "straps.spice")
 FIGURE = re.compile(r"^([a-z]\w*) = (\S+)$", re.IGNORECASE)
 MEASURE = re.compile(r"^\.meas(?:ure)?\s+tran\s+(\w+)", re.MULTILINE | re.IGNORECASE)
 
@@ -147,20 +147,14 @@ def main(argv=None):
         netlist = environment("SIGNOFF_NETLIST")
         root = os.getcwd()
 
+        # Split the extracted rails at the drawn straps
         cells = os.path.join(directory, "cells_strapped.spice")
-        if args.clamp == "arlclamp":
-            # Split the extracted rails at the drawn straps
-            straps = read_straps(os.path.join(root, STRAPS))
-            text, fingers, diodes = split(inline(netlist), straps)
-            print(f"{name}: {fingers} fingers behind {straps['strap_drain']:.4g} and "
-                  f"{straps['strap_source']:.4g} ohm, {diodes} reverse diodes behind "
-                  f"{straps['strap_anode']:.4g} and {straps['strap_cathode']:.4g} ohm and "
-                  f"{straps['strap_well']:.4g} ohm of n-well", flush=True)
-        else:
-            # Schematic leaves: the straps are in the top level, the junctions go on their copies
-            text, count = on_copies(inline(netlist))
-            print(f"{name}: {args.clamp} from its leaves, {count} junctions on copies at rs = 0",
-                  flush=True)
+        straps = read_straps(os.path.join(root, STRAPS[args.clamp]))
+        text, fingers, diodes = split(inline(netlist), straps, args.clamp)
+        print(f"{name}: {args.clamp}, {fingers} fingers behind {straps['strap_drain']:.4g} and "
+              f"{straps['strap_source']:.4g} ohm, {diodes} reverse diodes behind "
+              f"{straps['strap_anode']:.4g} and {straps['strap_cathode']:.4g} ohm and "
+              f"{straps['strap_well']:.4g} ohm of n-well", flush=True)
         with open(cells, "w", encoding="utf-8") as stream:
             stream.write(text)
 

@@ -8,6 +8,12 @@ CELL = "arlclamp_core"
 BIGFET = "sky130_fd_pr__nfet_01v8"
 REVERSE = "sky130_fd_pr__diode_pd2nw_05v5"
 COUPLING = "sky130_fd_pr__diode_pw2nd_05v5"
+# The drawn cell and the kit's devices of each clamp's BigFET, reverse and coupling diodes
+DEVICES = {
+    "arlclamp": (CELL, BIGFET, REVERSE, COUPLING),
+    "arlclamp5v": ("arlclamp5v_core", "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__diode_pd2nw_11v0",
+                   "sky130_fd_pr__diode_pw2nd_11v0"),
+}
 STRAPS = ("strap_drain", "strap_source", "strap_anode", "strap_cathode", "strap_well")
 
 
@@ -41,33 +47,13 @@ def read_straps(path):
     return read_parameters(path, STRAPS)
 
 
-def on_copies(netlist):
-    """Every kit junction that has a copy at rs = 0 put on that copy, with their count.
-
-    For leaves simulated from their schematics, whose drawn diodes are kit devices. A
-    netlist with none of them fails, since its junctions would run at the kit's rs."""
-    count = 0
-    out = []
-    for line in netlist.splitlines():
-        fields = line.split()
-        if fields and fields[0].lower().startswith("x"):
-            for index, field in enumerate(fields):
-                if field in COPIES:
-                    fields[index] = COPIES[field]
-                    count += 1
-                    line = " ".join(fields)
-        out.append(line)
-    if not count:
-        raise SplitError("the netlist has no kit junction that has a copy at rs = 0")
-    return "\n".join(out) + "\n", count
-
-
-def split(netlist, straps, cell=CELL):
+def split(netlist, straps, clamp="arlclamp"):
     """Put the BigFET and the reverse diode behind their straps, the rest on the pins, and
     the drawn junctions on the copies at rs = 0.
 
     The reverse diode's cathode reaches its contacts through the n-well's spreading
     resistance, which the copy at rs = 0 no longer carries."""
+    cell, bigfet, reverse, coupling = DEVICES[clamp]
     lines = netlist.splitlines()
     inside = False
     fingers = diodes = 0
@@ -81,22 +67,22 @@ def split(netlist, straps, cell=CELL):
         elif head == ".ends" and inside:
             inside = False
             ends = len(out)
-        elif inside and head.startswith("x") and BIGFET in fields:
+        elif inside and head.startswith("x") and bigfet in fields:
             drain, gate, source = fields[1], fields[2], fields[3]
             if gate == "gate" and {drain, source} == {"VDD", "VSS"}:
                 names = {"VDD": "bigfet_drain", "VSS": "bigfet_source"}
                 fields[1], fields[3] = names[drain], names[source]
                 line = " ".join(fields)
                 fingers += 1
-        elif inside and head.startswith("x") and REVERSE in fields:
+        elif inside and head.startswith("x") and reverse in fields:
             if fields[1:3] != ["VSS", "VDD"]:
                 raise SplitError(f"reverse diode not from VSS to VDD: {line}")
             fields[1], fields[2] = "reverse_anode", "reverse_well"
-            fields[fields.index(REVERSE)] = COPIES[REVERSE]
+            fields[fields.index(reverse)] = COPIES[reverse]
             line = " ".join(fields)
             diodes += 1
-        elif inside and head.startswith("x") and COUPLING in fields:
-            fields[fields.index(COUPLING)] = COPIES[COUPLING]
+        elif inside and head.startswith("x") and coupling in fields:
+            fields[fields.index(coupling)] = COPIES[coupling]
             line = " ".join(fields)
         out.append(line)
     if ends is None:

@@ -170,17 +170,34 @@ def test_5v_clamp_needs_an_instance_of_arlclamp(tmp_path):
         bench.strapped_deck(deck, header, "/run/cells.spice", "/root", None, "arlclamp5v")
 
 
-def test_schematic_junctions_go_on_their_copies():
-    leaves = (".subckt coupling5v VDD BODY\nXDC1 BODY VDD sky130_fd_pr__diode_pw2nd_11v0 area=150 perim=49\n.ends\n"
-              ".subckt reverse5v VDD VSS\nXDR1 VSS VDD sky130_fd_pr__diode_pd2nw_11v0 area=1050 perim=1430\n.ends\n"
-              "* sky130_fd_pr__diode_pd2nw_11v0 in a comment stays\n")
-    text, count = split.on_copies(leaves)
-    assert count == 2
-    assert "XDC1 BODY VDD arlclamp_pw2nd_11v0 area=150 perim=49" in text
-    assert "XDR1 VSS VDD arlclamp_pd2nw_11v0 area=1050 perim=1430" in text
-    assert "* sky130_fd_pr__diode_pd2nw_11v0 in a comment stays" in text
+NETLIST5V = """* arlclamp5v_core, extracted by Magic
+.subckt arlclamp5v_core VDD VSS BODY
+X0 VSS gate VDD BODY sky130_fd_pr__nfet_g5v0d10v5 ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=0.5
+X1 VDD gate VSS BODY sky130_fd_pr__nfet_g5v0d10v5 ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=0.5
+X2 VDD gate VSS BODY sky130_fd_pr__nfet_g5v0d10v5 ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=0.5
+X3 BODY gate VSS BODY sky130_fd_pr__nfet_g5v0d10v5 ad=1.45 pd=10.29 as=2.9 ps=20.58 w=10 l=0.5
+X4 BODY VDD sky130_fd_pr__diode_pw2nd_11v0 perim=49 area=150
+X5 VSS VDD sky130_fd_pr__diode_pd2nw_11v0 perim=103 area=75
+X6 VSS VDD sky130_fd_pr__diode_pd2nw_11v0 perim=103 area=75
+X7 VSS BODY VSS sky130_fd_pr__res_high_po_5p73 l=15.3
+.ends arlclamp5v_core
+"""
 
 
-def test_schematic_without_copied_junctions_fails():
-    with pytest.raises(split.SplitError, match="no kit junction"):
-        split.on_copies(".subckt coupling5v VDD BODY\nXDC1 BODY VDD other_diode area=150 perim=49\n.ends\n")
+def test_5v_fingers_and_diodes_move_behind_their_straps():
+    text, fingers, diodes = split.split(NETLIST5V, STRAPS, "arlclamp5v")
+    assert (fingers, diodes) == (3, 2)
+    assert device(text, "X0")[1:5] == ["bigfet_source", "gate", "bigfet_drain", "BODY"]
+    assert device(text, "X1")[1:5] == ["bigfet_drain", "gate", "bigfet_source", "BODY"]
+    # The hold shunt shares the gate but not the rails, so it stays on the pins
+    assert device(text, "X3")[1:5] == ["BODY", "gate", "VSS", "BODY"]
+    assert device(text, "X5")[1:4] == ["reverse_anode", "reverse_well", "arlclamp_pd2nw_11v0"]
+    assert device(text, "X4")[3] == "arlclamp_pw2nd_11v0"
+    assert "Rstrap_well reverse_well reverse_cathode 0.82" in text
+
+
+def test_5v_netlist_split_as_the_1v8_clamp_fails():
+    with pytest.raises(split.SplitError):
+        split.split(NETLIST5V, STRAPS)
+    with pytest.raises(split.SplitError, match="no .subckt arlclamp5v_core"):
+        split.split(NETLIST, STRAPS, "arlclamp5v")

@@ -108,6 +108,46 @@ def test_one_finger(tmp_path):
     assert result["total_ohm"] == pytest.approx(vdd + vss, rel=1e-6)
 
 
+def add_piece(path, x):
+    """A second gate with its drain up to the upper bar, at x."""
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell(CELL)
+    box(cell, layout, "diff", x - 1.0, -2.0, x + 1.0, 2.0)
+    box(cell, layout, "poly", x - 0.1, -2.5, x + 0.1, 2.5)
+    cuts(cell, layout, "licon", x - 0.55, -1.9, 10, pitch=0.38)
+    cuts(cell, layout, "mcon", x - 0.55, -1.9, 8, pitch=0.46)
+    cuts(cell, layout, "via1", x - 0.55, 0.3, 4, pitch=0.32, size=0.15)
+    layout.write(str(path))
+
+
+def test_span_leaves_out_a_device_beside_the_bigfet(tmp_path):
+    path = tmp_path / "finger.gds"
+    write_finger(path)
+    alone = straps.straps(*straps.load(str(path), CELL))
+    add_piece(path, 5.0)
+    both = straps.straps(*straps.load(str(path), CELL))
+    assert both["drains"] == 2
+    spanned = straps.straps(*straps.load(str(path), CELL), span=(-9.0, 2.0))
+    assert spanned["drains"] == 1 and spanned["sources"] == 1
+    assert spanned["vdd_ohm"] == pytest.approx(alone["vdd_ohm"], rel=1e-6)
+    assert both["vdd_ohm"] < alone["vdd_ohm"]
+
+
+def test_a_span_outside_the_tub_fails(tmp_path):
+    path = tmp_path / "finger.gds"
+    write_finger(path)
+    with pytest.raises(straps.StrapError, match="not inside the deep n-well"):
+        straps.straps(*straps.load(str(path), CELL), span=(-12.0, 2.0))
+
+
+def test_fingers_shorter_than_the_height_are_not_the_bigfet(tmp_path):
+    path = tmp_path / "finger.gds"
+    write_finger(path)
+    with pytest.raises(straps.StrapError, match="no BigFET drains or sources"):
+        straps.straps(*straps.load(str(path), CELL), height=10.0)
+
+
 def test_contacts_set_the_figure(tmp_path):
     few, many = tmp_path / "few.gds", tmp_path / "many.gds"
     write_finger(few, licon=5)

@@ -9,7 +9,8 @@ T {Clamps BODY after a stress
 and pulls it back to VSS
 Long and narrow to add little
 capacitance and leakage} 260 60 0 0 0.25 0.25 {}
-T {About 1 kohm (res low 0.93, res high 1.08 kohm)
+T {About 1 kohm (res low 0.93, res high 1.08 kohm),
+on the kit's own 5.73 um width, its res_high_po_5p73
 With the coupling's 0.65 pF it lifts the body to
 the source junction on the 10 V, 4.5 ns edge while
 the 10 ns supply ramp lifts it 0.15 to 0.30 V
@@ -68,10 +69,9 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 C {devices/lab_pin.sym} 380 0 0 1 {name=l1 lab=BODY}
-C {sky130_fd_pr/res_high_po.sym} 560 0 0 0 {name=RBODY
-W=5.73
+C {sky130_fd_pr/res_high_po_5p73.sym} 560 0 0 0 {name=RBODY
 L=15.3
-model=res_high_po
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l2 lab=VSS}

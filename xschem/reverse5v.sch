@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {Reverse diode, 5 V} -200 -200 0 0 0.6 0.6 {}
-T {Ten p+ stripes at VSS, 70 um x 1.5 um each (1050 um2, 1430 um of edge in
-all), in the VDD n-well with n+ taps on both sides of each stripe, lumped
+T {Fourteen p+ stripes at VSS, 50 um x 1.5 um each (1050 um2, 1442 um of
+edge in all), as wide as the tub's ring that they sit above, in the VDD n-well with n+ taps on both sides of each stripe, lumped
 here as one device. The isolated p-well leaves no body diode from VSS to
 VDD, so this carries the reversed pulse (reverse5v).
 pd2nw_11v0 has almost no sidewall current (4.0e-18 A/um against 8.0e-16
@@ -21,7 +21,7 @@ N 0 30 0 80 {lab=VSS}
 C {sky130_fd_pr/diode.sym} 0 0 0 0 {name=DR1
 model=diode_pd2nw_11v0
 area=1050
-perim=1430
+perim=1442
 spiceprefix=X
 }
 C {devices/iopin.sym} -200 -80 0 1 {name=p1 lab=VDD}

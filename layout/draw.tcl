@@ -1,0 +1,90 @@
+# Drawing procedures that the clamps' layout scripts share
+
+proc um {value} {
+    return [format "%.3fum" [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc paint_rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc erase_rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    erase $layer
+}
+
+proc label_rect {text layer x1 y1 x2 y2 {pin 0}} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $text c $layer
+    if {$pin} { port make }
+}
+
+# Place a kit device with its abutment box centred at x, y
+proc place {name device x y args} {
+    box 0um 0um 0um 0um
+    magic::gencell sky130::$device $name {*}$args
+    lassign [instance list abutment $name] x1 y1 x2 y2
+    set dx [expr {$x - ($x2 - $x1) / 400.0}]
+    set dy [expr {$y - ($y2 - $y1) / 400.0}]
+    select cell $name
+    if {$dx != 0} { move e [um $dx] }
+    if {$dy != 0} { move n [um $dy] }
+    select clear
+}
+
+# Via stacks over one rectangle, with the extra metal that the end rules need
+proc via1_rect {x1 y1 x2 y2} {
+    paint_rect metal1 $x1 [expr {$y1 - 0.03}] $x2 [expr {$y2 + 0.03}]
+    paint_rect metal2 $x1 [expr {$y1 - 0.03}] $x2 [expr {$y2 + 0.03}]
+    paint_rect via1 $x1 $y1 $x2 $y2
+}
+
+proc via2_rect {x1 y1 x2 y2} {
+    paint_rect metal2 $x1 [expr {$y1 - 0.045}] $x2 [expr {$y2 + 0.045}]
+    paint_rect metal3 [expr {$x1 - 0.025}] [expr {$y1 - 0.025}] [expr {$x2 + 0.025}] [expr {$y2 + 0.025}]
+    paint_rect via2 $x1 $y1 $x2 $y2
+}
+
+proc via3_rect {x1 y1 x2 y2} {
+    paint_rect metal3 [expr {$x1 - 0.03}] [expr {$y1 - 0.03}] [expr {$x2 + 0.03}] [expr {$y2 + 0.03}]
+    paint_rect metal4 $x1 $y1 $x2 $y2
+    paint_rect via3 $x1 $y1 $x2 $y2
+}
+
+# Wire a kit MOS: gate bars above and below the fingers, joined at one side,
+# and metal2 bars over the upper (odd stripes) and lower (even stripes) halves.
+# The kit sets the pfet's gate pads 0.045 um further out. Returns the x of the
+# gate join.
+proc wire_mos {x y nf w pitch type join_side ring_half} {
+    set half [expr {$w / 2.0}]
+    set pad_low [expr {$half + ($type eq "pfet" ? 0.205 : 0.16)}]
+    set pad_high [expr {$pad_low + 0.23}]
+    set first [expr {$x - ($nf - 1) / 2.0 * $pitch}]
+    set last [expr {$x + ($nf - 1) / 2.0 * $pitch}]
+    set join [expr {$join_side < 0 ? $x - $ring_half - 0.45 : $x + $ring_half + 0.45}]
+    set left [expr {min($first - 0.145, $join - 0.15)}]
+    set right [expr {max($last + 0.145, $join + 0.15)}]
+
+    # Gate bars and join
+    paint_rect metal1 $left [expr {$y + $pad_low}] $right [expr {$y + $pad_high}]
+    paint_rect metal1 $left [expr {$y - $pad_high}] $right [expr {$y - $pad_low}]
+    paint_rect metal1 [expr {$join - 0.15}] [expr {$y - $pad_high}] [expr {$join + 0.15}] [expr {$y + $pad_high}]
+
+    # Source and drain bars
+    set band [expr {min(1.6, $half - 0.4)}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set sx [expr {$x + ($i - $nf / 2.0) * $pitch}]
+        if {$i % 2} {
+            via1_rect [expr {$sx - 0.13}] [expr {$y + 0.3}] [expr {$sx + 0.13}] [expr {$y + 0.3 + $band}]
+        } else {
+            via1_rect [expr {$sx - 0.13}] [expr {$y - 0.3 - $band}] [expr {$sx + 0.13}] [expr {$y - 0.3}]
+        }
+    }
+    set bar_left [expr {$x - $nf / 2.0 * $pitch - 0.2}]
+    set bar_right [expr {$x + $nf / 2.0 * $pitch + 0.2}]
+    paint_rect metal2 $bar_left [expr {$y + 0.25}] $bar_right [expr {$y + 0.35 + $band}]
+    paint_rect metal2 $bar_left [expr {$y - 0.35 - $band}] $bar_right [expr {$y - 0.25}]
+    return $join
+}
