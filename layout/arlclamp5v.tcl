@@ -24,9 +24,10 @@ set coupling_length 12.5
 set rn_length 29 ;# Rn and Rp about 10 kohm at 1 um width
 set rp_length 29
 set rbody_length 15.3 ;# Rbody about 1 kohm at the kit's 5.73 um width
-set reverse_length 50 ;# fourteen p+ stripes of 50 um x 1.5 um over the ring (1050 um2)
+set reverse_length 50 ;# eight p+ stripes of 50 um x 1.5 um over the ring (600 um2): the reversed
+                      ;# pulse against the 10 ns supply ramp, which charges its junction
 set reverse_width 1.5
-set reverse_stripes 14
+set reverse_stripes 8
 set reverse_pitch 2.53 ;# the kit's stripe pitch of the thick-oxide diode
 
 # Drawing procedures
@@ -197,7 +198,7 @@ place rbody sky130_fd_pr__res_high_po_5p73 $rbody_x $rbody_y l $rbody_length
 set cell_left [expr {$rbody_x - 3.43 - 0.5}]
 set cell_right [expr {$ring_right + 0.5}]
 set cell_bottom [expr {min($ring_bottom, $rbody_y - 10.295) - 0.5}]
-set cell_top [expr {$ring_top + 0.5}]
+set cell_top [expr {max($ring_top, $rp_y + 17.145) + 0.5}]
 
 # Gate: BigFET and hold shunt to Mp's drains and Rp's lower end
 paint_rect metal2 [expr {$rp_x - 0.2}] 5.115 [expr {$gate_left + 0.26}] 5.435
@@ -212,36 +213,28 @@ via1_rect [expr {$rn_x - 0.15}] 0.85 [expr {$rn_x + 0.15}] 1.15
 paint_rect metal1 [expr {$mn_join - 0.15}] -7.0 [expr {$mn_join + 0.15}] -5.16
 paint_rect metal1 [expr {$rbody_x - 0.5}] -7.0 [expr {$mn_join + 0.15}] -6.7
 
-# VDD: the metal3 plane over the upper half, the coupling diode and the ring;
-# Mp's sources and tap ring and Rn's upper end reach it
-paint_rect metal3 $cell_left 0.25 $cell_right $ring_top
-paint_rect metal3 [expr {$gate_right + 0.2}] [expr {-$coupling_half}] $cell_right 0.25
+# VDD: metal3 over the tub's upper half, Mp and the ring, over the coupling
+# diode, and over the reverse diode with a slot round each p+ stripe. VSS:
+# metal4 over the rest, so that the two planes overlap only over the reverse
+# diode, since their overlap is capacitance that a supply ramp charges
+set vdd_left [expr {$mp_x - $mp_half + 0.47}]
+set vdd_right [expr {$coupling_x + $reach + 0.2}]
+set vdd_top [expr {$reverse_first - $reverse_pitch / 2.0 + 0.165}]
+paint_rect metal3 $vdd_left 0.25 $vdd_right $vdd_top
+paint_rect metal3 [expr {$gate_right + 0.2}] [expr {-$coupling_half}] $vdd_right 0.25
 set mp_bar [expr {$mp_half - 0.47}]
 via2_rect [expr {$mp_x - $mp_bar + 0.1}] [expr {$mp_y - 1.85}] [expr {$mp_x + $mp_bar - 0.1}] [expr {$mp_y - 0.35}]
 set mp_ring [expr {$mp_y + 6.01}]
 via1_rect [expr {$mp_x - 2.0}] [expr {$mp_ring - 0.13}] [expr {$mp_x + 2.0}] [expr {$mp_ring + 0.13}]
 via2_rect [expr {$mp_x - 2.0}] [expr {$mp_ring - 0.14}] [expr {$mp_x + 2.0}] [expr {$mp_ring + 0.14}]
-set rn_top [expr {$rn_y + $pad}]
-via1_rect [expr {$rn_x - 0.15}] [expr {$rn_top - 0.6}] [expr {$rn_x + 0.15}] [expr {$rn_top + 0.6}]
-via2_rect [expr {$rn_x - 0.15}] [expr {$rn_top - 0.5}] [expr {$rn_x + 0.15}] [expr {$rn_top + 0.5}]
-
-# VSS: islands in the VDD plane down to the metal4 plane at the upper ends of
-# Rp and Rbody, whose tap rings tie the substrate to VSS there
-foreach {x y half} [list $rp_x [expr {$rp_y + $pad}] 0.15 $rbody_x [expr {$rbody_y + $rbody_pad}] 2.0] {
-    erase_rect metal3 [expr {$x - $half - 0.6}] [expr {$y - 1.1}] [expr {$x + $half + 0.6}] [expr {$y + 1.1}]
-    via1_rect [expr {$x - $half}] [expr {$y - 0.6}] [expr {$x + $half}] [expr {$y + 0.6}]
-    via2_rect [expr {$x - $half}] [expr {$y - 0.5}] [expr {$x + $half}] [expr {$y + 0.5}]
-    via3_rect [expr {$x - $half}] [expr {$y - 0.5}] [expr {$x + $half}] [expr {$y + 0.5}]
-}
-foreach {x y half} [list $rp_x [expr {$rp_y + 17.145}] 0.4 $rbody_x [expr {$rbody_y + 10.295}] 2.5] {
-    paint_rect metal1 [expr {$x - $half - 0.05}] [expr {$y - 0.7}] [expr {$x + $half + 0.05}] [expr {$y + 0.13}]
-    paint_rect viali [expr {$x - $half}] [expr {$y - 0.085}] [expr {$x + $half}] [expr {$y + 0.085}]
-}
 
 # Reverse diode wiring: p+ through a slot in the VDD metal3 to the VSS metal4,
-# n+ tap rows up to the VDD metal3 between the slots
+# n+ tap rows up to the VDD metal3 between the slots, which is joined at both ends
 set reverse_left [expr {$reverse_x - $reverse_length / 2.0}]
 set reverse_right [expr {$reverse_x + $reverse_length / 2.0}]
+set plane_left [expr {$reverse_left - 1.2}]
+paint_rect metal3 $plane_left [expr {$vdd_top - 0.33}] [expr {$reverse_right + 1.2}] \
+    [expr {$reverse_top + $reverse_pitch / 2.0 + 0.165}]
 set core [expr {$reverse_width / 2.0 - 0.5}]
 for {set k 0} {$k < $reverse_stripes} {incr k} {
     set y [expr {$reverse_first + $k * $reverse_pitch}]
@@ -256,9 +249,29 @@ for {set k 0} {$k <= $reverse_stripes} {incr k} {
     via2_rect [expr {$reverse_left + 0.3}] [expr {$ry - 0.14}] [expr {$reverse_right - 0.3}] [expr {$ry + 0.14}]
 }
 
-# VSS: the metal4 plane over the whole cell
-paint_rect metal4 $cell_left $cell_bottom $cell_right $cell_top
+# Rn's upper end to the VDD metal3 over the reverse diode
+set rn_top [expr {$rn_y + $pad}]
+via1_rect [expr {$rn_x - 0.15}] [expr {$rn_top - 0.6}] [expr {$rn_x + 0.15}] [expr {$rn_top + 0.6}]
+via2_rect [expr {$rn_x - 0.15}] [expr {$rn_top - 0.5}] [expr {$rn_x + 0.15}] [expr {$rn_top + 0.5}]
+set rn_run [expr {$reverse_first + 8 * $reverse_pitch - $reverse_pitch / 2.0}] ;# between two slots
+paint_rect metal3 [expr {$rn_x - 0.175}] [expr {$rn_top - 0.3}] [expr {$rn_x + 0.175}] [expr {$rn_run + 0.3}]
+paint_rect metal3 [expr {$rn_x - 0.175}] [expr {$rn_run - 0.3}] [expr {$plane_left + 0.1}] [expr {$rn_run + 0.3}]
 
+# VSS at the upper ends of Rp and Rbody, whose tap rings tie the substrate to VSS there
+foreach {x y half} [list $rp_x [expr {$rp_y + $pad}] 0.15 $rbody_x [expr {$rbody_y + $rbody_pad}] 2.0] {
+    via1_rect [expr {$x - $half}] [expr {$y - 0.6}] [expr {$x + $half}] [expr {$y + 0.6}]
+    via2_rect [expr {$x - $half}] [expr {$y - 0.5}] [expr {$x + $half}] [expr {$y + 0.5}]
+    via3_rect [expr {$x - $half}] [expr {$y - 0.5}] [expr {$x + $half}] [expr {$y + 0.5}]
+}
+foreach {x y half} [list $rp_x [expr {$rp_y + 17.145}] 0.4 $rbody_x [expr {$rbody_y + 10.295}] 2.5] {
+    paint_rect metal1 [expr {$x - $half - 0.05}] [expr {$y - 0.7}] [expr {$x + $half + 0.05}] [expr {$y + 0.13}]
+    paint_rect viali [expr {$x - $half}] [expr {$y - 0.085}] [expr {$x + $half}] [expr {$y + 0.085}]
+}
+
+# VSS: metal4 over the whole cell but the VDD metal3 of the tub and the coupling diode
+paint_rect metal4 $cell_left $cell_bottom $cell_right $cell_top
+erase_rect metal4 [expr {$vdd_left - 0.3}] -0.05 [expr {$vdd_right + 0.3}] [expr {$vdd_top + 0.3}]
+erase_rect metal4 [expr {$gate_right - 0.1}] [expr {-$coupling_half - 0.3}] [expr {$vdd_right + 0.3}] 0.0
 # Pins
 label_rect VDD metal3 [expr {$coupling_x - 2.0}] -4.0 [expr {$coupling_x + 2.0}] -2.0 1
 label_rect VSS metal4 -2.0 -4.0 2.0 -2.0 1
