@@ -181,15 +181,23 @@ char5v: netlists
 	    || { tail -20 build/char5v_tt_temp.log; exit 1; }
 	@grep -E "^isub_id_x(l050w10|l100w10)_vds(55|60|65) " build/signoff/arlclamp5v.sim.isub5v/spec/isub5v/tt_temp_*/run.log
 
-# The 5 V clamp's hold at the cold corners with res and cap high (not in CI)
-CROSSINGS5V := ff_cold_rc_high ss_cold_rc_high
-crossings5v: netlists
+# The 5 V clamp at arlclamp's crossing corners, each bench once on its extracted
+# cell (not in CI). A missed row is printed and kept in the table.
+CROSSINGS5V := ff_hot_low tt_rc_low tt_rc_high ff_cold_rc_high ss_cold_rc_high
+CROSSING_BENCHES5V := tlp5v hold5v trigger5v ramp5v ramp_fast5v powergate5v latchon5v leakage5v reverse5v
+crossings5v: netlists layout
+	@mkdir -p build/crossings5v
 	@for corner in $(CROSSINGS5V); do \
-	    signoff sim crossings/arlclamp5v_crossings.toml tlp5v latchon5v hold5v --corner $$corner \
-	        >build/crossings5v_$$corner.log 2>&1; \
-	    grep -E "^(tlp5v|latchon5v|hold5v|row) " build/crossings5v_$$corner.log; \
-	    grep -q "SIGNOFF ERROR" build/crossings5v_$$corner.log && { tail -5 build/crossings5v_$$corner.log; exit 1; }; \
-	done; true
+	    echo "crossing $$corner"; \
+	    rm -rf build/signoff/arlclamp5v_crossings.sim.*; \
+	    signoff sim crossings/arlclamp5v_crossings.toml $(CROSSING_BENCHES5V) --corner $$corner \
+	        >build/crossings5v/$$corner.log 2>&1; \
+	    grep -h "^row" build/crossings5v/$$corner.log | grep -v ", met:"; \
+	    grep -q "SIGNOFF ERROR" build/crossings5v/$$corner.log && { tail -5 build/crossings5v/$$corner.log; exit 1; }; \
+	    cp build/signoff/arlclamp5v_crossings.sim.*/spec/table.md build/crossings5v/$$corner.md || exit 1; \
+	done
+	$(PYTHON) crossings/table.py build/crossings5v $(CROSSINGS5V) --title "Crossing results of arlclamp5v" \
+	    --config crossings/arlclamp5v_crossings.toml --target crossings5v >doc/crossings5v.rst
 
 # Crossing corners, each bench once on the extracted clamp (not in CI).
 # A missed row is printed and kept in the table; only a run that cannot be read stops.
@@ -216,6 +224,7 @@ straps: netlists layout
 # Layout picture for the documents
 picture: layout
 	$(PYTHON) layout/picture.py $(LAYOUT) doc/layout.png
+	$(PYTHON) layout/picture.py $(LAYOUT5V) doc/layout5v.png
 
 # Datasheet plots and table from the last sign-off run, named by RUN.
 # The table is written aside first, so a failed run leaves the old one in place.

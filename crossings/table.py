@@ -38,7 +38,7 @@ def corner_lines(config, corners):
     return lines + [""]
 
 
-def build(folder, corners, title, config):
+def build(folder, corners, title, config, target="crossings"):
     results = {corner: read_table(folder / f"{corner}.md") for corner in corners}
     order, limits, cells = [], {}, {}
     for corner in corners:
@@ -51,8 +51,8 @@ def build(folder, corners, title, config):
     # Write the table
     lines = [title, "=" * len(title), "",
              "This page is written by ``crossings/table.py`` from the sign-off tables of the runs",
-             "that ``make crossings`` makes. Each bench was run once with ``signoff sim`` on the extracted clamp at each",
-             "crossing corner of ``crossings/arlclamp_crossings.toml``, the power-gate row with",
+             f"that ``make {target}`` makes. Each bench was run once with ``signoff sim`` on the extracted clamp at each",
+             f"crossing corner of ``{config}``, the power-gate row with",
              "its 20 mismatch samples too, with the kit's tub junction and the drawn straps.",
              "Each cell gives the figure that sign-off printed and its verdict,",
              "worst over the levels of a row that has several. The specification sets the",
@@ -74,8 +74,9 @@ def main(argv=None):
     parser.add_argument("corners", nargs="+")
     parser.add_argument("--title", default="Crossing results")
     parser.add_argument("--config", type=Path, default=Path("crossings/arlclamp_crossings.toml"))
+    parser.add_argument("--target", default="crossings", help="make target that runs the crossings")
     args = parser.parse_args(argv)
-    sys.stdout.write(build(args.folder, args.corners, args.title, args.config))
+    sys.stdout.write(build(args.folder, args.corners, args.title, args.config, args.target))
     return 0
 
 

@@ -819,3 +819,43 @@ The first bigfet5v was one device with nf = 22. The kit's model gives it about
 half the body current per um of a single finger (isub5v, ``xnf22``), and its
 body resistance network does not scale with nf, as arlclamp found on the
 extraction. It is now 22 devices of one finger, which is how it will be drawn.
+
+arlclamp5v: abutted thick-oxide groups broke the tip implant's spacing
+----------------------------------------------------------------------
+
+The first drawing abutted the BigFET's three groups, the hold shunt and Mnd at
+their tap rings, as arlclamp's groups are. Magic's full rules then gave 20
+errors of hvntm.2 (HVNTM spacing under 0.7 um) and 48 of a tap contact that
+partly overlaps between subcells: the kit draws no tip implant within 0.185 um
+of a p+ tap, so across a shared ring of 0.29 um the implant of two groups lies
+0.66 um apart, and Mnd's short ring meets Mn's taller one. Fix: 0.7 um between
+the rings of any two thick-oxide devices, each in its own ring, so that a tap
+stripe between groups is two rings wide. DRC is clean in both decks since
+(``signoff run signoff/arlclamp5v_layout.toml``).
+
+arlclamp5v: the drawn planes and reverse diode put ramp_fast5v over 1 mA
+-------------------------------------------------------------------------
+
+On the first drawing ramp_fast5v drew 1.437 mA at ss_hot against 1 mA (extracted
+clamp with its tub and straps, ``signoff sim ... ramp_fast5v --corner ss_hot``),
+where the schematic drew 0.863 mA. The peak comes 1.35 ns into the ramp, before
+the stage can act, so it is charge: Magic put 1.13 pF between VDD and VSS, of
+which about 0.68 pF came from metal4 (VSS) over the whole cell above the
+metal3 (VDD) plane and the interleaved contact stacks of the reverse diode, and
+0.31 pF from the n-well and deep n-well over the substrate. Attempts, each on
+the extracted clamp at ss_hot:
+
+- Attempt 1, VDD and VSS metal kept apart outside the reverse diode (metal3
+  only over the tub's upper half, Mp and the coupling diode, metal4 over the
+  rest): 1.349 mA. A comb of narrow metal3 fingers over the reverse diode gave
+  1.305 mA, but each finger fed from one end adds lateral resistance that the
+  strap figures do not count, so the slotted plane was kept.
+- Attempt 2, the reverse diode cut from fourteen stripes (1050 um2) to eight
+  (600 um2), which removes 0.4 pF of junction and the wiring over it: 0.975 mA.
+  The reversed pulse then reaches -1.428 V at ss_cold and -1.426 V at ff_cold
+  against -1.5 V, where the n-well's spreading and the kit's 600 ohm um2 give
+  1.05 ohm.
+
+Both rows are met, with 2.5 % and 0.07 V to spare. The two pull the reverse
+diode's area in opposite directions: a straight line between the two runs puts
+nine stripes at about 1.04 mA (not run), so eight is the size.

@@ -21,8 +21,8 @@ set gap 1.2 ;# between two tap rings, with a gate join in it
 set split 0.7 ;# between two tap rings, the tip implant's 0.7 um spacing beside the p+ taps
 set coupling_width 12 ;# coupling diode 12 um x 12.5 um (150 um2, 49 um of edge)
 set coupling_length 12.5
-set rn_length 29 ;# Rn and Rp about 10 kohm at 1 um width
-set rp_length 29
+set rn_length 29 ;# Rn about 10 kohm at 1 um width
+set rp_length 18.85 ;# Rp about 6.5 kohm, against the gate's lift on the 10 ns supply ramp
 set rbody_length 15.3 ;# Rbody about 1 kohm at the kit's 5.73 um width
 set reverse_length 50 ;# eight p+ stripes of 50 um x 1.5 um over the ring (600 um2): the reversed
                       ;# pulse against the 10 ns supply ramp, which charges its junction
@@ -186,10 +186,12 @@ set mp_join [wire_mos $mp_x $mp_y $mp_fingers 10 $finger_pitch pfet -1 $mp_half]
 set rn_x [expr {$mp_join - 0.75 - 1.065}]
 set rp_x [expr {$rn_x - 2.13 - 0.6}]
 set rbody_x [expr {$rp_x - 1.065 - 0.6 - 3.43}]
-set pad 15.4975 ;# centre of a 29 um resistor to the centre of its end pads
-set rn_y [expr {1.0 + $pad}] ;# pgate end at y = 1
-set rp_y [expr {5.275 + $pad}] ;# gate end at y = 5.275
-set rbody_pad 8.6475
+proc pad {length} { return [expr {$length / 2.0 + 0.9975}] } ;# a resistor's centre to the centre of its end pads
+set rn_pad [pad $rn_length]
+set rp_pad [pad $rp_length]
+set rbody_pad [pad $rbody_length]
+set rn_y [expr {1.0 + $rn_pad}] ;# pgate end at y = 1
+set rp_y [expr {5.275 + $rp_pad}] ;# gate end at y = 5.275
 set rbody_y [expr {-6.85 + $rbody_pad}] ;# BODY end at y = -6.85
 place rn sky130_fd_pr__res_high_po_0p69 $rn_x $rn_y w 1.0 wmax 1.0 l $rn_length
 place rp sky130_fd_pr__res_high_po_0p69 $rp_x $rp_y w 1.0 wmax 1.0 l $rp_length
@@ -197,8 +199,8 @@ place rbody sky130_fd_pr__res_high_po_5p73 $rbody_x $rbody_y l $rbody_length
 
 set cell_left [expr {$rbody_x - 3.43 - 0.5}]
 set cell_right [expr {$ring_right + 0.5}]
-set cell_bottom [expr {min($ring_bottom, $rbody_y - 10.295) - 0.5}]
-set cell_top [expr {max($ring_top, $rp_y + 17.145) + 0.5}]
+set cell_bottom [expr {min($ring_bottom, $rbody_y - $rbody_length / 2.0 - 2.645) - 0.5}]
+set cell_top [expr {max($ring_top, $rp_y + $rp_length / 2.0 + 2.645) + 0.5}]
 
 # Gate: BigFET and hold shunt to Mp's drains and Rp's lower end
 paint_rect metal2 [expr {$rp_x - 0.2}] 5.115 [expr {$gate_left + 0.26}] 5.435
@@ -250,7 +252,7 @@ for {set k 0} {$k <= $reverse_stripes} {incr k} {
 }
 
 # Rn's upper end to the VDD metal3 over the reverse diode
-set rn_top [expr {$rn_y + $pad}]
+set rn_top [expr {$rn_y + $rn_pad}]
 via1_rect [expr {$rn_x - 0.15}] [expr {$rn_top - 0.6}] [expr {$rn_x + 0.15}] [expr {$rn_top + 0.6}]
 via2_rect [expr {$rn_x - 0.15}] [expr {$rn_top - 0.5}] [expr {$rn_x + 0.15}] [expr {$rn_top + 0.5}]
 set rn_run [expr {$reverse_first + 8 * $reverse_pitch - $reverse_pitch / 2.0}] ;# between two slots
@@ -258,12 +260,12 @@ paint_rect metal3 [expr {$rn_x - 0.175}] [expr {$rn_top - 0.3}] [expr {$rn_x + 0
 paint_rect metal3 [expr {$rn_x - 0.175}] [expr {$rn_run - 0.3}] [expr {$plane_left + 0.1}] [expr {$rn_run + 0.3}]
 
 # VSS at the upper ends of Rp and Rbody, whose tap rings tie the substrate to VSS there
-foreach {x y half} [list $rp_x [expr {$rp_y + $pad}] 0.15 $rbody_x [expr {$rbody_y + $rbody_pad}] 2.0] {
+foreach {x y half} [list $rp_x [expr {$rp_y + $rp_pad}] 0.15 $rbody_x [expr {$rbody_y + $rbody_pad}] 2.0] {
     via1_rect [expr {$x - $half}] [expr {$y - 0.6}] [expr {$x + $half}] [expr {$y + 0.6}]
     via2_rect [expr {$x - $half}] [expr {$y - 0.5}] [expr {$x + $half}] [expr {$y + 0.5}]
     via3_rect [expr {$x - $half}] [expr {$y - 0.5}] [expr {$x + $half}] [expr {$y + 0.5}]
 }
-foreach {x y half} [list $rp_x [expr {$rp_y + 17.145}] 0.4 $rbody_x [expr {$rbody_y + 10.295}] 2.5] {
+foreach {x y half} [list $rp_x [expr {$rp_y + $rp_length / 2.0 + 2.645}] 0.4 $rbody_x [expr {$rbody_y + $rbody_length / 2.0 + 2.645}] 2.5] {
     paint_rect metal1 [expr {$x - $half - 0.05}] [expr {$y - 0.7}] [expr {$x + $half + 0.05}] [expr {$y + 0.13}]
     paint_rect viali [expr {$x - $half}] [expr {$y - 0.085}] [expr {$x + $half}] [expr {$y + 0.085}]
 }

@@ -23,9 +23,16 @@ against RP. 80 um keeps the first edge of
 the 18 V pulse under 8.0 V at ss_cold,
 where 40 um let it reach 11.4 V
 (8 fingers of 10 um)} 720 -420 0 0 0.25 0.25 {}
-T {About 10 kohm
+T {About 6.5 kohm
 Holds GATE at VSS at rest and
-discharges it after the stage turns off} 720 180 0 0 0.25 0.25 {}
+discharges it after the stage turns off.
+On the 10 ns supply ramp pgate lags VDD,
+so MP leaks into GATE: at 10 kohm GATE
+rose to 0.70 V at ff_hot and the clamp
+drew 2.26 mA; 5 kohm let the 18 V
+pulse's first edge reach 7.97 V at ss_hot,
+since MP then lifts GATE later. 6.5 kohm:
+0.85 mA and 7.75 V (extracted clamp)} 720 180 0 0 0.25 0.25 {}
 N 0 -480 240 -480 {lab=VDD}
 N 240 -480 700 -480 {lab=VDD}
 N 240 -480 240 -330 {lab=VDD}
@@ -100,7 +107,7 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 840 -300 0 1 {name=l3 lab=VDD}
 C {sky130_fd_pr/res_high_po.sym} 700 120 0 0 {name=RP
 W=1
-L=29
+L=18.85
 model=res_high_po
 spiceprefix=X
 mult=1}
