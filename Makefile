@@ -23,7 +23,7 @@ JOBS ?= 8
 RUN ?= CI run on a clean clone
 VALUES := build/signoff/arlclamp/spec/values.csv
 
-.PHONY: all netlists layout views osdi test signoff check char char5v crossings crossings5v straps picture plots records rise clean
+.PHONY: all netlists layout views osdi oxide5v test signoff check char char5v crossings crossings5v straps picture plots records rise clean
 
 all: netlists layout osdi
 
@@ -136,6 +136,11 @@ build/model/arlclamp.osdi: model/arlclamp.va
 	@openvaf $< -o $@ >build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
 	@test -s $@ || { echo "$@ was not written"; exit 1; }
 
+# Every MOS and diode of the 5 V clamp of the kit's 5 V kinds: signoff checks no
+# voltage across devices, and the kit's models carry no oxide stress
+oxide5v: build/arlclamp5v_core.spice
+	@$(PYTHON) -m simulation.oxide build/arlclamp5v_core.spice
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -146,7 +151,7 @@ signoff: netlists layout views osdi
 	signoff run signoff/arlclamp.toml -j $(JOBS)
 	signoff run signoff/arlclamp5v.toml -j $(JOBS)
 
-check: netlists layout views osdi test signoff
+check: netlists layout views osdi oxide5v test signoff
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
 

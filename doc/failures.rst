@@ -859,3 +859,43 @@ the extracted clamp at ss_hot:
 Both rows are met, with 2.5 % and 0.07 V to spare. The two pull the reverse
 diode's area in opposite directions: a straight line between the two runs puts
 nine stripes at about 1.04 mA (not run), so eight is the size.
+
+arlclamp5v: Rp of 10 kohm let Mp lift the gate on the 10 ns ramp at ff_hot
+--------------------------------------------------------------------------
+
+With eight reverse stripes, ramp_fast5v still drew 2.26 mA at ff_hot on the
+extracted clamp (0.715 mA on the schematic), and the crossing corner ff_hot_low
+the same. The gate rose to 0.70 V by the ramp's end: pgate lags VDD through
+Rn and the extracted capacitance on it, so Mp leaks into the gate, and Rp of
+10 kohm turns that leak into enough gate voltage for the 22 fingers to conduct
+at 85 C. Attempts, each on the extracted clamp (``signoff sim``):
+
+- Rp 5 kohm: 0.853 mA at ff_hot and 0.981 mA at ss_hot, but Mp then lifts the
+  gate later on the 18 V pulse, whose first edge reached 7.97 V at ss_hot
+  against 8.0 V (7.58 V at 10 kohm).
+- Rp 7.5 kohm: 0.960 mA at ff_hot, 7.68 V at ss_hot, trigger5v 3.74 ns.
+- Rp 6.5 kohm (kept): 0.851 mA at ff_hot, 0.978 mA at ss_hot, 7.75 V at ss_hot,
+  trigger5v 3.76 ns at ss_hot, V_h 6.10 V at ff_hot and 6.13 V at ff_cold.
+
+arlclamp5v: no row tells a thin-oxide Mn from the thick one
+-----------------------------------------------------------
+
+The first planted fault for the 5 V clamp left Mn a thin-oxide nfet_01v8 of the
+same sizes in both views. With Rp at 10 kohm ramp_fast5v caught it at ff_hot,
+but only because the clamp itself missed there (above); with Rp at 6.5 kohm
+every row that was run on it was met: ramp_fast5v 0.851, 0.904 and 0.978 mA
+at ff_hot, tt and ss_hot, V_h 6.04 and 6.07 V at ff_hot and ff_cold, leakage5v
+56.8 nA and powergate5v 0.445 mA at ff_hot. A thin Mn of arlclamp's L = 0.15 um
+(leakage5v 26.4 nA at tt, trigger5v 2.23 ns, V_h 5.95 V at ff_hot), a thin
+hold shunt (clamp5v 7.94 V and trigger5v 3.91 ns at ss_hot) and a thin Mnd
+(trigger5v 3.76 ns at ss_hot) were met as well. With its body on BODY the
+thin device's threshold is near the thick one's, and the kit's models carry no
+oxide stress, so the 5 V from Mn's drain to its gate at rest shows in no
+simulated figure. A thin Mp or reverse diode drawn there comes back thick from
+the GDS, since Magic grows the thick-oxide marker over it, and LVS reports it.
+
+Fix: the fault stays, and the device-kind check ``make oxide5v``
+(``simulation/oxide.py``) catches it; the gap stands in ``signoff/pending`` as
+``oxide-5v``. A second fault, the hold shunt left out as in arlclamp's
+discharge, is aimed at a row: latchon5v, where the clamp still carries 94 mA
+at tt and 164 mA at ff_cold after 4 us.
