@@ -856,7 +856,8 @@ the extracted clamp at ss_hot:
   against -1.5 V, where the n-well's spreading and the kit's 600 ohm um2 give
   1.05 ohm.
 
-Both rows are met, with 2.5 % and 0.07 V to spare. The two pull the reverse
+Both rows are met at those corners, with 2.5 % and 0.07 V to spare (ff_hot
+missed for another cause, in the next note). The two pull the reverse
 diode's area in opposite directions: a straight line between the two runs puts
 nine stripes at about 1.04 mA (not run), so eight is the size.
 

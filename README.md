@@ -46,7 +46,7 @@ detection mechanism and high area efficiency, Section II).
 | Symbol | `xschem/arlclamp.sym` (VDD, VSS), with its test schematic `xschem/arlclamp_tb.sch` and the settings `xschem/xschemrc` | `make views`. It netlists as `arlclamp` (the top level) for simulation and as `arlclamp_core` with BODY inside for LVS |
 | Abutment test | `layout/abut.py`: two clamps at their LEF outlines inside rows of sky130_fd_sc_hd cells, and its schematic with the symbol placed twice | `make views`, into `build/abut/`, judged by `signoff run signoff/arlclamp_abut.toml` (DRC, LVS, the symbol's bench) |
 | Extracted netlist | Magic's capacitance-only extraction of the layout, matched to the schematic by Netgen | `signoff run`, or `signoff extract signoff/arlclamp_layout.toml arlclamp_core` into `build/extracted/` |
-| 5 V clamp | `xschem/` leaves bigfet5v, coupling5v, control5v, discharge5v and reverse5v, and the hand-written top level `spice/arlclamp5v.spice` (ports VDD, VSS) with the estimated straps, wire loads and tub | `make netlists`, into `build/` (`build/arlclamp5v_leaves.spice` holds the five leaves) |
+| 5 V clamp | `xschem/` leaves bigfet5v, coupling5v, control5v, discharge5v and reverse5v, the hand-written drawn cell `spice/arlclamp5v_core.spice` (ports VDD, VSS, BODY) and top level `spice/arlclamp5v.spice` (ports VDD, VSS), and the Magic script `layout/arlclamp5v.tcl` (with `layout/draw.tcl`, the drawing procedures that both clamps share) | `make netlists` writes `build/arlclamp5v_core.spice` for LVS; `make layout` draws `build/layout/arlclamp5v_core.gds` and measures its tub and straps into `build/layout/tub5v.spice` and `build/layout/straps5v.spice`; `make oxide5v` checks that every MOS and diode is of the kit's 5 V kinds (`simulation/oxide.py`) |
 | Verilog-A model | `model/arlclamp.va` | `make osdi`, compiled with OpenVAF into `build/` |
 | Datasheet | `doc/datasheet.rst`, with `doc/electrical.rst` and the peak current plots written by `doc/tables.py` and `doc/plots.py` from a run's `values.csv` | `make plots` for the table and plots |
 
