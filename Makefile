@@ -46,23 +46,22 @@ build/arlclamp5v_core.spice: $(NETLISTS5V) spice/arlclamp5v_core.spice
 # error, so the log must hold the area line and the GDS must be new.
 layout: $(LAYOUT) $(TUB) $(STRAPS) $(LEF) $(LAYOUT5V) $(TUB5V) $(STRAPS5V)
 
-$(LAYOUT): layout/arlclamp.tcl layout/draw.tcl
+# $(call draw,SCRIPT,CELL) runs layout/SCRIPT.tcl into build/layout/CELL.gds
+define draw
 	@mkdir -p build/layout
 	@rm -f $@
 	@echo "drawing $<"
-	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/arlclamp.tcl arlclamp_core.gds \
-	    >arlclamp.log 2>&1 </dev/null || { cat arlclamp.log; exit 1; }
-	@grep "^arlclamp_core: " build/layout/arlclamp.log || { cat build/layout/arlclamp.log; exit 1; }
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$(1).tcl $(2).gds \
+	    >$(1).log 2>&1 </dev/null || { cat $(1).log; exit 1; }
+	@grep "^$(2): " build/layout/$(1).log || { cat build/layout/$(1).log; exit 1; }
 	@test -s $@ || { echo "$@ was not written"; exit 1; }
+endef
+
+$(LAYOUT): layout/arlclamp.tcl layout/draw.tcl
+	$(call draw,arlclamp,arlclamp_core)
 
 $(LAYOUT5V): layout/arlclamp5v.tcl layout/draw.tcl
-	@mkdir -p build/layout
-	@rm -f $@
-	@echo "drawing $<"
-	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/arlclamp5v.tcl arlclamp5v_core.gds \
-	    >arlclamp5v.log 2>&1 </dev/null || { cat arlclamp5v.log; exit 1; }
-	@grep "^arlclamp5v_core: " build/layout/arlclamp5v.log || { cat build/layout/arlclamp5v.log; exit 1; }
-	@test -s $@ || { echo "$@ was not written"; exit 1; }
+	$(call draw,arlclamp5v,arlclamp5v_core)
 
 # Measure the tub for the top level's junction, and the straps for the benches that carry amperes
 $(TUB): $(LAYOUT) layout/tub.py
@@ -186,40 +185,33 @@ char5v: netlists
 	    || { tail -20 build/char5v_tt_temp.log; exit 1; }
 	@grep -E "^isub_id_x(l050w10|l100w10)_vds(55|60|65) " build/signoff/arlclamp5v.sim.isub5v/spec/isub5v/tt_temp_*/run.log
 
-# The 5 V clamp at arlclamp's crossing corners, each bench once on its extracted
-# cell (not in CI). A missed row is printed and kept in the table.
-CROSSINGS5V := ff_hot_low tt_rc_low tt_rc_high ff_cold_rc_high ss_cold_rc_high
-CROSSING_BENCHES5V := tlp5v hold5v trigger5v ramp5v ramp_fast5v powergate5v latchon5v leakage5v reverse5v
-crossings5v: netlists layout
-	@mkdir -p build/crossings5v
-	@for corner in $(CROSSINGS5V); do \
-	    echo "crossing $$corner"; \
-	    rm -rf build/signoff/arlclamp5v_crossings.sim.*; \
-	    signoff sim crossings/arlclamp5v_crossings.toml $(CROSSING_BENCHES5V) --corner $$corner \
-	        >build/crossings5v/$$corner.log 2>&1; \
-	    grep -h "^row" build/crossings5v/$$corner.log | grep -v ", met:"; \
-	    grep -q "SIGNOFF ERROR" build/crossings5v/$$corner.log && { tail -5 build/crossings5v/$$corner.log; exit 1; }; \
-	    cp build/signoff/arlclamp5v_crossings.sim.*/spec/table.md build/crossings5v/$$corner.md || exit 1; \
-	done
-	$(PYTHON) crossings/table.py build/crossings5v $(CROSSINGS5V) --title "Crossing results of arlclamp5v" \
-	    --config crossings/arlclamp5v_crossings.toml --target crossings5v >doc/crossings5v.rst
-
 # Crossing corners, each bench once on the extracted clamp (not in CI).
 # A missed row is printed and kept in the table; only a run that cannot be read stops.
+# $(call cross,NAME,BENCHES,FOLDER) runs crossings/NAME.toml at $(CROSSINGS) into FOLDER.
 CROSSINGS := ff_hot_low tt_rc_low tt_rc_high ff_cold_rc_high ss_cold_rc_high
 CROSSING_BENCHES := tlp hold trigger ramp powergate latchon leakage stress release reverse ramp_fast inductive ontime hbm
-crossings: netlists layout
-	@mkdir -p build/crossings
+CROSSING_BENCHES5V := tlp5v hold5v trigger5v ramp5v ramp_fast5v powergate5v latchon5v leakage5v reverse5v
+define cross
+	@mkdir -p $(3)
 	@for corner in $(CROSSINGS); do \
 	    echo "crossing $$corner"; \
-	    rm -rf build/signoff/arlclamp_crossings.sim.*; \
-	    signoff sim crossings/arlclamp_crossings.toml $(CROSSING_BENCHES) --corner $$corner \
-	        >build/crossings/$$corner.log 2>&1; \
-	    grep -h "^row" build/crossings/$$corner.log | grep -v ", met:"; \
-	    grep -q "SIGNOFF ERROR" build/crossings/$$corner.log && { tail -5 build/crossings/$$corner.log; exit 1; }; \
-	    cp build/signoff/arlclamp_crossings.sim.*/spec/table.md build/crossings/$$corner.md || exit 1; \
+	    rm -rf build/signoff/$(1).sim.*; \
+	    signoff sim crossings/$(1).toml $(2) --corner $$corner >$(3)/$$corner.log 2>&1; \
+	    grep -h "^row" $(3)/$$corner.log | grep -v ", met:"; \
+	    grep -q "SIGNOFF ERROR" $(3)/$$corner.log && { tail -5 $(3)/$$corner.log; exit 1; }; \
+	    cp build/signoff/$(1).sim.*/spec/table.md $(3)/$$corner.md || exit 1; \
 	done
+endef
+
+crossings: netlists layout
+	$(call cross,arlclamp_crossings,$(CROSSING_BENCHES),build/crossings)
 	$(PYTHON) crossings/table.py build/crossings $(CROSSINGS) >doc/crossings.rst
+
+# The 5 V clamp at the same corners with its own supplies, on its extracted cell
+crossings5v: netlists layout
+	$(call cross,arlclamp5v_crossings,$(CROSSING_BENCHES5V),build/crossings5v)
+	$(PYTHON) crossings/table.py build/crossings5v $(CROSSINGS) --title "Crossing results of arlclamp5v" \
+	    --config crossings/arlclamp5v_crossings.toml --target crossings5v >doc/crossings5v.rst
 
 # Strap and contact resistance from the drawn clamp, then the 13 V pulse at every corner
 straps: netlists layout

@@ -1,12 +1,12 @@
-arlclamp5v, the 5 V clamp: characterisation and first cut
-=========================================================
+arlclamp5v, the 5 V clamp: characterisation, drawing and sign-off
+==================================================================
 
 arlclamp5v carries arlclamp's technique to a 5 V rail with the kit's g5v0d10v5
 devices (gate rated 5.5 V, drain 10.5 V, L at least 0.5 um). This page records
 the characterisation that chose its devices and sizes, the window arithmetic,
-and the first cut on its schematic at the five corners. Nothing of it is drawn
-yet: its straps, wire loads and tub are estimates in the top level
-``spice/arlclamp5v.spice``.
+the first cut on its schematic at the five corners, with its straps, wire loads
+and tub estimated, and then the drawn clamp and its sign-off on the extraction
+(`Drawn and extracted`_), which changed the reverse diode and Rp.
 
 Unless a line says otherwise, the figures come from ``make char5v`` (the
 ``mn5v``, ``isub5v`` and ``hold5v`` benches of ``signoff/arlclamp5v.toml`` at
@@ -27,12 +27,15 @@ The blocks are arlclamp's, with the changes that the 5 V devices forced:
 - ``coupling5v``: one diode_pw2nd_11v0 of 150 um2, n+ on VDD in the p-well.
 - ``control5v``: MN (nfet_g5v0d10v5, 2 fingers of 10 um) with its gate *and its
   body* on BODY, RN 10 kohm from VDD to pgate, MP (pfet_g5v0d10v5, 8 fingers of
-  10 um), RP 10 kohm from GATE to VSS.
+  10 um), RP from GATE to VSS: 10 kohm in the first cut, 6.5 kohm as drawn.
 - ``discharge5v``: MND (diode-connected, 1 um by 1 um), RBODY 1 kohm, and a hold
   shunt MNH (nfet_g5v0d10v5, 6 fingers of 10 um, body on BODY) from BODY to VSS
   with its gate on GATE. Its ports are BODY, VSS and GATE.
-- ``reverse5v``: diode_pd2nw_11v0 of 1050 um2 (ten stripes of 70 um by 1.5 um),
-  p+ on VSS in the VDD n-well.
+- ``reverse5v``: diode_pd2nw_11v0, p+ on VSS in the VDD n-well: 1050 um2 (ten
+  stripes of 70 um by 1.5 um) in the first cut, 600 um2 (eight stripes of 50 um
+  by 1.5 um) as drawn.
+- RBODY is the kit's res_high_po_5p73 as drawn, which Magic extracts at that
+  width; the first cut had the generic res_high_po at W = 5.73 um.
 
 Mn against the body's ceiling (finding 31)
 ------------------------------------------
@@ -265,6 +268,10 @@ diodes' graded sidewalls as diodes of their own in the copies at rs = 0
 (``strap/junctions.py``); with the sidewall in the model the recovery stopped on
 a time step too small at 124 ns.
 
+On the extracted clamp the ramp left no room for that area, and the diode is
+drawn as 600 um2, where the reversed pulse reaches -1.34 to -1.43 V with the
+drawn contacts and n-well (`Drawn and extracted`_).
+
 First cut on the schematic
 --------------------------
 
@@ -371,22 +378,187 @@ The power-gate and ramp currents are almost all capacitive, so the 20 mismatch
 samples differ by less than 0.1 %. The leakage carries the configuration's gmin
 of 1e-10 S across every junction, as arlclamp's does.
 
-Cold corners with res and cap high (finding 30)
------------------------------------------------
+Drawn and extracted
+-------------------
 
-``make crossings5v`` runs the tlp5v, latchon5v and hold5v benches at ff_cold and
-ss_cold with res and cap high, where RBODY, RN and RP are highest and the
-hold's loop gain with them (``crossings/arlclamp5v_crossings.toml``, schematic,
-not in CI). The 18 V pulse peaks at 7.13 and 7.17 V with a ripple of at most
-0.001 %, latchon5v releases in 0.029 and 0.027 us, and V_h is 6.19 and 6.15 V,
-against 6.21 and 6.17 V with res and cap low. The hold mode chosen above stands
-at both.
+.. figure:: layout5v.png
+   :width: 600
+
+   arlclamp5v_core as ``make layout`` draws it (``doc/layout5v.png``, ``make
+   picture``).
+
+``layout/arlclamp5v.tcl`` draws the clamp as one cell, ``arlclamp5v_core``,
+78.75 um by 43.83 um in its bounding box and 3447 um2 as sign-off measures it,
+with the kit's own generators for every device and the drawing procedures that
+arlclamp's script uses (``layout/draw.tcl``):
+
+- One row in the isolated p-well over deep n-well, left to right: Mnd, Mn, the
+  hold shunt (6 fingers), the BigFET in three groups of 8, 7 and 7 fingers of
+  10 um, and the coupling diode (12 um by 12.5 um). Each thick-oxide device has
+  its own p+ tap ring, 0.7 um from the next, since the kit's tip implant keeps
+  0.7 um apart beside a p+ tap, so the tap stripes between groups are two rings
+  wide. The tub is 841.6 um2 with 138.4 um of edge (``layout/tub.py``), where
+  the first cut assumed 1200 um2.
+- The VDD n-well ring round the deep n-well, and above it the reverse diode:
+  eight p+ stripes of 50 um by 1.5 um, each with n+ tap rows on both sides.
+- To the left, on the substrate: Mp (8 fingers of 10 um) in an n-well that joins
+  the ring's, Rn (29 um), Rp (18.85 um) and Rbody (5.73 um by 15.3 um), whose
+  tap rings tie the substrate to VSS at their VSS ends.
+- The BigFET's drains reach the VDD metal3 and its sources the VSS metal4
+  through metal2 bars over each half of the fingers, with via1 over 4.3 um of
+  each 10 um finger; the drains and sources are the kit's single contact column.
+  A second column would halve the contacts' share of the straps (about 0.3 ohm
+  a side by the arithmetic of ``layout/straps.py``, not drawn) but widen every
+  diffusion, whose junction charge the 10 ns ramp sees, and ramp_fast5v has the
+  least room of the rows, so it does not pay here.
+- VDD metal3 covers the tub's upper half, Mp, the coupling diode and the reverse
+  diode, with a slot round each p+ stripe; VSS metal4 covers the rest. The two
+  overlap only over the reverse diode.
+
+``layout/straps.py`` measures the straps over the BigFET's 22 fingers (``--span
+-11.75 11.75 --height 10``): 0.703 ohm from VDD to the drains and 0.656 ohm from
+the sources to VSS, 0.27 V at 200 mA, and for the reverse diode 0.137 ohm of
+anode contacts, 0.153 ohm of cathode contacts and 1.046 ohm of n-well (the kit's
+floor over 600 um2 is 1.000 ohm). ``strap.bench --clamp arlclamp5v`` splits them
+out of the extracted rails, and ``spice/arlclamp5v.spice`` adds the kit's tub
+junction over the drawn tub, as for arlclamp. ``signoff run
+signoff/arlclamp5v_layout.toml`` finds zero errors in Magic's full rules and
+the kit's KLayout deck and an LVS match against ``build/arlclamp5v_core.spice``.
+
+The extraction changed two sizes (``doc/failures.rst``). Magic put 1.13 pF
+between VDD and VSS on the first drawing, and ramp_fast5v drew 1.44 mA at
+ss_hot; keeping the planes apart and cutting the reverse diode to 600 um2
+brought it to 0.98 mA, with the reversed pulse at -1.43 V. At ff_hot the same
+row drew 2.26 mA, because Mp leaks into the gate while pgate lags the ramp and
+Rp of 10 kohm turned that into 0.70 V of gate; Rp of 6.5 kohm holds it to
+0.85 mA, while the 18 V pulse's first edge stays at 7.75 V at ss_hot.
+
+Every row on the extracted clamp, CI run on a clean clone of commit 57d6c5c
+(``signoff run signoff/arlclamp5v.toml``, SIGNOFF PASS, with the two faults
+caught):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_cold
+   * - clamp5v
+     - at most 8.0 V
+     - 7.04 V
+     - 7.72 V
+     - 7.75 V
+     - 7.19 V
+     - 6.86 V
+   * - hold_stability5v
+     - at most 20 %
+     - 0 %
+     - 0 %
+     - 0 %
+     - 0 %
+     - 0 %
+   * - trigger5v
+     - at most 4 ns
+     - 3.38 ns
+     - 3.41 ns
+     - 3.76 ns
+     - 3.34 ns
+     - 3.24 ns
+   * - ramp5v
+     - at most 1 mA
+     - 0.473 mA
+     - 0.492 mA
+     - 0.515 mA
+     - 0.445 mA
+     - 0.434 mA
+   * - ramp_fast5v
+     - at most 1 mA
+     - 0.903 mA
+     - 0.945 mA
+     - 0.978 mA
+     - 0.851 mA
+     - 0.838 mA
+   * - powergate5v
+     - at most 1 mA
+     - 0.432 mA
+     - 0.407 mA
+     - 0.427 mA
+     - 0.445 mA
+     - 0.434 mA
+   * - powergate5v_mismatch, 20 samples at tt
+     - at most 1 mA
+     - 0.4319 to 0.4321 mA
+     -
+     -
+     -
+     -
+   * - latchon5v
+     - at most 1 us
+     - 0.025 us
+     - 0.022 us
+     - 0.023 us
+     - 0.028 us
+     - 0.023 us
+   * - leakage5v
+     - at most 200 nA
+     - 26.5 nA
+     -
+     -
+     -
+     -
+   * - leakage5v_hot (stretch)
+     - at most 2 uA
+     -
+     -
+     -
+     - 0.059 uA
+     -
+   * - reverse5v
+     - at least -1.5 V
+     - -1.38 V
+     - -1.43 V
+     - -1.34 V
+     - -1.34 V
+     - -1.42 V
+   * - release5v
+     - at least 5.8 V
+     -
+     -
+     -
+     - 6.10 V
+     - 6.13 V
+
+Against the first cut, the extraction adds Magic's wiring and well capacitance
+to the ramps and the power-gate row and the drawn leakage paths (26.5 nA at tt
+against 15.5 nA), and the drawn straps (1.36 ohm, against 1.2 ohm estimated)
+to the pulse. The hold bench gives V_on at 200 mA of 7.03 and 6.73 V and V_h of
+6.10 and 6.13 V at ff_hot and ff_cold, where the clamp lets go at 61 and 76 mA.
+
+Crossing corners (finding 30)
+-----------------------------
+
+``make crossings5v`` runs every 5 V bench once on the extracted clamp at
+arlclamp's crossing corners with the 5 V supplies, ff_hot at 4.5 V, tt with res
+and cap low and high, and ff_cold and ss_cold with res and cap high, where
+RBODY, RN and RP are highest and the hold's loop gain with them
+(``crossings/arlclamp5v_crossings.toml``, not in CI). Every row is met at each;
+the table is in ``doc/crossings5v.rst``. The 18 V pulse peaks at 6.85 to 7.19 V
+with a ripple of at most 4.5e-7 %, V_h is 6.06 to 6.13 V, and ramp_fast5v draws
+at most 0.928 mA (ss_cold with res and cap high). On the schematic, before the
+drawing, the same benches at ff_cold and ss_cold with res and cap high gave
+7.13 and 7.17 V and V_h of 6.19 and 6.15 V.
 
 What is not done
 ----------------
 
-- Nothing is drawn, so the straps, the wire loads and the tub (1200 um2, 140 um
-  of edge) are estimates, and the layout, its extraction, the sign-off with the
-  drawn tub and straps and a planted fault stand in ``signoff/pending``
-  (``layout5v``, ``fault5v``).
-- Mn's hand check misses at ss_hot (above).
+- Mn's hand check misses at ss_hot (above); it stays in ``signoff/pending`` as
+  ``arlclamp5v-mn-ceiling``.
+- No simulated row tells a thin-oxide device in the stage from a thick one
+  (``doc/failures.rst``). ``make oxide5v`` checks the device kinds, and the gap
+  in signoff stays in ``signoff/pending`` as ``oxide-5v``.
+- The 5 V clamp has no LEF abstract, no symbol and no abutment test, no
+  behavioural model and no rise-time sweep; those exist for arlclamp only.

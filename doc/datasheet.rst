@@ -567,3 +567,277 @@ the schematics and the runs named.
 The device sizes of the origin's controlling stage (Mn, Mp, Rn and Rp) are in
 its Table 1, whose figures were not available to this record, so none is
 quoted.
+
+arlclamp5v, the 5 V clamp
+-------------------------
+
+arlclamp5v is the same clamp for a 4.5 to 5.5 V rail, built of the kit's
+thick-oxide g5v0d10v5 devices (gate rated 5.5 V, drain 10.5 V). It holds a
+200 mA discharge at or below 8.0 V and lets go at least 0.3 V above 5.5 V.
+Its rows are the project's own, set by analogy with arlclamp's
+(``signoff/arlclamp5v.toml``); the characterisation that chose its devices is
+in ``doc/arlclamp5v.rst``. Unless a line names another run, the figures below
+are from the CI run on a clean clone of commit 57d6c5c, on the extracted clamp
+with the kit's tub junction and the drawn straps.
+
+Pins of arlclamp5v
+~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 50 24
+
+   * - Pin
+     - Type
+     - Description
+     - Layout
+   * - VDD
+     - supply
+     - The 5 V rail. The clamp conducts from VDD to VSS.
+     - label on metal3
+   * - VSS
+     - ground
+     - Ground rail of the domain.
+     - label on metal4
+
+The subcircuit is ``.subckt arlclamp5v VDD VSS`` (``spice/arlclamp5v.spice``),
+around the drawn cell ``arlclamp5v_core`` (VDD, VSS, BODY). BODY is the
+isolated p-well, labelled on metal1 as a port of the drawn cell; leave it
+open. The internal nets ``gate`` and ``pgate`` are labelled on metal2 so that
+the extraction keeps their names; connect nothing to them.
+
+Operating conditions of arlclamp5v
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Condition
+     - Value
+     - Source
+   * - Supply VDD
+     - 4.5 to 5.5 V
+     - the project's corners: ss_cold and ss_hot (4.5 V), tt (5.0 V), ff_hot
+       and ff_cold (5.5 V)
+   * - Temperature
+     - -40 to 85 C
+     - the same corners
+   * - Supply ramp from 0 to 5.5 V
+     - 10 ns or slower
+     - ramp_fast5v row, at most 0.978 mA (ss_hot) against 1 mA; the 20 ns ramp
+       draws at most 0.515 mA (ramp5v). Faster ramps were not simulated.
+   * - Power-gate edges
+     - 20 ns edges, 1 us apart
+     - powergate5v row, at most 0.445 mA over ten edges, and 0.4319 to
+       0.4321 mA over 20 mismatch samples at tt
+   * - Domain capacitance
+     - 200 pF
+     - every bench. Other values were not simulated
+   * - Stiff supply after a trigger
+     - below 6.10 V
+     - lowest release voltage (hold5v at ff_hot; 6.13 V at ff_cold). A stiff
+       supply above it keeps a triggered clamp on
+
+No absolute maximum rating has been established, as for arlclamp. The 18 V
+pulse through 50 ohm (about 200 mA) peaks at 6.86 to 7.75 V over the five
+corners, within the devices' 10.5 V drain rating, and the reversed 13 V pulse
+takes VDD to -1.34 to -1.43 V. Higher stresses, HBM, MM and CDM were not
+simulated for the 5 V clamp.
+
+Electrical characteristics of arlclamp5v
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/arlclamp5v.toml`` in the CI run on a clean clone of
+commit 57d6c5c, extracted clamp at five corners (SIGNOFF PASS):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_cold
+   * - Peak VDD, 18 V through 50 ohm, 2 ns rise, 100 ns flat (clamp5v)
+     - at most 8.0 V
+     - 7.04 V
+     - 7.72 V
+     - 7.75 V
+     - 7.19 V
+     - 6.86 V
+   * - Hold ripple from 50 to 100 ns (hold_stability5v)
+     - at most 20 %
+     - 0 %
+     - 0 %
+     - 0 %
+     - 0 %
+     - 0 %
+   * - Gate past 2.5 V on a 0 to 10 V edge of 4.5 ns (trigger5v)
+     - at most 4 ns
+     - 3.38 ns
+     - 3.41 ns
+     - 3.76 ns
+     - 3.34 ns
+     - 3.24 ns
+   * - Peak current, 0 to 5.5 V in 20 ns (ramp5v)
+     - at most 1 mA
+     - 0.473 mA
+     - 0.492 mA
+     - 0.515 mA
+     - 0.445 mA
+     - 0.434 mA
+   * - Peak current, 0 to 5.5 V in 10 ns (ramp_fast5v)
+     - at most 1 mA
+     - 0.903 mA
+     - 0.945 mA
+     - 0.978 mA
+     - 0.851 mA
+     - 0.838 mA
+   * - Peak current, ten switch-ons to the supply (powergate5v)
+     - at most 1 mA
+     - 0.432 mA
+     - 0.407 mA
+     - 0.427 mA
+     - 0.445 mA
+     - 0.434 mA
+   * - Release after 10 V for 10 ns on the biased rail (latchon5v)
+     - at most 1 us
+     - 0.025 us
+     - 0.022 us
+     - 0.023 us
+     - 0.028 us
+     - 0.023 us
+   * - Standby leakage at 5.0 V, 27 C (leakage5v)
+     - at most 200 nA
+     - 26.5 nA
+     -
+     -
+     -
+     -
+   * - Leakage at 5.5 V, 85 C, stretch (leakage5v_hot)
+     - at most 2 uA
+     -
+     -
+     -
+     - 0.059 uA
+     -
+   * - Lowest VDD, -13 V through 50 ohm (reverse5v)
+     - at least -1.5 V
+     - -1.38 V
+     - -1.43 V
+     - -1.34 V
+     - -1.34 V
+     - -1.42 V
+   * - Release voltage on a stiff rail lowered from 9 V (release5v)
+     - at least 5.8 V
+     -
+     -
+     -
+     - 6.10 V
+     - 6.13 V
+
+The leakage carries the configuration's gmin of 1e-10 S across each junction,
+as arlclamp's does. At arlclamp's crossing corners every row is met as well
+(``make crossings5v``, ``doc/crossings5v.rst``, not in CI).
+
+The floor of the 5 V hold
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The hold of arlclamp5v needs the BigFET's body current through Rbody and the
+hold shunt to keep Mn on, so it has a floor in current as arlclamp's has. On a
+stiff rail lowered slowly from 9 V (hold5v, the release5v row), the clamp lets
+go at 6.10 V and 61 mA at ff_hot and at 6.13 V and 76 mA at ff_cold; V_on at
+200 mA is 7.03 and 6.73 V there. A discharge that delivers less than about
+61 to 76 mA near 6.1 V therefore cannot keep the clamp on, and a rail held at
+the 5.5 V supply lets it go, so it does not latch (latchon5v, 0.022 to
+0.028 us). Pulses of 4 to 9 V through 50 ohm, arlclamp's stress_low sweep, were
+not run on the 5 V clamp; at the other corners the release voltage was not
+simulated, since the row judges the fast corners, where it is lowest.
+
+Drawn area of arlclamp5v
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. figure:: layout5v.png
+   :width: 600
+
+   arlclamp5v_core as drawn by ``make layout`` (``doc/layout5v.png``, made by
+   ``make picture``).
+
+The clamp is one cell of 78.75 um by 43.83 um, a drawn area of 3447 um2 as
+sign-off measures it (``signoff run signoff/arlclamp5v_layout.toml``, CI run,
+zero errors in Magic's full rules and in the kit's KLayout deck, LVS matched).
+The kit's own 5 V clamp, sky130_fd_io__top_hvclamp, is 75 um by 200 um
+(15000 um2) in the kit's LEF. That cell was not simulated here, so no figure of
+its protection is set beside this clamp's; the comparison is of area alone.
+The layout is described in ``doc/arlclamp5v.rst``.
+
+Changes from arlclamp
+~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 26 30
+
+   * - Item
+     - arlclamp
+     - arlclamp5v
+     - Reason
+   * - Devices
+     - nfet_01v8 and pfet_01v8, pd2nw_05v5, pw2nd_05v5
+     - nfet_g5v0d10v5 and pfet_g5v0d10v5 at L = 0.5 um, pd2nw_11v0,
+       pw2nd_11v0
+     - The 5 V rail and up to 8 V of stress across every device; a
+       thin-oxide device would carry them across an oxide rated for 1.8 V.
+       ``make oxide5v`` checks every device's kind, since no simulated row
+       tells them apart.
+   * - BigFET
+     - 64 fingers of 4 um at L = 0.2 um
+     - 22 devices of one 10 um finger at L = 0.5 um, drawn in groups of 8, 7
+       and 7
+     - Set by V_on and V_h against the body current of the thick device
+       (isub5v); one finger a device, since the kit's model gives a device of
+       22 fingers about half the body current per um.
+   * - Mn's body
+     - VSS
+     - BODY, in the BigFET's isolated p-well
+     - The BigFET's sources hold the body at 0.58 to 0.80 V, below the thick
+       device's threshold with its body on VSS (0.65 to 0.93 V); on BODY it
+       is 0.48 to 0.65 V (mn5v).
+   * - Hold shunt
+     - none
+     - MNH, 60 um from BODY to VSS, gated by the BigFET's gate
+     - The thick device gives about 30 times the body current per unit of
+       drain current half a volt above its supply, so on Rbody alone the clamp
+       would hold below 5.5 V; without MNH it stays on at the supply after
+       10 V on the rail (planted fault, latchon5v).
+   * - Rbody
+     - about 4 kohm
+     - about 1 kohm, res_high_po_5p73
+     - With MNH, the trigger and V_h ask for a lower body resistance.
+   * - Coupling
+     - four diodes of 6 um by 12.5 um
+     - one diode of 12 um by 12.5 um (150 um2)
+     - Lifts the body on the 10 V, 4.5 ns edge within 4 ns while the 10 ns
+       ramp stays under 1 mA.
+   * - Rp
+     - about 4 kohm
+     - about 6.5 kohm
+     - Holds the gate down on the 10 ns ramp while pgate lags VDD and Mp leaks:
+       10 kohm let it reach 0.70 V and 2.26 mA at ff_hot (extracted).
+   * - Reverse diode
+     - seven stripes of 70 um by 1.5 um (735 um2)
+     - eight stripes of 50 um by 1.5 um (600 um2)
+     - pd2nw_11v0 has almost no sidewall current, so it is sized by area,
+       and its junction charge is most of the 10 ns ramp's current: 600 um2
+       meets both the reversed pulse and the ramp.
+   * - VDD and VSS planes
+     - metal3 and metal4 over the whole cell
+     - apart outside the reverse diode
+     - Their overlap is capacitance that the 10 ns ramp charges.
+   * - Tap rings
+     - groups abutted on shared rings
+     - each thick-oxide device in its own ring, 0.7 um apart
+     - The kit's tip implant of thick nfets keeps 0.7 um apart beside a p+ tap.

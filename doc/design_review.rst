@@ -298,12 +298,12 @@ straps, and the plan was read again after probes of that netlist (cases 19 to
      - Run as crossings. At ff_cold and ss_cold with res and cap high the
        13 V pulse holds at 2.41 and 2.51 V with no ripple, latchon releases in
        0.021 and 0.019 us, and V_h is 2.30 and 2.36 V (tlp, latchon and hold
-       benches, extracted clamp). For the 5 V clamp, on its schematic, the 18 V
-       pulse holds at 7.13 and 7.17 V with no ripple above 0.001 %, latchon5v
-       releases in 0.029 and 0.027 us, and V_h is 6.19 and 6.15 V (``make
-       crossings5v``).
+       benches, extracted clamp). For the extracted 5 V clamp the 18 V pulse
+       peaks at 6.85 and 6.88 V with a ripple under 1e-6 %, latchon5v releases
+       in 0.026 and 0.025 us, and V_h is 6.11 and 6.06 V (``make
+       crossings5v``, every 5 V row met at arlclamp's five crossing corners).
      - crossings ff_cold_rc_high and ss_cold_rc_high (``doc/crossings.rst``,
-       and ``make crossings5v`` for the 5 V clamp)
+       and ``doc/crossings5v.rst`` for the 5 V clamp)
    * - 30
      - The reverse row leaves out the contact and strap resistance of the
        reverse diode's path.
@@ -424,11 +424,14 @@ to 40).
      - The 5 V reverse diode cannot copy the 1.8 V remedy, since pd2nw_11v0
        has almost no sidewall current and drops more at -40 C.
      - moderate
-     - reverse5v is one diode_pd2nw_11v0 of 1050 um2 (ten stripes of 70 um by
-       1.5 um), sized by area before layout, with the kit's 600 ohm um2 over
-       that area (0.57 ohm) in series as the n-well's estimate. The -13 V
-       pulse holds VDD at -1.20 to -1.29 V on the schematic, and the bench runs
-       to 300 ns at every corner.
+     - reverse5v was sized by area before layout, one diode_pd2nw_11v0 of
+       1050 um2 with the kit's 600 ohm um2 in series (-1.20 to -1.29 V on the
+       schematic). As drawn it is eight stripes of 50 um by 1.5 um (600 um2),
+       the least area that the reversed pulse allows, since the 10 ns ramp
+       charges its junction; with the drawn contacts and the n-well's 1.05 ohm
+       the -13 V pulse holds VDD at -1.34 to -1.43 V on the extracted clamp
+       (CI run, commit 57d6c5c), and the bench runs to 300 ns at every
+       corner.
      - ``reverse5v`` at five corners in ``signoff/arlclamp5v.toml``
    * - 40
      - The reverse bench stopped 6 ns after the pulse, so a clamp that does not
@@ -444,8 +447,9 @@ The 5 V clamp
 
 Two cases of the third round concern the 5 V clamp alone and were taken up when
 it was built (cases 41 and 42). Cases 32 and 39 above were closed then too.
-Figures are from ``make char5v`` and ``signoff run signoff/arlclamp5v.toml`` on
-the schematic (``doc/arlclamp5v.rst``).
+Figures are from ``make char5v`` on the schematic and from ``signoff run
+signoff/arlclamp5v.toml`` on the extracted clamp with its tub and straps, in the
+CI run on a clean clone of commit 57d6c5c (``doc/arlclamp5v.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -463,16 +467,17 @@ the schematic (``doc/arlclamp5v.rst``).
      - serious
      - V_h at least 5.8 V at ff_hot and ff_cold, the straps at most 0.3 V,
        ff_cold a 5 V corner, and the body current, V_on and V_h characterised
-       before the sizes were fixed. The hold is regulated (gate 0.17 to 0.83 V
-       below VDD), so V_on spreads by 1.07: 7.01 to 7.47 V with 0.24 V of
-       estimated straps, and V_h is 6.15 to 6.30 V.
+       before the sizes were fixed. The hold is regulated (gate 0.14 to 0.78 V
+       below VDD on the extracted clamp): the 18 V pulse peaks at 6.86 to
+       7.75 V with the drawn straps (1.36 ohm), and V_h is 6.10 and 6.13 V at
+       ff_hot and ff_cold.
      - ``isub5v`` and ``hold5v`` at five corners (``make char5v``), the row
        ``release5v`` at ff_hot and ff_cold, ``clamp5v`` at five corners
    * - 42
      - The 5 V trigger edge (10 V in 5 ns) kept a smaller ratio to the 20 ns
        ramp's slope than arlclamp's.
      - moderate
-     - 10 V in 4.5 ns, the ratio 8.1 of arlclamp. The gate passes 2.5 V within
-       3.22 to 3.74 ns, while the 20 ns and 10 ns ramps draw at most 0.47 and
-       0.86 mA.
+     - 10 V in 4.5 ns, the ratio 8.1 of arlclamp. On the extracted clamp the
+       gate passes 2.5 V within 3.24 to 3.76 ns, while the 20 ns and 10 ns
+       ramps draw at most 0.515 and 0.978 mA.
      - ``trigger5v``, ``ramp5v`` and ``ramp_fast5v`` at five corners

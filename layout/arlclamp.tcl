@@ -125,19 +125,7 @@ set reverse_left [expr {$reverse_x - $half_reverse}]
 set reverse_right [expr {$reverse_x + $half_reverse}]
 paint_rect metal3 -$ring_x 0.25 $ring_x $ring_top
 paint_rect metal3 $cell_left [expr {$dnwell_top + 0.3}] $cell_right $ring_top
-set core [expr {$reverse_width / 2.0 - 0.5}]
-for {set k 0} {$k < $reverse_stripes} {incr k} {
-    set y [expr {$reverse_first + $k * $reverse_pitch}]
-    via1_rect [expr {$reverse_left + 0.3}] [expr {$y - $core}] [expr {$reverse_right - 0.3}] [expr {$y + $core}]
-    erase_rect metal3 [expr {$reverse_left - 0.2}] [expr {$y - $core - 0.5}] [expr {$reverse_right + 0.2}] [expr {$y + $core + 0.5}]
-    via2_rect [expr {$reverse_left + 0.3}] [expr {$y - $core}] [expr {$reverse_right - 0.3}] [expr {$y + $core}]
-    via3_rect [expr {$reverse_left + 0.4}] [expr {$y - $core + 0.05}] [expr {$reverse_right - 0.4}] [expr {$y + $core - 0.05}]
-}
-for {set k 0} {$k <= $reverse_stripes} {incr k} {
-    set ry [expr {$reverse_first + ($k - 0.5) * $reverse_pitch}]
-    via1_rect [expr {$reverse_left + 0.3}] [expr {$ry - 0.13}] [expr {$reverse_right - 0.3}] [expr {$ry + 0.13}]
-    via2_rect [expr {$reverse_left + 0.3}] [expr {$ry - 0.14}] [expr {$reverse_right - 0.3}] [expr {$ry + 0.14}]
-}
+wire_reverse $reverse_left $reverse_right $reverse_first $reverse_pitch $reverse_stripes $reverse_width
 
 # Control stage and body discharge, left of the tub
 set mp_y 5.5

@@ -237,19 +237,7 @@ set reverse_right [expr {$reverse_x + $reverse_length / 2.0}]
 set plane_left [expr {$reverse_left - 1.2}]
 paint_rect metal3 $plane_left [expr {$vdd_top - 0.33}] [expr {$reverse_right + 1.2}] \
     [expr {$reverse_top + $reverse_pitch / 2.0 + 0.165}]
-set core [expr {$reverse_width / 2.0 - 0.5}]
-for {set k 0} {$k < $reverse_stripes} {incr k} {
-    set y [expr {$reverse_first + $k * $reverse_pitch}]
-    via1_rect [expr {$reverse_left + 0.3}] [expr {$y - $core}] [expr {$reverse_right - 0.3}] [expr {$y + $core}]
-    erase_rect metal3 [expr {$reverse_left - 0.2}] [expr {$y - $core - 0.5}] [expr {$reverse_right + 0.2}] [expr {$y + $core + 0.5}]
-    via2_rect [expr {$reverse_left + 0.3}] [expr {$y - $core}] [expr {$reverse_right - 0.3}] [expr {$y + $core}]
-    via3_rect [expr {$reverse_left + 0.4}] [expr {$y - $core + 0.05}] [expr {$reverse_right - 0.4}] [expr {$y + $core - 0.05}]
-}
-for {set k 0} {$k <= $reverse_stripes} {incr k} {
-    set ry [expr {$reverse_first + ($k - 0.5) * $reverse_pitch}]
-    via1_rect [expr {$reverse_left + 0.3}] [expr {$ry - 0.13}] [expr {$reverse_right - 0.3}] [expr {$ry + 0.13}]
-    via2_rect [expr {$reverse_left + 0.3}] [expr {$ry - 0.14}] [expr {$reverse_right - 0.3}] [expr {$ry + 0.14}]
-}
+wire_reverse $reverse_left $reverse_right $reverse_first $reverse_pitch $reverse_stripes $reverse_width
 
 # Rn's upper end to the VDD metal3 over the reverse diode
 set rn_top [expr {$rn_y + $rn_pad}]

@@ -88,3 +88,22 @@ proc wire_mos {x y nf w pitch type join_side ring_half} {
     paint_rect metal2 $bar_left [expr {$y - 0.35 - $band}] $bar_right [expr {$y - 0.25}]
     return $join
 }
+
+# Reverse diode stripes between left and right, the first centred at y = first:
+# each p+ stripe up through a slot in the VDD metal3 to the VSS metal4, and the
+# n+ tap rows between and beside them up to the VDD metal3
+proc wire_reverse {left right first pitch stripes width} {
+    set core [expr {$width / 2.0 - 0.5}]
+    for {set k 0} {$k < $stripes} {incr k} {
+        set y [expr {$first + $k * $pitch}]
+        via1_rect [expr {$left + 0.3}] [expr {$y - $core}] [expr {$right - 0.3}] [expr {$y + $core}]
+        erase_rect metal3 [expr {$left - 0.2}] [expr {$y - $core - 0.5}] [expr {$right + 0.2}] [expr {$y + $core + 0.5}]
+        via2_rect [expr {$left + 0.3}] [expr {$y - $core}] [expr {$right - 0.3}] [expr {$y + $core}]
+        via3_rect [expr {$left + 0.4}] [expr {$y - $core + 0.05}] [expr {$right - 0.4}] [expr {$y + $core - 0.05}]
+    }
+    for {set k 0} {$k <= $stripes} {incr k} {
+        set ry [expr {$first + ($k - 0.5) * $pitch}]
+        via1_rect [expr {$left + 0.3}] [expr {$ry - 0.13}] [expr {$right - 0.3}] [expr {$ry + 0.13}]
+        via2_rect [expr {$left + 0.3}] [expr {$ry - 0.14}] [expr {$right - 0.3}] [expr {$ry + 0.14}]
+    }
+}

@@ -126,11 +126,14 @@ arlclamp5v carries the same technique to a 4.5 to 5.5 V rail with the kit's
 g5v0d10v5 devices (gate rated 5.5 V, drain 10.5 V). It holds a 200 mA
 discharge at or below 8.0 V, lets go at least 0.3 V above 5.5 V, and does not
 trigger on power-up or power-gate edges. Its rows are the project's own
-(`signoff/arlclamp5v.toml`), set by analogy with arlclamp's. It is not drawn
-yet: it runs on its schematic, with its straps, wire loads and tub estimated in
-the top level `spice/arlclamp5v.spice`.
+(`signoff/arlclamp5v.toml`), set by analogy with arlclamp's. It is drawn as one
+cell, `arlclamp5v_core` (`layout/arlclamp5v.tcl`), and every row runs on
+Magic's extraction of it with the kit's tub junction and the drawn straps, as
+arlclamp's do.
 
-Two things differ from arlclamp, both forced by the 5 V devices
+![arlclamp5v layout](doc/layout5v.png)
+
+Three things differ from arlclamp, each forced by the 5 V devices
 (`doc/arlclamp5v.rst`, `doc/failures.rst`):
 
 - The BigFET's sources hold the body at 0.58 to 0.80 V, below a thick nfet's
@@ -141,46 +144,64 @@ Two things differ from arlclamp, both forced by the 5 V devices
   at 6.0 V against 1.26e-3 at 2.5 V, tt, isub5v and isub benches), so the clamp
   would hold far below 5.5 V on Rbody alone. A hold shunt MNH, an nfet from BODY to VSS with its gate on GATE,
   puts about 100 ohm beside the 1 kohm Rbody only while the clamp is on, and
-  the release voltage rises to 6.15 to 6.30 V.
+  the release voltage rises to 6.10 to 6.13 V at ff_hot and ff_cold.
+- The 10 ns supply ramp to 5.5 V has 2.8 times the slope of arlclamp's ramp to
+  1.98 V, so the clamp's own capacitance nearly fills the 1 mA
+  that the ramp rows allow. The drawing keeps its VDD and VSS planes apart
+  outside the reverse diode, the reverse diode is 600 um2, just enough for
+  the reversed pulse, and Rp is 6.5 kohm, so that Mp's leak while pgate lags
+  the ramp does not lift the BigFET's gate.
 
 | Block | Leaf | Devices |
 |---|---|---|
 | BigFET | `xschem/bigfet5v.sch` | 22 nfet_g5v0d10v5 of 10 um at L = 0.5 um, in the isolated p-well |
 | Coupling | `xschem/coupling5v.sch` | one diode_pw2nd_11v0 of 150 um2 |
-| Controlling stage | `xschem/control5v.sch` | MN (20 um, body on BODY), RN 10 kohm, MP pfet_g5v0d10v5 80 um, RP 10 kohm |
-| Body discharge and hold shunt | `xschem/discharge5v.sch` | MND 1 um diode-connected, RBODY 1 kohm, MNH 60 um gated by GATE |
-| Reverse diode | `xschem/reverse5v.sch` | diode_pd2nw_11v0 of 1050 um2 |
+| Controlling stage | `xschem/control5v.sch` | MN (20 um, body on BODY), RN 10 kohm, MP pfet_g5v0d10v5 80 um, RP 6.5 kohm |
+| Body discharge and hold shunt | `xschem/discharge5v.sch` | MND 1 um diode-connected, RBODY 1 kohm (res_high_po_5p73), MNH 60 um gated by GATE |
+| Reverse diode | `xschem/reverse5v.sch` | diode_pd2nw_11v0 of 600 um2 (eight stripes of 50 um by 1.5 um) |
 
 Every bench is one of arlclamp's decks, run by parameter on the 5 V top level
-(`python3 -m strap.bench DECK --clamp arlclamp5v --param ...`). The figures
-below are from `signoff run signoff/arlclamp5v.toml` on the schematic at five
-corners, with 20 fixed-seed mismatch samples at tt on the power-gate row, in the
-CI run on a clean clone of commit 9eeb576 (see "Run time"). `make char5v` runs the characterisation (Mn's
-threshold against the body's ceiling, the body current of the BigFET's
-candidates with their bins, V_on and V_h).
+(`python3 -m strap.bench DECK --clamp arlclamp5v --param ...`), which adds the
+kit's tub junction over the drawn tub (841.6 um2) to the extracted cell, with
+the straps that `layout/straps.py` measures in its GDS split out of its rails:
+0.703 ohm from VDD to the drains, 0.656 ohm from the sources to VSS (0.27 V at
+200 mA), and 0.137, 0.153 and 1.046 ohm for the reverse diode's anode, cathode
+and n-well. The figures below are from `signoff run signoff/arlclamp5v.toml` on
+the extracted clamp at five corners, with 20 fixed-seed mismatch samples at tt
+on the power-gate row, in the CI run on a clean clone of commit 57d6c5c (see
+"Run time"). `signoff run signoff/arlclamp5v_layout.toml` in the same run finds
+the drawing clean in Magic's full rules and the kit's KLayout deck and matched
+by LVS, 3447 um2 as sign-off measures it. `make char5v` runs the
+characterisation (Mn's threshold against the body's ceiling, the body current
+of the BigFET's candidates with their bins, V_on and V_h).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|---|
-| Peak VDD, 18 V through 50 ohm, with the straps (clamp5v) | at most 8.0 V | 7.33 V | 7.18 V | 7.71 V | 7.46 V | 7.15 V | tlp5v |
+| Peak VDD, 18 V through 50 ohm, with the straps (clamp5v) | at most 8.0 V | 7.04 V | 7.72 V | 7.75 V | 7.19 V | 6.86 V | tlp5v |
 | Hold ripple, 50 to 100 ns (hold_stability5v) | at most 20 % | 0 % | 0 % | 0 % | 0 % | 0 % | tlp5v |
-| Gate past 2.5 V on the 10 V, 4.5 ns edge (trigger5v) | at most 4 ns | 3.34 ns | 3.34 ns | 3.74 ns | 3.35 ns | 3.22 ns | trigger5v |
-| Peak current, 0 to 5.5 V in 20 ns (ramp5v) | at most 1 mA | 0.412 mA | 0.438 mA | 0.470 mA | 0.376 mA | 0.359 mA | ramp5v |
-| Peak current, 0 to 5.5 V in 10 ns (ramp_fast5v) | at most 1 mA | 0.762 mA | 0.815 mA | 0.863 mA | 0.715 mA | 0.673 mA | ramp_fast5v |
-| Peak current, ten switch-ons to the supply (powergate5v) | at most 1 mA | 0.378 mA | 0.365 mA | 0.393 mA | 0.376 mA | 0.359 mA | powergate5v |
-| Same, 20 mismatch samples at tt (powergate5v_mismatch) | at most 1 mA | 0.378 mA (all) | | | | | powergate5v |
-| Release after 10 V for 10 ns on the rail (latchon5v) | at most 1 us | 0.027 us | 0.024 us | 0.025 us | 0.031 us | 0.025 us | latchon5v |
-| Standby leakage at 5.0 V, 27 C (leakage5v) | at most 200 nA | 15.5 nA | | | | | leakage5v |
-| Leakage at 5.5 V, 85 C, stretch (leakage5v_hot) | at most 2 uA | | | | 0.047 uA | | leakage5v |
-| Lowest VDD, -13 V through 50 ohm (reverse5v) | at least -1.5 V | -1.25 V | -1.29 V | -1.20 V | -1.20 V | -1.29 V | reverse5v |
-| Release voltage, stiff rail lowered from 9 V (release5v) | at least 5.8 V | | | | 6.15 V | 6.21 V | hold5v |
+| Gate past 2.5 V on the 10 V, 4.5 ns edge (trigger5v) | at most 4 ns | 3.38 ns | 3.41 ns | 3.76 ns | 3.34 ns | 3.24 ns | trigger5v |
+| Peak current, 0 to 5.5 V in 20 ns (ramp5v) | at most 1 mA | 0.473 mA | 0.492 mA | 0.515 mA | 0.445 mA | 0.434 mA | ramp5v |
+| Peak current, 0 to 5.5 V in 10 ns (ramp_fast5v) | at most 1 mA | 0.903 mA | 0.945 mA | 0.978 mA | 0.851 mA | 0.838 mA | ramp_fast5v |
+| Peak current, ten switch-ons to the supply (powergate5v) | at most 1 mA | 0.432 mA | 0.407 mA | 0.427 mA | 0.445 mA | 0.434 mA | powergate5v |
+| Same, 20 mismatch samples at tt (powergate5v_mismatch) | at most 1 mA | 0.4319 to 0.4321 mA | | | | | powergate5v |
+| Release after 10 V for 10 ns on the rail (latchon5v) | at most 1 us | 0.025 us | 0.022 us | 0.023 us | 0.028 us | 0.023 us | latchon5v |
+| Standby leakage at 5.0 V, 27 C (leakage5v) | at most 200 nA | 26.5 nA | | | | | leakage5v |
+| Leakage at 5.5 V, 85 C, stretch (leakage5v_hot) | at most 2 uA | | | | 0.059 uA | | leakage5v |
+| Lowest VDD, -13 V through 50 ohm (reverse5v) | at least -1.5 V | -1.38 V | -1.43 V | -1.34 V | -1.34 V | -1.42 V | reverse5v |
+| Release voltage, stiff rail lowered from 9 V (release5v) | at least 5.8 V | | | | 6.10 V | 6.13 V | hold5v |
 
-The hold bench gives V_on at 200 mA of 7.21, 7.05, 7.47, 7.33 and 7.01 V and
-V_h of 6.18, 6.17, 6.30, 6.15 and 6.21 V (tt, ss_cold, ss_hot, ff_hot, ff_cold),
-and on the flat of the 18 V pulse the gate sits 0.17 to 0.83 V below VDD, so the
-hold is regulated. Open items, each in `signoff/pending`: the layout and its
-sign-off with the drawn tub and straps (`layout5v`), a planted fault
-(`fault5v`), and Mn's hand check, which misses at ss_hot by 0.065 V although the
-clamp fires and holds there (`arlclamp5v-mn-ceiling`).
+At ss_cold and ss_hot the 18 V pulse peaks on its first edge, before Mp has
+the gate up; on its flat the rail holds at 6.86 to 7.33 V with the gate 0.14 to 0.78 V below it, so the
+hold is regulated. The hold bench gives V_on at 200 mA of 7.03 and 6.73 V at
+ff_hot and ff_cold, and the clamp lets go there at 61 and 76 mA. Two planted
+faults are caught in the same run: the hold shunt left out as in arlclamp's
+discharge (`tests/faults/no_hold_shunt5v.patch`, latchon5v), and a thin-oxide
+Mn left in the stage (`tests/faults/thin_mn5v.patch`), which no simulated row
+tells from the thick one and `make oxide5v` catches. The crossings of arlclamp
+(`make crossings5v`, `doc/crossings5v.rst`) meet every 5 V row. Open items, each
+in `signoff/pending`: Mn's hand check, which misses at ss_hot by 0.065 V
+although the clamp fires and holds there (`arlclamp5v-mn-ceiling`), and the
+device-kind check that stands in for signoff (`oxide-5v`).
 
 ## Layout
 
@@ -274,6 +295,11 @@ the sign-off corners as well. The
 res and cap high the hold shows no ripple and the hold bench gives V_h = 2.30
 and 2.36 V.
 
+`make crossings5v` runs every 5 V bench once on the extracted 5 V clamp at the
+same corners with its supplies (4.5 V at ff 85 C, 5.5 V at ff_cold, 4.5 V at
+ss_cold). Every 5 V row is met at every crossing; the table is in
+`doc/crossings5v.rst` (run on the sources of commit 57d6c5c).
+
 ## Quick start
 
 You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, xschem, Magic,
@@ -293,19 +319,20 @@ Run the main bench alone, the 13 V pulse at the typical corner:
 
 | Target | What it does |
 |---|---|
-| `make netlists` | netlists the leaves into `build/`, writes the drawn cell's schematic `build/arlclamp_core.spice` and copies the kit's junctions at rs = 0 into `build/models/junctions.spice` |
-| `make layout` | draws `build/layout/arlclamp_core.gds` with Magic in batch mode, measures the tub and the straps from it and writes the LEF abstract, all into `build/layout/` |
+| `make netlists` | netlists the leaves into `build/`, writes the drawn cells' schematics `build/arlclamp_core.spice` and `build/arlclamp5v_core.spice` and copies the kit's junctions at rs = 0 into `build/models/junctions.spice` |
+| `make layout` | draws `build/layout/arlclamp_core.gds` and `build/layout/arlclamp5v_core.gds` with Magic in batch mode, measures the tubs and the straps from them and writes arlclamp's LEF abstract, all into `build/layout/` |
+| `make oxide5v` | checks that every MOS and diode of the 5 V clamp's schematic netlist, which LVS holds the drawing to, is of the kit's 5 V kinds |
 | `make views` | netlists the symbol's test schematic, and draws the abutment test cell with its LVS netlist into `build/abut/` |
 | `make osdi` | compiles the Verilog-A model into `build/model/arlclamp.osdi` with OpenVAF |
 | `make test` | the pytest tests of the measurements and scripts |
-| `make signoff` | the four sign-off configurations, whole |
+| `make signoff` | the five sign-off configurations, whole |
 | `make check` | all of the above, as CI runs it |
 | `make char` | the characterisation benches at the five corners |
-| `make crossings5v` | the 5 V clamp's tlp5v, latchon5v and hold5v benches at ff_cold and ss_cold with res and cap high |
+| `make crossings5v` | every 5 V bench once on the extracted 5 V clamp at arlclamp's crossing corners, into `doc/crossings5v.rst` |
 | `make char5v` | the 5 V clamp's characterisation at its five corners: Mn's threshold against the body's ceiling (mn5v), the body current of the BigFET's candidates with their bins (isub5v, also at tt, -40 and 85 C) and V_on and V_h (hold5v) |
 | `make straps` | the strap and contact resistance, then the 13 V pulse at every corner |
 | `make crossings` | every bench once at the crossing corners, into `doc/crossings.rst` |
-| `make picture` | `doc/layout.png` from the layout |
+| `make picture` | `doc/layout.png` and `doc/layout5v.png` from the layouts |
 | `make plots` | the datasheet's table `doc/electrical.rst` and its peak current plots from the last sign-off run, named by `RUN` (needs `requirements-doc.txt`) |
 | `make records` | the model bench at tt, then the model's TLP I-V, supply ramp threshold and leakage against temperature, each checked at three points on the extracted clamp, into `build/records/`, `doc/records.rst` and its plots (about 2.5 minutes, needs `requirements-doc.txt`) |
 | `make rise` | the ramp bench on the extracted clamp with its tub and straps at the five corners, linear ramps of 2 to 50 ns through 1 ohm and 0.1 ns steps through 5 to 100 ohm into 200 pF, into `doc/rise_time.png` and `doc/rise_time.rst` (95 runs, about 4.5 minutes with `JOBS=3`, needs `requirements-doc.txt`) |
@@ -316,17 +343,17 @@ Run the main bench alone, the 13 V pulse at the typical corner:
 |---|---|
 | `xschem/` | leaf schematics (bigfet, coupling, control, discharge, reverse, and the 5 V clamp's with the suffix 5v), the clamp's symbol and its test schematic |
 | `spice/` | the hand-written drawn cell `arlclamp_core.spice`, the top level `arlclamp.spice` and the 5 V clamp's top level `arlclamp5v.spice` |
-| `layout/` | the Magic layout script, the tub and strap resistance scripts and the picture script |
-| `simulation/` | the ngspice runner and table reader that `model/` and `strap/` share |
+| `layout/` | the Magic layout scripts of both clamps (`arlclamp.tcl`, `arlclamp5v.tcl`) with the procedures they share (`draw.tcl`), the tub and strap resistance scripts and the picture script |
+| `simulation/` | the ngspice runner and table reader that `model/` and `strap/` share, and the 5 V clamp's device-kind check (`oxide.py`) |
 | `strap/` | the command that runs each bench on the extraction with its straps split out, and the junction copies |
 | `benches/` | ngspice decks, one for each bench; the ramp deck serves ramp, ramp_fast and `make rise` by parameter, and the tlp, trigger, ramp, powergate, latchon, leakage, reverse and hold decks serve the 5 V clamp by parameter; `mn5v.sp` and `isub5v.sp` characterise its devices |
 | `measure/` | waveform measurements that the decks cannot make (ripple, release time, per-cycle peaks) |
-| `signoff/` | the configurations `arlclamp.toml` (every row, extracted), `arlclamp_layout.toml` (DRC, LVS, one row), `arlclamp_abut.toml` (the abutment test) and `arlclamp5v.toml` (the 5 V clamp's rows on its schematic, with its corners and benches in `arlclamp5v.corners.toml` and `arlclamp5v.benches.toml`), the benches and project rows in `arlclamp.benches.toml`, the locked limits and the pending list |
+| `signoff/` | the configurations `arlclamp.toml` (every row, extracted), `arlclamp_layout.toml` (DRC, LVS, one row), `arlclamp_abut.toml` (the abutment test) and `arlclamp5v_layout.toml` (the 5 V clamp's DRC, LVS and one row), `arlclamp5v.toml` (the 5 V clamp's rows, extracted, with its corners and benches in `arlclamp5v.corners.toml` and `arlclamp5v.benches.toml`), the benches and project rows in `arlclamp.benches.toml`, the locked limits and the pending list |
 | `rise/` | the rise-time configuration that `make rise` runs |
 | `crossings/` | the crossing configurations of both clamps and the table script |
 | `model/` | the Verilog-A model, the model bench (`bench.py`, `characterise.py`, `fit.py`) with its characterisation decks in `model/decks/`, and the agreement table script |
 | `tests/` | pytest tests, test inputs and the planted faults |
-| `doc/` | the datasheet and its table and plot generators, the design review, the design failures, the crossing table, the layout picture and the 5 V clamp's characterisation (`arlclamp5v.rst`) |
+| `doc/` | the datasheet and its table and plot generators, the design review, the design failures, the crossing tables of both clamps, the layout pictures and the 5 V clamp's characterisation and sign-off (`arlclamp5v.rst`) |
 
 The planted fault `tests/faults/body_to_vss.patch` ties the drawn cell's BODY
 to VSS in the top level and must fail the clamp_typical row. It gives 8.87 V at
@@ -338,14 +365,15 @@ corners in the CI run.
 
 ## Run time
 
-The whole CI run on a clean clone of commit 9eeb576, in a fresh virtual
-environment with an empty HOME, took 422 s with `-j 8` on 8 cores, for the
+The whole CI run on a clean clone of commit 57d6c5c, in a fresh virtual
+environment with an empty HOME, took 391 s with `-j 8` on 8 cores, for the
 README's main command first and then `make check`. The sign-off of the drawn
-clamp took about 20 s, the abutment test about 45 s, arlclamp's rows 251 s and
-arlclamp5v's rows 67 s. That run gave the same arlclamp figures as the run on
-commit afe713e (311 s, before the 5 V clamp), from which the times of arlclamp's
-benches below come. The times are ngspice's analysis time at ff_hot, and for the
-power-gate and model benches the wall clock of their run folder.
+clamp took about 20 s, that of the drawn 5 V clamp about 8 s, the abutment
+test about 30 s, arlclamp's rows 216 s and arlclamp5v's rows, on its
+extraction, 100 s. arlclamp's figures are those of the run on commit afe713e
+(311 s, before the 5 V clamp), from which the times of arlclamp's benches below
+come. The times are ngspice's analysis time at ff_hot, and for the power-gate
+and model benches the wall clock of their run folder.
 
 | Bench | Runs in CI | Time at ff_hot |
 |---|---|---|
@@ -366,14 +394,15 @@ power-gate and model benches the wall clock of their run folder.
 | model (characterisation decks, then the model and the extracted clamp on the 13 V pulse) | 5 | 45 s |
 | faults body_to_vss (tlp at tt) and rbody_short (model at five corners) | 6 | 26 s for both in the faults check |
 | faults no_dnwell (LVS) and edge_outline (DRC of the abutment) | 2 | 4 s and 15 s |
-| arlclamp5v: tlp5v, the 18 V pulse (commit 9eeb576) | 5 | 2.7 s |
-| arlclamp5v: trigger5v | 5 | 0.4 s |
-| arlclamp5v: ramp5v and ramp_fast5v | 5 + 5 | 2.4 s and 2.6 s |
-| arlclamp5v: powergate5v | 5 + 20 mismatch | 15 s |
-| arlclamp5v: latchon5v | 5 | 1.4 s |
-| arlclamp5v: leakage5v | 2 | 0.3 s |
-| arlclamp5v: reverse5v (to 300 ns) | 5 | 2.4 s |
+| arlclamp5v: tlp5v, the 18 V pulse (commit 57d6c5c, extracted) | 5 | 3.6 s |
+| arlclamp5v: trigger5v | 5 + 5 in the layout configuration | 0.6 s |
+| arlclamp5v: ramp5v and ramp_fast5v | 5 + 5 | 3.0 s and 3.0 s |
+| arlclamp5v: powergate5v | 5 + 20 mismatch | 21 s |
+| arlclamp5v: latchon5v | 5 | 2.3 s |
+| arlclamp5v: leakage5v | 2 | 0.4 s |
+| arlclamp5v: reverse5v (to 300 ns) | 5 | 3.0 s |
 | arlclamp5v: hold5v | 2 | 0.6 s |
+| arlclamp5v faults: no_hold_shunt5v (latchon5v) and thin_mn5v (`make oxide5v`) | 5 + 1 | 10 s for both in the faults check |
 
 ## Simulation settings
 
