@@ -39,14 +39,7 @@ set last_stripe [expr {$row_half - 0.57}]
 
 # BigFET fingers: odd stripes up to VDD, even stripes down to VSS
 foreach nf $groups x $centres {
-    for {set i 0} {$i <= $nf} {incr i} {
-        set sx [expr {$x + ($i - $nf / 2.0) * $finger_pitch}]
-        if {$i % 2} {
-            via1_rect [expr {$sx - 0.13}] 0.3 [expr {$sx + 0.13}] 1.8
-        } else {
-            via1_rect [expr {$sx - 0.13}] -1.8 [expr {$sx + 0.13}] -0.3
-        }
-    }
+    stripe_vias $x 0 $nf $finger_pitch 1.5
 }
 paint_rect metal2 [expr {$first_stripe - 0.2}] 0.25 [expr {$last_stripe + 0.2}] 1.85
 paint_rect metal2 [expr {$first_stripe - 0.2}] -1.85 [expr {$last_stripe + 0.2}] -0.25

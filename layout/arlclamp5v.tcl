@@ -79,14 +79,7 @@ set last_stripe [expr {$big_half - 0.67}]
 # over most of each half, since each finger carries 10 mA at 200 mA
 set band 4.3
 foreach nf $groups x $centres {
-    for {set i 0} {$i <= $nf} {incr i} {
-        set sx [expr {$x + ($i - $nf / 2.0) * $finger_pitch}]
-        if {$i % 2} {
-            via1_rect [expr {$sx - 0.13}] 0.3 [expr {$sx + 0.13}] [expr {0.3 + $band}]
-        } else {
-            via1_rect [expr {$sx - 0.13}] [expr {-0.3 - $band}] [expr {$sx + 0.13}] -0.3
-        }
-    }
+    stripe_vias $x 0 $nf $finger_pitch $band
 }
 set bar_top [expr {0.35 + $band}]
 paint_rect metal2 [expr {$first_stripe - 0.2}] 0.25 [expr {$last_stripe + 0.2}] $bar_top
@@ -98,14 +91,7 @@ via3_rect [expr {$first_stripe - 0.1}] [expr {0.1 - $bar_top}] [expr {$last_stri
 # Hold shunt fingers: odd stripes up to BODY, even stripes down to VSS
 set mnh_first [expr {$mnh_x - $mnh_fingers / 2.0 * $finger_pitch}]
 set mnh_last [expr {$mnh_x + $mnh_fingers / 2.0 * $finger_pitch}]
-for {set i 0} {$i <= $mnh_fingers} {incr i} {
-    set sx [expr {$mnh_first + $i * $finger_pitch}]
-    if {$i % 2} {
-        via1_rect [expr {$sx - 0.13}] 0.3 [expr {$sx + 0.13}] 1.9
-    } else {
-        via1_rect [expr {$sx - 0.13}] -1.9 [expr {$sx + 0.13}] -0.3
-    }
-}
+stripe_vias $mnh_x 0 $mnh_fingers $finger_pitch 1.6
 paint_rect metal2 [expr {$mnh_first - 0.2}] 0.25 [expr {$mnh_last + 0.2}] 1.95
 paint_rect metal2 [expr {$mnh_first - 0.2}] -1.95 [expr {$mnh_last + 0.2}] -0.25
 

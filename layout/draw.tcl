@@ -53,6 +53,19 @@ proc via3_rect {x1 y1 x2 y2} {
     paint_rect via3 $x1 $y1 $x2 $y2
 }
 
+# Via1 over the nf + 1 source and drain stripes of a device centred at x, y:
+# odd stripes over band um of the upper half, even stripes of the lower half
+proc stripe_vias {x y nf pitch band} {
+    for {set i 0} {$i <= $nf} {incr i} {
+        set sx [expr {$x + ($i - $nf / 2.0) * $pitch}]
+        if {$i % 2} {
+            via1_rect [expr {$sx - 0.13}] [expr {$y + 0.3}] [expr {$sx + 0.13}] [expr {$y + 0.3 + $band}]
+        } else {
+            via1_rect [expr {$sx - 0.13}] [expr {$y - 0.3 - $band}] [expr {$sx + 0.13}] [expr {$y - 0.3}]
+        }
+    }
+}
+
 # Wire a kit MOS: gate bars above and below the fingers, joined at one side,
 # and metal2 bars over the upper (odd stripes) and lower (even stripes) halves.
 # The kit sets the pfet's gate pads 0.045 um further out. Returns the x of the
@@ -74,14 +87,7 @@ proc wire_mos {x y nf w pitch type join_side ring_half} {
 
     # Source and drain bars
     set band [expr {min(1.6, $half - 0.4)}]
-    for {set i 0} {$i <= $nf} {incr i} {
-        set sx [expr {$x + ($i - $nf / 2.0) * $pitch}]
-        if {$i % 2} {
-            via1_rect [expr {$sx - 0.13}] [expr {$y + 0.3}] [expr {$sx + 0.13}] [expr {$y + 0.3 + $band}]
-        } else {
-            via1_rect [expr {$sx - 0.13}] [expr {$y - 0.3 - $band}] [expr {$sx + 0.13}] [expr {$y - 0.3}]
-        }
-    }
+    stripe_vias $x $y $nf $pitch $band
     set bar_left [expr {$x - $nf / 2.0 * $pitch - 0.2}]
     set bar_right [expr {$x + $nf / 2.0 * $pitch + 0.2}]
     paint_rect metal2 $bar_left [expr {$y + 0.25}] $bar_right [expr {$y + 0.35 + $band}]
