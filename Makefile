@@ -2,7 +2,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES := bigfet coupling control discharge reverse
+LEAVES := bigfet coupling control discharge reverse guard
 NETLISTS := $(LEAVES:%=build/%.spice)
 LEAVES5V := bigfet5v coupling5v control5v discharge5v reverse5v
 NETLISTS5V := $(LEAVES5V:%=build/%.spice)
@@ -23,7 +23,7 @@ JOBS ?= 8
 RUN ?= CI run on a clean clone
 VALUES := build/signoff/arlclamp/spec/values.csv
 
-.PHONY: all netlists layout views osdi oxide5v test signoff check char char5v crossings crossings5v straps picture plots records rise clean
+.PHONY: all netlists layout views osdi oxide5v test signoff check char char5v crossings crossings5v straps picture discharge plots records rise clean
 
 all: netlists layout osdi
 
@@ -157,13 +157,14 @@ check: netlists layout views osdi oxide5v test signoff
 clean:
 	rm -rf build
 
-# Characterisation benches (no rows): bins and body current, hold, loop gain
+# Characterisation benches (no rows): bins and body current, hold, loop gain,
+# and the guard's candidate elements
 CORNERS := tt ss_cold ff_hot ss_hot ff_cold
 char: netlists
 	@for corner in $(CORNERS); do \
 	    echo "characterising at $$corner"; \
-	    signoff sim signoff/arlclamp.toml isub hold loopgain leakage_gmin --corner $$corner || exit 1; \
-	    grep -h -A8 "bin limits of" build/signoff/arlclamp.sim.isub+hold+loopgain+leakage_gmin/spec/isub/$$corner/run.log \
+	    signoff sim signoff/arlclamp.toml isub hold loopgain leakage_gmin guard_elements --corner $$corner || exit 1; \
+	    grep -h -A8 "bin limits of" build/signoff/arlclamp.sim.isub+hold+loopgain+leakage_gmin+guard_elements/spec/isub/$$corner/run.log \
 	        | grep -E "bin limits|lmin|lmax|wmin|wmax"; \
 	done
 
@@ -189,7 +190,7 @@ char5v: netlists
 # A missed row is printed and kept in the table; only a run that cannot be read stops.
 # $(call cross,NAME,BENCHES,FOLDER) runs crossings/NAME.toml at $(CROSSINGS) into FOLDER.
 CROSSINGS := ff_hot_low tt_rc_low tt_rc_high ff_cold_rc_high ss_cold_rc_high
-CROSSING_BENCHES := tlp hold trigger ramp powergate latchon leakage stress release reverse ramp_fast inductive ontime hbm
+CROSSING_BENCHES := tlp hold trigger ramp powergate latchon leakage stress release reverse ramp_fast inductive ontime hbm level
 CROSSING_BENCHES5V := tlp5v hold5v trigger5v ramp5v ramp_fast5v powergate5v latchon5v leakage5v reverse5v
 define cross
 	@mkdir -p $(3)
@@ -222,6 +223,16 @@ straps: netlists layout
 picture: layout
 	$(PYTHON) layout/picture.py $(LAYOUT) doc/layout.png
 	$(PYTHON) layout/picture.py $(LAYOUT5V) doc/layout5v.png
+
+# The 300 V discharge at ss_cold on the extracted clamp, against a waveform
+# written the same way on an earlier commit (DISCHARGE_BEFORE), for the datasheet
+DISCHARGE_BEFORE ?= build/discharge_before.dat
+DISCHARGE_LABELS ?= "before the guard" "with the guard"
+discharge: netlists layout
+	signoff sim signoff/arlclamp.toml hbm --corner ss_cold
+	$(PYTHON) doc/discharge.py wave build/signoff/arlclamp.sim.hbm/spec/hbm/ss_cold build/discharge_after.dat
+	$(PYTHON) doc/discharge.py plot $(DISCHARGE_BEFORE) build/discharge_after.dat doc/hbm_discharge.png \
+	    --labels $(DISCHARGE_LABELS) --title "$(RUN)"
 
 # Datasheet plots and table from the last sign-off run, named by RUN.
 # The table is written aside first, so a failed run leaves the old one in place.

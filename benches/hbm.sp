@@ -9,7 +9,8 @@ Vsense vdd clamp 0
 xdut clamp 0 arlclamp
 
 .save v(charge) v(vdd) i(vsense) v(xdut.body) v(xdut.xcore.gate)
-.tran 1n 1.5u uic
+* Step at most 0.1 ns, so that the peaks of a sawtooth in the tail are resolved
+.tran 0.1n 1.5u 0 0.1n uic
 
 .meas tran charge_start_v max v(charge) from=0 to=1n
 .meas tran vdd_peak_v max v(vdd) from=0 to=1.5u

@@ -265,6 +265,76 @@ slower than the 10 ns ramp to 1.98 V (0.2 V/ns) that must not fire the clamp.
 The design keeps the 57-finger clamp of the margin work, and the row stays
 pending with its best figure of 6.0 V.
 
+With the guard (see the next note) the stage fires on every pulse, and the
+rail relaxes between the release voltage and the guard's level. The stress
+bench (``signoff sim``, drawn clamp with its guard, tub and straps, five
+corners) gives peaks of 2.95 to 3.62 V at 4 V and 2.77 to 3.39 V at 6 V, so the
+best figure is now 3.62 V (4 V at ff_hot). The 3.0 V row would need a level
+under about 2.7 V at every corner, and the level spreads over 2.88 to 3.43 V
+with the 2.5 V no-fire level below it, so the row stays unmet.
+
+The rail is not bounded in the tail of a discharge
+--------------------------------------------------
+
+Without a level path the clamp is held only by the slope path and the hold. On
+the drawn clamp with its tub and straps (``signoff sim`` on commit 8ee6659,
+extracted clamp, the hbm bench on a 0.1 ns step), every discharge that decays
+through the hold's floor, or never reaches it, charges the rail until the
+BigFET's drain junction breaks down:
+
+=========  ==========  ===========  ==========  ==========  ===========  ===========  ============
+Corner     level_v     Level peak   HBM peak    HBM end     Stress 4 V   Stress 6 V   Ring (ind.)
+=========  ==========  ===========  ==========  ==========  ===========  ===========  ============
+tt         none        5.99 V       7.62 V      6.31 V      4.00 V       6.00 V       2.51 V
+ss_cold    none        6.00 V       10.55 V     8.56 V      4.00 V       6.00 V       2.27 V
+ss_hot     none        6.00 V       9.23 V      5.62 V      4.00 V       6.00 V       2.43 V
+ff_cold    none        5.91 V       6.16 V      3.71 V      4.00 V       5.99 V       2.94 V
+ff_hot     4.11 V      4.15 V       4.15 V      2.98 V      4.00 V       2.78 V       2.64 V
+=========  ==========  ===========  ==========  ==========  ===========  ===========  ============
+
+The level bench raises the rail from 0 to 6 V in 10 us through 1 kohm; "none"
+means the clamp current never passed 1 mA. The 9 V stress pulse was held at
+2.63 to 2.89 V. The leakage bench read 1920 nA at ff_hot (1.98 V, 85 C), the
+stretch row leakage_hot.
+
+Fix: a guard, a level path that fires the stage once VDD passes about 3.0 to
+3.5 V whatever the slope. Its element was chosen by a hand check of three kinds
+of element (``guard_elements`` bench, ``make char``; the datasheet's section on
+the ceiling gives the figures). No element alone spans the window from 50 nA at
+1.98 V at ff_hot to the stage's firing current at ss_cold, so a sense nfet (MG)
+pulls pgate and the element only has to lift the sense node. Each candidate
+below ran on the extracted clamp of commit 8ee6659 with the guard's schematic
+added beside it (``signoff sim`` headers, five corners), before the guard was
+drawn:
+
+- Diode-connected sense device with a mirror into pgate: the level spread was
+  small, but the mirror's sense node sits near 0.45 V at 1.98 V, and MG leaked
+  0.2 to 0.76 uA at ff_hot, which leaves leakage_hot above 2 uA. A thick-oxide
+  MG still leaked 0.3 uA. Dropped.
+- A 300 kohm load on the sense node: levels of 3.8 to 5.0 V, so the ceiling
+  rows fail at the slow corners. Dropped.
+- Two thick-oxide pfets (W 0.42, L 8) into two native nfets (nfet_03v3_nvt,
+  W 0.42, L 0.9, gates on VSS) as the sense load, with MG at W 1, L 0.5: levels
+  of 3.02 to 3.43 V and every row met. Kept.
+- The kept guard with a capacitor on the sense node, to hold it down on the
+  10 ns supply ramp (the pfets' capacitance couples about 48 % of VDD onto it,
+  0.83 to 0.94 V at the ramp's end against about 1.0 V to fire): the guard then
+  fired late, and the HBM peak rose to 4.45 to 8.2 V. Dropped.
+- Three native nfets of W 1 in the load, so that the sense node settles
+  faster at -40 C: HBM peaks of 4.06 to 4.33 V. Dropped.
+- Two thick-oxide pfets of W 1, L 4, three natives and MG of W 2: levels of
+  2.97 to 3.06 V and peaks up to 3.58 V, but 132 nA more leakage at ff_hot, so
+  leakage_hot above 2 uA. Dropped.
+- Three thick-oxide pfets in the stack: levels of 3.5 to 4.1 V and HBM peaks
+  of 4.3 to 5.8 V. Dropped.
+
+The native load sinks a few nanoamperes at ss_cold and about 0.3 uA at ff_hot,
+so it rises with the same corners that lower the pfets' drop, and the level
+stays within about 0.4 V over the corners. The sense node settles slowly at
+-40 C after a fast power-up, where the natives sink the least. The leakage bench
+at ss_cold, 4 us after a 1 us ramp, read 260 nA on the candidate runs, against
+18 nA without the guard. That bench has no row at ss_cold.
+
 Reversed pulse drives VDD to -5 V and more
 ------------------------------------------
 

@@ -199,6 +199,80 @@ foreach {x length} [list $rp_x $rp_length $rbody_x $rbody_length] {
     paint_rect metal2 [expr {$x - 0.2}] $vss_bus [expr {$x + 0.2}] [expr {$bottom + 0.15}]
 }
 
+# Place the guard above the control stage: the thick-oxide pfets one over the
+# other at the left, MG over Mp's gate join, and the native pair to its right
+set guard_x [expr {$cell_left + 6.37}] ;# n-wells 1.75 um in, so the 2 um round them stays inside the abstract
+set mp2_y 11.86 ;# n-well 2 um above Mp's
+set mp1_y 15.81 ;# n-well 2 um above MP2's and 2.4 um below the reverse diode's
+set mg_x [expr {$guard_x + 6.215}] ;# ring 0.88 um from MP2's p+, which must keep 0.76 um
+set mg_y 10.65 ;# ring just above Mp's n-well
+set ms_y [expr {$mg_y + 0.775}] ;# SENSE enters MS1's drain at MG's upper gate bar
+set ms1_x [expr {$mg_x + 3.16}] ;# rings 0.7 um apart, so that their p+ implants keep 0.38 um
+set ms2_x [expr {$ms1_x + 3.89}] ;# thick-oxide layers 0.7 um apart; a shared ring side leaves hvntm 0.68 um apart
+
+# Draw the thick-oxide pfets, each in an n-well of its own with a row of n+ taps above it
+# The kit's tap ring makes each n-well 10.6 um by 3.4 um, which fits here neither
+# two abreast nor two stacked, so each pfet is drawn without it and flattened:
+# Magic derives the thick-oxide layer from the n-well and the device together,
+# and not across a cell boundary. With the gate contact below only, the kit draws
+# the channel 0.095 um above the device's middle.
+foreach {name y} [list mp1 $mp1_y mp2 $mp2_y] {
+    place $name sky130_fd_pr__pfet_g5v0d10v5 $guard_x [expr {$y - 0.095}] w 0.42 l 8 nf 1 guard 0 topc 0
+    flatten -doinplace $name
+    paint_rect nwell [expr {$guard_x - 4.62}] [expr {$y - 0.71}] [expr {$guard_x + 4.62}] [expr {$y + 1.21}]
+    paint_rect mvnsd [expr {$guard_x - 4.29}] [expr {$y + 0.59}] [expr {$guard_x + 4.29}] [expr {$y + 0.88}]
+    paint_rect mvnsc [expr {$guard_x - 4.17}] [expr {$y + 0.65}] [expr {$guard_x + 4.17}] [expr {$y + 0.82}]
+    paint_rect locali [expr {$guard_x - 4.25}] [expr {$y + 0.65}] [expr {$guard_x + 4.25}] [expr {$y + 0.82}]
+    paint_rect viali [expr {$guard_x - 4.0}] [expr {$y + 0.65}] [expr {$guard_x + 4.0}] [expr {$y + 0.82}]
+    paint_rect metal1 [expr {$guard_x - 4.06}] [expr {$y + 0.62}] [expr {$guard_x + 4.06}] [expr {$y + 0.85}]
+}
+set pfet_left [expr {$guard_x - 4.26}]
+set pfet_right [expr {$guard_x + 4.26}]
+
+# Place the native nfets and MG
+place ms1 sky130_fd_pr__nfet_03v3_nvt $ms1_x $ms_y w 0.42 l 0.9 nf 1
+place ms2 sky130_fd_pr__nfet_03v3_nvt $ms2_x $ms_y w 0.42 l 0.9 nf 1
+place mg sky130_fd_pr__nfet_01v8 $mg_x $mg_y w 1 l 0.5 nf 1
+
+# VDD: MP1's source and taps
+paint_rect metal1 [expr {$pfet_right - 0.23}] [expr {$mp1_y - 0.21}] $pfet_right [expr {$mp1_y + 0.85}]
+via1_rect [expr {$guard_x - 3.5}] [expr {$mp1_y + 0.605}] [expr {$guard_x + 3.5}] [expr {$mp1_y + 0.865}]
+via2_rect [expr {$guard_x - 3.5}] [expr {$mp1_y + 0.595}] [expr {$guard_x + 3.5}] [expr {$mp1_y + 0.875}]
+
+# mid: MP1's drain and gate to MP2's source and taps
+paint_rect metal1 $pfet_left [expr {$mp1_y - 0.645}] [expr {$guard_x - 3.6}] [expr {$mp1_y + 0.21}]
+paint_rect metal1 $pfet_left [expr {$mp2_y - 0.21}] [expr {$pfet_left + 0.23}] [expr {$mp1_y - 0.645}]
+
+# SENSE: MP2's drain and gate to MG's gate and MS1's drain
+paint_rect metal1 [expr {$guard_x + 3.6}] [expr {$mp2_y - 0.645}] $pfet_right [expr {$mp2_y + 0.21}]
+paint_rect metal1 [expr {$guard_x + 3.6}] [expr {$mg_y + 0.66}] [expr {$ms1_x - 0.48}] [expr {$mg_y + 0.89}]
+
+# pgate: Mp's gate join up to MG's drain
+paint_rect metal1 [expr {$mp_join - 0.15}] [expr {$mp_y + 2.5}] [expr {$mp_join + 0.15}] [expr {$mg_y + 0.05}]
+paint_rect metal1 [expr {$mp_join - 0.15}] [expr {$mg_y - 0.25}] [expr {$mg_x - 0.28}] [expr {$mg_y + 0.05}]
+
+# tail: MS1's source to MS2's drain
+paint_rect metal1 [expr {$ms1_x + 0.48}] [expr {$ms_y - 0.21}] [expr {$ms2_x - 0.48}] [expr {$ms_y + 0.21}]
+
+# VSS: MG's source to MS1's gate, and on to MS2's gate and source
+paint_rect metal1 [expr {$mg_x + 0.28}] [expr {$ms_y - 0.6}] $ms1_x [expr {$ms_y - 0.37}]
+paint_rect metal1 [expr {$ms1_x - 0.43}] [expr {$ms_y + 0.37}] [expr {$ms2_x + 0.71}] [expr {$ms_y + 0.6}]
+paint_rect metal1 [expr {$ms2_x + 0.48}] [expr {$ms_y - 0.21}] [expr {$ms2_x + 0.71}] [expr {$ms_y + 0.6}]
+
+# Tie MG's and MS2's sources to their rings, and MS1's ring to MS2's
+paint_rect locali [expr {$mg_x + 0.31}] [expr {$mg_y - 0.25}] [expr {$mg_x + 1.05}] [expr {$mg_y + 0.25}]
+paint_rect locali [expr {$ms2_x + 0.51}] [expr {$ms_y - 0.2}] [expr {$ms2_x + 1.35}] [expr {$ms_y + 0.2}]
+paint_rect locali [expr {$ms1_x + 1.18}] [expr {$ms_y + 1.09}] [expr {$ms2_x - 1.18}] [expr {$ms_y + 1.26}]
+
+# Take VSS up to the metal4 strap through a hole in the VDD metal3
+set stack_y 13.6 ;# metal2 and the hole in metal3 clear of the VDD bus
+paint_rect metal1 [expr {$ms2_x - 0.15}] [expr {$ms_y + 0.37}] [expr {$ms2_x + 0.15}] [expr {$stack_y + 0.4}]
+erase_rect metal3 [expr {$ms2_x - 0.95}] [expr {$stack_y - 0.55}] [expr {$ms2_x + 0.95}] [expr {$stack_y + 0.95}]
+via1_rect [expr {$ms2_x - 0.4}] $stack_y [expr {$ms2_x + 0.4}] [expr {$stack_y + 0.4}]
+via2_rect [expr {$ms2_x - 0.4}] $stack_y [expr {$ms2_x + 0.4}] [expr {$stack_y + 0.4}]
+via3_rect [expr {$ms2_x - 0.4}] $stack_y [expr {$ms2_x + 0.4}] [expr {$stack_y + 0.4}]
+paint_rect metal4 [expr {$ms2_x - 0.4}] $stack_y [expr {$ms2_x + 0.4}] [expr {$dnwell_top + 0.8}]
+
 # VSS strap in metal4, over the BigFET sources, the control stage and the reverse diodes
 set strap_bottom [expr {$vss_bus - 1.0}]
 paint_rect metal4 [expr {$control_left - 0.5}] $strap_bottom $strap_right -0.25

@@ -21,9 +21,11 @@ OVERHANG = 0.24
 # kit's rules. The deep n-well keeps 6.3 um from another deep n-well
 # (dnwell.2) and 4.5 um from any n-well outside it (nwell.7); the larger holds.
 DNWELL = (64, 18)
+NWELL = (64, 20)
+HVI = (75, 20)
 SPACING = {
     DNWELL: max(6.3, 4.5 + OVERHANG),
-    (64, 20): 1.27,  # n-well
+    NWELL: 1.27,
     (65, 20): 0.34,  # diffusion to n-well
     (65, 44): 0.34,  # tap to n-well
     (66, 20): 0.21,  # poly
@@ -39,12 +41,17 @@ SPACING = {
     (78, 44): 0.38,  # hvtp
     (125, 44): 0.38,  # lvtn
     (86, 20): 0.84,  # rpm
+    HVI: 0.7,  # thick oxide, also to another cell's n-well (hvi.5)
+    (125, 20): 0.7,  # hvntm
 }
+
+# An n-well under the thick-oxide layer keeps 2.0 um from any other n-well (nwell.8)
+HV_NWELL = 2.0
 
 # Layers that lie within the layers above (cuts, markers and texts)
 ENCLOSED = {
     (66, 44), (67, 44), (68, 44), (69, 44), (70, 44), (71, 44),
-    (66, 13), (81, 23), (81, 4), (235, 4), (236, 0),
+    (66, 13), (81, 23), (81, 4), (81, 60), (235, 4), (236, 0),
 } | {(layer, datatype) for layer, _ in METAL.values() for datatype in LABEL_DATATYPES}
 
 # The unithd site, so that rows of row cells fit round the outline
@@ -102,6 +109,12 @@ def outline(layout, top, site=SITE):
         found.append((layer, box))
     if not found:
         raise LefError("the cell has no drawn layers")
+
+    # Thick-oxide n-wells, farther out than the others
+    high = region(layout, top, NWELL) & region(layout, top, HVI)
+    if not high.is_empty():
+        keep = round((HV_NWELL + OVERHANG) / dbu)
+        found.append((NWELL, high.bbox().enlarged(keep, keep)))
 
     # Outer edge on each side, then whole sites
     sides = {

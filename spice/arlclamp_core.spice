@@ -5,7 +5,8 @@
 .subckt arlclamp_core VDD VSS BODY
 xbigfet VDD gate VSS BODY bigfet
 xcoupling VDD BODY coupling
-xcontrol VDD BODY gate VSS control
+xcontrol VDD BODY gate VSS pgate control
+xguard VDD pgate VSS guard
 xdischarge BODY VSS discharge
 xreverse VDD VSS reverse
 .ends arlclamp_core

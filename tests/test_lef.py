@@ -63,6 +63,19 @@ def test_outline_side_set_by_the_farther_layer(side):
     assert round((x2 - x1) / 0.46, 6) == int(round((x2 - x1) / 0.46))
 
 
+def test_outline_holds_a_thick_oxide_nwell_farther_out():
+    print("lef: a thick-oxide n-well with a native device's markers left of the tub")
+    guard = [(64, 20, -14, 2, -12, 4), (75, 20, -14, 2, -12, 4), (125, 20, -13.5, 2.5, -12.5, 3.5),
+             (81, 60, -13.2, 2.8, -12.8, 3.2)]
+    gds = draw(CASES / "lef_thick.gds", TUB + METAL + guard, LABELS)
+    result = lef.abstract(gds, CELL, ["VDD", "VSS"])
+    x1 = result["outline"][0]
+
+    # 2.0 um (nwell.8) and the overhang, not the 1.27 um between plain n-wells
+    assert result["setters"]["left"] == "64/20"
+    assert x1 <= -16.24 < x1 + 0.46
+
+
 def test_pins_and_obstruction():
     print("lef: pins on their label's metal, the rest as obstruction")
     gds = draw(CASES / "lef_tub.gds", TUB + METAL, LABELS)

@@ -3,7 +3,7 @@
 arlclamp is a 1.8 V power-rail ESD clamp for SKY130, and arlclamp5v is its 5 V
 sibling of the kit's g5v0d10v5 devices (see "arlclamp5v, the 5 V clamp" below).
 
-arlclamp is a 1.8 V power-rail ESD clamp for SKY130. It holds a 200 mA discharge
+The 1.8 V clamp holds a 200 mA discharge
 at or below 3.0 V, leaks a few nanoamperes in standby, and does not trigger on
 power-up or power-gate edges, so it suits power-gated core domains with a small
 standby budget. It is drawn as one cell of 3632 um2.
@@ -216,6 +216,11 @@ n-well under both is ringed by the VDD n-well. Above it, the reverse diode is
 one array of seven p+ stripes of 70 um by 1.5 um at VSS that spans the cell's
 width, with n+ tap rows to VDD on both sides of every stripe. The control stage (Mp of
 12 fingers of 5 um), Mnd and the three res_high_po resistors sit to the left.
+The guard lies above them under the VDD metal3: its two thick-oxide pfets one
+over the other at the left edge, each in an n-well of its own with a row of n+
+taps, since the kit's tap ring would make each n-well 10.6 um wide; then MG,
+whose drain meets Mp's gate join, and the two native nfets in their rings. Its
+VSS rises to the metal4 strap through a hole in the VDD metal3.
 VDD is carried in metal3 over the drains, the coupling diodes and the reverse
 diodes, VSS in metal4 over the sources and the control stage, and the drains
 and sources reach them through metal2 bars with stacked vias. VDD and VSS are
@@ -232,9 +237,10 @@ LVS catches it.
 To place the clamp, use the LEF abstract `build/layout/arlclamp_core.lef`. Its
 outline holds 6.3 um round the deep n-well, enough for another deep n-well and
 for the 4.5 um to any n-well outside it, and the kit's spacing plus 0.24 um round
-every other layer, grown to whole unithd sites. VDD is a pin on metal3 and VSS
-on metal4, where the strap figures end, BODY is a pin on metal1 that you leave
-open, and all other metal is obstruction. `signoff run
+every other layer (2.0 um round the guard's thick-oxide n-wells), grown to whole
+unithd sites. VDD is a pin on metal3 and VSS on metal4, where the strap figures
+end, BODY is a pin on metal1 that you leave open, and all other metal is
+obstruction. `signoff run
 signoff/arlclamp_abut.toml` places two clamps at their outlines inside rows of
 the kit's standard cells and checks the result in Magic's full rules and the
 kit's KLayout deck. Its LVS matches the netlist that xschem writes from the
