@@ -6,6 +6,7 @@ arlclamp loopgain: hold loop broken at the BigFET gate
 .include $ROOT/build/coupling.spice
 .include $ROOT/build/control.spice
 .include $ROOT/build/discharge.spice
+.include $ROOT/build/guard.spice
 
 * Hold point, 13 V through 50 ohm
 Vsource source 0 13
@@ -13,7 +14,8 @@ Rsource source vdd 50
 Cdomain vdd 0 200p
 xbigfet vdd bigfet_gate 0 body bigfet
 xcoupling vdd body coupling
-xcontrol vdd body stage 0 control
+xcontrol vdd body stage 0 pgate control
+xguard vdd pgate 0 guard
 xdischarge body 0 discharge
 Vtest stage bigfet_gate 0 ac 1
 

@@ -56,119 +56,140 @@ leakage rows at tt and ff_hot only, so their verdicts here are for information.
    * - Peak VDD, 13 V 50 ohm 2 ns/100 ns pulse, typical corner
      - at most 3 V
      - 2.6864 (met)
-     - 2.621 (met)
+     - 2.6211 (met)
      - 2.5945 (met)
-     - 2.4094 (met)
-     - 2.5114 (met)
+     - 2.4088 (met)
+     - 2.5115 (met)
    * - Peak VDD, 13 V 50 ohm 2 ns/100 ns pulse
      - at most 3 V
      - 2.6864 (met)
-     - 2.621 (met)
+     - 2.6211 (met)
      - 2.5945 (met)
-     - 2.4094 (met)
-     - 2.5114 (met)
+     - 2.4088 (met)
+     - 2.5115 (met)
    * - Clamp current peak-to-peak from 50 to 100 ns over its mean, 13 V pulse
      - at most 20 %
-     - 0 (met)
-     - 0 (met)
-     - 0 (met)
-     - 0 (met)
+     - 4.848e-07 (met)
+     - 0.00034459 (met)
+     - 3.3636e-06 (met)
+     - 0.0016152 (met)
      - 0 (met)
    * - BigFET gate past 0.9 V after the start of a 4 V pulse with 5 ns rise
      - at most 4 ns
-     - 2.0709 (met)
-     - 2.3016 (met)
-     - 2.1611 (met)
-     - 2.0035 (met)
-     - 2.1723 (met)
+     - 2.0715 (met)
+     - 2.3035 (met)
+     - 2.1635 (met)
+     - 2.0051 (met)
+     - 2.1754 (met)
    * - Peak clamp current, supply ramp 0 to 1.98 V in 20 ns
      - at most 1 mA
-     - 0.11908 (met)
-     - 0.13148 (met)
-     - 0.12844 (met)
-     - 0.11416 (met)
-     - 0.13543 (met)
+     - 0.19642 (met)
+     - 0.21074 (met)
+     - 0.20654 (met)
+     - 0.18915 (met)
+     - 0.21351 (met)
    * - Peak clamp current over ten power-gate switch-ons, 20 ns edges, 1 us apart
      - at most 1 mA
-     - 0.099151 (met)
-     - 0.12062 (met)
-     - 0.11789 (met)
-     - 0.11427 (met)
-     - 0.11291 (met)
+     - 0.16319 (met)
+     - 0.19306 (met)
+     - 0.18928 (met)
+     - 0.1893 (met)
+     - 0.17746 (met)
    * - Peak clamp current over ten power-gate switch-ons, fixed-seed mismatch
      - at most 1 mA
-     - 0.099241 (met)
-     - 0.12073 (met)
-     - 0.118 (met)
-     - 0.11436 (met)
-     - 0.11302 (met)
+     - 0.16334 (met)
+     - 0.19323 (met)
+     - 0.18946 (met)
+     - 0.18945 (met)
+     - 0.17763 (met)
    * - Time from the start of a 4 V 10 ns transient on the biased rail until the clamp current stays below 10 uA
      - at most 1 us
-     - 0.021254 (met)
-     - 0.018714 (met)
-     - 0.020639 (met)
-     - 0.020907 (met)
-     - 0.019464 (met)
+     - 0.021226 (met)
+     - 0.018572 (met)
+     - 0.020584 (met)
+     - 0.020868 (met)
+     - 0.01951 (met)
    * - Standby leakage at 1.8 V, 27 C, typical corner
      - at most 200 nA
-     - 944.99 (missed)
-     - 21.006 (met)
-     - 21.007 (met)
-     - 18.885 (met)
-     - 14.258 (met)
+     - 951.15 (missed)
+     - 24.345 (met)
+     - 24.345 (met)
+     - 22.617 (met)
+     - 164.28 (met)
    * - Leakage at 1.98 V, 85 C, fast corner
      - at most 2000 nA
-     - 944.99 (met (stretch))
-     - 21.006 (met (stretch))
-     - 21.007 (met (stretch))
-     - 18.885 (met (stretch))
-     - 14.258 (met (stretch))
+     - 951.15 (met (stretch))
+     - 24.345 (met (stretch))
+     - 24.345 (met (stretch))
+     - 22.617 (met (stretch))
+     - 164.28 (met (stretch))
    * - Peak VDD, 4, 6 and 9 V 50 ohm 2 ns/100 ns pulses
      - at most 3 V
-     - 3.9957 (missed)
-     - 5.9993 (missed)
-     - 3.9994 (missed)
-     - 5.9919 (missed)
-     - 5.9993 (missed)
+     - 3.6206 (met)
+     - 3.352 (met)
+     - 3.1473 (met)
+     - 2.9636 (met)
+     - 3.0563 (met)
+   * - VDD at which the clamp current first passes 1 mA, rail raised 0 to 6 V in 10 us through 1 kohm
+     - at least 2.5 V
+     - 3.4348 (met)
+     - 3.175 (met)
+     - 3.1101 (met)
+     - 3.1019 (met)
+     - 2.7431 (met)
+   * - Highest VDD, rail raised 0 to 6 V in 10 us through 1 kohm
+     - at most 4 V
+     - 3.5947 (missed (stretch))
+     - 3.4513 (missed (stretch))
+     - 3.3979 (missed (stretch))
+     - 3.3578 (missed (stretch))
+     - 2.992 (met (stretch))
+   * - Peak VDD over 1.5 us of a 300 V, 100 pF, 1.5 kohm discharge, tail included
+     - at most 4 V
+     - 3.7093 (missed (stretch))
+     - 3.6466 (missed (stretch))
+     - 3.6041 (missed (stretch))
+     - 3.3994 (missed (stretch))
+     - 3.0658 (missed (stretch))
    * - Clamp current 2 us after a triggered clamp's stiff rail is lowered to 1.98 V over 1 us
      - at most 10 uA
-     - 1.9186 (met)
-     - 0.025262 (met)
-     - 0.025262 (met)
-     - 0.018885 (met)
-     - 0.017449 (met)
+     - 1.9542 (met)
+     - 0.034504 (met)
+     - 0.034504 (met)
+     - 0.022617 (met)
+     - 8.7208 (met)
    * - Lowest VDD, -13 V 50 ohm 2 ns/100 ns pulse
      - at least -1.5 V
-     - -1.1244 (met)
-     - -1.2321 (met)
-     - -1.236 (met)
-     - -1.3345 (met)
-     - -1.3386 (met)
+     - -1.0611 (met)
+     - -1.1819 (met)
+     - -1.1856 (met)
+     - -1.3049 (met)
+     - -1.3091 (met)
    * - Peak clamp current, supply ramp 0 to 1.98 V in 10 ns
      - at most 1 mA
-     - 0.3178 (met)
-     - 0.24679 (met)
-     - 0.24355 (met)
-     - 0.21595 (met)
-     - 0.25329 (met)
+     - 0.47 (met)
+     - 0.39949 (met)
+     - 0.39169 (met)
+     - 0.36112 (met)
+     - 0.40364 (met)
    * - Mean \|clamp current\| over the last 0.1 us after a 4 V 10 ns transient, rail fed through 0.5 ohm and 50 nH
      - at most 10 uA
-     - 0.94499 (met)
-     - 0.021006 (met)
-     - 0.021007 (met)
-     - 0.018885 (met)
-     - 0.014258 (met)
+     - 0.95115 (met)
+     - 0.024345 (met)
+     - 0.024345 (met)
+     - 0.022617 (met)
+     - 0.18766 (met)
    * - Time from the end of a 4 V event on the biased rail until the clamp current stays below 10 uA, 2 and 10 ns flat
      - at most 20 ns
-     - 7.1902 (met)
-     - 4.8276 (met)
-     - 6.7004 (met)
-     - 7.1992 (met)
-     - 5.5939 (met)
+     - 7.2426 (met)
+     - 4.8562 (met)
+     - 6.7369 (met)
+     - 7.2266 (met)
+     - 5.8085 (met)
    * - VDD 1.5 us into a 300 V, 100 pF, 1.5 kohm discharge
      - at most 3 V
-     - 2.6397 (met (stretch))
-     - 6.8417 (missed (stretch))
-     - 3.9704 (missed (stretch))
-     - 5.6189 (missed (stretch))
-     - 4.9116 (missed (stretch))
+     - 2.7513 (met (stretch))
+     - 2.4838 (met (stretch))
+     - 2.1897 (met (stretch))
+     - 2.2542 (met (stretch))
+     - 2.5163 (met (stretch))

@@ -16,7 +16,9 @@ the BigFET gate to VDD. Once the clamp conducts, the BigFET's impact-ionisation
 current flows out through Rbody and keeps the body up, so the stage stays on
 until the stress falls below the release voltage. A diode-connected nfet (Mnd)
 and Rbody discharge the body afterwards. There is no RC timer, so the on-time
-follows the stress and not a time constant. A drawn p+/n-well diode
+follows the stress and not a time constant. A guard fires the stage whenever
+VDD passes about 3 V, so that a slow, weak or decaying stress is bounded too
+(see `The ceiling`_). A drawn p+/n-well diode
 from VSS to VDD carries a reversed pulse, because the isolated p-well leaves the
 BigFET no body diode.
 
@@ -85,6 +87,11 @@ table names another run.
      - below 2.30 V
      - lowest release voltage of the five corners (hold bench at ff_cold,
        extracted). A stiff supply above it keeps a triggered clamp on
+   * - Slow supply, any slope
+     - below 2.5 V
+     - guard_level row: the guard fires the clamp at 2.88 V at the lowest
+       (level bench at ss_cold, extracted), so a supply held above 2.5 V,
+       ringing included, is outside the window
 
 No absolute maximum rating has been established. No run took the clamp to
 failure, no silicon has been measured, and snapback is not modelled. As the
@@ -104,22 +111,25 @@ on a clean clone.
      - peak VDD 2.49 to 2.87 V
      - clamp
    * - 9 V through 50 ohm
-     - peak VDD 2.63 to 2.89 V
-     - stress_low
+     - peak VDD 2.63 to 2.85 V
+     - ceiling_stress, stress_low
    * - 4 and 6 V through 50 ohm
-     - not held at every corner, see `The floor of the hold`_
-     - stress_low
+     - peak VDD 2.77 to 3.62 V, relaxing under the hold's floor (see `The ceiling`_)
+     - ceiling_stress, stress_low
+   * - 0 to 6 V in 10 us through 1 kohm
+     - fires at 2.88 to 3.43 V, highest VDD 3.10 to 3.59 V
+     - guard_level, ceiling_level
    * - -13 V through 50 ohm
      - lowest VDD -1.30 V (ss_cold and ff_cold), with the reverse diode's
        contacts and n-well spreading (1.05 ohm)
      - reverse
    * - 100 pF at 300 V through 1.5 kohm
-     - peak VDD 4.14 to 10.54 V, VDD at 1.5 us 2.49 to 6.36 V
-     - hbm_end (stretch)
+     - peak VDD 3.24 to 3.71 V over 1.5 us, VDD at 1.5 us 2.55 to 2.81 V
+     - ceiling_hbm, hbm_end (stretch)
 
-The HBM run at ss_cold brings the rail to 10.54 V, close to the junction
-breakdown of the kit's model, so that figure is near the edge of what the model
-covers. Higher HBM levels, the machine model and CDM were not simulated.
+The figures of the 9, 6 and 4 V pulses, the slow rise and the HBM discharge are
+from ``signoff sim`` on commit 9a65609 (extracted clamp with its guard, tub and
+straps). Higher HBM levels, the machine model and CDM were not simulated.
 
 Electrical characteristics
 --------------------------
@@ -225,62 +235,55 @@ follows the rail through a time constant of about 2 ns, so the runs show a
 switch edge nearly as safe as a linear ramp of the same 10 to 90 % rise time
 (8.9 ns and 8.0 ns at ff_hot). Other domain capacitances were not simulated.
 
-The floor of the hold
----------------------
+The ceiling
+-----------
 
-The hold needs the BigFET's body current through Rbody to keep Mn on, so it has
-a floor in current. A discharge that delivers less than about 75 mA at the
-release voltage cannot keep the clamp on, and a weak source recharges the rail
-after a release no faster than a power-up edge, so the coupling does not fire
-the stage again. The stress_low row shows this with pulses through 50 ohm
-(CI run on a clean clone of commit afe713e, extracted clamp):
+The slope path fires the clamp only on fast edges, and the hold keeps it on
+only while the discharge delivers more than its floor of about 75 mA at the
+release voltage. A guard bounds everything else. It fires the stage once VDD
+passes its level, whatever the slope, and then steps aside: the hold and the
+release are the same as without it. Under a weak source the rail therefore
+relaxes between the release voltage and the guard's level, and at the end of a
+discharge it rests near the guard's knee while the source's charge drains
+through it.
+
+The guard is two diode-connected thick-oxide pfets (W 0.42, L 8 um, each in an
+n-well of its own with the body on its source) that feed a sense node. Two
+native nfets in series with their gates on VSS load that node, and a thin nfet
+(MG, W 1, L 0.5 um) on it pulls pgate, the node that Mn pulls on a fast edge.
+The native load sinks a few nanoamperes at ss_cold and about 0.3 uA at ff_hot,
+so it grows at the corners where the pfets' drop shrinks, and the level moves
+by only 0.55 V over the corners. The guard adds 34 nA at 1.98 V and 85 C (ff).
+
+The window that the guard must fit is set by the supply and by the oxide of the
+1.8 V devices:
 
 .. list-table::
    :header-rows: 1
+   :widths: 50 25 25
 
-   * - Source
-     - tt
-     - ss_cold
-     - ff_hot
-     - ss_hot
-     - ff_cold
-   * - 4 V
-     - 4.00 V
-     - 4.00 V
-     - 4.00 V
-     - 4.00 V
-     - 4.00 V
-   * - 6 V
-     - 6.00 V
-     - 6.00 V
-     - 2.78 V
-     - 6.00 V
-     - 5.99 V
-   * - 9 V
-     - 2.70 V
-     - 2.76 V
-     - 2.63 V
-     - 2.89 V
-     - 2.65 V
+   * - Bound
+     - Value
+     - Row
+   * - Must not fire at, slow supply (the top of the supply range and 0.5 V of ringing)
+     - 2.5 V
+     - guard_level
+   * - Must have fired by, slow rise and fast stresses (9.6 MV/cm across the 4.15 nm oxide)
+     - 4.0 V
+     - ceiling_level, ceiling_hbm, ceiling_stress
+   * - Stretch ceiling, the specification's clamp level
+     - 3.0 V
+     - ceiling_level_stretch, ceiling_hbm_stretch, stress_low
 
-At 4 V the coupling lifts the body to about 0.5 V, under Mn's threshold, and
-the rail charges to the source voltage. At 6 V the stage either never fires or
-fires while the rail is far below the release voltage and lets go at once. At
-ff_hot the clamp relaxes and the peak stays at 2.78 V. At 9 V the clamp keeps
-VDD under 3.0 V at every corner. The body and gate figures behind this account
-are from the schematic runs in ``doc/failures.rst``. You must therefore expect
-the circuits of the domain to see the full voltage of a weak source, up to
-6.0 V in these runs. The row is on the pending list with its best figure of
-6.0 V. The three attempts to lower it are recorded in ``doc/failures.rst``, and
-the 4 V level cannot be reached by slope, because its recharge at about
-0.17 V/ns is slower than the 10 ns supply ramp (0.2 V/ns) that must not fire the
-clamp.
-
-The tail of an HBM discharge meets the same floor. With 100 pF at 300 V through
-1.5 kohm (hbm bench, CI run on a clean clone of commit afe713e, extracted clamp), the clamp holds the first part of
-the discharge and stops conducting at tens of milliamperes, while the source
-still holds tens of volts and shares its charge with the rail. The rail then
-climbs until the clamp fires again, in a chain of relaxations.
+The benches below ran on the drawn clamp with its guard, tub and straps
+(``signoff sim`` on commit 9a65609, extracted clamp). The level bench raises VDD
+from 0 to 6 V in 10 us through 1 kohm into the 200 pF rail, slowly enough that
+the slope path cannot fire, and the level is the VDD at which the clamp current
+first passes 1 mA. The hbm bench discharges 100 pF from 300 V through 1.5 kohm
+(200 mA peak) and runs to 1.5 us on a 0.1 ns step, tail included. The stress
+bench drives 50 ohm pulses with 2 ns edges and 100 ns flat. The ring is the
+highest VDD after the clamp lets go on the inductive bench (4 V for 10 ns on a
+1.98 V rail fed through 0.5 ohm and 50 nH).
 
 .. list-table::
    :header-rows: 1
@@ -291,29 +294,131 @@ climbs until the clamp fires again, in a chain of relaxations.
      - ff_hot
      - ss_hot
      - ff_cold
-   * - Peak VDD
-     - 7.61 V
-     - 10.54 V
-     - 4.14 V
-     - 9.25 V
-     - 6.14 V
-   * - VDD 1.5 us into the discharge (stretch row hbm_end, at most 3.0 V)
-     - 6.36 V
-     - 4.74 V
+   * - Guard level (level bench, at least 2.5 V)
+     - 3.14 V
+     - 2.88 V
+     - 3.43 V
+     - 3.15 V
+     - 3.15 V
+   * - Highest VDD, level bench (at most 4.0 V)
+     - 3.42 V
+     - 3.10 V
+     - 3.59 V
+     - 3.44 V
+     - 3.40 V
+   * - Peak VDD over 1.5 us, 300 V HBM (at most 4.0 V)
+     - 3.62 V
+     - 3.24 V
+     - 3.71 V
+     - 3.65 V
+     - 3.44 V
+   * - VDD 1.5 us into the HBM discharge (stretch row hbm_end, at most 3.0 V)
+     - 2.64 V
+     - 2.62 V
+     - 2.75 V
+     - 2.55 V
+     - 2.81 V
+   * - Peak VDD, 4 V through 50 ohm (at most 4.0 V)
+     - 3.12 V
+     - 3.07 V
+     - 3.62 V
+     - 3.24 V
+     - 2.95 V
+   * - Peak VDD, 6 V through 50 ohm (at most 4.0 V)
+     - 3.28 V
+     - 3.22 V
+     - 2.77 V
+     - 3.39 V
+     - 3.09 V
+   * - Peak VDD, 9 V through 50 ohm (at most 4.0 V)
+     - 2.70 V
+     - 2.75 V
+     - 2.63 V
+     - 2.85 V
+     - 2.64 V
+   * - Ring after release, inductive bench
      - 2.49 V
-     - 5.10 V
-     - 5.22 V
-   * - Last time the clamp current exceeds 1 mA
-     - 0.479 us
-     - 0.706 us
-     - 0.753 us
-     - 0.586 us
-     - 0.521 us
+     - 2.28 V
+     - 2.64 V
+     - 2.42 V
+     - 2.49 V
 
-The stretch row gates nothing and is unmet at four corners. The topology has no
-level-sensitive path below the coupling threshold, and no diode or MOS stack
-gives a level reference inside the 1.98 to 3.0 V window over the corners, so no
-fix was found inside it.
+The level lies above the ring at every corner, by 0.60 V at the closest
+(ss_cold), so the guard does not fire on the ring after release, and the clamp current at the
+end of the inductive bench is 0.02 to 1.95 uA. The 4 and 6 V pulses through 50
+ohm now peak at 2.77 to 3.62 V instead of their source voltage, but they stay
+above the stretch ceiling of 3.0 V at most corners, because the level itself
+spreads from 2.88 to 3.43 V and the rail overshoots it by up to 0.3 V while the
+stage turns on. You must therefore expect the circuits of the domain to see up
+to 3.7 V under a weak or decaying source. The stress_low row stays on the
+pending list with that best figure.
+
+.. figure:: hbm_discharge.png
+   :width: 600
+
+   VDD and clamp current through a 300 V HBM discharge at ss_cold, before the
+   guard (commit 8ee6659) and with it (commit 9a65609), on the hbm bench with the
+   extracted clamp, its tub and straps (``signoff sim``). Without the guard the
+   clamp lets go about 0.1 us in, and the rail climbs to the drain junction's
+   breakdown near 10.5 V again and again; with it the rail relaxes under 3.3 V
+   and rests at 2.6 V.
+
+The element was chosen by a hand check on the binding pair: at most 50 nA of
+added leakage at 1.98 V at ff_hot, no firing at 2.5 V there, and firing by the
+ceiling less the slope times the firing delay at ss_cold (4.0 V less 0.4 V/ns
+times 2 ns, 3.2 V). The guard_elements bench (``make char``, schematic leaves,
+``signoff sim`` on commit 9a65609) gives each kind of element from VDD to VSS,
+and the guard on a copy of the stage with the body held at VSS:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - 1.98 V, ff_hot
+     - 2.5 V, ff_hot
+     - 3.2 V, ss_cold
+   * - Two thick-oxide pfets, W 0.42, L 8 um
+     - 35 nA
+     - 166 nA
+     - 298 nA
+   * - Three thin-oxide pfets, W 1, L 1 um
+     - 10 nA
+     - 145 nA
+     - 84 nA
+   * - Five n+/p-well diodes of 1 um2, each in its own isolated p-well
+     - 41 nA
+     - 561 nA
+     - 8.6 nA
+   * - The guard (MG's current through Rn included)
+     - 34 nA
+     - 144 nA
+     - 983 uA (fired)
+
+No element alone passes: each draws less at 3.2 V at ss_cold than at 2.5 V at
+ff_hot, or within a factor of two of it, while the stage needs about 40 uA on
+pgate to fire. The guard turns the thick-oxide pair's current into a voltage on
+the sense node against the native load, whose sink has the opposite corner
+spread, and MG supplies the gain: the sense node sits at 0.07 V at 2.5 V at
+ff_hot and at 1.32 V at 3.2 V at ss_cold. On the same bench the stage drives
+the BigFET gate past 0.6 V at 3.15, 3.01, 3.48, 3.16 and 3.16 V (tt, ss_cold,
+ff_hot, ss_hot, ff_cold). Diode strings of p+ in n-well were left out, since
+their vertical PNP leaks into the substrate.
+
+The sense node follows a fast power-up through the pfets' capacitance. The
+10 ns ramp to 1.98 V lifts it to 0.83 to 0.94 V against about 1.0 V to fire
+(the guard's schematic beside the extracted clamp, before it was drawn), so the
+margin on ramp_fast is the guard's closest. At -40 C the natives take several
+microseconds to pull the node back down, and the leakage bench at ss_cold, 3 to
+4 us after its 1 us ramp, reads 164 nA (``signoff sim`` on commit 9a65609,
+extracted) against 18 nA without the guard. No row is set at that corner.
+
+The floor of the hold is unchanged with the guard in place. A discharge that
+delivers less than about 75 mA at the release voltage still cannot keep the
+clamp on, so the clamp relaxes: the guard fires it, it pulls the rail below the
+release voltage, lets go, and the source recharges the rail to the guard's
+level. At 4 V through 50 ohm the clamp current from 50 to 100 ns peaks at 218
+to 300 mA with a mean of 25 to 37 mA over the five corners (stress bench, same
+run).
 
 Placement
 ---------
@@ -361,8 +466,11 @@ sign-off measures it. The BigFET's 64 fingers lie in one row, in seven groups
 of 10, 9, 9, 9, 9, 9 and 9 fingers between p+ tap stripes that tie the isolated
 p-well. The four coupling diodes (6 um by 12.5 um) share that p-well above the
 BigFET. The seven reverse diode stripes (70 um by 1.5 um, p+ at VSS, n+ taps
-on both sides) lie in the VDD n-well above the tub and span the cell's width. The control stage, Mnd and the three res_high_po resistors sit to the
-left. VDD is carried in metal3 and VSS in metal4 over the whole cell. ``signoff
+on both sides) lie in the VDD n-well above the tub and span the cell's width.
+The control stage, Mnd and the three res_high_po resistors sit to the left, and
+the guard above them under the VDD metal3, inside the same outline: its
+thick-oxide pfets one over the other, each in an n-well of its own with a row
+of n+ taps, then MG and the two native nfets in their rings. VDD is carried in metal3 and VSS in metal4 over the whole cell. ``signoff
 run signoff/arlclamp_layout.toml`` finds zero errors in Magic's full rules and
 in the kit's KLayout deck, and an LVS match against ``build/arlclamp_core.spice``.
 
@@ -410,7 +518,8 @@ The following was run.
      - the model's TLP I-V from 2 to 15 V in both polarities, its mis-trigger
        threshold against rise time and its leakage from -40 to 85 C at tt, each
        checked against the extracted clamp with its tub and straps at three
-       points (run on commit 834574f, ``doc/records.rst``)
+       points, and the level bench on both (run on 8ee6659-dirty,
+       ``doc/records.rst``)
    * - ``make rise``
      - peak clamp current and VDD rise time on the extracted clamp with its
        tub and straps at the five corners, for linear ramps of 2 to 50 ns
@@ -442,8 +551,8 @@ The following was not run, or is not met:
 * The stress_low row is unmet with its best figure of 6.0 V and is on the
   pending list. The stretch row hbm_end is unmet at four corners.
 * The model is compared with the extracted clamp on the 13 V pulse in CI, and
-  on three points of each record by ``make records``. Its other figures are
-  not held to a limit.
+  on three points of each record and on the level bench by ``make records``.
+  Its other figures are not held to a limit.
 
 Porting record
 --------------
@@ -555,6 +664,17 @@ the schematics and the runs named.
        powered rail cannot hold the clamp on, and the on-voltage at 200 mA at
        or below 3.0 V. The margin above the supply falls from 0.91 V in the
        origin to 0.29 V here.
+   * - Guard
+     - none. The clamp fires only by the coupling detection on a fast edge
+       and holds by the body current (Sections II.A and II.B)
+     - two thick-oxide pfets (pfet_g5v0d10v5, W 0.42, L 8 um) into two native
+       nfets (nfet_03v3_nvt, W 0.42, L 0.9 um), and an nfet_01v8 of W 1,
+       L 0.5 um on the sense node that pulls pgate
+     - Without it a discharge that decays through the hold's floor, or never
+       reaches it, charged the rail to the drain junction's breakdown (10.5 V
+       on the 300 V HBM tail at ss_cold, extracted). The guard fires the stage
+       at 2.88 to 3.43 V whatever the slope and leaves the hold and the
+       release as they were (see `The ceiling`_).
    * - Trigger test
      - 4 V with 10 ns rise, gate at VDD in about 4 ns (Section II.B)
      - 4 V with 5 ns rise, gate past 0.9 V within 4 ns (trigger row)

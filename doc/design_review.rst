@@ -481,3 +481,70 @@ CI run on a clean clone of commit 57d6c5c (``doc/arlclamp5v.rst``).
        gate passes 2.5 V within 3.24 to 3.76 ns, while the 20 ns and 10 ns
        ramps draw at most 0.515 and 0.978 mA.
      - ``trigger5v``, ``ramp5v`` and ``ramp_fast5v`` at five corners
+
+Fifth review
+------------
+
+Both drawn clamps were then cloned and run as a new user would on further
+stresses: human-body-model discharges through their tail, weak sources through
+50 ohm and 1 kohm, and slow rises. Every discharge that decays through the
+hold's floor, or never reaches it, charged the rail towards the drain
+junction's breakdown. The plan gained a guard, and that change was read against
+the requirements and the measured figures (cases 43 to 47).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 43
+     - No single element meets both ends of the guard's window: 50 nA at
+       1.98 V at ff_hot against about 40 uA into pgate at the ceiling at
+       ss_cold is 2.9 decades over a voltage ratio of about 1.67.
+     - serious
+     - The guard has gain. Two thick-oxide pfets lift a sense node against a
+       native load, and a small nfet on that node pulls pgate. Checked on
+       three kinds of element first: each alone draws less at 3.2 V at
+       ss_cold than, or about as much as, at 2.5 V at ff_hot, while the
+       guard draws 34 nA at 1.98 V, 144 nA at 2.5 V (ff_hot) and fires at
+       3.2 V (ss_cold). The level is 2.88 to 3.43 V on the drawn clamp.
+     - ``guard_elements`` at five corners (``make char``); rows
+       ``guard_level`` and ``ceiling_level`` at five corners
+   * - 44
+     - The ceiling was judged only on a slow ramp, while the stresses that
+       need it cross the level at 0.35 to 1 V/ns, so the rail overshoots the
+       level by the slope times the firing delay.
+     - serious
+     - The hand check aims at 3.2 V (4.0 V less 0.4 V/ns times 2 ns), and
+       binding rows sit on the fast stresses. On the drawn clamp the 4, 6 and
+       9 V pulses peak at 2.63 to 3.62 V and the 300 V discharge at 3.24 to
+       3.71 V over 1.5 us.
+     - rows ``ceiling_stress`` and ``ceiling_hbm`` at five corners
+   * - 45
+     - The 2.5 V no-fire level lies under the ring after release on the
+       inductive supply (2.27 to 2.94 V before the guard), so a guard there
+       could fire on the ring and feed it.
+     - serious
+     - The level was placed above the ring. With the guard the ring peaks at
+       2.28 to 2.64 V and the level lies 0.60 V above it at the closest
+       corner (ss_cold). The clamp lets go with 0.02 to 1.95 uA left.
+     - rows ``latchon_inductive``, ``latchon`` and ``ontime`` at five corners
+   * - 46
+     - The 5 V ramp row has 0.022 mA left at ss_hot, less than the guard's
+       0.05 mA budget, and capacitance at pgate slows pgate's lag path.
+     - moderate
+     - The 5 V ramp budget is 0.02 mA, counted when the 5 V guard is sized.
+       arlclamp's guard adds its MG drain to pgate. The 5 V guard is not
+       built yet.
+     - ``arlclamp5v-guard`` on the pending list; for arlclamp, rows ``ramp``
+       and ``ramp_fast`` at ff_hot and ss_hot
+   * - 47
+     - In arlclamp5v the body cannot be the guard's node, since the hold
+       shunt holds BODY through about 100 ohm while the gate is high.
+     - moderate
+     - The 5 V guard pulls pgate only, as arlclamp's does. Not built yet.
+     - ``arlclamp5v-guard`` on the pending list

@@ -3,6 +3,7 @@
 import argparse
 import subprocess
 import sys
+import textwrap
 from pathlib import Path
 
 import numpy
@@ -69,7 +70,7 @@ def plot(before, after, labels, out, title):
     rail.axhline(3.0, color="grey", linewidth=0.8, linestyle=":")
     rail.set_ylabel("VDD (V)")
     rail.legend(loc="upper right", fontsize=8)
-    rail.set_title(title, fontsize=9)
+    rail.set_title("\n".join(textwrap.wrap(title, 90)), fontsize=8)
     current.set_ylabel("Clamp current (mA)")
     current.set_xlabel("Time (us)")
     current.set_xlim(0, 1.5)

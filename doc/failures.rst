@@ -811,9 +811,45 @@ supply ramp (44.2 mA). The extracted clamp with its tub and straps draws 0.578
 mA on that ramp and fires first at 5 ns (``make rise`` on commit 3e6e7a2, tt).
 The records check the model against the extraction only at 2, 10 and 40 ns,
 where it agrees within 8 %, so the miss went unseen until the rise-time sweep.
-The cause, in the fitted coupling or in the stage's delay near the threshold,
-is not found yet, and the case stands on the pending list as
-``model-edge-threshold``.
+
+On the 7 ns ramp the extracted body peaks at 0.626 V and its gate at 0.19 V.
+Two fits put the model past its threshold there. The stage's threshold was
+fitted at 2.5 V, and the stage deck at tt gives 0.647 V at 1.98 V against
+0.631 V at 2.5 V, 33 mV lower for each volt of supply, because Mn's drain sits
+lower. And ``cb``, the body's load to VSS, was the charge of a 0 to 0.5 V ramp
+of the body with VDD following it, which the time steps through the leaves'
+inner nodes made uncertain: 96 fC with 20 ps steps, 133 fC with 2 ps and
+183 fC under the trapezoidal rule (body deck, tt). The fit took 0.219 pF, while
+the body's small-signal load averages 0.295 pF over the same span. With its
+stage held off, the model's body ran up to 25 mV above the extracted one on
+the 7 ns ramp and peaked at 0.641 V. On the records' edge deck at tt with the
+old fit, the threshold at 0.647 V alone brings the 7 ns peak from 44.2 to
+4.04 mA, and together with ``cb`` at 0.31 pF to 0.54 mA.
+
+Fix: the stage deck runs at 1.5, 2, 2.5 and 3 V and the model's threshold
+moves with the supply by ``kvth`` (-32.7 mV/V at tt), and the body deck takes
+the load at 1 MHz at eleven body voltages from 0 to 0.5 V (``cb`` 0.321 pF at
+tt with the extracted capacitors). ``make records`` on 8ee6659-dirty at tt then
+gives 108.5 mA at 5 ns and 0.540 mA at 7 ns, so the model fires first at 5 ns
+as the extracted clamp does. model_agreement is 4.34 % at tt, and 2.06 to
+5.63 % over the five corners (``signoff sim signoff/arlclamp.toml model`` on
+8ee6659-dirty).
+
+Model: a latch fed through 1 kohm stopped ngspice
+-------------------------------------------------
+
+With the guard in the model, the level bench (0 to 6 V in 10 us through
+1 kohm) fires the stage near 3.16 V, the body latches and VDD collapses, and
+the source then recharges the rail for the next firing. ngspice stopped on a
+time step too small at the latch (8.37 us at tt), with warnings of a singular
+matrix at the BigFET's inner drain. Smaller steps, the trapezoidal rule, a
+tighter reltol and more iterations each stopped it at another latch. A
+backward-Euler replica of the model's equations in Python, with its Newton
+steps held to 0.2 V, ran the bench to its end (3.157 V at 1 mA), so the
+equations hold a solution and the trouble lay in ngspice's steps on the body's
+junction, which rose from 0.03 to 0.55 V in 2 ns. The junction's voltage now
+passes through ``$limit`` with ``pnjlim``, as SPICE limits its own diodes, and
+the bench runs to its end (3.157 V at 1 mA, highest VDD 3.165 V, tt).
 
 
 arlclamp5v: a thick-oxide Mn cannot reach its threshold on the body

@@ -5,7 +5,7 @@ osdi`` builds ``build/model/arlclamp.osdi``. The module is ``arlclamp_model``
 with the ports ``vdd`` and ``vss``, and the internal nodes ``body`` and ``gate``
 can be probed (``v(nmodel#body)`` in ngspice).
 
-The model has five parts.
+The model has these parts.
 
 .. list-table::
    :header-rows: 1
@@ -21,9 +21,19 @@ The model has five parts.
        threshold
      - cc, vjc, mjc, ccw, cb, rbody, knd, vtnd
    * - Controlling stage
-     - the gate follows ``ghigh VDD / (1 + exp(-(Vb - vth) / vslope))`` with a
-       first-order lag ``tau``
-     - ghigh, vth, vslope, tau
+     - the gate follows ``ghigh VDD P / (1 + P)`` with a first-order lag
+       ``tau``, where the pull on pgate ``P = exp((Vb - vth - kvth (VDD -
+       vthsupply)) / vslope)`` is Mn's, whose threshold moves with the supply,
+       plus the guard's below
+     - ghigh, vth, kvth, vthsupply, vslope, tau
+   * - Guard
+     - the pull ``exp((VDD - vguard) / vguardslope)``, which fires the stage
+       at ``vguard`` whatever the body does, and a standby current of its stack
+       of pfets ``iguard exp((VDD - 1.8) / (nguard Ut) + kguard1 dT + kguard2
+       dT^2)`` limited by its native sink ``isink exp(ksink1 dT + ksink2
+       dT^2)``, the two in series as ``Is Ik / (Is + Ik)``
+     - vguard, vguardslope, iguard, nguard, kguard1, kguard2, isink, ksink1,
+       ksink2
    * - BigFET channel
      - ``kfet Vov^2 / (Vov + vcrit) tanh(Vds / Vdsat) (1 + lambda Vds)``, with
        ``Vov`` the smoothed overdrive over ``vt0 - gbody Vb`` and ``Vdsat =
@@ -55,8 +65,8 @@ The model has five parts.
 The hold comes from the same balance as in the transistors, body current
 against the junction and Rbody, so the model lets go when the current falls too
 low to keep the body up. On the hold bench's falling rail at tt (``make
-records`` on commit 834574f) the model holds 200 mA at 2.70 V and releases at
-2.33 V and 29.2 mA, against 2.57 V, 2.39 V and 25.2 mA for the extracted clamp
+records`` on 8ee6659-dirty) the model holds 200 mA at 2.70 V and releases at
+2.34 V and 28.2 mA, against 2.57 V, 2.39 V and 25.2 mA for the extracted clamp
 with its tub and straps.
 
 The parameters are fitted at each corner by the model bench (``model`` in
@@ -73,9 +83,11 @@ through the corner's header:
    * - ``coupling``, ``body``, ``supply``
      - ``cc``, ``vjc`` and ``mjc`` from the charge that a 0 to 3 V ramp on VDD
        pushes into the held body (coupling diodes, the BigFET's drain
-       junction and the kit's tub junction over the drawn tub), ``cb`` from a 0 to 0.5 V ramp of the body with VDD following
-       it, and ``cd``, ``vjd`` and ``mjd`` from the rest of the charge that a
-       0 to 2 V ramp draws into every leaf with the body held. The extracted
+       junction and the kit's tub junction over the drawn tub), ``cb`` as the
+       mean of the body's small-signal load at 1 MHz from 0 to 0.5 V in 50 mV
+       steps, with VDD following the body in bias and in signal, and ``cd``,
+       ``vjd`` and ``mjd`` from the rest of the charge that a 0 to 2 V ramp
+       draws into every leaf with the body held. The extracted
        capacitors from VDD to the body (less Magic's 0.12 fF/um2 share of the
        tub, which the junction replaces), from VDD to VSS and the gate, and
        from the body to VSS and the gate are taken from the extracted netlist.
@@ -87,9 +99,17 @@ through the corner's header:
    * - ``junction``
      - the body-to-source junction with its series resistance, drain at 2 V
    * - ``stage``, ``stage_step``
-     - threshold, slope and high level of the gate against the body at 2.5 V,
-       loaded by the BigFET's gate, and the delay to half the high level after
-       a body step
+     - threshold of the gate against the body at 1.5, 2, 2.5 and 3 V, loaded
+       by the BigFET's gate, and its change per volt of supply from a line
+       through the four; the slope and high level at 2.5 V, and the delay to
+       half the high level after a body step
+   * - ``guard``
+     - the guard, the stage and the BigFET with the body held, VDD swept from
+       0 to 5 V: ``vguard`` and ``vguardslope`` fitted to the gate's share of
+       VDD above 1 V
+   * - ``guard_leakage``
+     - the guard alone with pgate held at VDD from its own source, 1.5 to
+       2.6 V at -40, 27 and 85 C, fitted where it draws at least 50 pA
    * - ``bigfet``
      - the channel over drain and gate from 0 to 3.6 V at body voltages from 0 to
        0.8 V, fitted where the drain is at least 1.0 V and the gate 0.9 V. The
@@ -99,7 +119,7 @@ through the corner's header:
    * - ``reverse``
      - the whole set of leaves with current drawn out of VDD, 1 to 400 mA
    * - ``leakage``
-     - the leaves at 1.62, 1.8 and 1.98 V and at -40, 27 and 85 C
+     - the leaves but the guard at 1.62, 1.8 and 1.98 V and at -40, 27 and 85 C
    * - ``pulse_model``, ``pulse_extracted``
      - the 13 V, 50 ohm pulse on the fitted model and on the extracted clamp,
        both with the drawn straps (the extracted one split by ``strap.split``)
@@ -120,8 +140,20 @@ moves the model and not the extracted runs. The planted fault
 ``tests/faults/rbody_short.patch`` types Rbody's length a decade short in the
 discharge leaf, and the model_agreement row fails on it.
 
+The model's guard pulls as soon as VDD passes its level, while the guard's
+sense node in the transistors charges from tens of nanoamperes and lags a fast
+rise. On the level bench at tt the model passes 1 mA at 3.157 V against
+3.143 V for the schematic clamp. Its highest VDD, reached as the rail recharges
+at about 10 V/us after the clamp has let go, is 3.165 V against 3.368 V: at
+3.30 V on that recharge the schematic's sense node stood at 0.935 V, below the
+0.978 V that it held at 3.143 V on the slow rise. The schematic figures are of
+``benches/level.sp`` on the schematic clamp with the header of the model bench
+at tt, and the model's of ``make records`` on 8ee6659-dirty. Until the guard
+is drawn, the extracted clamp never passes 1 mA on that bench, and
+``records.rst`` lists its level as not reached.
+
 The model leaves out snapback and breakdown, as the transistors do, the
-gate-to-drain coupling of the BigFET, the stage's change of threshold with the
-supply (it is fitted at 2.5 V), and the body's junction with the deep n-well.
+gate-to-drain coupling of the BigFET, the current that Mn and the guard draw
+through Rn, and the body's junction with the deep n-well.
 The leakage is fitted to runs with the configuration's gmin of 1e-10 S, as the
 leakage row is measured.

@@ -24,9 +24,22 @@ module arlclamp_model(vdd, vss);
 
     // Controlling stage
     parameter real vth = 0.5;
+    parameter real kvth = 0.0;
+    parameter real vthsupply = 2.5 from (0:inf);
     parameter real vslope = 0.03 from (0:inf);
     parameter real ghigh = 1.0 from (0:1];
     parameter real tau = 1e-9 from (0:inf);
+
+    // Guard
+    parameter real vguard = 3.2 from (0:inf);
+    parameter real vguardslope = 0.04 from (0:inf);
+    parameter real iguard = 0.0 from [0:inf);
+    parameter real nguard = 4.0 from (0:inf);
+    parameter real kguard1 = 0.0;
+    parameter real kguard2 = 0.0;
+    parameter real isink = 1e-8 from (0:inf);
+    parameter real ksink1 = 0.0;
+    parameter real ksink2 = 0.0;
 
     // BigFET channel
     parameter real kfet = 0.1 from (0:inf);
@@ -63,7 +76,7 @@ module arlclamp_model(vdd, vss);
     parameter real tnomleak = 27.0;
     parameter real vnomleak = 1.8;
 
-    real vd, vb, vg, vds, vgs, vbs, ut, vov, vtb, vsat, id, excess, isub, target, dt;
+    real vd, vb, vg, vds, vgs, vbs, vjs, ut, vov, vtb, vsat, id, excess, isub, pull, target, dt, stack, sink;
 
     // Junction charge at reverse bias v, continued linearly past half of vj forward
     analog function real junction_charge;
@@ -100,8 +113,11 @@ module arlclamp_model(vdd, vss);
         I(body, vss) <+ vb / rbody;
         I(body, vss) <+ knd * pow(2 * ut * softplus((vb - vtnd) / (2 * ut)), 2);
 
-        // Stage output follows a smooth threshold of the body after its delay
-        target = ghigh * max(vd, 0) / (1 + limexp(-(vb - vth) / vslope));
+        // Stage output after its delay, driven by the pull of Mn and of the guard on pgate.
+        // Each pull is in units of the one that lifts the gate to half its high level, and
+        // Mn's threshold moves with the supply by kvth from its value vth at vthsupply.
+        pull = limexp((vb - vth - kvth * (vd - vthsupply)) / vslope) + limexp((vd - vguard) / vguardslope);
+        target = ghigh * max(vd, 0) * pull / (1 + pull);
         I(gate, vss) <+ vg - target;
         I(gate, vss) <+ ddt(tau * vg);
 
@@ -131,8 +147,11 @@ module arlclamp_model(vdd, vss);
 
         // BigFET body to source junction with its well resistance. The channel
         // current lifts the source through rsrc, so the junction sees less bias.
+        // Limit the junction's step between Newton iterations as SPICE limits its diodes, because
+        // without it a latch fed from a weak source stops ngspice on a time step too small.
         I(body, junction) <+ V(body, junction) / rsj;
-        I(junction, source) <+ isj * (limexp((V(junction, source) - rsrc * id) / (nj * ut)) - 1);
+        vjs = $limit(V(junction, source), "pnjlim", nj * ut, nj * ut * ln(nj * ut / (`M_SQRT2 * isj)));
+        I(junction, source) <+ isj * (limexp((vjs - rsrc * id) / (nj * ut)) - 1);
 
         // Reverse diode with its series resistance, forward only, because its
         // reverse leakage is part of the standby fit below
@@ -143,5 +162,10 @@ module arlclamp_model(vdd, vss);
         I(vdd, vss) <+ gleak * vd;
         dt = $temperature - 273.15 - tnomleak;
         I(vdd, vss) <+ ileak * limexp((vd - vnomleak) / vleak) * limexp(kleak1 * dt + kleak2 * dt * dt) * tanh(vd / 0.1);
+
+        // Guard's standby current, its stack of pfets limited by its native sink
+        stack = iguard * limexp((vd - vnomleak) / (nguard * ut) + kguard1 * dt + kguard2 * dt * dt);
+        sink = isink * limexp(ksink1 * dt + ksink2 * dt * dt);
+        I(vdd, vss) <+ stack * sink / (stack + sink);
     end
 endmodule

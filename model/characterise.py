@@ -5,6 +5,7 @@ import os
 import re
 
 import numpy as np
+from scipy.special import expit
 
 from model import fit
 from simulation.ngspice import SimulationError, read_table, run
@@ -16,7 +17,12 @@ BOLTZMANN_OVER_Q = 8.617333262e-5
 BODY_LEVELS = [0.0, 0.3, 0.5, 0.6, 0.7, 0.8]
 LEAKAGE_SUPPLIES = [1.62, 1.8, 1.98]
 LEAKAGE_TEMPERATURES = [-40.0, 27.0, 85.0]
+GUARD_LEAKAGE_SUPPLIES = (1.5, 2.6)
+GUARD_LEAKAGE_FLOOR = 50e-12
 STAGE_SUPPLY = 2.5
+STAGE_SUPPLIES = [1.5, 2.0, 2.5, 3.0]
+BODY_TOP = 0.5
+BODY_STEP = 0.05
 VSMOOTH = 0.02
 IMPACT_SMOOTH = 0.05
 TUB = os.path.join("build", "layout", "tub.spice")
@@ -109,24 +115,37 @@ def junction_fit(voltage, charge_curve):
     scale = float(np.max(np.abs(charge_curve)))
 
     def residual(p):
-        if not 0 <= p[2] < 0.95:
-            return np.full(voltage.size, 1e3)
         return (junction_charge(voltage, math.exp(p[0]), math.exp(p[1]), p[2]) - charge_curve) / scale
 
     start = [math.log(charge_curve[-1] / voltage.max()), math.log(0.7), 0.4]
-    p, _ = fit.levenberg_marquardt(residual, start)
+    p, _ = fit.least_squares(residual, start, lower=[-np.inf, -np.inf, 0.0], upper=[np.inf, np.inf, 0.95])
     worst = float(np.max(np.abs(residual(p))))
     if worst > 0.05:
         raise fit.FitError(f"the junction charge fits only within {100 * worst:.1f} %")
     return math.exp(p[0]), math.exp(p[1]), p[2]
 
 
-def charge(time, voltage, current, level):
-    """Charge that a source delivered until its voltage reached level."""
-    accumulated = accumulate(time, current)
-    if not voltage[0] <= level <= voltage.max():
-        raise fit.FitError(f"the ramp does not reach {level:g} V")
-    return float(np.interp(level, voltage, accumulated))
+def body_loads(log):
+    """Body voltages and the capacitance from the body to VSS at each, as the body deck echoes them."""
+    try:
+        with open(log, encoding="utf-8") as stream:
+            text = stream.read()
+    except OSError as error:
+        raise SimulationError(f"{log}: cannot read ({error})") from None
+    rows = re.findall(r"^body_load\s+(\S+)\s+(\S+)\s*$", text, re.MULTILINE)
+    try:
+        levels, loads = np.array(rows, dtype=float).reshape(-1, 2).T
+    except ValueError:
+        raise SimulationError(f"{log}: a body load is not a number") from None
+    if levels.size < 2 or np.any(np.diff(levels) <= 0):
+        raise SimulationError(f"{log}: fewer than two body loads at rising voltages")
+    return levels, loads
+
+
+def mean_load(levels, loads):
+    """Charge that the loads take from the first level to the last, over that span: the mean capacitance."""
+    levels, loads = np.asarray(levels, dtype=float), np.asarray(loads, dtype=float)
+    return float(np.sum(0.5 * (loads[1:] + loads[:-1]) * np.diff(levels)) / (levels[-1] - levels[0]))
 
 
 class Characterisation:
@@ -148,9 +167,8 @@ class Characterisation:
         time, vdd, current = self.simulate("coupling", ["time", "v(vdd)", "i(vbody)"])
         coupling = accumulate(time, current)
         cc, vjc, mjc = junction_fit(vdd, coupling)
-        time, body, current = self.simulate("body", ["time", "v(body)", "i(vbody)"])
-        level = 0.5
-        cb = -charge(time, body, current, level) / level
+        log = run(self.directory, "body", deck("body", {**self.tokens, "TOP": BODY_TOP, "STEP": BODY_STEP}))
+        cb = mean_load(*body_loads(log))
         if cb <= 0:
             raise fit.FitError(f"the body's load to VSS is not positive: {cb:g} F")
         self.parameters.update(cc=cc, vjc=vjc, mjc=mjc, ccw=wire_coupling(wires, area))
@@ -183,7 +201,7 @@ class Characterisation:
         strong = rest > 0.1 * rest.max()
         slope, intercept = fit.line(body[strong], np.sqrt(np.maximum(rest[strong], 0)))
         start = [math.log(max(slope, 1e-6) ** 2), -intercept / slope if slope else 0.6]
-        (log_k, threshold), _ = fit.levenberg_marquardt(residual, start)
+        (log_k, threshold), _ = fit.least_squares(residual, start)
         self.parameters.update(rbody=rbody, knd=math.exp(log_k), vtnd=threshold)
 
     # BigFET body to source junction
@@ -196,10 +214,20 @@ class Characterisation:
         saturation, ideality, resistance = fit.diode(current[window], body[window], self.thermal)
         self.parameters.update(isj=saturation, nj=ideality, rsj=max(resistance, 1e-3))
 
-    # Controlling stage, threshold and delay
+    # Controlling stage, threshold against supply and delay
     def stage(self):
+        curves = {}
+        for supply in STAGE_SUPPLIES:
+            name = f"stage_{supply:g}"
+            curves[supply] = self.simulate(name, ["v(body)", "v(gate)"], {"VDD": supply, "TABLE": f"{name}.dat"},
+                                           deck_name="stage")
+        thresholds = [fit.logistic(body, gate, float(gate[-1]))[0] for body, gate in curves.values()]
+        change, _ = fit.line(STAGE_SUPPLIES, thresholds)
+        self.figures["stage_threshold_change_mv_per_v"] = 1e3 * change
+
+        # Take the slope, high level and delay at the stage's own supply
         tokens = {"VDD": STAGE_SUPPLY}
-        body, gate = self.simulate("stage", ["v(body)", "v(gate)"], tokens)
+        body, gate = curves[STAGE_SUPPLY]
         high = float(gate[-1])
         threshold, slope = fit.logistic(body, gate, high)
         time, body, gate = self.simulate("stage_step", ["time", "v(body)", "v(gate)"],
@@ -209,8 +237,58 @@ class Characterisation:
         delay = middle - start
         if delay <= 0:
             raise fit.FitError(f"stage delay not positive: {delay:g} s")
-        self.parameters.update(vth=threshold, vslope=slope, ghigh=min(high / STAGE_SUPPLY, 1.0),
-                               tau=delay / math.log(2))
+        self.parameters.update(vth=threshold, kvth=change, vthsupply=STAGE_SUPPLY, vslope=slope,
+                               ghigh=min(high / STAGE_SUPPLY, 1.0), tau=delay / math.log(2))
+
+    # Guard's level, from the gate against VDD with the body held
+    def guard(self):
+        vdd, gate = self.simulate("guard", ["v(vdd)", "v(gate)"])
+        high = self.parameters["ghigh"]
+        share = gate / np.maximum(vdd, 1e-3)
+        start = fit.logistic(vdd, share, high)
+        window = vdd >= 1.0
+
+        def residual(p):
+            return high * expit((vdd[window] - p[0]) / p[1]) - share[window]
+
+        (level, slope), _ = fit.least_squares(residual, start, lower=[0.0, 1e-4])
+        self.parameters.update(vguard=level, vguardslope=slope)
+        self.figures["guard_level_v"] = level
+        self.figures["guard_fit_max_pct"] = 100 * float(np.max(np.abs(residual([level, slope]))))
+
+    # Guard's standby current, its stack of pfets limited by its native sink
+    def guard_leakage(self):
+        rows = []
+        low, high = GUARD_LEAKAGE_SUPPLIES
+        for temperature in LEAKAGE_TEMPERATURES:
+            name = f"guard_leakage_{int(temperature + 100)}"
+            vdd, current = self.simulate(name, ["v(vdd)", "i(vdd)"],
+                                         {"TEMP": temperature, "LOW": low, "HIGH": high, "TABLE": f"{name}.dat"},
+                                         deck_name="guard_leakage")
+            current = -current
+
+            # Keep the points well above the simulator's gmin across the guard's junctions
+            kept = current >= GUARD_LEAKAGE_FLOOR
+            if np.count_nonzero(kept) < 3:
+                raise fit.FitError(f"the guard draws {GUARD_LEAKAGE_FLOOR:g} A at fewer than three supplies "
+                                   f"at {temperature:g} C")
+            rows.append(np.column_stack([vdd[kept], np.full(np.count_nonzero(kept), temperature), current[kept]]))
+        supply, temperature, current = np.vstack(rows).T
+
+        def model(p, v, t):
+            dt = t - 27.0
+            stack = np.exp(p[0] + (v - 1.8) / (p[1] * thermal_voltage(t)) + p[2] * dt + p[3] * dt * dt)
+            sink = np.exp(p[4] + p[5] * dt + p[6] * dt * dt)
+            return stack * sink / (stack + sink)
+
+        def residual(p):
+            return np.log(model(p, supply, temperature) / current)
+
+        start = [math.log(float(np.median(current))), 4.0, 0.03, 0.0, math.log(float(current.max())), 0.03, 0.0]
+        p, _ = fit.least_squares(residual, start, lower=[-np.inf, 0.5, -np.inf, -np.inf, -np.inf, -np.inf, -np.inf])
+        self.parameters.update(iguard=math.exp(p[0]), nguard=p[1], kguard1=p[2], kguard2=p[3], isink=math.exp(p[4]),
+                               ksink1=p[5], ksink2=p[6])
+        self.figures["guard_leakage_fit_max_pct"] = 100 * float(np.max(np.abs(np.expm1(residual(p)))))
 
     # BigFET channel current and body current
     def bigfet(self):
@@ -235,7 +313,7 @@ class Characterisation:
             return channel(p, gate[strong], drain[strong], body[strong]) / current[strong] - 1
 
         start = [math.log(0.1), math.log(0.3), 0.5, 0.2, 0.05, 0.1, 0.3]
-        p, _ = fit.levenberg_marquardt(residual, start, iterations=400)
+        p, _ = fit.least_squares(residual, start)
         error = residual(p)
         self.parameters.update(kfet=math.exp(p[0]), vcrit=math.exp(p[1]), vt0=p[2], gbody=p[3], vsat0=abs(p[5]),
                                ksat=abs(p[6]), **{"lambda": p[4]}, vsmooth=VSMOOTH)
@@ -263,7 +341,7 @@ class Characterisation:
         def residual(q):
             return np.log(ionisation(q, drain[clean], overdrive[clean]) / (isub[clean] / current[clean]))
 
-        q, _ = fit.levenberg_marquardt(residual, [math.log(20.0), 20.0, 0.3])
+        q, _ = fit.least_squares(residual, [math.log(20.0), 20.0, 0.3])
         self.parameters.update(aimp=math.exp(q[0]), bimp=q[1], kimp=q[2])
 
         # Fit how far the source's drop lowers the junction's forward bias in hold
@@ -276,7 +354,7 @@ class Characterisation:
         def residual(r):
             return (generated - self.junction_current(vb - r[0] * id_) - net) / (np.abs(net) + 1e-4)
 
-        (rsrc,), _ = fit.levenberg_marquardt(residual, [0.5])
+        (rsrc,), _ = fit.least_squares(residual, [0.5])
         self.parameters["rsrc"] = rsrc
         error = generated - self.junction_current(vb - rsrc * id_) - net
         self.figures["body_current_fit_max_pct"] = 100 * float(np.max(np.abs(error) / np.maximum(np.abs(net), 1e-4)))
@@ -314,7 +392,7 @@ class Characterisation:
             clamps += [f"V{rail} {rail} 0 PWL(0 0 2u {supply} 6u {supply})",
                        f"xbigfet{index} {rail} gate{index} 0 body{index} bigfet",
                        f"xcoupling{index} {rail} body{index} coupling",
-                       f"xcontrol{index} {rail} body{index} gate{index} 0 control",
+                       f"xcontrol{index} {rail} body{index} gate{index} 0 pgate{index} control",
                        f"xdischarge{index} body{index} 0 discharge",
                        f"xreverse{index} {rail} 0 reverse"]
             measures.append(f".meas tran leak{index} avg i(V{rail}) from=5u to=6u")
@@ -336,13 +414,11 @@ class Characterisation:
             return math.exp(p[0]) * v + math.exp(p[1]) * np.exp((v - 1.8) / p[2]) * np.exp(p[3] * dt + p[4] * dt * dt)
 
         def residual(p):
-            if p[2] <= 0:
-                return np.full(current.size, 1e3)
             return np.log(model(p, supply, temperature) / current)
 
         lowest = current.min()
         start = [math.log(0.1 * lowest / 1.8), math.log(float(np.median(current))), 0.5, 0.06, 0.0]
-        p, _ = fit.levenberg_marquardt(residual, start, iterations=400)
+        p, _ = fit.least_squares(residual, start, lower=[-np.inf, -np.inf, 1e-3, -np.inf, -np.inf])
         self.parameters.update(gleak=math.exp(p[0]), ileak=math.exp(p[1]), vleak=p[2], kleak1=p[3], kleak2=p[4])
         self.figures["leakage_fit_max_pct"] = 100 * float(np.max(np.abs(np.expm1(residual(p)))))
         self.leakage_points = points
@@ -353,9 +429,11 @@ class Characterisation:
         self.discharge()
         self.junction()
         self.stage()
+        self.guard()
         self.bigfet()
         self.reverse()
         self.leakage()
+        self.guard_leakage()
         return self.parameters
 
 

@@ -3,6 +3,7 @@
 import math
 
 import numpy as np
+from scipy import optimize
 
 
 class FitError(Exception):
@@ -19,48 +20,24 @@ def _checked(*arrays):
     return out
 
 
-def levenberg_marquardt(residual, start, iterations=200, tolerance=1e-10):
-    """Least squares of residual(p) from start, with a forward-difference Jacobian."""
-    p = np.asarray(start, dtype=float).copy()
-    r = residual(p)
-    if not np.all(np.isfinite(r)):
-        raise FitError("the residual is not finite at the start point")
-    cost = float(r @ r)
-    damping = 1e-3
-    for _ in range(iterations):
-        # Build the Jacobian column by column
-        jacobian = np.empty((r.size, p.size))
-        for k in range(p.size):
-            step = 1e-6 * max(abs(p[k]), 1e-3)
-            trial = p.copy()
-            trial[k] += step
-            jacobian[:, k] = (residual(trial) - r) / step
-        normal = jacobian.T @ jacobian
-        gradient = jacobian.T @ r
+def least_squares(residual, start, lower=None, upper=None, evaluations=4000):
+    """Parameters from start that minimise the sum of squares of residual(p), and that sum.
 
-        # Try damped steps until the cost falls
-        improved = False
-        while damping < 1e12:
-            matrix = normal + damping * np.diag(np.maximum(np.diag(normal), 1e-12))
-            try:
-                delta = -np.linalg.solve(matrix, gradient)
-            except np.linalg.LinAlgError:
-                damping *= 10
-                continue
-            trial = p + delta
-            r_trial = residual(trial)
-            if np.all(np.isfinite(r_trial)) and float(r_trial @ r_trial) < cost:
-                improved = True
-                break
-            damping *= 10
-        if not improved:
-            break
-        change = cost - float(r_trial @ r_trial)
-        p, r, cost = trial, r_trial, float(r_trial @ r_trial)
-        damping = max(damping / 10, 1e-9)
-        if change <= tolerance * max(cost, 1e-30):
-            break
-    return p, cost
+    Without bounds this is MINPACK's Levenberg-Marquardt; with them, scipy's trust region
+    reflective method, which keeps every step inside the bounds."""
+    start = np.asarray(start, dtype=float)
+    if not np.all(np.isfinite(residual(start))):
+        raise FitError("the residual is not finite at the start point")
+    bounded = lower is not None or upper is not None
+    lower = np.full(start.size, -np.inf) if lower is None else np.asarray(lower, dtype=float)
+    upper = np.full(start.size, np.inf) if upper is None else np.asarray(upper, dtype=float)
+    if not np.all((lower < start) & (start < upper)):
+        raise FitError("the start point is not inside the bounds")
+    result = optimize.least_squares(residual, start, bounds=(lower, upper), method="trf" if bounded else "lm",
+                                    x_scale="jac", ftol=1e-12, xtol=1e-12, gtol=1e-12, max_nfev=evaluations)
+    if result.status <= 0 or not np.all(np.isfinite(result.fun)):
+        raise FitError(f"the fit did not converge: {result.message}")
+    return result.x, float(result.fun @ result.fun)
 
 
 def line(x, y):

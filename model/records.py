@@ -3,7 +3,9 @@
 import argparse
 import csv
 import json
+import math
 import os
+import re
 import shutil
 import sys
 import tomllib
@@ -12,6 +14,7 @@ import numpy as np
 
 from model.characterise import deck
 from simulation.ngspice import SimulationError, measures, read_table, run
+from strap.bench import INSTANCE, TOP, strapped_deck
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NS = 1e-9
@@ -24,12 +27,15 @@ RISE_TIMES = [2, 3, 4, 5, 7, 10, 14, 20, 28, 40]
 TEMPERATURES = sorted(set(range(-40, 90, 5)) | {27})
 SUPPLIES = [1.62, 1.8, 1.98]
 
+LEVEL_BENCH = os.path.join(ROOT, "benches", "level.sp")
+LEVEL_FIGURES = ["level_v", "vdd_max_v"]
+
 TLP_CHECKS = [4, 13, -13]
 EDGE_CHECKS = [2, 10, 40]
 LEAKAGE_CHECKS = [(-40, 1.62), (27, 1.8), (85, 1.98)]
 
 # Names and subsets for the document
-RECORD_NAMES = {"tlp": "TLP", "edge": "Edge", "leakage": "Leakage", "hold": "Hold"}
+RECORD_NAMES = {"tlp": "TLP", "edge": "Edge", "leakage": "Leakage", "hold": "Hold", "level": "Level"}
 TLP_SHOWN = [2, 4, 6, 9, 13, 15, -2, -4, -9, -13, -15]
 TEMPERATURES_SHOWN = [-40, 0, 27, 55, 85]
 
@@ -69,8 +75,8 @@ def threshold(rise_times, peaks, limit):
 
 
 def difference_pct(model, extracted):
-    """Model against extracted, in % of the extracted figure."""
-    if extracted == 0:
+    """Model against extracted, in % of the extracted figure, or nan where either is missing."""
+    if model is None or extracted is None or extracted == 0:
         return float("nan")
     return 100 * (model - extracted) / abs(extracted)
 
@@ -88,6 +94,54 @@ def ramp_limit(path):
                 raise SimulationError(f"{path}: the ramp row has no upper limit in mA")
             return spec["max"] * 1e-3
     raise SimulationError(f"{path}: no ramp row")
+
+
+def model_deck(path, header, parameters, osdi):
+    """A bench deck on the Verilog-A model: the fitted card in place of the top level, the model in place of the clamp."""
+    try:
+        with open(path, encoding="utf-8") as stream:
+            lines = stream.read().splitlines()
+    except OSError as error:
+        raise SimulationError(f"{path}: cannot read ({error})") from None
+    include = re.compile(rf"^\.include\s+{re.escape(TOP)}\s*$", re.IGNORECASE)
+    includes = [index for index, line in enumerate(lines) if include.match(line.strip())]
+    instances = [index for index, line in enumerate(lines) if INSTANCE.match(line.strip())]
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
+    if len(includes) != 1 or len(instances) != 1 or len(ends) != 1:
+        raise SimulationError(f"{path}: needs one '.include {TOP}', one instance of arlclamp and one .end")
+    if any(line.strip().lower().startswith(".control") for line in lines):
+        raise SimulationError(f"{path}: has a .control block of its own")
+
+    # Load the model before the netlist is read, then run the deck's own analysis and measures
+    nodes = INSTANCE.match(lines[instances[0]].strip()).group(1).split()[1:]
+    lines[instances[0]] = f"Nmodel {' '.join(nodes)} arlclamp_fit"
+    lines[ends[0]:ends[0] + 1] = [".control", f"pre_osdi {osdi}", "run", ".endc", ".end"]
+    lines[includes[0]:includes[0] + 1] = [f".include {header}", f".include {parameters}"]
+    return "\n".join(lines) + "\n"
+
+
+def reached(log, names):
+    """Values of .meas results in a log, by name, with None for a measure that ngspice reports failed."""
+    try:
+        with open(log, encoding="utf-8") as stream:
+            text = stream.read()
+    except OSError as error:
+        raise SimulationError(f"{log}: cannot read ({error})") from None
+    values = {}
+    for name in names:
+        if re.search(rf"^\s*\.meas\w*\s+tran\s+{re.escape(name)}\s.*\bfailed!\s*$", text, re.MULTILINE | re.IGNORECASE):
+            values[name] = None
+        else:
+            values[name] = measures(log, [name])[name]
+    return values
+
+
+def figure_text(value, unit):
+    return "not reached" if value is None else quantity(value, unit)
+
+
+def difference_text(difference):
+    return "n/a" if math.isnan(difference) else f"{difference:+.1f} %"
 
 
 def label(level):
@@ -125,6 +179,14 @@ class Records:
     def hold(self, kind):
         log = self.simulate(f"hold_{kind}", f"record_hold_{kind}", {})
         return measures(log, ["v_on", "v_release", "i_release"])
+
+    # Level bench: VDD where the clamp first passes 1 mA on a slow rise, and the highest VDD
+    def level(self, kind):
+        if kind == "model":
+            text = model_deck(LEVEL_BENCH, self.tokens["HEADER"], self.tokens["PARAMETERS"], self.tokens["OSDI"])
+        else:
+            text = strapped_deck(LEVEL_BENCH, self.tokens["HEADER"], self.tokens["NETLIST"], ROOT)
+        return reached(run(self.directory, f"level_{kind}", text), LEVEL_FIGURES)
 
     # Standby current of the model at every supply, one temperature
     def leakage_model(self, temperature):
@@ -310,12 +372,19 @@ def document(results, run_name, corner, path):
               "falls through 200 mA and the release voltage where the gate falls through 0.9 V. Both",
               "runs are checks, listed below.", ""]
 
+    lines += ["Level", "~~~~~", "",
+              "The rail is raised from 0 to 6 V in 10 us through 1 kohm into 200 pF, as in",
+              "``benches/level.sp``, which both runs take as written. The level is VDD where the",
+              "clamp current first passes 1 mA, and a clamp that never passes it is listed as not",
+              "reached. Both figures are checks, listed below.", ""]
+
     lines += ["Checks against the extracted clamp", "~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~", "",
               "The difference is the model's figure less the extracted one, in % of the extracted",
               "figure. A point that misses is kept in the table.", ""]
     lines += table(["Record", "Point", "Figure", "Model", "Extracted", "Difference (%)"],
-                   [[RECORD_NAMES[row[0]], row[1], row[2], quantity(row[4], row[3]), quantity(row[5], row[3]), f"{row[6]:+.1f}"]
-                    for row in results["checks"]], [12, 20, 20, 16, 16, 16])
+                   [[RECORD_NAMES[row[0]], row[1], row[2], figure_text(row[4], row[3]), figure_text(row[5], row[3]),
+                     difference_text(row[6]).removesuffix(" %")] for row in results["checks"]],
+                   [12, 20, 20, 16, 16, 16])
     lines += [".. figure:: record_pulse.png", "   :width: 600", "",
               f"   The model bench's 13 V pulse on the model and on the extracted clamp ({run_name}, {corner}).", ""]
 
@@ -416,13 +485,19 @@ def main(argv=None):
                        hold["extracted"]["v_release"]))
         checks.append(("hold", "falling rail", "current at release", "A", hold["model"]["i_release"],
                        hold["extracted"]["i_release"]))
+        level = {kind: records.level(kind) for kind in ("model", "extracted")}
+        checks.append(("level", "0 to 6 V in 10 us", "VDD at 1 mA", "V", level["model"]["level_v"],
+                       level["extracted"]["level_v"]))
+        checks.append(("level", "0 to 6 V in 10 us", "highest VDD", "V", level["model"]["vdd_max_v"],
+                       level["extracted"]["vdd_max_v"]))
         checks = [row + (difference_pct(row[4], row[5]),) for row in checks]
         for record, point, figure, unit, model, extracted, difference in checks:
-            print(f"check {record} {point} {figure}: model {quantity(model, unit)}, "
-                  f"extracted {quantity(extracted, unit)}, difference {difference:+.1f} %", flush=True)
+            print(f"check {record} {point} {figure}: model {figure_text(model, unit)}, "
+                  f"extracted {figure_text(extracted, unit)}, difference {difference_text(difference)}", flush=True)
         write_csv(os.path.join(directory, "checks.csv"),
                   ["record", "point", "figure", "unit", "model", "extracted", "difference_pct"],
-                  [(*row[:4], f"{row[4]:.6g}", f"{row[5]:.6g}", f"{row[6]:.3g}") for row in checks])
+                  [(*row[:4], *("" if value is None else f"{value:.6g}" for value in row[4:6]), f"{row[6]:.3g}")
+                   for row in checks])
 
         # Draw the figures and write the document
         run_name = f"{args.run}, {corner}"

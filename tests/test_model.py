@@ -7,8 +7,8 @@ import numpy as np
 import pytest
 
 from model import fit
-from model.characterise import (Characterisation, charge, model_card, read_tub, strapped, wire_capacitance,
-                                 wire_coupling)
+from model.characterise import (Characterisation, body_loads, mean_load, model_card, read_tub, strapped,
+                                 thermal_voltage, wire_capacitance, wire_coupling)
 from simulation.ngspice import SimulationError, measures, read_table
 
 THERMAL = 0.025852
@@ -52,13 +52,35 @@ def test_crossing_finds_the_first_rising_edge():
     assert fit.crossing(-time[::-1], level[::-1], 0.5) == pytest.approx(-3.75)
 
 
-def test_levenberg_marquardt_fits_an_exponential():
+def test_least_squares_fits_an_exponential():
     x = np.linspace(1.5, 3.6, 30)
     y = 32.0 * np.exp(-25.5 / x)
-    p, cost = fit.levenberg_marquardt(lambda p: np.log(p[0] * np.exp(-p[1] / x)) - np.log(y), [10.0, 15.0])
-    assert p[0] == pytest.approx(32.0, rel=1e-3)
-    assert p[1] == pytest.approx(25.5, rel=1e-4)
-    assert cost < 1e-12
+    p, cost = fit.least_squares(lambda p: np.log(p[0] * np.exp(-p[1] / x)) - np.log(y), [10.0, 15.0])
+    assert p[0] == pytest.approx(32.0, rel=1e-6)
+    assert p[1] == pytest.approx(25.5, rel=1e-6)
+    assert cost < 1e-20
+
+
+def test_least_squares_gives_the_sum_of_squares():
+    p, cost = fit.least_squares(lambda p: p[0] - np.array([1.0, 2.0, 6.0]), [0.0])
+    assert p[0] == pytest.approx(3.0, rel=1e-9)
+    assert cost == pytest.approx(4.0 + 1.0 + 9.0, rel=1e-9)
+
+
+def test_least_squares_stops_at_its_bound():
+    # The free minimum is at 2; the upper bound holds the fit at 1.5
+    p, _ = fit.least_squares(lambda p: np.array([p[0] - 2.0, 0.5 * (p[0] - 2.0)]), [1.0], lower=[0.0], upper=[1.5])
+    assert p[0] == pytest.approx(1.5, abs=1e-6)
+
+
+def test_least_squares_with_a_start_outside_its_bounds_fails():
+    with pytest.raises(fit.FitError, match="not inside the bounds"):
+        fit.least_squares(lambda p: p - 1.0, [2.0], lower=[0.0], upper=[1.5])
+
+
+def test_least_squares_with_no_finite_start_fails():
+    with pytest.raises(fit.FitError, match="not finite at the start"):
+        fit.least_squares(lambda p: np.array([np.nan]), [-1.0])
 
 
 def test_line_through_ratio_gives_the_body_current_law():
@@ -74,18 +96,35 @@ def test_fit_rejects_values_that_are_not_finite():
         fit.line([0.0, 1.0, 2.0], [0.0, float("nan"), 1.0])
 
 
-# Charge and capacitance
-def test_charge_of_a_linear_capacitor():
-    time = np.linspace(0, 30e-9, 301)
-    voltage = time / 30e-9 * 3.0
-    current = np.full_like(time, 0.5e-12 * 3.0 / 30e-9)
-    assert charge(time, voltage, current, 2.0) / 2.0 == pytest.approx(0.5e-12, rel=1e-6)
+# Body load
+def test_mean_load_of_a_capacitance_that_rises_with_bias():
+    # 200 fF at 0 V rising by 100 fF/V gives 225 fF over 0 to 0.5 V, as the charge 112.5 fC over 0.5 V
+    levels = np.linspace(0, 0.5, 11)
+    assert mean_load(levels, 2e-13 + 1e-13 * levels) == pytest.approx(2.25e-13, rel=1e-9)
 
 
-def test_charge_needs_the_ramp_to_reach_its_level():
-    time = np.linspace(0, 1e-9, 11)
-    with pytest.raises(fit.FitError, match="does not reach"):
-        charge(time, time * 1e9, np.ones_like(time), 2.0)
+def test_body_loads_read_from_the_echoed_lines(tmp_path):
+    log = write(tmp_path / "body.log", "Note: x\nbody_load 0 2.44256E-13\nbody_load 0.05 2.58363E-13\n"
+                                       "ac1.imag = 3\nbody_load 0.1 2.66265E-13\n")
+    levels, loads = body_loads(log)
+    assert levels.tolist() == [0.0, 0.05, 0.1]
+    assert loads.tolist() == [2.44256e-13, 2.58363e-13, 2.66265e-13]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("body_load 0 2.4E-13\n", "fewer than two"),
+    ("body_load 0 2.4E-13\nbody_load 0.05 2.x5E-13\n", "not a number"),
+    ("body_load 0.05 2.4E-13\nbody_load 0 2.5E-13\n", "rising voltages"),
+    ("", "fewer than two"),
+])
+def test_garbled_body_loads_fail(tmp_path, text, message):
+    with pytest.raises(SimulationError, match=message):
+        body_loads(write(tmp_path / "body.log", text))
+
+
+def test_missing_body_log_fails(tmp_path):
+    with pytest.raises(SimulationError, match="cannot read"):
+        body_loads(str(tmp_path / "absent.log"))
 
 
 def test_junction_current_solves_through_its_series_resistance(tmp_path):
@@ -298,3 +337,149 @@ def test_extracted_decks_add_the_top_level_after_the_netlist(name):
               "TEMP": 27, "LEVEL": 13, "TABLE": "t.dat"}
     lines = deck(name, tokens).splitlines()
     assert lines.index(".include /root/spice/arlclamp.spice") == lines.index(".include cells.spice") + 1
+
+
+# Stage and guard fits on curves with known answers
+def logistic_gate(x, middle, slope, high):
+    return high / (1 + np.exp(-(x - middle) / slope))
+
+
+class Curves(Characterisation):
+    """A characterisation that reads prepared curves by run name in place of simulating."""
+
+    def __init__(self, tmp_path, curves):
+        super().__init__(str(tmp_path), "header.spice", str(tmp_path), 27.0)
+        self.curves = curves
+        self.figures = {}
+
+    def simulate(self, name, output_columns, tokens=None, deck_name=None, output=None):
+        return self.curves[name]
+
+
+def stage_curves(change):
+    body = np.linspace(0, 1.2, 241)
+    curves = {}
+    for supply in (1.5, 2.0, 2.5, 3.0):
+        threshold = 0.63 + change * (supply - 2.5)
+        curves[f"stage_{supply:g}"] = (body, logistic_gate(body, threshold, 0.01, 0.98 * supply))
+    time = np.linspace(0, 12e-9, 2401)
+    step = np.where(time < 1e-9, 0.0, 1.03)
+    gate = np.where(time < 1.2e-9, 0.0, 0.98 * 2.5 * (1 - np.exp(-(time - 1.2e-9) / 0.3e-9)))
+    curves["stage_step"] = (time, step, gate)
+    return curves
+
+
+def test_stage_threshold_moves_with_the_supply(tmp_path):
+    study = Curves(tmp_path, stage_curves(-0.033))
+    study.stage()
+    assert study.parameters["vth"] == pytest.approx(0.63, abs=1e-3)
+    assert study.parameters["kvth"] == pytest.approx(-0.033, rel=0.02)
+    assert study.parameters["vthsupply"] == 2.5
+    assert study.parameters["vslope"] == pytest.approx(0.01, rel=0.05)
+    assert study.parameters["ghigh"] == pytest.approx(0.98, rel=1e-3)
+
+
+def test_stage_threshold_that_rises_with_the_supply_keeps_its_sign(tmp_path):
+    study = Curves(tmp_path, stage_curves(0.02))
+    study.stage()
+    assert study.parameters["kvth"] == pytest.approx(0.02, rel=0.02)
+
+
+def test_guard_level_and_slope(tmp_path):
+    vdd = np.linspace(0, 5, 1001)
+    study = Curves(tmp_path, {"guard": (vdd, vdd * logistic_gate(vdd, 3.2, 0.04, 0.98))})
+    study.parameters["ghigh"] = 0.98
+    study.guard()
+    assert study.parameters["vguard"] == pytest.approx(3.2, abs=1e-4)
+    assert study.parameters["vguardslope"] == pytest.approx(0.04, rel=1e-3)
+    assert study.figures["guard_fit_max_pct"] < 0.1
+
+
+def test_guard_that_never_fires_fails(tmp_path):
+    vdd = np.linspace(0, 5, 1001)
+    study = Curves(tmp_path, {"guard": (vdd, np.zeros_like(vdd))})
+    study.parameters["ghigh"] = 0.98
+    with pytest.raises(fit.FitError, match="never crosses"):
+        study.guard()
+
+
+GUARD_LEAKAGE = {"iguard": 2.3e-9, "nguard": 4.3, "kguard1": 0.03, "kguard2": -1e-4, "isink": 2.2e-8,
+                 "ksink1": 0.027, "ksink2": -1.4e-4}
+
+
+def guard_leakage_curves(parameters, floor=0.0):
+    curves = {}
+    vdd = np.arange(1.5, 2.601, 0.01)
+    for temperature in (-40.0, 27.0, 85.0):
+        dt = temperature - 27.0
+        stack = parameters["iguard"] * np.exp((vdd - 1.8) / (parameters["nguard"] * thermal_voltage(temperature))
+                                              + parameters["kguard1"] * dt + parameters["kguard2"] * dt * dt)
+        sink = parameters["isink"] * np.exp(parameters["ksink1"] * dt + parameters["ksink2"] * dt * dt)
+        curves[f"guard_leakage_{int(temperature + 100)}"] = (vdd, -(stack * sink / (stack + sink) + floor))
+    return curves
+
+
+def test_guard_leakage_recovers_stack_and_sink(tmp_path):
+    study = Curves(tmp_path, guard_leakage_curves(GUARD_LEAKAGE))
+    study.guard_leakage()
+    for name, value in GUARD_LEAKAGE.items():
+        assert study.parameters[name] == pytest.approx(value, rel=1e-3, abs=1e-7), name
+    assert study.figures["guard_leakage_fit_max_pct"] < 0.01
+
+
+def test_guard_leakage_below_the_floor_fails(tmp_path):
+    quiet = dict(GUARD_LEAKAGE, iguard=1e-15, isink=1e-14)
+    study = Curves(tmp_path, guard_leakage_curves(quiet))
+    with pytest.raises(fit.FitError, match="fewer than three supplies"):
+        study.guard_leakage()
+
+
+# The compiled model's guard
+def osdi_path():
+    path = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "build", "model", "arlclamp.osdi")
+    if not os.path.isfile(path):
+        pytest.skip("no compiled model (make osdi)")
+    return path
+
+
+def model_sweep(tmp_path, card, saves):
+    from simulation.ngspice import run
+    text = (f"model guard\n{card}\nVdd vdd 0 0\nNclamp vdd 0 quiet\n.control\npre_osdi {osdi_path()}\n"
+            f"set wr_singlescale\nset wr_vecnames\ndc Vdd 0 5 0.01\nwrdata sweep.dat {saves}\n.endc\n.end\n")
+    run(str(tmp_path), "sweep", text)
+    return read_table(str(tmp_path / "sweep.dat"), saves.split())
+
+
+# A card with the BigFET, body current and the other leakage switched off
+QUIET = ".model quiet arlclamp_model kfet=1e-12 aimp=0 gleak=0 ileak=0 isr=1e-30 ghigh=0.9 vth=5"
+
+
+def test_model_guard_lifts_the_gate_to_half_at_its_level(tmp_path):
+    vdd, gate = model_sweep(tmp_path, f"{QUIET} vguard=3.1 vguardslope=0.05", "v(vdd) v(nclamp#gate)")
+    assert np.interp(3.1, vdd, gate) == pytest.approx(0.5 * 0.9 * 3.1, rel=1e-3)
+    assert np.interp(2.6, vdd, gate) < 1e-3
+    assert np.interp(3.6, vdd, gate) == pytest.approx(0.9 * 3.6, rel=1e-3)
+
+
+def test_model_guard_leakage_is_its_stack_limited_by_its_sink(tmp_path):
+    card = f"{QUIET} vguard=10 iguard=1e-9 nguard=4 isink=1e-8"
+    vdd, current = model_sweep(tmp_path, card, "v(vdd) i(vdd)")
+    stack = 1e-9 * np.exp((vdd - 1.8) / (4 * 0.025865))
+    expected = stack * 1e-8 / (stack + 1e-8)
+    window = (vdd >= 1.0) & (vdd <= 5.0)
+    assert -current[window] == pytest.approx(expected[window], rel=2e-3)
+
+
+def test_guard_leakage_deck_takes_its_temperature_and_sweep():
+    from model.characterise import deck
+    text = deck("guard_leakage", {"HEADER": "header.spice", "ROOT": "/root", "TEMP": -40.0, "LOW": 1.5, "HIGH": 2.6,
+                                  "TABLE": "guard_leakage_60.dat"})
+    assert ".temp -40.0" in text and "dc Vdd 1.5 2.6 0.01" in text and "wrdata guard_leakage_60.dat" in text
+    assert "xguard vdd pgate 0 guard" in text and "Epgate pgate 0 vdd 0 1" in text
+
+
+def test_body_deck_moves_vdd_with_the_body_in_signal():
+    from model.characterise import deck
+    text = deck("body", {"HEADER": "header.spice", "ROOT": "/root", "TOP": 0.5, "STEP": 0.05})
+    assert "Vdd vdd 0 dc 0 ac 1" in text and "Vbody body 0 dc 0 ac 1" in text
+    assert "while level < 0.5 + 1e-6" in text and "let level = level + 0.05" in text

@@ -128,3 +128,92 @@ def test_missing_bench_run_fails(tmp_path, capsys):
     assert code == 1
     error = capsys.readouterr().err
     assert error.startswith("records: error:") and "arlclamp_fit.json" in error
+
+
+# Level bench on the model
+
+BENCH = """arlclamp level: rail raised from 0 to 6 V in 10 us through 1 kohm
+.include spice/arlclamp.spice
+.param level_top=6 level_time=10e-6
+Vsource source 0 PWL(0 0 {level_time} {level_top})
+Rsource source vdd 1k
+Vsense vdd clamp 0
+xdut clamp 0 arlclamp
+.tran 1n {level_time} 0 2n
+.meas tran level_v find v(vdd) when i(vsense)=1m rise=1
+.end
+"""
+
+
+def test_model_deck_puts_the_model_in_place_of_the_clamp(tmp_path):
+    path = tmp_path / "level.sp"
+    path.write_text(BENCH)
+    lines = records.model_deck(str(path), "/run/header.spice", "/run/arlclamp_fit.spice", "/b/arlclamp.osdi").splitlines()
+    assert lines[1:3] == [".include /run/header.spice", ".include /run/arlclamp_fit.spice"]
+    assert "Nmodel clamp 0 arlclamp_fit" in lines and "xdut clamp 0 arlclamp" not in lines
+    assert lines[-5:] == [".control", "pre_osdi /b/arlclamp.osdi", "run", ".endc", ".end"]
+    assert ".meas tran level_v find v(vdd) when i(vsense)=1m rise=1" in lines
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".include spice/arlclamp.spice\n", "", "needs one"),
+    ("xdut clamp 0 arlclamp\n", "", "needs one"),
+    (".end\n", "", "needs one"),
+    (".tran", ".control\nrun\n.endc\n.tran", "a .control block of its own"),
+])
+def test_model_deck_of_a_deck_it_cannot_rewrite_fails(tmp_path, old, new, message):
+    path = tmp_path / "level.sp"
+    path.write_text(BENCH.replace(old, new))
+    with pytest.raises(SimulationError, match=message):
+        records.model_deck(str(path), "h.spice", "p.spice", "m.osdi")
+
+
+def test_model_deck_of_a_missing_bench_fails(tmp_path):
+    with pytest.raises(SimulationError, match="cannot read"):
+        records.model_deck(str(tmp_path / "absent.sp"), "h.spice", "p.spice", "m.osdi")
+
+
+def test_the_level_bench_is_one_the_model_can_run():
+    text = records.model_deck(records.LEVEL_BENCH, "h.spice", "p.spice", "m.osdi")
+    assert "Nmodel clamp 0 arlclamp_fit" in text
+
+
+LEVEL_LOG = """  Measurements for Transient Analysis
+vdd_max_v           =  5.993545e+00 at=  1.200000e-05
+Error: measure  level_v  find(AT) : out of interval
+ .meas tran level_v find v(vdd) when i(vsense)=1m rise=1 failed!
+"""
+
+
+def test_reached_gives_none_for_a_level_never_passed(tmp_path):
+    path = tmp_path / "level.log"
+    path.write_text(LEVEL_LOG)
+    assert records.reached(str(path), ["level_v", "vdd_max_v"]) == {"level_v": None, "vdd_max_v": 5.993545}
+
+
+def test_reached_gives_a_passed_level(tmp_path):
+    path = tmp_path / "level.log"
+    path.write_text("level_v             =  3.143002e+00\nvdd_max_v           =  3.368331e+00 at=  1.05e-05\n")
+    assert records.reached(str(path), ["level_v", "vdd_max_v"]) == {"level_v": 3.143002, "vdd_max_v": 3.368331}
+
+
+def test_reached_of_a_missing_or_garbled_measure_fails(tmp_path):
+    path = tmp_path / "level.log"
+    path.write_text("vdd_max_v = 5.99\n")
+    with pytest.raises(SimulationError, match="no measure level_v"):
+        records.reached(str(path), ["level_v"])
+    path.write_text("level_v = 3.1x\n")
+    with pytest.raises(SimulationError, match="not a number"):
+        records.reached(str(path), ["level_v"])
+    with pytest.raises(SimulationError, match="cannot read"):
+        records.reached(str(tmp_path / "absent.log"), ["level_v"])
+
+
+def test_difference_of_a_missing_figure_is_not_a_number():
+    assert np.isnan(records.difference_pct(None, 3.14))
+    assert np.isnan(records.difference_pct(3.16, None))
+    assert records.difference_pct(3.157, 3.143) == pytest.approx(100 * 0.014 / 3.143)
+    assert records.figure_text(None, "V") == "not reached"
+    assert records.figure_text(3.143, "V") == "3.143 V"
+    assert records.difference_text(float("nan")) == "n/a"
+    assert records.difference_text(-2.14) == "-2.1 %"

@@ -1,21 +1,28 @@
-model body: charge from the body to VSS
+model body: small-signal load from the body to VSS at each body bias
 .include @HEADER@
 .include @ROOT@/build/coupling.spice
 .include @ROOT@/build/bigfet.spice
 .include @ROOT@/build/control.spice
 
-* Move VDD with the body, so that only the body's load to VSS charges
-Vdd vdd 0 PWL(0 0 10n 0.5)
-Vbody body 0 PWL(0 0 10n 0.5)
+* Move VDD with the body, in bias and in signal, so that only the body's load
+* to VSS carries current. A small signal takes the place of a ramp's charge,
+* which the time steps through the leaves' inner nodes left uncertain by a third.
+Vdd vdd 0 dc 0 ac 1
+Vbody body 0 dc 0 ac 1
 Vgate gate 0 0
 xcoupling vdd body coupling
 xbigfet vdd gate 0 body bigfet
-xcontrol vdd body stage 0 control
+xcontrol vdd body stage 0 pgate control
 
 .control
-set wr_singlescale
-set wr_vecnames
-tran 20p 10n
-wrdata body.dat v(body) i(vbody)
+let level = 0
+while level < @TOP@ + 1e-6
+  alter vdd dc = level
+  alter vbody dc = level
+  ac lin 1 1meg 1meg
+  let load = -imag(i(vbody)) / (2 * pi * 1e6)
+  echo body_load $&level $&load
+  let level = level + @STEP@
+end
 .endc
 .end

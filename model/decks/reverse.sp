@@ -5,12 +5,14 @@ model reverse: VDD below VSS through every path of the clamp
 .include @ROOT@/build/control.spice
 .include @ROOT@/build/discharge.spice
 .include @ROOT@/build/reverse.spice
+.include @ROOT@/build/guard.spice
 
 * Draw current out of VDD into VSS
 Ireverse vdd 0 0
 xbigfet vdd gate 0 body bigfet
 xcoupling vdd body coupling
-xcontrol vdd body gate 0 control
+xcontrol vdd body gate 0 pgate control
+xguard vdd pgate 0 guard
 xdischarge body 0 discharge
 xreverse vdd 0 reverse
 

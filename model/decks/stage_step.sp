@@ -5,7 +5,7 @@ model stage step: gate after a fast body step, loaded by the BigFET
 
 Vdd vdd 0 @VDD@
 Vbody body 0 PWL(0 0 1n 0 1.1n @STEP@)
-xcontrol vdd body gate 0 control
+xcontrol vdd body gate 0 pgate control
 xbigfet vdd gate 0 body bigfet
 
 .control
