@@ -545,11 +545,12 @@ The following was not run, or is not met:
 * Several clamps in parallel, bus resistance between clamps, domain
   capacitance other than 200 pF, HBM levels above 300 V, the machine model and
   CDM were not simulated.
-* The crossings were run once on the 64-finger clamp with its tub and straps.
-  ``doc/crossings.rst`` lists which benches ran at each crossing and which
-  were not run.
-* The stress_low row is unmet with its best figure of 6.0 V and is on the
-  pending list. The stretch row hbm_end is unmet at four corners.
+* The crossings were run once on the 64-finger clamp with its guard, tub and
+  straps (``make crossings`` on commit 9a65609). ``doc/crossings.rst`` lists
+  which benches ran at each crossing and which were not run.
+* The stress_low row is unmet with its best figure of 3.62 V and is on the
+  pending list. The stretch rows ceiling_level_stretch and ceiling_hbm_stretch
+  are unmet at every corner, and hbm_end is met.
 * The model is compared with the extracted clamp on the 13 V pulse in CI, and
   on three points of each record and on the level bench by ``make records``.
   Its other figures are not held to a limit.

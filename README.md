@@ -98,24 +98,22 @@ a run, `build/signoff/arlclamp/spec/table.md` holds the same table.
 The model bench (`python3 -m model.bench`) characterises the leaf schematics at
 each corner, fits the Verilog-A model's parameters, and runs the model and the
 extracted clamp on the 13 V pulse, both with the straps and the kit's tub
-(`doc/model_agreement.rst`). `make records` (run on 8ee6659-dirty) uses the
+(`doc/model_agreement.rst`). `make records` (run on commit 663d838) uses the
 model at tt for the TLP I-V, the supply-ramp threshold, the leakage against
 temperature and the level bench (`doc/records.rst`), each checked against the
-extracted clamp with its tub and straps. At 13 V and -13 V the TLP voltage and
-current agree within 4.4 %. The model carries the guard, which the drawn cell
-does not have yet. So at 4 V the model fires (2.81 V, 18.3 mA) where the
-extracted clamp stays off at 4.00 V, and on the level bench the model passes
-1 mA at 3.157 V where the extracted clamp never does (the schematic clamp
-passes it at 3.143 V, `doc/model.rst`). Its standby current holds the guard's
-2.1 nA at 27 C and 24 nA at 85 C, so it is 36 % and 24 % above the extracted
-figures there, and 3 % below and 11 % above them without the guard's share.
-The 2 ns edge agrees within 8 % and the 10 and 40 ns ramps within 1.4 %. The
-leakage is 3 times lower at -40 C, where the extracted figure is mostly the
-simulator's gmin. On the hold bench's falling rail the model releases at 2.34 V
-against 2.39 V extracted. The model fires first on the 5 ns ramp at tt, as the
-extracted clamp does (`make rise`, tt), and draws 0.54 mA on the 7 ns ramp
-against the extracted clamp's 0.58 mA, since its stage threshold follows the
-supply and its body load is taken from a small signal (`doc/failures.rst`).
+extracted clamp with its guard, tub and straps. At 13 V and -13 V the TLP
+voltage and current agree within 4.4 %. At 4 V both fire on the guard and relax
+under the hold's floor, the model at 2.81 V and 18.3 mA, the extracted clamp at
+2.45 V and 41.8 mA, since the two relax at different rates. On the level bench
+the model passes 1 mA at 3.157 V against 3.137 V extracted, and its highest VDD
+is 3.165 V against 3.421 V, because the model's guard has no firing delay. The
+2 ns edge agrees within 8 % and the 10 and 40 ns ramps within 1.7 %. The leakage
+agrees within 12 % at 27 C and 85 C and is 4 times lower at -40 C, where the
+extracted figure is mostly the simulator's gmin. On the hold bench's falling
+rail the model releases at 2.34 V against 2.39 V extracted. The model fires
+first on the 5 ns ramp at tt, as the extracted clamp does (`make rise` on commit 3e6e7a2, tt),
+since its stage threshold follows the supply and its body load is taken from a
+small signal (`doc/failures.rst`).
 
 One row is not met and stands on the pending list. stress_low is out of reach
 by the floor of the hold after three recorded attempts (`doc/failures.rst`). At
@@ -314,14 +312,16 @@ firing and fires the clamp at ff_hot (21 mA).
 `make crossings` runs every bench once on the extracted clamp, with its tub and
 straps, at ff 85 C 1.62 V, tt with res and cap low and with res and cap high, and
 ff_cold and ss_cold with res and cap high, where the hold's loop gain is
-highest. The table is in `doc/crossings.rst` (run on commit 30f7fdc). Every
-locked row is met at every crossing, but the standby leakage row, which the
-specification sets at tt alone and which reads 945 nA at ff 85 C 1.62 V. Every
-project row is met too, but the stress_low and hbm_end rows that are unmet at
-the sign-off corners as well. The
-13 V pulse peaks at 2.69 V at ff 85 C 1.62 V, and at ff_cold and ss_cold with
-res and cap high the hold shows no ripple and the hold bench gives V_h = 2.30
-and 2.36 V.
+highest. The table is in `doc/crossings.rst` (run on commit 9a65609, with the
+guard). Every locked row is met at every crossing, but the standby leakage row,
+which the specification sets at tt alone and which reads 951 nA at ff 85 C
+1.62 V. Every binding project row is met too, the guard's level, the level,
+HBM and stress ceilings among them, but stress_low, which is unmet at the
+sign-off corners as well (3.06 to 3.62 V here). The 13 V pulse peaks at 2.69 V
+at ff 85 C 1.62 V, and at ff_cold and ss_cold with res and cap high the hold
+shows no ripple. The standby current at ss_cold with res and cap high reads
+164 nA, because the guard's sense node settles slowly at -40 C after the
+leakage bench's 1 us ramp (see the datasheet's section on the ceiling).
 
 `make crossings5v` runs every 5 V bench once on the extracted 5 V clamp at the
 same corners with its supplies (4.5 V at ff 85 C, 5.5 V at ff_cold, 4.5 V at
