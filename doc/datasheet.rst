@@ -134,7 +134,7 @@ straps). Higher HBM levels, the machine model and CDM were not simulated.
 Electrical characteristics
 --------------------------
 
-The table below is from the CI run on a clean clone of commit afe713e (``signoff run
+The table below is from the CI run on a clean clone of commit 635d20f (``signoff run
 signoff/arlclamp.toml``). It simulates the extracted clamp at tt, ss_cold,
 ff_hot, ss_hot and ff_cold, with the kit's tub junction and the drawn straps,
 and 20 fixed-seed mismatch samples at tt on the power-gate row.
@@ -145,16 +145,16 @@ and 20 fixed-seed mismatch samples at tt on the power-gate row.
    :width: 600
 
    Peak clamp current on the 20 ns and 10 ns supply ramps and on ten power-gate
-   edges at each corner, against the 1 mA limit (CI run on a clean clone of commit afe713e, extracted clamp).
+   edges at each corner, against the 1 mA limit (CI run on a clean clone of commit 635d20f, extracted clamp).
 
 .. figure:: peak_current_mismatch.png
    :width: 600
 
    Peak clamp current over ten power-gate edges for each of the 20 mismatch
-   samples at tt, against the 1 mA limit (CI run on a clean clone of commit afe713e, extracted clamp).
+   samples at tt, against the 1 mA limit (CI run on a clean clone of commit 635d20f, extracted clamp).
 
 The characterisation benches give the hold of the extracted clamp and the
-leakage with the simulator's default gmin (``signoff sim`` on commit afe713e).
+leakage with the simulator's default gmin (``make char`` on commit 635d20f).
 Every CI figure carries a gmin of 1e-10 S across each junction, so the leakage
 rows above are pessimistic.
 
@@ -182,20 +182,24 @@ rows above are pessimistic.
      - 2.53 V
      - 2.30 V
      - hold
-   * - Standby leakage at the corner's supply, default gmin
-     - 5.33 nA
-     - 0.15 nA
-     - 1902 nA
-     - 12.7 nA
-     - 1.65 nA
+   * - Standby current at the corner's supply, default gmin, 3 to 4 us after a 1 us ramp
+     - 7.51 nA
+     - 202 nA
+     - 1935 nA
+     - 14.2 nA
+     - 4.10 nA
      - leakage_gmin
    * - Clamp current reaches 200 mA in the 13 V pulse
-     - 6.51 ns
-     - 6.38 ns
-     - 6.94 ns
-     - 5.81 ns
-     - 7.16 ns
+     - 6.50 ns
+     - 6.27 ns
+     - 6.95 ns
+     - 6.77 ns
+     - 6.29 ns
      - tlp (CI run)
+
+The standby figure at ss_cold is the guard's sense node still settling after
+the ramp, since its native load sinks least at -40 C (see `The ceiling`_).
+Settled, the guard draws 0.34 nA at 1.98 V there (guard_elements bench).
 
 Rise time
 ---------
@@ -411,6 +415,11 @@ margin on ramp_fast is the guard's closest. At -40 C the natives take several
 microseconds to pull the node back down, and the leakage bench at ss_cold, 3 to
 4 us after its 1 us ramp, reads 164 nA (``signoff sim`` on commit 9a65609,
 extracted) against 18 nA without the guard. No row is set at that corner.
+After a stress the node drains the same way: 2 us after a triggered clamp's
+rail is lowered to 1.98 V, the clamp draws 8.87 uA at ss_cold (release_slow,
+at most 10 uA, CI run on a clean clone of commit 635d20f) with the BigFET off.
+That current is Rn's through MG, and it falls under 1 uA by 11.5 us (release
+bench run on to 12 us, ss_cold).
 
 The floor of the hold is unchanged with the guard in place. A discharge that
 delivers less than about 75 mA at the release voltage still cannot keep the

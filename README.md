@@ -71,29 +71,33 @@ detection mechanism and high area efficiency, Section II).
 
 Every row runs on the extracted clamp with the kit's tub junction and the drawn
 straps. The figures below are from the CI run on a clean clone of commit
-afe713e (`signoff run signoff/arlclamp.toml`, the extracted netlist at five
+635d20f (`signoff run signoff/arlclamp.toml`, the extracted netlist at five
 corners, and 20 fixed-seed mismatch samples at tt on the power-gate row). After
 a run, `build/signoff/arlclamp/spec/table.md` holds the same table.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|---|
-| Peak VDD, 13 V through 50 ohm (clamp_typical, clamp) | at most 3.0 V | 2.60 V | 2.55 V | 2.69 V | 2.87 V | 2.49 V | tlp |
+| Peak VDD, 13 V through 50 ohm (clamp_typical, clamp) | at most 3.0 V | 2.60 V | 2.55 V | 2.69 V | 2.87 V | 2.45 V | tlp |
 | Hold ripple, 50 to 100 ns (hold_stability) | at most 20 % | 0 % | 0 % | 0 % | 0 % | 0 % | tlp |
-| Gate past 0.9 V on the 4 V, 5 ns edge (trigger) | at most 4 ns | 2.22 ns | 2.31 ns | 2.07 ns | 3.52 ns | 2.15 ns | trigger |
-| Peak current, 0 to 1.98 V in 20 ns (ramp) | at most 1 mA | 0.208 mA | 0.217 mA | 0.196 mA | 0.226 mA | 0.191 mA | ramp |
-| Peak current, ten power-gate edges (powergate) | at most 1 mA | 0.190 mA | 0.180 mA | 0.196 mA | 0.188 mA | 0.192 mA | powergate |
-| Same, 20 mismatch samples at tt (powergate_mismatch) | at most 1 mA | 0.190 mA (all) | | | | | powergate |
-| Release after 4 V for 10 ns on the rail (latchon) | at most 1 us | 0.020 us | 0.020 us | 0.023 us | 0.023 us | 0.019 us | latchon |
-| Standby leakage at 1.8 V, 27 C (leakage) | at most 200 nA | 21.9 nA | | | | | leakage |
-| Leakage at 1.98 V, 85 C, stretch (leakage_hot) | at most 2 uA | | | 1.92 uA | | | leakage |
-| Model against extracted transistors, peak VDD on the 13 V pulse (model_agreement) | at most 10 % | 4.45 % | 5.68 % | 2.57 % | 1.93 % | 3.04 % | model |
-| Peak VDD, 4, 6 and 9 V through 50 ohm (stress_low) | at most 3.0 V | 6.00 V | 6.00 V | 4.00 V | 6.00 V | 5.99 V | stress |
-| Current 2 us after a slow fall to 1.98 V (release_slow) | at most 10 uA | 0.026 uA | 0.018 uA | 1.92 uA | 0.039 uA | 0.020 uA | release |
+| Gate past 0.9 V on the 4 V, 5 ns edge (trigger) | at most 4 ns | 2.22 ns | 2.32 ns | 2.07 ns | 3.34 ns | 2.15 ns | trigger |
+| Peak current, 0 to 1.98 V in 20 ns (ramp) | at most 1 mA | 0.208 mA | 0.218 mA | 0.196 mA | 0.227 mA | 0.192 mA | ramp |
+| Peak current, ten power-gate edges (powergate) | at most 1 mA | 0.191 mA | 0.181 mA | 0.197 mA | 0.189 mA | 0.192 mA | powergate |
+| Same, 20 mismatch samples at tt (powergate_mismatch) | at most 1 mA | 0.191 mA (all) | | | | | powergate |
+| Release after 4 V for 10 ns on the rail (latchon) | at most 1 us | 0.020 us | 0.018 us | 0.023 us | 0.023 us | 0.019 us | latchon |
+| Standby leakage at 1.8 V, 27 C (leakage) | at most 200 nA | 24.3 nA |  |  |  |  | leakage |
+| Leakage at 1.98 V, 85 C, stretch (leakage_hot) | at most 2 uA |  |  | 1.95 uA |  |  | leakage |
+| Model against extracted transistors, peak VDD on the 13 V pulse (model_agreement) | at most 10 % | 4.35 % | 5.64 % | 2.43 % | 2.06 % | 4.52 % | model |
+| Peak VDD, 4, 6 and 9 V through 50 ohm (stress_low) | at most 3.0 V | 3.28 V | 3.22 V | 3.62 V | 3.39 V | 3.09 V | stress |
+| Same, binding ceiling (ceiling_stress) | at most 4.0 V | 3.28 V | 3.22 V | 3.62 V | 3.39 V | 3.09 V | stress |
+| Guard level, 0 to 6 V in 10 us through 1 kohm (guard_level) | at least 2.5 V | 3.14 V | 2.88 V | 3.43 V | 3.15 V | 3.15 V | level |
+| Highest VDD on that rise (ceiling_level; stretch at 3.0 V) | at most 4.0 V | 3.42 V | 3.10 V | 3.59 V | 3.44 V | 3.40 V | level |
+| Peak VDD over 1.5 us of 300 V, 100 pF, 1.5 kohm (ceiling_hbm; stretch at 3.0 V) | at most 4.0 V | 3.62 V | 3.24 V | 3.71 V | 3.65 V | 3.44 V | hbm |
+| Current 2 us after a slow fall to 1.98 V (release_slow) | at most 10 uA | 0.035 uA | 8.873 uA | 1.954 uA | 0.052 uA | 0.023 uA | release |
 | Lowest VDD, -13 V through 50 ohm (reverse) | at least -1.5 V | -1.18 V | -1.30 V | -1.06 V | -1.06 V | -1.30 V | reverse |
-| Peak current, 0 to 1.98 V in 10 ns (ramp_fast) | at most 1 mA | 0.393 mA | 0.411 mA | 0.457 mA | 0.429 mA | 0.366 mA | ramp_fast |
-| Mean \|current\| at the end, rail on 0.5 ohm and 50 nH (latchon_inductive) | at most 10 uA | 0.022 uA | 0.015 uA | 1.92 uA | 0.028 uA | 0.020 uA | inductive |
-| Current below 10 uA after a 4 V event ends, 2 and 10 ns flat (ontime) | at most 20 ns | 5.80 ns | 3.98 ns | 8.59 ns | 7.88 ns | 5.35 ns | ontime |
-| VDD 1.5 us into 300 V, 100 pF, 1.5 kohm, stretch (hbm_end) | at most 3.0 V | 6.36 V | 4.74 V | 2.49 V | 5.10 V | 5.22 V | hbm |
+| Peak current, 0 to 1.98 V in 10 ns (ramp_fast) | at most 1 mA | 0.395 mA | 0.413 mA | 0.470 mA | 0.431 mA | 0.368 mA | ramp_fast |
+| Mean \|current\| at the end, rail on 0.5 ohm and 50 nH (latchon_inductive) | at most 10 uA | 0.024 uA | 0.189 uA | 1.954 uA | 0.029 uA | 0.023 uA | inductive |
+| Current below 10 uA after a 4 V event ends, 2 and 10 ns flat (ontime) | at most 20 ns | 5.84 ns | 4.14 ns | 8.66 ns | 7.87 ns | 5.37 ns | ontime |
+| VDD 1.5 us into 300 V, 100 pF, 1.5 kohm, stretch (hbm_end) | at most 3.0 V | 2.64 V | 2.62 V | 2.75 V | 2.55 V | 2.81 V | hbm |
 
 The model bench (`python3 -m model.bench`) characterises the leaf schematics at
 each corner, fits the Verilog-A model's parameters, and runs the model and the
@@ -115,30 +119,43 @@ first on the 5 ns ramp at tt, as the extracted clamp does (`make rise` on commit
 since its stage threshold follows the supply and its body load is taken from a
 small signal (`doc/failures.rst`).
 
-One row is not met and stands on the pending list. stress_low is out of reach
-by the floor of the hold after three recorded attempts (`doc/failures.rst`). At
-9 V the stress bench gives 2.63 to 2.89 V over the five corners. The stretch
-row hbm_end is unmet at four corners, and the hbm bench also
-prints the peak VDD (7.61 V tt, 10.54 V ss_cold, 4.14 V ff_hot, 9.25 V ss_hot,
-6.14 V ff_cold). The ontime figure is the same for the 2 ns and the 10 ns events
-at every corner, so the on-time follows the stress and no RC timer holds the
-clamp.
+One row is not met and stands on the pending list. stress_low (at most 3.0 V)
+reads 2.77 to 3.62 V at 4 and 6 V, because under the hold's floor the rail
+relaxes between the release voltage and the guard's level. It is out of reach
+after three recorded attempts and the guard's analysis (`doc/failures.rst`).
+The binding ceiling rows are met at every corner, and the stretch rows at
+3.0 V for the level and the HBM peak are printed unmet. The ring after release
+on the inductive bench peaks at 2.28 to 2.64 V, 0.60 V or more under the
+guard's level at each corner, so the guard does not fire on it. The ontime
+figure is the same for the 2 ns and the 10 ns events at every corner, so the
+on-time follows the stress and no RC timer holds the clamp.
+
+release_slow reads 8.87 uA at ss_cold, against 0.02 to 1.95 uA elsewhere. The
+BigFET is off there (gate 9 uV). The current is Rn's through MG while the
+guard's sense node, lifted during the 3 V trigger, drains through the native
+load, which sinks least at -40 C. The same bench run on to 12 us (ss_cold, the
+CI run's netlist) shows it falling to 1 uA by 11.5 us.
 
 The standby leakage carries the configuration's gmin of 1e-10 S across every
 junction of the extracted netlist. With the default gmin (leakage_gmin bench,
-extracted, `signoff sim` on commit afe713e) it is 5.33 nA at tt, 0.15 nA at
-ss_cold, 1902 nA at ff_hot, 12.7 nA at ss_hot and 1.65 nA at ff_cold.
+extracted, `make char` on commit 635d20f) it is 7.51 nA at tt, 202 nA at
+ss_cold, 1935 nA at ff_hot, 14.2 nA at ss_hot and 4.10 nA at ff_cold. The
+ss_cold figure is the sense node still settling 3 to 4 us after the bench's
+1 us ramp, for the same reason. Settled, the guard draws 0.34 nA at 1.98 V
+there (guard_elements bench).
 
-The hold bench (extracted, `signoff sim` on commit afe713e, no row) gives:
+The hold bench (extracted, `make char` on commit 635d20f, no row) gives:
 
 | Figure | tt | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|
 | On-voltage at 200 mA, gate at VDD | 2.57 V | 2.52 V | 2.64 V | 2.85 V | 2.42 V |
 | Release voltage | 2.39 V | 2.36 V | 2.39 V | 2.53 V | 2.30 V |
-| Clamp current reaches 200 mA in the 13 V pulse (tlp, CI run) | 6.51 ns | 6.38 ns | 6.94 ns | 5.81 ns | 7.16 ns |
+| Guard level, for comparison (level bench, CI run) | 3.14 V | 2.88 V | 3.43 V | 3.15 V | 3.15 V |
+| Clamp current reaches 200 mA in the 13 V pulse (tlp, CI run) | 6.50 ns | 6.27 ns | 6.95 ns | 6.77 ns | 6.29 ns |
 
-On the flat of the 13 V pulse the gate sits 0.02 to 0.07 V below VDD (tlp, CI
-run), so the hold stays saturated, closest to regulation at ff_cold.
+On the flat of the 13 V pulse the gate sits 0.02 to 0.06 V below VDD (tlp, CI
+run), so the hold stays saturated, closest to regulation at ff_cold. The guard's level lies 0.5 to 1.0 V above the release
+voltage at every corner, so the guard fires only where the hold cannot.
 
 ## arlclamp5v, the 5 V clamp
 
