@@ -258,6 +258,8 @@ native nfets in series with their gates on VSS load that node, and a thin nfet
 The native load sinks a few nanoamperes at ss_cold and about 0.3 uA at ff_hot,
 so it grows at the corners where the pfets' drop shrinks, and the level moves
 by only 0.55 V over the corners. The guard adds 34 nA at 1.98 V and 85 C (ff).
+It draws no diode, so it adds no junction to the copies at rs = 0, and its
+devices' junctions are those of the kit's MOS models.
 
 The window that the guard must fit is set by the supply and by the oxide of the
 1.8 V devices:

@@ -538,8 +538,9 @@ the requirements and the measured figures (cases 43 to 47).
        0.05 mA budget, and capacitance at pgate slows pgate's lag path.
      - moderate
      - The 5 V ramp budget is 0.02 mA, counted when the 5 V guard is sized.
-       arlclamp's guard adds its MG drain to pgate. The 5 V guard is not
-       built yet.
+       arlclamp's guard adds MG's drain to pgate: ramp rises by 0.0004 mA at
+       ff_hot and 0.001 mA at ss_hot, ramp_fast by 0.013 and 0.002 mA (CI
+       runs of commits afe713e and 635d20f). The 5 V guard is not built yet.
      - ``arlclamp5v-guard`` on the pending list; for arlclamp, rows ``ramp``
        and ``ramp_fast`` at ff_hot and ss_hot
    * - 47

@@ -372,12 +372,13 @@ Run the main bench alone, the 13 V pulse at the typical corner:
 | `make test` | the pytest tests of the measurements and scripts |
 | `make signoff` | the five sign-off configurations, whole |
 | `make check` | all of the above, as CI runs it |
-| `make char` | the characterisation benches at the five corners |
+| `make char` | the characterisation benches at the five corners, the guard's candidate elements (guard_elements) among them |
 | `make crossings5v` | every 5 V bench once on the extracted 5 V clamp at arlclamp's crossing corners, into `doc/crossings5v.rst` |
 | `make char5v` | the 5 V clamp's characterisation at its five corners: Mn's threshold against the body's ceiling (mn5v), the body current of the BigFET's candidates with their bins (isub5v, also at tt, -40 and 85 C) and V_on and V_h (hold5v) |
 | `make straps` | the strap and contact resistance, then the 13 V pulse at every corner |
 | `make crossings` | every bench once at the crossing corners, into `doc/crossings.rst` |
 | `make picture` | `doc/layout.png` and `doc/layout5v.png` from the layouts |
+| `make discharge` | the 300 V HBM discharge at ss_cold on the extracted clamp, plotted against a waveform that `doc/discharge.py wave` wrote on an earlier commit (`DISCHARGE_BEFORE`), into `doc/hbm_discharge.png` (needs `requirements-doc.txt`) |
 | `make plots` | the datasheet's table `doc/electrical.rst` and its peak current plots from the last sign-off run, named by `RUN` (needs `requirements-doc.txt`) |
 | `make records` | the model bench at tt, then the model's TLP I-V, supply ramp threshold and leakage against temperature, each checked at three points on the extracted clamp, and the level bench on both, into `build/records/`, `doc/records.rst` and its plots (about 1.5 minutes, needs `requirements-doc.txt` and `requirements-test.txt`) |
 | `make rise` | the ramp bench on the extracted clamp with its tub and straps at the five corners, linear ramps of 2 to 50 ns through 1 ohm and 0.1 ns steps through 5 to 100 ohm into 200 pF, into `doc/rise_time.png` and `doc/rise_time.rst` (95 runs, about 4.5 minutes with `JOBS=3`, needs `requirements-doc.txt`) |
