@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := bigfet coupling control discharge reverse guard
 NETLISTS := $(LEAVES:%=build/%.spice)
-LEAVES5V := bigfet5v coupling5v control5v discharge5v reverse5v
+LEAVES5V := bigfet5v coupling5v control5v discharge5v reverse5v guard5v
 NETLISTS5V := $(LEAVES5V:%=build/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/arlclamp_core.gds

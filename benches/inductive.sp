@@ -1,8 +1,9 @@
 arlclamp inductive: 4 V, 10 ns transient on a rail fed through 0.5 ohm and 50 nH
 .include spice/arlclamp.spice
+.param event=4
 
 * Slow power-up, then the transient at 1 us, through the supply inductance
-Vsource source 0 PWL(0 0 500n {vdd} 1u {vdd} 1.002u 4 1.012u 4 1.014u {vdd} 5u {vdd})
+Vsource source 0 PWL(0 0 500n {vdd} 1u {vdd} 1.002u {event} 1.012u {event} 1.014u {vdd} 5u {vdd})
 Rsource source feed 0.5
 Lsource feed vdd 50n
 Cdomain vdd 0 200p

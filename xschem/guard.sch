@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {arlclamp guard} 20 -560 0 0 0.35 0.35 {}
+T {Written by xschem/guards.py; edit the script, not this file} 20 -520 0 0 0.2 0.2 {}
 T {Diode-connected thick-oxide pfets, each in its
 own n-well with the body on its source, so the stack
 has no body effect. Long and narrow, so each drops

@@ -1,0 +1,136 @@
+"""Guard schematics of both clamps."""
+
+import argparse
+from pathlib import Path
+
+HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+
+GUARD = {
+    "name": "guard",
+    "title": "arlclamp guard",
+    "stack": {"model": "pfet_g5v0d10v5", "w": 0.42, "l": 8, "count": 2, "nodes": ["mid"]},
+    "sink": {"model": "nfet_03v3_nvt", "w": 0.42, "l": 0.9, "count": 2, "nodes": ["tail"]},
+    "sense": {"model": "nfet_01v8", "w": 1, "l": 0.5},
+    "notes": [
+        ("""Diode-connected thick-oxide pfets, each in its
+own n-well with the body on its source, so the stack
+has no body effect. Long and narrow, so each drops
+about 1 V at tens of nA and the stack draws about
+35 nA at 1.98 V at ff_hot""", 300, -420),
+        ("""Native nfets in series with their gates on VSS sink
+a few nA (ss_cold) to about 0.3 uA (ff_hot). The sink
+rises with the corners that lower the stack's drop, so
+the level stays near 3.0 to 3.4 V at every corner.
+The upper device runs at negative Vgs, which trims the
+sink most where the native is strongest""", 300, 20),
+        ("""Pulls pgate once the stack outruns the sink and
+SENSE rises. 1 um / 0.5 um stays under its firing
+current at the 0.9 V that a 10 ns ramp to 1.98 V
+couples onto SENSE at ss_cold, and sinks the 40 uA
+that fires the stage near 1.1 V""", 700, -200),
+    ],
+}
+
+GUARD5V = {
+    "name": "guard5v",
+    "title": "arlclamp5v guard",
+    "stack": {"model": "pfet_g5v0d10v5", "w": 0.42, "l": 4, "count": 6,
+              "nodes": ["n1", "n2", "n3", "n4", "n5"]},
+    "sink": {"model": "nfet_05v0_nvt", "w": 1, "l": 0.9, "count": 1, "nodes": []},
+    "sense": {"model": "nfet_g5v0d10v5", "w": 2, "l": 0.5},
+    "notes": [
+        ("""Six diode-connected thick-oxide pfets, each in its own
+n-well with the body on its source. L 4 um keeps the stack
+under 50 nA at 5.5 V at ff_hot. Longer devices couple more
+of a fast power-up onto SENSE, shorter ones leak more""", 300, -420),
+        ("""One 5 V native nfet with its gate on VSS sinks the
+stack's current: a few nA at ss_cold, far more at
+ff_hot, so it rises with the corners that lower the
+stack's drop and the level stays within 7.0 to 7.6 V.
+W 1 um drains SENSE within microseconds at -40 C""", 300, 60),
+        ("""Pulls pgate against RN once SENSE rises. 2 um / 0.5 um
+stays off at the 1.3 V that a fast ramp to 5.5 V leaves on
+SENSE (4 um fires there at ff_cold), and fires the stage
+within the 1 V/ns edge of a 300 V discharge""", 700, -200),
+    ],
+}
+
+
+def text(body, x, y, size=0.25):
+    return f"T {{{body}}} {x} {y} 0 0 {size} {size} {{}}\n"
+
+
+def mos(symbol, name, x, y, w, l, model):
+    area = round(0.29 * w, 4)
+    perimeter = round(2 * (w + 0.29), 4)
+    squares = round(0.29 / w, 4)
+    fields = [f"name={name}", f"L={l:g}", f"W={w:g}", "nf=1", f"ad={area:g}", f"as={area:g}",
+              f"pd={perimeter:g}", f"ps={perimeter:g}", f"nrd={squares:g}", f"nrs={squares:g}",
+              "sa=0", "sb=0", "sd=0", "mult=1", f"model={model}", "spiceprefix=X"]
+    return f"C {{sky130_fd_pr/{symbol}.sym}} {x} {y} 0 0 {{" + "\n".join(fields) + "}\n"
+
+
+class Labels:
+    def __init__(self):
+        self.count = 0
+
+    def pin(self, x, y, label, left=False):
+        self.count += 1
+        flip = 0 if left else 1
+        return f"C {{devices/lab_pin.sym}} {x} {y} 0 {flip} {{name=l{self.count} lab={label}}}\n"
+
+    def device(self, drain, gate, source, body, x, y):
+        """Labels on a MOS symbol's drain, gate, source and body pins."""
+        if drain is None:
+            return ""
+        return "".join([self.pin(x + 20, y - 30, drain), self.pin(x - 20, y, gate, left=True),
+                        self.pin(x + 20, y + 30, source), self.pin(x + 20, y, body)])
+
+
+def schematic(guard):
+    out = HEADER + text(guard["title"], 20, -560, 0.35)
+    out += text("Written by xschem/guards.py; edit the script, not this file", 20, -520, 0.2)
+    for note, x, y in guard["notes"]:
+        out += text(note, x, y)
+    for index, port in enumerate(["VDD", "PGATE", "VSS"]):
+        out += f"C {{devices/iopin.sym}} 0 {-480 + 40 * index} 0 1 {{name=p{index + 1} lab={port}}}\n"
+    labels = Labels()
+
+    # Stack: each pfet's source and body on the node above, gate and drain on the node below
+    stack = guard["stack"]
+    nodes = ["VDD"] + stack["nodes"] + ["SENSE"]
+    for index in range(stack["count"]):
+        x, y = 200, -330 + 160 * index
+        out += mos(stack["model"], f"MP{index + 1}", x, y, stack["w"], stack["l"], stack["model"])
+        above, below = nodes[index], nodes[index + 1]
+        out += (labels.pin(x + 20, y + 30, below) + labels.pin(x - 20, y, below, left=True)
+                + labels.pin(x + 20, y - 30, above) + labels.pin(x + 20, y, above))
+
+    # Sink: natives in series from SENSE to VSS, gates on VSS
+    sink = guard["sink"]
+    nodes = ["SENSE"] + sink["nodes"] + ["VSS"]
+    top = -330 + 160 * stack["count"] + 70
+    for index in range(sink["count"]):
+        x, y = 200, top + 160 * index
+        out += mos(sink["model"], f"MS{index + 1}", x, y, sink["w"], sink["l"], sink["model"])
+        out += labels.device(nodes[index], "VSS", nodes[index + 1], "VSS", x, y)
+
+    # Sense device on pgate
+    sense = guard["sense"]
+    out += mos(sense["model"], "MG", 600, -60, sense["w"], sense["l"], sense["model"])
+    out += labels.device("PGATE", "SENSE", "VSS", "VSS", 600, -60)
+    return out
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", nargs="?", default=str(Path(__file__).resolve().parent))
+    args = parser.parse_args(argv)
+    for guard in (GUARD, GUARD5V):
+        path = Path(args.folder) / f"{guard['name']}.sch"
+        path.write_text(schematic(guard))
+        print(f"guards: wrote {path}")
+
+
+if __name__ == "__main__":
+    main()
