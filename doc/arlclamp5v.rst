@@ -562,3 +562,10 @@ What is not done
   in signoff stays in ``signoff/pending`` as ``oxide-5v``.
 - The 5 V clamp has no LEF abstract, no symbol and no abutment test, no
   behavioural model and no rise-time sweep; those exist for arlclamp only.
+- The 5 V clamp has no guard, so the tail of a 300 V discharge and weak
+  sources through 50 ohm charge the rail to 11 to 13.5 V, past the 10.5 V drain
+  rating (``signoff sim`` on commit f09b9ad, extracted). A guard of six
+  thick-oxide pfets into a 5 V native, carried from arlclamp's, met the 9.0 V
+  ceiling as a schematic, but the charge on its drawn stack kept the stage on
+  after a stress at ff_cold (``doc/failures.rst``). It stays in
+  ``signoff/pending`` as ``arlclamp5v-guard``.

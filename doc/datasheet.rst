@@ -774,8 +774,19 @@ Operating conditions of arlclamp5v
 No absolute maximum rating has been established, as for arlclamp. The 18 V
 pulse through 50 ohm (about 200 mA) peaks at 6.86 to 7.75 V over the five
 corners, within the devices' 10.5 V drain rating, and the reversed 13 V pulse
-takes VDD to -1.34 to -1.43 V. Higher stresses, HBM, MM and CDM were not
-simulated for the 5 V clamp.
+takes VDD to -1.34 to -1.43 V.
+
+The 5 V clamp has no guard yet, so a stress that its slope path does not
+catch, or that decays through its hold's floor, is bounded only by the drain
+junction's breakdown. With the 300 V human-body-model discharge (hbm5v bench,
+``signoff sim`` on commit f09b9ad, extracted) the rail peaks at 11.28, 11.48,
+11.26, 8.69 and 13.46 V at tt, ss_cold, ss_hot, ff_hot and ff_cold, above the
+10.5 V drain rating at four corners, and 7 and 9 V through 50 ohm (stress5v)
+reach their source voltage. You must keep such stresses off a domain that this
+clamp protects. The guards that were tried are in ``doc/failures.rst``. On the
+inductive bench (9 V for 10 ns on the supply through 0.5 ohm and 50 nH) the
+ring after release peaks at 4.92 to 5.61 V and the clamp lets go
+(latchon_inductive5v). MM and CDM were not simulated for the 5 V clamp.
 
 Electrical characteristics of arlclamp5v
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -532,7 +532,10 @@ the requirements and the measured figures (cases 43 to 47).
      - The level was placed above the ring. With the guard the ring peaks at
        2.28 to 2.64 V and the level lies 0.60 V above it at the closest
        corner (ss_cold). The clamp lets go with 0.02 to 1.95 uA left.
-     - rows ``latchon_inductive``, ``latchon`` and ``ontime`` at five corners
+       The 5 V clamp's ring (9 V for 10 ns on its supply) peaks at 4.92 to
+       5.61 V and it lets go with 0.02 to 0.06 uA left (CI run), before any guard.
+     - rows ``latchon_inductive``, ``latchon`` and ``ontime`` at five corners;
+       ``latchon_inductive5v`` at five corners
    * - 46
      - The 5 V ramp row has 0.022 mA left at ss_hot, less than the guard's
        0.05 mA budget, and capacitance at pgate slows pgate's lag path.
@@ -540,7 +543,9 @@ the requirements and the measured figures (cases 43 to 47).
      - The 5 V ramp budget is 0.02 mA, counted when the 5 V guard is sized.
        arlclamp's guard adds MG's drain to pgate: ramp rises by 0.0004 mA at
        ff_hot and 0.001 mA at ss_hot, ramp_fast by 0.013 and 0.002 mA (CI
-       runs of commits afe713e and 635d20f). The 5 V guard is not built yet.
+       runs of commits afe713e and 635d20f). The 5 V candidates added at most
+       0.001 mA, but none met the other rows when drawn, so the 5 V clamp has
+       no guard yet (``doc/failures.rst``).
      - ``arlclamp5v-guard`` on the pending list; for arlclamp, rows ``ramp``
        and ``ramp_fast`` at ff_hot and ss_hot
    * - 47

@@ -1006,3 +1006,87 @@ Fix: the fault stays, and the device-kind check ``make oxide5v``
 ``oxide-5v``. A second fault, the hold shunt left out as in arlclamp's
 discharge, is aimed at a row: latchon5v, where the clamp still carries 94 mA
 at tt and 164 mA at ff_cold after 4 us.
+
+arlclamp5v: the rail is not bounded under weak or decaying sources
+------------------------------------------------------------------
+
+The 5 V clamp's slope path needs an edge of about 1.5 V/ns, and its hold has a
+floor in current. Run by parameter on the drawn 5 V clamp with its tub and
+straps (``signoff sim`` on commit f09b9ad, extracted, before the guard):
+
+=========  ==========  ===========  ==========  ==========  ============  ============
+Corner     level_v     Level peak   HBM peak    HBM end     Stress 12 V   Ring (ind.)
+=========  ==========  ===========  ==========  ==========  ============  ============
+tt         12.39 V     12.40 V      11.28 V     11.28 V     12.00 V       5.15 V
+ss_cold    11.46 V     11.47 V      11.48 V     10.87 V     11.48 V       4.99 V
+ss_hot     11.21 V     11.23 V      11.26 V     10.73 V     11.27 V       4.92 V
+ff_cold    none        13.38 V      13.46 V     13.30 V     12.00 V       5.61 V
+ff_hot     none        13.27 V      8.69 V      8.69 V      6.55 V        5.58 V
+=========  ==========  ===========  ==========  ==========  ============  ============
+
+The level bench raises the rail from 0 to 14 V in 20 us through 1 kohm. The 7
+and 9 V pulses through 50 ohm reached their source voltage at every corner. On
+the inductive bench (9 V for 10 ns on the corner's supply through 0.5 ohm and
+50 nH) the clamp let go with 0.02 to 0.06 uA left.
+
+Fix: a guard of arlclamp's shape, sized for the 5 V window (no firing at 6.0 V,
+at most 100 nA added at 5.5 V and 85 C, fired by 9.0 V less the slope times
+the delay). Each candidate below ran with the guard's schematic added to the
+extracted cell of commit f09b9ad, five corners:
+
+- Six thick-oxide pfets of W 0.42, L 8 into two 5 V natives (nfet_05v0_nvt,
+  W 0.42, L 0.9) in series, MG a thick nfet of W 2, L 0.5: levels of 6.18 to
+  7.12 V and peaks under 7.7 V, but latchon_inductive5v read 67 uA at ss_cold
+  and 14 uA at ff_cold. The sense node, lifted during the 9 V event, drained
+  through the natives too slowly at -40 C.
+- One native of W 0.42 or W 1: 33.7 and 7.8 uA left at ss_cold, but the 10 ns
+  ramp to 5.5 V now fired the clamp (115 and 34 mA at tt, 154 and 112 mA at
+  ff_cold). The pfets' capacitance lifts the sense node on a fast power-up.
+- Shorter pfets with one native of W 1: seven of L 2 um left the ramp alone and
+  gave levels of 7.62 to 8.10 V with HBM peaks up to 8.70 V; six of L 2 um drew
+  102 nA at 5.5 V at ff_hot, over the 100 nA share; eight of L 1 um fired at
+  7.9 to 8.3 V (DC). Six of L 4 um: levels of 6.98 to 7.60 V, peaks up to
+  8.22 V, 44 nA at ff_hot. Kept.
+- Against the fast power-up: MG of W 4 fired on the 10 ns ramp at ff_cold
+  (42.5 mA); MG of L 1 um, or W 4 and L 2 um, or a 2 um by 2 um capacitor on
+  the sense node held the node to 0.46 to 0.97 V there, but left the HBM
+  edge to reach 9.6 to 11.4 V; a diode-connected nfet in MG's source raised
+  the level to 8.6 to 9.2 V. Dropped.
+
+With that guard the sense node reaches 1.2 to 1.3 V after a fast ramp to
+5.5 V whatever its rise time from 6 to 10 ns, under MG's firing point, and the
+ramps draw within 0.001 mA of their figures without the guard. That margin is
+less than a factor of two in MG's strength (W 4 fires).
+
+Drawn in the cell, it failed. The extraction gives each node of the stack about
+2.3 fF to VSS, half of it the pfet's own n-well, and about 1 fF to the next
+node. The charge on those five nodes can only leave through the sense node and
+the native, which sinks a few nanoamperes at -40 C, so after a stress the sense
+node stays near 1 V for microseconds and MG keeps pulling pgate (``signoff sim``
+of the drawn cell, ff_cold): latchon5v took 2.11 us against its 1 us (the
+BigFET off, 50 uA through RN and MG), the hold bench found no release down to
+5.3 V (release5v, at least 5.8 V), and the 300 V discharge peaked at 9.41 V at
+ss_cold and 9.14 V at ss_hot against 9.0 V. The same parasitics added to the
+schematic guard reproduce the failure, and the following were run with them
+(``signoff sim`` headers, extracted cell of commit f09b9ad):
+
+- A native of W 4 um: release at 6.10 V and latchon5v 0.55 us at ff_cold, but
+  the level at ff_hot rose to 9.13 V and the discharge peaked at 11.4 V at
+  ss_cold. W 8 um: a level of 10.5 V at ff_hot.
+- All six pfets in one n-well at VDD, four of them: the well's capacitance to
+  VDD couples a fast power-up onto the sense node, and the 10 ns ramp fired the
+  clamp at every corner (127 to 162 mA).
+- A reset nfet (W 1, L 0.5 um) from the sense node to VSS, driven by the
+  BigFET gate, so that the sense node is emptied while the stage is on: release
+  at 6.10 and 6.13 V and latchon5v under 0.03 us, but every refiring must
+  charge the stack's nodes again, and the level bench peaked at 9.18 V and the
+  discharge at 11.3 V at ss_cold. With MG of W 4 or 8 um: 9.13 to 9.14 V and
+  10.3 V.
+
+The 5 V window does not close with this element. The stack needs six devices
+to keep 100 nA at 5.5 V, and their nodes hold enough charge that any sink fast
+enough to empty them after a stress at -40 C also delays the firing on a 1 V/ns
+edge past 9.0 V. The 5 V clamp is left without a guard, its ceiling benches
+(level5v, hbm5v, stress5v) stay without rows, and the guard stands in
+``signoff/pending`` with these figures. latchon_inductive5v, which needs no
+guard, is a row now and is met.

@@ -210,24 +210,11 @@ set ms_y [expr {$mg_y + 0.775}] ;# SENSE enters MS1's drain at MG's upper gate b
 set ms1_x [expr {$mg_x + 3.16}] ;# rings 0.7 um apart, so that their p+ implants keep 0.38 um
 set ms2_x [expr {$ms1_x + 3.89}] ;# thick-oxide layers 0.7 um apart; a shared ring side leaves hvntm 0.68 um apart
 
-# Draw the thick-oxide pfets, each in an n-well of its own with a row of n+ taps above it
+# Draw the thick-oxide pfets, each in an n-well of its own with a row of n+ taps
+# above it, and mid from MP1's drain and gate down the left to MP2's source and taps
 # The kit's tap ring makes each n-well 10.6 um by 3.4 um, which fits here neither
-# two abreast nor two stacked, so each pfet is drawn without it and flattened:
-# Magic derives the thick-oxide layer from the n-well and the device together,
-# and not across a cell boundary. With the gate contact below only, the kit draws
-# the channel 0.095 um above the device's middle.
-foreach {name y} [list mp1 $mp1_y mp2 $mp2_y] {
-    place $name sky130_fd_pr__pfet_g5v0d10v5 $guard_x [expr {$y - 0.095}] w 0.42 l 8 nf 1 guard 0 topc 0
-    flatten -doinplace $name
-    paint_rect nwell [expr {$guard_x - 4.62}] [expr {$y - 0.71}] [expr {$guard_x + 4.62}] [expr {$y + 1.21}]
-    paint_rect mvnsd [expr {$guard_x - 4.29}] [expr {$y + 0.59}] [expr {$guard_x + 4.29}] [expr {$y + 0.88}]
-    paint_rect mvnsc [expr {$guard_x - 4.17}] [expr {$y + 0.65}] [expr {$guard_x + 4.17}] [expr {$y + 0.82}]
-    paint_rect locali [expr {$guard_x - 4.25}] [expr {$y + 0.65}] [expr {$guard_x + 4.25}] [expr {$y + 0.82}]
-    paint_rect viali [expr {$guard_x - 4.0}] [expr {$y + 0.65}] [expr {$guard_x + 4.0}] [expr {$y + 0.82}]
-    paint_rect metal1 [expr {$guard_x - 4.06}] [expr {$y + 0.62}] [expr {$guard_x + 4.06}] [expr {$y + 0.85}]
-}
-set pfet_left [expr {$guard_x - 4.26}]
-set pfet_right [expr {$guard_x + 4.26}]
+# two abreast nor two stacked, so well_pfet in draw.tcl draws them without it.
+pfet_stack {mp1 mp2} $guard_x [list $mp1_y $mp2_y] 8 -1
 
 # Place the native nfets and MG
 place ms1 sky130_fd_pr__nfet_03v3_nvt $ms1_x $ms_y w 0.42 l 0.9 nf 1
@@ -235,16 +222,10 @@ place ms2 sky130_fd_pr__nfet_03v3_nvt $ms2_x $ms_y w 0.42 l 0.9 nf 1
 place mg sky130_fd_pr__nfet_01v8 $mg_x $mg_y w 1 l 0.5 nf 1
 
 # VDD: MP1's source and taps
-paint_rect metal1 [expr {$pfet_right - 0.23}] [expr {$mp1_y - 0.21}] $pfet_right [expr {$mp1_y + 0.85}]
 via1_rect [expr {$guard_x - 3.5}] [expr {$mp1_y + 0.605}] [expr {$guard_x + 3.5}] [expr {$mp1_y + 0.865}]
 via2_rect [expr {$guard_x - 3.5}] [expr {$mp1_y + 0.595}] [expr {$guard_x + 3.5}] [expr {$mp1_y + 0.875}]
 
-# mid: MP1's drain and gate to MP2's source and taps
-paint_rect metal1 $pfet_left [expr {$mp1_y - 0.645}] [expr {$guard_x - 3.6}] [expr {$mp1_y + 0.21}]
-paint_rect metal1 $pfet_left [expr {$mp2_y - 0.21}] [expr {$pfet_left + 0.23}] [expr {$mp1_y - 0.645}]
-
 # SENSE: MP2's drain and gate to MG's gate and MS1's drain
-paint_rect metal1 [expr {$guard_x + 3.6}] [expr {$mp2_y - 0.645}] $pfet_right [expr {$mp2_y + 0.21}]
 paint_rect metal1 [expr {$guard_x + 3.6}] [expr {$mg_y + 0.66}] [expr {$ms1_x - 0.48}] [expr {$mg_y + 0.89}]
 
 # pgate: Mp's gate join up to MG's drain

@@ -113,3 +113,44 @@ proc wire_reverse {left right first pitch stripes width} {
         via2_rect [expr {$left + 0.3}] [expr {$ry - 0.14}] [expr {$right - 0.3}] [expr {$ry + 0.14}]
     }
 }
+
+# Place a thick-oxide pfet of 0.42 um by length um with its channel centred at
+# x, y, in an n-well of its own with a row of n+ taps above it. It is drawn
+# without the kit's tap ring, which makes an n-well of 10.6 um by 3.4 um at
+# 8 um, and flattened: Magic derives the thick-oxide layer from the n-well and
+# the device together, and not across a cell boundary. With the gate contact
+# below only, the kit draws the channel 0.095 um above the device's middle.
+proc well_pfet {name x y length} {
+    set half [expr {$length / 2.0}]
+    place $name sky130_fd_pr__pfet_g5v0d10v5 $x [expr {$y - 0.095}] w 0.42 l $length nf 1 guard 0 topc 0
+    flatten -doinplace $name
+    paint_rect nwell [expr {$x - $half - 0.62}] [expr {$y - 0.71}] [expr {$x + $half + 0.62}] [expr {$y + 1.21}]
+    paint_rect mvnsd [expr {$x - $half - 0.29}] [expr {$y + 0.59}] [expr {$x + $half + 0.29}] [expr {$y + 0.88}]
+    paint_rect mvnsc [expr {$x - $half - 0.17}] [expr {$y + 0.65}] [expr {$x + $half + 0.17}] [expr {$y + 0.82}]
+    paint_rect locali [expr {$x - $half - 0.25}] [expr {$y + 0.65}] [expr {$x + $half + 0.25}] [expr {$y + 0.82}]
+    paint_rect viali [expr {$x - $half}] [expr {$y + 0.65}] [expr {$x + $half}] [expr {$y + 0.82}]
+    paint_rect metal1 [expr {$x - $half - 0.06}] [expr {$y + 0.62}] [expr {$x + $half + 0.06}] [expr {$y + 0.85}]
+}
+
+# Stack diode-connected well_pfet devices down a column at x, one at each y of
+# ys from the top: the first one's source joined to its taps, and each drain,
+# with its gate, down to the next one's source and taps at the same end. The
+# first drain is at side (-1 left, 1 right) and the ends alternate; the last
+# drain is left to the caller.
+proc pfet_stack {names x ys length side} {
+    set half [expr {$length / 2.0}]
+    foreach name $names y $ys {
+        well_pfet $name $x $y $length
+    }
+    set y [lindex $ys 0]
+    set source [expr {$x - $side * ($half + 0.26)}]
+    paint_rect metal1 $source [expr {$y - 0.21}] [expr {$source + $side * 0.23}] [expr {$y + 0.85}]
+    foreach y $ys next [lrange $ys 1 end] {
+        set drain [expr {$x + $side * ($half + 0.26)}]
+        paint_rect metal1 $drain [expr {$y - 0.645}] [expr {$x + $side * ($half - 0.4)}] [expr {$y + 0.21}]
+        if {$next ne ""} {
+            paint_rect metal1 $drain [expr {$next - 0.21}] [expr {$drain - $side * 0.23}] [expr {$y - 0.645}]
+        }
+        set side [expr {-$side}]
+    }
+}

@@ -5,8 +5,7 @@
 .subckt arlclamp5v_core VDD VSS BODY
 xbigfet VDD gate VSS BODY bigfet5v
 xcoupling VDD BODY coupling5v
-xcontrol VDD BODY gate VSS pgate control5v
-xguard VDD pgate VSS guard5v
+xcontrol VDD BODY gate VSS control5v
 xdischarge BODY VSS gate discharge5v
 xreverse VDD VSS reverse5v
 .ends arlclamp5v_core

@@ -39,13 +39,13 @@ N 240 -480 240 -330 {lab=VDD}
 N 700 -480 700 -330 {lab=VDD}
 N 700 -300 840 -300 {lab=VDD}
 N 220 -300 180 -300 {lab=VSS}
-N 240 -270 240 -120 {lab=PGATE}
-N 240 -120 240 90 {lab=PGATE}
-N 240 -120 400 -120 {lab=PGATE}
-N 400 -120 480 -120 {lab=PGATE}
-N 480 -120 620 -120 {lab=PGATE}
-N 620 -120 620 -300 {lab=PGATE}
-N 620 -300 680 -300 {lab=PGATE}
+N 240 -270 240 -120 {lab=pgate}
+N 240 -120 240 90 {lab=pgate}
+N 240 -120 400 -120 {lab=pgate}
+N 400 -120 480 -120 {lab=pgate}
+N 480 -120 620 -120 {lab=pgate}
+N 620 -120 620 -300 {lab=pgate}
+N 620 -300 680 -300 {lab=pgate}
 N 0 120 220 120 {lab=BODY}
 N 240 120 380 120 {lab=BODY}
 N 700 -270 700 -120 {lab=GATE}
@@ -87,7 +87,7 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 C {devices/lab_pin.sym} 380 120 0 1 {name=l2 lab=BODY}
-C {devices/lab_wire.sym} 400 -120 0 0 {name=l5 lab=PGATE}
+C {devices/lab_wire.sym} 400 -120 0 0 {name=l5 lab=pgate}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 -300 0 0 {name=MP
 L=0.5
 W=80
@@ -112,4 +112,3 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 640 120 0 0 {name=l4 lab=VSS}
-C {devices/iopin.sym} 0 -120 0 1 {name=p5 lab=PGATE}

@@ -1,4 +1,4 @@
-"""Guard schematics of both clamps."""
+"""Guard schematic of arlclamp."""
 
 import argparse
 from pathlib import Path
@@ -30,31 +30,6 @@ couples onto SENSE at ss_cold, and sinks the 40 uA
 that fires the stage near 1.1 V""", 700, -200),
     ],
 }
-
-GUARD5V = {
-    "name": "guard5v",
-    "title": "arlclamp5v guard",
-    "stack": {"model": "pfet_g5v0d10v5", "w": 0.42, "l": 4, "count": 6,
-              "nodes": ["n1", "n2", "n3", "n4", "n5"]},
-    "sink": {"model": "nfet_05v0_nvt", "w": 1, "l": 0.9, "count": 1, "nodes": []},
-    "sense": {"model": "nfet_g5v0d10v5", "w": 2, "l": 0.5},
-    "notes": [
-        ("""Six diode-connected thick-oxide pfets, each in its own
-n-well with the body on its source. L 4 um keeps the stack
-under 50 nA at 5.5 V at ff_hot. Longer devices couple more
-of a fast power-up onto SENSE, shorter ones leak more""", 300, -420),
-        ("""One 5 V native nfet with its gate on VSS sinks the
-stack's current: a few nA at ss_cold, far more at
-ff_hot, so it rises with the corners that lower the
-stack's drop and the level stays within 7.0 to 7.6 V.
-W 1 um drains SENSE within microseconds at -40 C""", 300, 60),
-        ("""Pulls pgate against RN once SENSE rises. 2 um / 0.5 um
-stays off at the 1.3 V that a fast ramp to 5.5 V leaves on
-SENSE (4 um fires there at ff_cold), and fires the stage
-within the 1 V/ns edge of a 300 V discharge""", 700, -200),
-    ],
-}
-
 
 def text(body, x, y, size=0.25):
     return f"T {{{body}}} {x} {y} 0 0 {size} {size} {{}}\n"
@@ -126,7 +101,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", default=str(Path(__file__).resolve().parent))
     args = parser.parse_args(argv)
-    for guard in (GUARD, GUARD5V):
+    for guard in (GUARD,):
         path = Path(args.folder) / f"{guard['name']}.sch"
         path.write_text(schematic(guard))
         print(f"guards: wrote {path}")

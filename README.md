@@ -226,6 +226,7 @@ of the BigFET's candidates with their bins, V_on and V_h).
 | Leakage at 5.5 V, 85 C, stretch (leakage5v_hot) | at most 2 uA | | | | 0.059 uA | | leakage5v |
 | Lowest VDD, -13 V through 50 ohm (reverse5v) | at least -1.5 V | -1.38 V | -1.43 V | -1.34 V | -1.34 V | -1.42 V | reverse5v |
 | Release voltage, stiff rail lowered from 9 V (release5v) | at least 5.8 V | | | | 6.10 V | 6.13 V | hold5v |
+| Mean \|current\| at the end, 9 V for 10 ns on 0.5 ohm and 50 nH (latchon_inductive5v) | at most 10 uA | 0.026 uA | 0.023 uA | 0.027 uA | 0.059 uA | 0.029 uA | inductive5v |
 
 At ss_cold and ss_hot the 18 V pulse peaks on its first edge, before Mp has
 the gate up; on its flat the rail holds at 6.86 to 7.33 V with the gate 0.14 to 0.78 V below it, so the
@@ -239,6 +240,17 @@ tells from the thick one and `make oxide5v` catches. The crossings of arlclamp
 in `signoff/pending`: Mn's hand check, which misses at ss_hot by 0.065 V
 although the clamp fires and holds there (`arlclamp5v-mn-ceiling`), and the
 device-kind check that stands in for signoff (`oxide-5v`).
+
+The 5 V clamp has no guard yet (`arlclamp5v-guard` in `signoff/pending`), so
+a weak or decaying source is bounded only by the drain junction's breakdown.
+Run by parameter on the drawn clamp (`signoff sim` on commit f09b9ad), the
+300 V human-body-model discharge peaks at 11.28, 11.48, 11.26, 8.69 and
+13.46 V at tt, ss_cold, ss_hot, ff_hot and ff_cold, a rise from 0 to 14 V in
+20 us through 1 kohm reaches 11.2 to 13.4 V, and 7 and 9 V through 50 ohm reach
+their source voltage. arlclamp's guard carried to six thick-oxide pfets met
+those ceilings as a schematic, but drawn, the charge on its stack kept the
+stage on after a stress at ff_cold; the attempts are in `doc/failures.rst`. On
+the inductive bench the ring after release peaks at 4.92 to 5.61 V.
 
 ## Layout
 
