@@ -206,7 +206,7 @@ the straps that `layout/straps.py` measures in its GDS split out of its rails:
 and n-well. The figures below are from `signoff run signoff/arlclamp5v.toml` on
 the extracted clamp at five corners, with 20 fixed-seed mismatch samples at tt
 on the power-gate row, in the CI run on a clean clone of commit 57d6c5c (see
-"Run time"). `signoff run signoff/arlclamp5v_layout.toml` in the same run finds
+"Run time"), and latchon_inductive5v from the CI run of commit e68a3f7. `signoff run signoff/arlclamp5v_layout.toml` in the same run finds
 the drawing clean in Magic's full rules and the kit's KLayout deck and matched
 by LVS, 3447 um2 as sign-off measures it. `make char5v` runs the
 characterisation (Mn's threshold against the body's ceiling, the body current
@@ -419,18 +419,22 @@ tt in the CI run. The planted fault `tests/faults/rbody_short.patch` types Rbody
 a decade short in the discharge leaf's schematic. The layout and every row on
 the extracted clamp are unchanged, but the model fitted from the leaves no
 longer triggers, and model_agreement fails by 130 to 373 % over the five
-corners in the CI run.
+corners in the CI run. The planted fault `tests/faults/guard_stack_short.patch` draws the lower
+guard pfet's drain metal up into its own tap row, in the layout and in the
+schematic, so that the stack is one pfet short. The guard then fires at 2.12 to
+2.23 V over the five corners, and guard_level (at least 2.5 V) fails in the CI
+run of commit e68a3f7.
 
 ## Run time
 
-The whole CI run on a clean clone of commit 57d6c5c, in a fresh virtual
-environment with an empty HOME, took 391 s with `-j 8` on 8 cores, for the
+The whole CI run on a clean clone of commit e68a3f7, in a fresh virtual
+environment with an empty HOME, took 481 s with `-j 8` on 8 cores, for the
 README's main command first and then `make check`. The sign-off of the drawn
-clamp took about 20 s, that of the drawn 5 V clamp about 8 s, the abutment
-test about 30 s, arlclamp's rows 216 s and arlclamp5v's rows, on its
-extraction, 100 s. arlclamp's figures are those of the run on commit afe713e
-(311 s, before the 5 V clamp), from which the times of arlclamp's benches below
-come. The times are ngspice's analysis time at ff_hot, and for the power-gate
+clamp took about 20 s, that of the drawn 5 V clamp about 15 s, the abutment
+test about 35 s, arlclamp's rows 280 s and its three faults 52 s, and
+arlclamp5v's rows, on its extraction, 72 s. The times of the benches below are
+from the runs on commits afe713e and 57d6c5c, and those of the level, hbm and
+inductive5v benches from the run on commit e68a3f7. The times are ngspice's analysis time at ff_hot, and for the power-gate
 and model benches the wall clock of their run folder.
 
 | Bench | Runs in CI | Time at ff_hot |
@@ -447,10 +451,11 @@ and model benches the wall clock of their run folder.
 | ramp_fast | 5 | 6.7 s |
 | inductive | 5 | 3.1 s |
 | ontime | 10 | 19.1 to 19.4 s each |
-| hbm | 5 | 1.2 s |
+| level (0 to 6 V in 10 us) | 5 | 6.9 s |
+| hbm (to 1.5 us on a 0.1 ns step) | 5 | 11.0 s |
 | symbol (13 V pulse for 30 ns, abutment configuration) | 5 | 0.5 s |
 | model (characterisation decks, then the model and the extracted clamp on the 13 V pulse) | 5 | 45 s |
-| faults body_to_vss (tlp at tt) and rbody_short (model at five corners) | 6 | 26 s for both in the faults check |
+| faults body_to_vss (tlp at tt), rbody_short (model at five corners) and guard_stack_short (level at five corners) | 11 | 52 s for the three in the faults check |
 | faults no_dnwell (LVS) and edge_outline (DRC of the abutment) | 2 | 4 s and 15 s |
 | arlclamp5v: tlp5v, the 18 V pulse (commit 57d6c5c, extracted) | 5 | 3.6 s |
 | arlclamp5v: trigger5v | 5 + 5 in the layout configuration | 0.6 s |
@@ -460,6 +465,7 @@ and model benches the wall clock of their run folder.
 | arlclamp5v: leakage5v | 2 | 0.4 s |
 | arlclamp5v: reverse5v (to 300 ns) | 5 | 3.0 s |
 | arlclamp5v: hold5v | 2 | 0.6 s |
+| arlclamp5v: inductive5v | 5 | 0.9 s |
 | arlclamp5v faults: no_hold_shunt5v (latchon5v) and thin_mn5v (`make oxide5v`) | 5 + 1 | 10 s for both in the faults check |
 
 ## Simulation settings
