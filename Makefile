@@ -11,11 +11,14 @@ LAYOUT := build/layout/arlclamp_core.gds
 TUB := build/layout/tub.spice
 STRAPS := build/layout/straps.spice
 LEF := build/layout/arlclamp_core.lef
+LEF5V := build/layout/arlclamp5v_core.lef
 LAYOUT5V := build/layout/arlclamp5v_core.gds
 TUB5V := build/layout/tub5v.spice
 STRAPS5V := build/layout/straps5v.spice
 JUNCTIONS := build/models/junctions.spice
-ABUT := build/abut/arlclamp_abut.gds
+CLAMPS := arlclamp arlclamp5v
+BENCHES := $(CLAMPS:%=build/%_tb.spice)
+ABUTS := $(CLAMPS:%=build/abut/%_abut.gds)
 ROW_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 ROW_SYMBOLS := $(PDK_ROOT)/sky130A/libs.tech/xschem/sky130_stdcells
 PYTHON ?= python3
@@ -44,7 +47,7 @@ build/arlclamp5v_core.spice: $(NETLISTS5V) spice/arlclamp5v_core.spice
 
 # Draw the clamp with Magic in batch mode. Magic exits 0 after a script
 # error, so the log must hold the area line and the GDS must be new.
-layout: $(LAYOUT) $(TUB) $(STRAPS) $(LEF) $(LAYOUT5V) $(TUB5V) $(STRAPS5V)
+layout: $(LAYOUT) $(TUB) $(STRAPS) $(LEF) $(LAYOUT5V) $(TUB5V) $(STRAPS5V) $(LEF5V)
 
 # $(call draw,SCRIPT,CELL) runs layout/SCRIPT.tcl into build/layout/CELL.gds
 define draw
@@ -81,40 +84,42 @@ $(STRAPS5V): $(LAYOUT5V) layout/straps.py
 	    --reverse sky130_fd_pr__diode_pd2nw_11v0 --spice $@ >build/layout/straps5v.txt || { cat build/layout/straps5v.txt; exit 1; }
 	@cat build/layout/straps5v.txt
 
-# Abstract for placing the clamp, with the outline round every keep-out. VDD and VSS
-# are pins on the metal where the strap figures end, which is no higher than metal4.
-# BODY is a port of the drawn cell, so it is a pin as well, which a user leaves open.
-$(LEF): $(LAYOUT) layout/lef.py
-	@$(PYTHON) layout/lef.py $(LAYOUT) $@ --pins VDD VSS BODY --top-metal met4
+# Abstract for placing each clamp, with the outline round every keep-out. VDD and VSS
+# are pins on the metal where the strap figures end, which is no higher than metal4
+# (metal3 and metal4 in both clamps). BODY is a port of the drawn cell, so it is a
+# pin as well, which a user leaves open.
+$(LEF) $(LEF5V): build/layout/%.lef: build/layout/%.gds layout/lef.py
+	@$(PYTHON) layout/lef.py $< $@ --cell $* --pins VDD VSS BODY --top-metal met4
 
-# The symbol's bench, and two clamps abutted at their outlines inside rows of the
-# kit's cells with the LVS netlist of their schematic. xschem/xschemrc adds the
-# symbol's folder to the kit's settings.
-views: build/arlclamp_tb.spice build/abut/lvs.spice
+# Each clamp's symbol bench, and two of the clamp abutted at their outlines inside
+# rows of the kit's cells with the LVS netlist of their schematic. xschem/xschemrc
+# adds the symbols' folder to the kit's settings.
+views: $(BENCHES) $(CLAMPS:%=build/abut/%_lvs.spice)
 
-build/arlclamp_tb.spice: xschem/arlclamp_tb.sch xschem/arlclamp.sym xschem/xschemrc
+$(BENCHES): build/%_tb.spice: xschem/%_tb.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build "$(HOME)/.xschem"
 	@echo "netlisting $<"
 	@PDK_ROOT=$(PDK_ROOT) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
-	    -o build $< >build/arlclamp_tb.xschem.log 2>&1 || { cat build/arlclamp_tb.xschem.log; exit 1; }
-	@grep -q '^xdut clamp 0 arlclamp$$' $@ || { echo "$@: the symbol did not netlist"; exit 1; }
+	    -o build $< >build/$*_tb.xschem.log 2>&1 || { cat build/$*_tb.xschem.log; exit 1; }
+	@grep -q '^xdut clamp 0 $*$$' $@ || { echo "$@: the symbol did not netlist"; exit 1; }
 
-$(ABUT): $(LAYOUT) $(LEF) layout/abut.py
-	@$(PYTHON) layout/abut.py $(LAYOUT) $(LEF) $(ROW_CELLS) $(ROW_SYMBOLS) build/abut
+$(ABUTS): build/abut/%_abut.gds: build/layout/%_core.gds build/layout/%_core.lef layout/abut.py
+	@$(PYTHON) layout/abut.py $< build/layout/$*_core.lef $(ROW_CELLS) $(ROW_SYMBOLS) build/abut \
+	    --name $*_abut --symbol $*.sym
 
-build/abut/arlclamp_abut.sch: $(ABUT)
+$(ABUTS:.gds=.sch): build/abut/%_abut.sch: build/abut/%_abut.gds
 	@test -s $@ || { echo "$@ was not written"; exit 1; }
 
 # LVS netlist: each symbol becomes the drawn cell with its BODY inside
-build/abut/lvs.spice: build/abut/arlclamp_abut.sch build/arlclamp_core.spice xschem/arlclamp.sym xschem/xschemrc
+$(CLAMPS:%=build/abut/%_lvs.spice): build/abut/%_lvs.spice: build/abut/%_abut.sch build/%_core.spice xschem/%.sym xschem/xschemrc
 	@mkdir -p build/abut/xschem "$(HOME)/.xschem"
 	@echo "netlisting $< for LVS"
 	@PDK_ROOT=$(PDK_ROOT) xschem -n -s -q -x --rcfile xschem/xschemrc \
 	    --tcl 'set top_is_subckt 1; set lvs_netlist 1; set undo_type memory' -o build/abut/xschem $< \
-	    >build/abut/xschem.log 2>&1 || { cat build/abut/xschem.log; exit 1; }
-	@test "$$(grep -c ' arlclamp_core$$' build/abut/xschem/arlclamp_abut.spice)" = 2 \
-	    || { echo "build/abut/xschem/arlclamp_abut.spice: the symbols did not netlist as the drawn cell"; exit 1; }
-	@cat build/arlclamp_core.spice build/abut/xschem/arlclamp_abut.spice >$@
+	    >build/abut/$*_xschem.log 2>&1 || { cat build/abut/$*_xschem.log; exit 1; }
+	@test "$$(grep -c ' $*_core$$' build/abut/xschem/$*_abut.spice)" = 2 \
+	    || { echo "build/abut/xschem/$*_abut.spice: the symbols did not netlist as the drawn cell"; exit 1; }
+	@cat build/$*_core.spice build/abut/xschem/$*_abut.spice >$@
 
 # Netlist each leaf as a subcircuit. xschem needs its own folder in HOME,
 # and an in-memory undo store when several runs start at once.
@@ -147,6 +152,7 @@ signoff: netlists layout views osdi
 	signoff run signoff/arlclamp_layout.toml -j $(JOBS)
 	signoff run signoff/arlclamp5v_layout.toml -j $(JOBS)
 	signoff run signoff/arlclamp_abut.toml -j $(JOBS)
+	signoff run signoff/arlclamp5v_abut.toml -j $(JOBS)
 	signoff run signoff/arlclamp.toml -j $(JOBS)
 	signoff run signoff/arlclamp5v.toml -j $(JOBS)
 

@@ -560,8 +560,8 @@ What is not done
 - No simulated row tells a thin-oxide device in the stage from a thick one
   (``doc/failures.rst``). ``make oxide5v`` checks the device kinds, and the gap
   in signoff stays in ``signoff/pending`` as ``oxide-5v``.
-- The 5 V clamp has no LEF abstract, no symbol and no abutment test, no
-  behavioural model and no rise-time sweep; those exist for arlclamp only.
+- The 5 V clamp has no behavioural model. Its LEF abstract, symbol and
+  abutment test are described in the README.
 - The 5 V clamp has no guard, so the tail of a 300 V discharge and weak
   sources through 50 ohm charge the rail to 11 to 13.5 V, past the 10.5 V drain
   rating (``signoff sim`` on commit f09b9ad, extracted). A guard of six

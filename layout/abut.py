@@ -56,7 +56,7 @@ def fill(sites, pattern, widths):
 
 
 class Builder:
-    def __init__(self, clamp_gds, lef, cells_gds):
+    def __init__(self, clamp_gds, lef, cells_gds, name="arlclamp_abut"):
         self.macro, origin, size = read_lef(lef)
         self.layout = db.Layout()
         self.layout.dbu = 0.001
@@ -84,7 +84,7 @@ class Builder:
         self.columns = self.width // self.site_width
         self.rows = self.height // self.row_height
 
-        self.top = self.layout.create_cell("arlclamp_abut")
+        self.top = self.layout.create_cell(name)
         self.copies = {}
         self.placed = []
 
@@ -226,12 +226,13 @@ def main(argv=None):
     parser.add_argument("lef", help="the clamp's abstract")
     parser.add_argument("cells", help="the kit's standard cell GDS")
     parser.add_argument("symbols", help="the kit's xschem folder of standard cell symbols")
-    parser.add_argument("out", help="folder for arlclamp_abut.gds and arlclamp_abut.sch")
+    parser.add_argument("out", help="folder for NAME.gds and NAME.sch")
+    parser.add_argument("--name", default="arlclamp_abut", help="the test cell (default arlclamp_abut)")
     parser.add_argument("--symbol", default="arlclamp.sym", help="the clamp's symbol, as xschem finds it")
     args = parser.parse_args(argv)
     print(f"abut: two of {args.lef} beside rows of the kit's cells")
     try:
-        builder = Builder(args.gds, args.lef, args.cells)
+        builder = Builder(args.gds, args.lef, args.cells, args.name)
         builder.clamps()
         builder.rows_round()
         builder.rail_labels()
@@ -241,9 +242,9 @@ def main(argv=None):
 
     # Write the layout and its schematic
     os.makedirs(args.out, exist_ok=True)
-    gds = os.path.join(args.out, "arlclamp_abut.gds")
+    gds = os.path.join(args.out, f"{args.name}.gds")
     try:
-        schematic(os.path.join(args.out, "arlclamp_abut.sch"), builder.placed, args.symbol, args.symbols)
+        schematic(os.path.join(args.out, f"{args.name}.sch"), builder.placed, args.symbol, args.symbols)
     except AbutError as error:
         print(f"abut: {error}", file=sys.stderr)
         return 1

@@ -44,7 +44,8 @@ def strapped_deck(deck, header, cells, root, overrides=None, clamp="arlclamp"):
 
     A parameter that the header sets (the corner's supply, a level of the row) replaces the
     deck's own default of it, and so does one of the bench's overrides. For another clamp,
-    its top level replaces arlclamp's and its name the subcircuit of arlclamp's instances."""
+    its top level replaces arlclamp's and its name the subcircuit of arlclamp's instances,
+    unless the deck is written for that clamp and includes its top level already."""
     overrides = {name.lower(): value for name, value in (overrides or {}).items()}
     with open(deck, encoding="utf-8") as stream:
         lines = stream.read().splitlines()
@@ -53,13 +54,15 @@ def strapped_deck(deck, header, cells, root, overrides=None, clamp="arlclamp"):
                  re.findall(r"^\.param\s+(\w+)\s*=", stream.read(), re.MULTILINE | re.IGNORECASE)}
     if both := sorted(given & set(overrides)):
         raise SimulationError(f"{deck}: {', '.join(both)} is set both by the bench and by the header")
-    include = re.compile(rf"^\.include\s+{re.escape(TOP)}\s*$", re.IGNORECASE)
+    tops = sorted({TOP, CLAMPS[clamp]})
+    include = re.compile(rf"^\.include\s+({'|'.join(re.escape(top) for top in tops)})\s*$", re.IGNORECASE)
     found = [index for index, line in enumerate(lines) if include.match(line.strip())]
     if len(found) != 1:
-        raise SimulationError(f"{deck}: needs exactly one '.include {TOP}'")
+        raise SimulationError(f"{deck}: needs exactly one '.include' of {' or '.join(tops)}")
+    written_for = include.match(lines[found[0]].strip()).group(1)
     lines[found[0]:found[0] + 1] = [f".include {header}", f".include {cells}",
                                     f".include {os.path.join(root, CLAMPS[clamp])}"]
-    if clamp != "arlclamp":
+    if written_for == TOP and clamp != "arlclamp":
         instances = [index for index, line in enumerate(lines) if INSTANCE.match(line.strip())]
         if not instances:
             raise SimulationError(f"{deck}: has no instance of arlclamp to put {clamp} in")
@@ -132,7 +135,7 @@ def post(command, directory):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="strap.bench", description=__doc__)
-    parser.add_argument("deck", help="plain deck that includes spice/arlclamp.spice")
+    parser.add_argument("deck", help="plain deck that includes spice/arlclamp.spice or the clamp's own top level")
     parser.add_argument("--post", metavar="MODULE ARGS", help="measurement module run on what the deck wrote")
     parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
                         help="replace the deck's default of a parameter")

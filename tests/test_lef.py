@@ -1,5 +1,6 @@
 """LEF abstract of a drawn cell, and the abutment test cell's rows."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -85,6 +86,19 @@ def test_pins_and_obstruction():
     assert result["obstruction"] == {"met1": [(1.0, 1.0, 2.0, 2.0)], "met3": [(6.0, 0.0, 10.0, 2.0)]}
 
 
+def test_body_pin_on_metal1(tmp_path):
+    print("lef: BODY on metal1 beside VDD and VSS, as both clamps label it")
+    body = [(68, 20, 5, 5, 6, 8)]
+    gds = draw(CASES / "lef_body.gds", TUB + METAL + body, LABELS + [("BODY", 68, 5.5, 6)])
+    result = lef.abstract(gds, CELL, ["VDD", "VSS", "BODY"])
+    assert result["pins"]["BODY"] == ("met1", [(5.0, 5.0, 6.0, 8.0)])
+    assert result["obstruction"]["met1"] == [(1.0, 1.0, 2.0, 2.0)]
+    out = tmp_path / "block.lef"
+    assert lef.main([str(gds), str(out), "--cell", CELL, "--pins", "VDD", "VSS", "BODY"]) == 0
+    text = out.read_text()
+    assert "  PIN BODY\n    DIRECTION INOUT ;\n    USE ANALOG ;\n    PORT\n      LAYER met1 ;" in text
+
+
 def test_written_abstract(tmp_path):
     print("lef: the written file")
     gds = draw(CASES / "lef_tub.gds", TUB + METAL, LABELS)
@@ -155,3 +169,28 @@ def test_row_fill():
     cells = abut.fill(26, ["tap", "logic", "decap"], widths)
     assert cells == ["tap", "logic", "decap", "tap", "logic", "decap", "tap", "fill_1"]
     assert sum(widths[name] for name in cells) == 26
+
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+
+
+def test_abutment_named_for_its_clamp(tmp_path):
+    print("abut: two blocks in rows of the kit's cells, the test cell named for them")
+    gds = draw(CASES / "lef_tub.gds", TUB + METAL, LABELS)
+    lef_path = tmp_path / "block.lef"
+    assert lef.main([str(gds), str(lef_path), "--cell", CELL]) == 0
+    cells = KIT / "libs.ref" / "sky130_fd_sc_hd" / "gds" / "sky130_fd_sc_hd.gds"
+    symbols = KIT / "libs.tech" / "xschem" / "sky130_stdcells"
+    assert abut.main([str(gds), str(lef_path), str(cells), str(symbols), str(tmp_path),
+                      "--name", "block_abut", "--symbol", "block.sym"]) == 0
+
+    # Two blocks one outline apart, 23 um, on the outline's origin
+    layout = db.Layout()
+    layout.read(str(tmp_path / "block_abut.gds"))
+    top = layout.cell("block_abut")
+    assert top is not None and layout.top_cells() == [top]
+    placed = sorted((instance.trans.disp.x, instance.trans.disp.y) for instance in top.each_inst()
+                    if instance.cell.name == CELL)
+    assert placed == [(6500, 7240), (29500, 7240)]
+    lines = (tmp_path / "block_abut.sch").read_text().splitlines()
+    assert len([line for line in lines if line.startswith("C {block.sym} ")]) == 2

@@ -170,6 +170,21 @@ def test_5v_clamp_needs_an_instance_of_arlclamp(tmp_path):
         bench.strapped_deck(deck, header, "/run/cells.spice", "/root", None, "arlclamp5v")
 
 
+def test_deck_written_for_the_5v_clamp_keeps_its_instances(tmp_path):
+    deck, header = write_deck(tmp_path, "arlclamp5v symbol\n.include spice/arlclamp5v.spice\n"
+                              "xdut clamp 0 arlclamp5v\n.end\n")
+    lines = bench.strapped_deck(deck, header, "/run/cells.spice", "/root", None, "arlclamp5v").splitlines()
+    assert lines[1:4] == [f".include {header}", ".include /run/cells.spice", ".include /root/spice/arlclamp5v.spice"]
+    assert "xdut clamp 0 arlclamp5v" in lines
+
+
+def test_deck_written_for_the_5v_clamp_fails_on_arlclamp(tmp_path):
+    deck, header = write_deck(tmp_path, "arlclamp5v symbol\n.include spice/arlclamp5v.spice\n"
+                              "xdut clamp 0 arlclamp5v\n.end\n")
+    with pytest.raises(bench.SimulationError, match="needs exactly one"):
+        bench.strapped_deck(deck, header, "/run/cells.spice", "/root")
+
+
 NETLIST5V = """* arlclamp5v_core, extracted by Magic
 .subckt arlclamp5v_core VDD VSS BODY
 X0 VSS gate VDD BODY sky130_fd_pr__nfet_g5v0d10v5 ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=0.5

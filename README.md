@@ -59,9 +59,9 @@ detection mechanism and high area efficiency, Section II).
 | Schematic | `xschem/` leaves (bigfet, coupling, control, discharge, reverse, guard) and the hand-written drawn cell `spice/arlclamp_core.spice` (ports VDD, VSS, BODY) | `make netlists`, into `build/` (`build/arlclamp_core.spice` is the drawn cell for LVS) |
 | Top level | the hand-written `spice/arlclamp.spice` (ports VDD, VSS), which every bench instantiates: the drawn cell and the kit's tub junction | `make layout` measures the tub into `build/layout/tub.spice` (`layout/tub.py`), `make netlists` copies the kit's junctions at rs = 0 into `build/models/junctions.spice` (`strap/junctions.py`) |
 | Layout | `layout/arlclamp.tcl`, a Magic script that places the kit's devices and wires them | `make layout`, into `build/layout/arlclamp_core.gds`, with the strap resistance in `build/layout/straps.spice` (`layout/straps.py`) |
-| LEF abstract | `layout/lef.py`, which reads the drawn cell's GDS | `make layout`, into `build/layout/arlclamp_core.lef`, judged by the lef check of `signoff/arlclamp_layout.toml` |
-| Symbol | `xschem/arlclamp.sym` (VDD, VSS), with its test schematic `xschem/arlclamp_tb.sch` and the settings `xschem/xschemrc` | `make views`. It netlists as `arlclamp` (the top level) for simulation and as `arlclamp_core` with BODY inside for LVS |
-| Abutment test | `layout/abut.py`: two clamps at their LEF outlines inside rows of sky130_fd_sc_hd cells, and its schematic with the symbol placed twice | `make views`, into `build/abut/`, judged by `signoff run signoff/arlclamp_abut.toml` (DRC, LVS, the symbol's bench) |
+| LEF abstract | `layout/lef.py`, which reads each drawn cell's GDS | `make layout`, into `build/layout/arlclamp_core.lef` and `build/layout/arlclamp5v_core.lef`, judged by the lef checks of `signoff/arlclamp_layout.toml` and `signoff/arlclamp5v_layout.toml` |
+| Symbol | `xschem/arlclamp.sym` and `xschem/arlclamp5v.sym` (VDD, VSS), with their test schematics `xschem/arlclamp_tb.sch` and `xschem/arlclamp5v_tb.sch` and the settings `xschem/xschemrc` | `make views`. Each netlists as its top level (`arlclamp`, `arlclamp5v`) for simulation and as its drawn cell with BODY inside for LVS |
+| Abutment test | `layout/abut.py`: two clamps at their LEF outlines inside rows of sky130_fd_sc_hd cells, and its schematic with the symbol placed twice, for each clamp | `make views`, into `build/abut/`, judged by `signoff run signoff/arlclamp_abut.toml` and `signoff/arlclamp5v_abut.toml` (DRC, LVS, the symbol's bench) |
 | Extracted netlist | Magic's capacitance-only extraction of the layout, matched to the schematic by Netgen | `signoff run`, or `signoff extract signoff/arlclamp_layout.toml arlclamp_core` into `build/extracted/` |
 | 5 V clamp | `xschem/` leaves bigfet5v, coupling5v, control5v, discharge5v and reverse5v, the hand-written drawn cell `spice/arlclamp5v_core.spice` (ports VDD, VSS, BODY) and top level `spice/arlclamp5v.spice` (ports VDD, VSS), and the Magic script `layout/arlclamp5v.tcl` (with `layout/draw.tcl`, the drawing procedures that both clamps share) | `make netlists` writes `build/arlclamp5v_core.spice` for LVS; `make layout` draws `build/layout/arlclamp5v_core.gds` and measures its tub and straps into `build/layout/tub5v.spice` and `build/layout/straps5v.spice`; `make oxide5v` checks that every MOS and diode is of the kit's 5 V kinds (`simulation/oxide.py`) |
 | Verilog-A model | `model/arlclamp.va` | `make osdi`, compiled with OpenVAF into `build/` |
@@ -297,6 +297,22 @@ symbol `xschem/arlclamp.sym` in LVS mode (the drawn cell with BODY inside)
 against Magic's extraction, and its planted fault
 `tests/faults/edge_outline.patch` (the outline at the drawn edge) fails DRC.
 
+To place the 5 V clamp, use `build/layout/arlclamp5v_core.lef`, which `make
+layout` writes with the same script and keep-outs. It is 84.64 um by 51.68 um
+(184 unithd sites by 19 rows), set by the metal4 plane on the left, the deep
+n-well at the bottom and right and the p+ implant of the tap rings at the top.
+Its pins are those of arlclamp's abstract. `signoff run
+signoff/arlclamp5v_abut.toml` places two 5 V clamps at their outlines inside
+rows of the kit's standard cells, finds the test cell clean in Magic's full
+rules and the kit's KLayout deck, and matches 610 devices by LVS against the
+netlist that xschem writes in LVS mode from the symbol `xschem/arlclamp5v.sym`.
+The symbol's test schematic `xschem/arlclamp5v_tb.sch` (18 V through 50 ohm on
+the extracted clamp with its straps) peaks at 7.04, 7.72, 7.75, 7.19 and 6.86 V
+at tt, ss_cold, ss_hot, ff_hot and ff_cold within 30 ns, against 8.0 V, and the
+outline fault `tests/faults/edge_outline.patch` fails its DRC (psdm.1). These
+figures are from `signoff run signoff/arlclamp5v_abut.toml` on commit 85e6a83
+with the 5 V views added.
+
 Magic's extraction leaves out three parasitics that decide rows, and every bench
 adds them. The tub junction is the kit's pw2dn model over the tub that
 `layout/tub.py` measures in the GDS (900 um2, 126 um of edge), added by the top
@@ -377,9 +393,9 @@ Run the main bench alone, the 13 V pulse at the typical corner:
 | Target | What it does |
 |---|---|
 | `make netlists` | netlists the leaves into `build/`, writes the drawn cells' schematics `build/arlclamp_core.spice` and `build/arlclamp5v_core.spice` and copies the kit's junctions at rs = 0 into `build/models/junctions.spice` |
-| `make layout` | draws `build/layout/arlclamp_core.gds` and `build/layout/arlclamp5v_core.gds` with Magic in batch mode, measures the tubs and the straps from them and writes arlclamp's LEF abstract, all into `build/layout/` |
+| `make layout` | draws `build/layout/arlclamp_core.gds` and `build/layout/arlclamp5v_core.gds` with Magic in batch mode, measures the tubs and the straps from them and writes both clamps' LEF abstracts, all into `build/layout/` |
 | `make oxide5v` | checks that every MOS and diode of the 5 V clamp's schematic netlist, which LVS holds the drawing to, is of the kit's 5 V kinds |
-| `make views` | netlists the symbol's test schematic, and draws the abutment test cell with its LVS netlist into `build/abut/` |
+| `make views` | netlists both symbols' test schematics, and draws each clamp's abutment test cell with its LVS netlist into `build/abut/` |
 | `make osdi` | compiles the Verilog-A model into `build/model/arlclamp.osdi` with OpenVAF |
 | `make test` | the pytest tests of the measurements and scripts |
 | `make signoff` | the five sign-off configurations, whole |
@@ -406,7 +422,7 @@ Run the main bench alone, the 13 V pulse at the typical corner:
 | `strap/` | the command that runs each bench on the extraction with its straps split out, and the junction copies |
 | `benches/` | ngspice decks, one for each bench; the ramp deck serves ramp, ramp_fast and `make rise` by parameter, and the tlp, trigger, ramp, powergate, latchon, leakage, reverse and hold decks serve the 5 V clamp by parameter; `mn5v.sp` and `isub5v.sp` characterise its devices |
 | `measure/` | waveform measurements that the decks cannot make (ripple, release time, per-cycle peaks) |
-| `signoff/` | the configurations `arlclamp.toml` (every row, extracted), `arlclamp_layout.toml` (DRC, LVS, one row), `arlclamp_abut.toml` (the abutment test) and `arlclamp5v_layout.toml` (the 5 V clamp's DRC, LVS and one row), `arlclamp5v.toml` (the 5 V clamp's rows, extracted, with its corners and benches in `arlclamp5v.corners.toml` and `arlclamp5v.benches.toml`), the benches and project rows in `arlclamp.benches.toml`, the locked limits and the pending list |
+| `signoff/` | the configurations `arlclamp.toml` (every row, extracted), `arlclamp_layout.toml` (DRC, LVS, one row), `arlclamp_abut.toml` and `arlclamp5v_abut.toml` (the abutment tests) and `arlclamp5v_layout.toml` (the 5 V clamp's DRC, LVS and one row), `arlclamp5v.toml` (the 5 V clamp's rows, extracted, with its corners and benches in `arlclamp5v.corners.toml` and `arlclamp5v.benches.toml`), the benches and project rows in `arlclamp.benches.toml`, the locked limits and the pending list |
 | `rise/` | the rise-time configuration that `make rise` runs |
 | `crossings/` | the crossing configurations of both clamps and the table script |
 | `model/` | the Verilog-A model, the model bench (`bench.py`, `characterise.py`, `fit.py`) with its characterisation decks in `model/decks/`, and the agreement table script |
