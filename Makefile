@@ -266,11 +266,15 @@ records: netlists layout osdi
 	$(PYTHON) -m model.records $(RECORDS_BENCH) build/records doc --run "$(RECORDS_RUN)"
 
 # Peak clamp current against the rail's rise time at the sign-off corners, on the
-# extracted clamp (not in CI). signoff exits 1 when a row is missed, which is
-# recorded; the script stops on any run that gave no figure.
+# extracted clamps (not in CI): arlclamp, then arlclamp5v on its ramp5v bench.
+# signoff exits 1 when a row is missed, which is recorded; the script stops on
+# any run that gave no figure.
 RISE_SPEC := build/signoff/arlclamp_rise.sim.ramp/spec
+RISE_SPEC5V := build/signoff/arlclamp5v_rise.sim.ramp5v/spec
 RISE_RUN ?= make rise on commit $(shell git describe --always --dirty 2>/dev/null || echo unknown), extracted clamp with tub and straps, five corners
 rise: netlists layout osdi
-	@rm -rf build/signoff/arlclamp_rise.sim.*
+	@rm -rf build/signoff/arlclamp_rise.sim.* build/signoff/arlclamp5v_rise.sim.*
 	signoff sim rise/arlclamp_rise.toml ramp -j $(JOBS) || [ $$? -eq 1 ]
 	$(PYTHON) doc/rise_time.py $(RISE_SPEC)/values.csv doc --run "$(RISE_RUN)"
+	signoff sim rise/arlclamp5v_rise.toml ramp5v -j $(JOBS) || [ $$? -eq 1 ]
+	$(PYTHON) doc/rise_time.py $(RISE_SPEC5V)/values.csv doc --run "$(RISE_RUN)" --clamp arlclamp5v

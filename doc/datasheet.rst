@@ -76,7 +76,7 @@ table names another run.
    * - Power switch edge into 200 pF, 10 to 90 %
      - 8.9 ns or slower
      - shortest swept switch edge under 1 mA at every corner, 20 ohm into
-       200 pF (``make rise`` on commit 3e6e7a2, see `Rise time`_)
+       200 pF (``make rise`` on commit 85e6a83, see `Rise time`_)
    * - Power-gate edges
      - 20 ns edges, 1 us apart
      - powergate row, at most 0.196 mA over ten edges and 20 mismatch samples
@@ -216,14 +216,15 @@ measures the peak clamp current and the 10 to 90 % rise time of VDD.
 
    Peak clamp current against the 10 to 90 % rise time of VDD, linear ramps
    and switch steps at each corner, against the 1 mA limit (``make rise`` on
-   commit 3e6e7a2, extracted clamp with tub and straps, five corners).
+   commit 85e6a83 with the 5 V sweep added, extracted clamp with its guard,
+   tub and straps, five corners).
 
 .. include:: rise_time.rst
 
 Where the stage does not fire, the peak is the displacement current of the
-clamp's own capacitance, at most 0.90 mA on the swept edges that stay under
+clamp's own capacitance, at most 0.91 mA on the swept edges that stay under
 1 mA. It passes 1 mA without firing on the steepest edges, the 14 ohm switch
-step (1.03 to 1.17 mA at four corners) and, at ss_hot, the 2 and 3 ns ramps and
+step (1.03 to 1.18 mA at four corners) and, at ss_hot, the 2 and 3 ns ramps and
 the 5 to 10 ohm steps (up to 3.1 mA). Where the stage fires, the peak jumps to
 between 6 and 146 mA.
 
@@ -529,13 +530,13 @@ The following was run.
      - the model's TLP I-V from 2 to 15 V in both polarities, its mis-trigger
        threshold against rise time and its leakage from -40 to 85 C at tt, each
        checked against the extracted clamp with its tub and straps at three
-       points, and the level bench on both (run on 8ee6659-dirty,
+       points, and the level bench on both (run on commit 663d838,
        ``doc/records.rst``)
    * - ``make rise``
      - peak clamp current and VDD rise time on the extracted clamp with its
        tub and straps at the five corners, for linear ramps of 2 to 50 ns
        through 1 ohm and 0.1 ns steps through 5 to 100 ohm into 200 pF
-       (`Rise time`_, run on commit 3e6e7a2)
+       (`Rise time`_ and ``doc/rise_time5v.rst``, run on commit 85e6a83)
    * - ``make crossings``
      - every bench once on the extracted clamp with its tub and straps at
        ff 85 C 1.62 V, tt with passives low and high, and ff and ss at -40 C
@@ -758,7 +759,11 @@ Operating conditions of arlclamp5v
    * - Supply ramp from 0 to 5.5 V
      - 10 ns or slower
      - ramp_fast5v row, at most 0.978 mA (ss_hot) against 1 mA; the 20 ns ramp
-       draws at most 0.515 mA (ramp5v). Faster ramps were not simulated.
+       draws at most 0.515 mA (ramp5v). See `Rise time of arlclamp5v`_
+   * - Power switch edge into 200 pF, 10 to 90 %
+     - 22.1 ns or slower
+     - shortest swept switch edge under 1 mA at every corner, 50 ohm into
+       200 pF (``make rise`` on commit 85e6a83)
    * - Power-gate edges
      - 20 ns edges, 1 us apart
      - powergate5v row, at most 0.445 mA over ten edges, and 0.4319 to
@@ -787,6 +792,34 @@ clamp protects. The guards that were tried are in ``doc/failures.rst``. On the
 inductive bench (9 V for 10 ns on the supply through 0.5 ohm and 50 nH) the
 ring after release peaks at 4.92 to 5.61 V and the clamp lets go
 (latchon_inductive5v). MM and CDM were not simulated for the 5 V clamp.
+
+Rise time of arlclamp5v
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The 5 V clamp was run through arlclamp's sweep to 5.5 V (``make rise`` on
+commit 85e6a83 with the 5 V sweep added, extracted clamp with tub and straps,
+five corners).
+
+.. figure:: rise_time5v.png
+   :width: 600
+
+   Peak clamp current of arlclamp5v against the 10 to 90 % rise time of VDD,
+   linear ramps to 5.5 V and switch steps at each corner, against the 1 mA
+   limit (same run).
+
+.. include:: rise_time5v.rst
+
+No swept edge latches the clamp. The fastest edges turn the BigFET partly on,
+up to 17 mA on the 2 ns ramp at ff_hot, and near 1 mA the current is mostly
+the displacement current of the clamp's own capacitance, which follows the
+slope of VDD. The bound is therefore a slope of about 0.55 V/ns at every
+corner, closest at ss_hot. A linear ramp is safe from 10 ns (8.0 ns from 10 to
+90 %), and the 7 ns ramp draws 1.17 to 2.20 mA. To size a 5 V power switch,
+the edge into the 200 pF domain must rise from 10 to 90 % in 22.1 ns or more,
+which is a switch resistance of 50 ohm or more. A 30 ohm switch (13.3 ns)
+draws 1.24 to 1.39 mA, so the true bound lies between the two. Because the
+peak follows the edge's starting slope, 5.5 V / (R C), R times C must be
+10 ns or more for another domain capacitance, which was not simulated.
 
 Electrical characteristics of arlclamp5v
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -115,7 +115,7 @@ is 3.165 V against 3.421 V, because the model's guard has no firing delay. The
 agrees within 12 % at 27 C and 85 C and is 4 times lower at -40 C, where the
 extracted figure is mostly the simulator's gmin. On the hold bench's falling
 rail the model releases at 2.34 V against 2.39 V extracted. The model fires
-first on the 5 ns ramp at tt, as the extracted clamp does (`make rise` on commit 3e6e7a2, tt),
+first on the 5 ns ramp at tt, as the extracted clamp does (`make rise` on commit 85e6a83, tt),
 since its stage threshold follows the supply and its body load is taken from a
 small signal (`doc/failures.rst`).
 
@@ -343,14 +343,20 @@ rs = 0 at build time (`doc/failures.rst`), and the benches use the copies.
 
 ## Rise time
 
-`make rise` (run on commit 3e6e7a2, extracted clamp with tub and straps, five
-corners) gives the peak clamp current against the 10 to 90 % rise time of VDD
+`make rise` (run on commit 85e6a83, extracted clamp with its guard, tub and
+straps, five corners) gives the peak clamp current against the 10 to 90 % rise time of VDD
 for linear ramps and for 1.98 V switch steps into the 200 pF domain
 (`doc/rise_time.rst`, plotted in the datasheet). Every swept edge of 8.9 ns or
 slower stays under 1 mA at every corner. A linear ramp is safe from 10 ns (8.0
 ns from 10 to 90 %), with ff_hot setting the bound, and a switch step from 20
-ohm (8.9 ns). The 14 ohm step draws 1.03 to 1.17 mA at four corners without
-firing and fires the clamp at ff_hot (21 mA).
+ohm (8.9 ns). The 14 ohm step draws 1.03 to 1.18 mA at four corners without
+firing and fires the clamp at ff_hot (21 mA). The guard moved no bound and
+raised the peaks by 0.003 to 0.013 mA against the run on commit 3e6e7a2.
+
+The same sweep to 5.5 V on the 5 V clamp (`doc/rise_time5v.rst`) needs a
+linear ramp of 10 ns or slower (8.0 ns from 10 to 90 %) and a switch of 50 ohm
+or more (22.1 ns) into 200 pF at every corner. The 7 ns ramp draws 1.17 to
+2.20 mA and the 30 ohm switch 1.24 to 1.39 mA. No swept edge latches it.
 
 ## Crossings
 
@@ -409,7 +415,7 @@ Run the main bench alone, the 13 V pulse at the typical corner:
 | `make discharge` | the 300 V HBM discharge at ss_cold on the extracted clamp, plotted against a waveform that `doc/discharge.py wave` wrote on an earlier commit (`DISCHARGE_BEFORE`), into `doc/hbm_discharge.png` (needs `requirements-doc.txt`) |
 | `make plots` | the datasheet's table `doc/electrical.rst` and its peak current plots from the last sign-off run, named by `RUN` (needs `requirements-doc.txt`) |
 | `make records` | the model bench at tt, then the model's TLP I-V, supply ramp threshold and leakage against temperature, each checked at three points on the extracted clamp, and the level bench on both, into `build/records/`, `doc/records.rst` and its plots (about 1.5 minutes, needs `requirements-doc.txt` and `requirements-test.txt`) |
-| `make rise` | the ramp bench on the extracted clamp with its tub and straps at the five corners, linear ramps of 2 to 50 ns through 1 ohm and 0.1 ns steps through 5 to 100 ohm into 200 pF, into `doc/rise_time.png` and `doc/rise_time.rst` (95 runs, about 4.5 minutes with `JOBS=3`, needs `requirements-doc.txt`) |
+| `make rise` | the ramp bench on the extracted clamp with its tub and straps at the five corners, linear ramps of 2 to 50 ns through 1 ohm and 0.1 ns steps through 5 to 100 ohm into 200 pF, into `doc/rise_time.png` and `doc/rise_time.rst`, then the same edges to 5.5 V on the extracted 5 V clamp at its five corners (ramp5v bench, `rise/arlclamp5v_rise.toml`), into `doc/rise_time5v.png` and `doc/rise_time5v.rst` (95 runs for each clamp, about 4.5 minutes for arlclamp with `JOBS=3`, needs `requirements-doc.txt`) |
 
 ## Layout of the project
 
@@ -423,7 +429,7 @@ Run the main bench alone, the 13 V pulse at the typical corner:
 | `benches/` | ngspice decks, one for each bench; the ramp deck serves ramp, ramp_fast and `make rise` by parameter, and the tlp, trigger, ramp, powergate, latchon, leakage, reverse and hold decks serve the 5 V clamp by parameter; `mn5v.sp` and `isub5v.sp` characterise its devices |
 | `measure/` | waveform measurements that the decks cannot make (ripple, release time, per-cycle peaks) |
 | `signoff/` | the configurations `arlclamp.toml` (every row, extracted), `arlclamp_layout.toml` (DRC, LVS, one row), `arlclamp_abut.toml` and `arlclamp5v_abut.toml` (the abutment tests) and `arlclamp5v_layout.toml` (the 5 V clamp's DRC, LVS and one row), `arlclamp5v.toml` (the 5 V clamp's rows, extracted, with its corners and benches in `arlclamp5v.corners.toml` and `arlclamp5v.benches.toml`), the benches and project rows in `arlclamp.benches.toml`, the locked limits and the pending list |
-| `rise/` | the rise-time configuration that `make rise` runs |
+| `rise/` | the rise-time configurations of both clamps that `make rise` runs |
 | `crossings/` | the crossing configurations of both clamps and the table script |
 | `model/` | the Verilog-A model, the model bench (`bench.py`, `characterise.py`, `fit.py`) with its characterisation decks in `model/decks/`, and the agreement table script |
 | `tests/` | pytest tests, test inputs and the planted faults |
