@@ -560,9 +560,11 @@ What is not done
 - No simulated row tells a thin-oxide device in the stage from a thick one
   (``doc/failures.rst``). ``make oxide5v`` checks the device kinds, and the gap
   in signoff stays in ``signoff/pending`` as ``oxide-5v``.
-- The 5 V clamp has no behavioural model. Its LEF abstract, symbol and
-  abutment test are described in the README, and its rise-time sweep is in
-  ``doc/rise_time5v.rst`` (``make rise``).
+- arlclamp's Verilog-A model, fitted from the 5 V leaves by the model5v
+  bench, does not fire on the 18 V pulse, and model_agreement5v stands in
+  ``signoff/pending`` (``doc/failures.rst``). The 5 V clamp's LEF abstract,
+  symbol and abutment test are described in the README, and its rise-time
+  sweep is in ``doc/rise_time5v.rst`` (``make rise``).
 - The 5 V clamp has no guard, so the tail of a 300 V discharge and weak
   sources through 50 ohm charge the rail to 11 to 13.5 V, past the 10.5 V drain
   rating (``signoff sim`` on commit f09b9ad, extracted). A guard of six

@@ -1090,3 +1090,35 @@ edge past 9.0 V. The 5 V clamp is left without a guard, its ceiling benches
 (level5v, hbm5v, stress5v) stay without rows, and the guard stands in
 ``signoff/pending`` with these figures. latchon_inductive5v, which needs no
 guard, is a row now and is met.
+
+arlclamp5v: the model does not fire on the 18 V pulse
+-----------------------------------------------------
+
+The model bench runs by parameter for the 5 V clamp (``python3 -m model.bench
+--clamp arlclamp5v``): it characterises the 5 V leaves, fits the same Verilog-A
+model and runs it against the extracted 5 V clamp on the 18 V pulse
+(model_agreement5v). The model reaches the source voltage at every corner.
+Attempts, each judged at tt (model5v bench):
+
+- The hold shunt MNH as a conductance from the body to VSS that follows the
+  gate past a fitted threshold, and the decks run by parameter: the model
+  peaked at 17.99 V. The BigFET fit was 18.8 % rms and the body-current fit
+  far off (up to 1600 %), since the 5 V device's body current spans more
+  decades than the old form could hold.
+- The gate's lift on a rising supply as a fitted term (``tgate``, about 0.57 ns
+  of gate per V/ns of slope on the extracted stage): the model's gate now
+  follows the extracted one to about 0.8 V at 3 to 4 ns, but its body sags to
+  about 0.23 V while the extracted body climbs to 0.66 V at 5 ns.
+- Fit windows for the 5 V BigFET (the channel up to 5 V of drain, the body
+  current where it is at least 1e-4 of the drain current, fitted on its
+  logarithm): 2.6 % rms and 36 % worst, and still no firing (155 % at tt).
+
+On the same bench, run at five corners (``signoff sim`` on the working tree of
+commit 8d64945 with the 5 V model), the error is 133 % at ss_cold to 162 % at
+ff_cold. The shunt's fit is poorest near its threshold (50 to 65 %), so the
+model's shunt already conducts about 1 kohm at a 0.8 V gate and holds the body
+down while the stage should be firing. At ss_hot and ff_hot the free fit of the
+impact-ionisation exponent went negative, which the model card refuses, so that
+fit is now repeated with the exponent held at zero or above. The row stands in
+``signoff/pending`` with its best figure. arlclamp's model_agreement is
+unchanged at every corner (4.35, 5.64, 2.43, 2.06 and 4.52 %).

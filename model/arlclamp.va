@@ -22,6 +22,11 @@ module arlclamp_model(vdd, vss);
     parameter real rsj = 1.0 from (0:inf);
     parameter real rsrc = 0.0 from [0:inf);
 
+    // Hold shunt from the body to VSS, gated by the BigFET's gate
+    parameter real khold = 0.0 from [0:inf);
+    parameter real vthold = 1.0;
+    parameter real vholdslope = 0.1 from (0:inf);
+
     // Controlling stage
     parameter real vth = 0.5;
     parameter real kvth = 0.0;
@@ -29,8 +34,10 @@ module arlclamp_model(vdd, vss);
     parameter real vslope = 0.03 from (0:inf);
     parameter real ghigh = 1.0 from (0:1];
     parameter real tau = 1e-9 from (0:inf);
+    parameter real tgate = 0.0 from [0:inf);
 
     // Guard
+    parameter integer guard = 1 from [0:1];
     parameter real vguard = 3.2 from (0:inf);
     parameter real vguardslope = 0.04 from (0:inf);
     parameter real iguard = 0.0 from [0:inf);
@@ -76,7 +83,7 @@ module arlclamp_model(vdd, vss);
     parameter real tnomleak = 27.0;
     parameter real vnomleak = 1.8;
 
-    real vd, vb, vg, vds, vgs, vbs, vjs, ut, vov, vtb, vsat, id, excess, isub, pull, target, dt, stack, sink;
+    real vd, vb, vg, vds, vgs, vbs, vjs, ut, vov, vtb, vsat, id, excess, isub, pull, target, dt, stack, sink, ghold;
 
     // Junction charge at reverse bias v, continued linearly past half of vj forward
     analog function real junction_charge;
@@ -113,13 +120,21 @@ module arlclamp_model(vdd, vss);
         I(body, vss) <+ vb / rbody;
         I(body, vss) <+ knd * pow(2 * ut * softplus((vb - vtnd) / (2 * ut)), 2);
 
+        // Hold shunt, a conductance that rises with the gate's overdrive past vthold
+        ghold = khold * vholdslope * softplus((vg - vthold) / vholdslope);
+        I(body, vss) <+ ghold * vb;
+
         // Stage output after its delay, driven by the pull of Mn and of the guard on pgate.
         // Each pull is in units of the one that lifts the gate to half its high level, and
         // Mn's threshold moves with the supply by kvth from its value vth at vthsupply.
-        pull = limexp((vb - vth - kvth * (vd - vthsupply)) / vslope) + limexp((vd - vguard) / vguardslope);
+        // A clamp without a guard sets guard to zero.
+        pull = limexp((vb - vth - kvth * (vd - vthsupply)) / vslope) + guard * limexp((vd - vguard) / vguardslope);
         target = ghigh * max(vd, 0) * pull / (1 + pull);
         I(gate, vss) <+ vg - target;
         I(gate, vss) <+ ddt(tau * vg);
+
+        // A rising supply lifts the gate through the stage's own coupling by tgate times its slope
+        I(gate, vss) <+ -ddt(tgate * vd);
 
         // Drain and source straps of the BigFET. A strap of zero joins its node to the pin.
         if (rdrain > 0)

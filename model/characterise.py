@@ -3,6 +3,7 @@
 import math
 import os
 import re
+from dataclasses import dataclass
 
 import numpy as np
 from scipy.special import expit
@@ -15,20 +16,85 @@ from strap.split import SplitError, read_parameters
 DECKS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "decks")
 BOLTZMANN_OVER_Q = 8.617333262e-5
 BODY_LEVELS = [0.0, 0.3, 0.5, 0.6, 0.7, 0.8]
-LEAKAGE_SUPPLIES = [1.62, 1.8, 1.98]
 LEAKAGE_TEMPERATURES = [-40.0, 27.0, 85.0]
 GUARD_LEAKAGE_SUPPLIES = (1.5, 2.6)
 GUARD_LEAKAGE_FLOOR = 50e-12
-STAGE_SUPPLY = 2.5
-STAGE_SUPPLIES = [1.5, 2.0, 2.5, 3.0]
 BODY_TOP = 0.5
 BODY_STEP = 0.05
 VSMOOTH = 0.02
 IMPACT_SMOOTH = 0.05
-TUB = os.path.join("build", "layout", "tub.spice")
+HOLD_FLOOR = 0.02
+HOLD_GATE = 5.0
 
 # Magic's plain capacitance for the tub, as spice/arlclamp.spice takes it back out
 MAGIC_TUB_FARAD_PER_UM2 = 0.12e-15
+
+
+@dataclass(frozen=True)
+class Clamp:
+    """A clamp that the model serves: its leaves, its drawing and the voltages of its decks."""
+    name: str
+    suffix: str
+    guard: bool
+    hold: bool
+    gate_ramps: tuple
+    pulse_level: float
+    nominal: float
+    leakage_supplies: tuple
+    stage_supply: float
+    stage_supplies: tuple
+    sweep_top: float
+    channel_top: float
+    impact_floor: float
+    drain_step: float
+    gate_step: float
+    coupling_top: float
+    supply_top: float
+
+    @property
+    def cell(self):
+        return f"{self.name}_core"
+
+    @property
+    def straps(self):
+        return os.path.join("build", "layout", f"straps{self.suffix}.spice")
+
+    @property
+    def tub(self):
+        return os.path.join("build", "layout", f"tub{self.suffix}.spice")
+
+    def control(self, vdd="vdd", body="body", gate="gate", vss="0", pgate="pgate"):
+        """Nets and subcircuit of a control instance; only a guarded clamp brings pgate out."""
+        if self.guard:
+            return f"{vdd} {body} {gate} {vss} {pgate} control{self.suffix}"
+        return f"{vdd} {body} {gate} {vss} control{self.suffix}"
+
+    def discharge(self, body="body", vss="0", gate="gate"):
+        """Nets and subcircuit of a discharge instance; the hold shunt's gate is a pin of it."""
+        if self.hold:
+            return f"{body} {vss} {gate} discharge{self.suffix}"
+        return f"{body} {vss} discharge{self.suffix}"
+
+    def tokens(self, root):
+        """Deck tokens of the leaves at their usual nets."""
+        guard = (f".include {root}/build/guard.spice\nxguard vdd pgate 0 guard" if self.guard else "")
+        return {"SUFFIX": self.suffix, "CONTROL": self.control(), "DISCHARGE": self.discharge(), "GUARD": guard,
+                "HOLD": (f".include {root}/build/discharge{self.suffix}.spice\n"
+                         f"xdischarge {self.discharge(gate='held')}" if self.hold else "")}
+
+
+ARLCLAMP = Clamp(name="arlclamp", suffix="", guard=True, hold=False, gate_ramps=(), pulse_level=13.0, nominal=1.8,
+                 leakage_supplies=(1.62, 1.8, 1.98), stage_supply=2.5, stage_supplies=(1.5, 2.0, 2.5, 3.0),
+                 sweep_top=3.6, channel_top=3.6, impact_floor=0.0, drain_step=0.1, gate_step=0.3,
+                 coupling_top=3.0, supply_top=2.0)
+
+# The 5 V BigFET's body current reaches a tenth of its drain current by 5 V, so its channel
+# is fitted below that and its body current only where it stands clear of the junction's noise
+ARLCLAMP5V = Clamp(name="arlclamp5v", suffix="5v", guard=False, hold=True, gate_ramps=(6e-9, 12e-9, 24e-9),
+                   pulse_level=18.0, nominal=5.0, leakage_supplies=(4.5, 5.0, 5.5), stage_supply=6.0,
+                   stage_supplies=(4.0, 5.0, 6.0, 7.0), sweep_top=9.0, channel_top=5.0, impact_floor=1e-4,
+                   drain_step=0.25, gate_step=0.75, coupling_top=8.0, supply_top=6.0)
+CLAMPS = {clamp.name: clamp for clamp in (ARLCLAMP, ARLCLAMP5V)}
 
 
 def softplus(x):
@@ -148,10 +214,47 @@ def mean_load(levels, loads):
     return float(np.sum(0.5 * (loads[1:] + loads[:-1]) * np.diff(levels)) / (levels[-1] - levels[0]))
 
 
+def hold_conductance(gate, khold, vthold, vholdslope):
+    """Hold shunt's conductance, rising with the gate's smoothed overdrive."""
+    return khold * vholdslope * softplus((np.asarray(gate, dtype=float) - vthold) / vholdslope)
+
+
+def hold_fit(gate, body, current):
+    """Slope, threshold and smoothing of the hold shunt's conductance from its body current.
+
+    The current at each body level less that with the gate at VSS is the shunt's alone."""
+    gate, body, current = fit._checked(gate, body, current)
+    levels = np.unique(body)
+    if levels.size == 0 or np.any(levels <= 0):
+        raise fit.FitError("the hold shunt needs body levels above zero")
+    conductance = np.empty_like(current)
+    for level in levels:
+        rows = body == level
+        if gate[rows].min() > 0 or np.count_nonzero(rows) < 4:
+            raise fit.FitError(f"the hold sweep at {level:g} V does not start from the gate at VSS")
+        off = current[rows & (gate == gate[rows].min())][0]
+        conductance[rows] = (current[rows] - off) / level
+    top = float(conductance.max())
+    strong = conductance > 0.3 * top
+    if top <= 0 or np.count_nonzero(strong) < 3:
+        raise fit.FitError("the hold shunt does not conduct")
+    slope, intercept = fit.line(gate[strong], conductance[strong])
+    if slope <= 0:
+        raise fit.FitError("the hold shunt's conductance does not rise with the gate")
+
+    def residual(p):
+        return (hold_conductance(gate, *p) - conductance) / (np.abs(conductance) + HOLD_FLOOR * top)
+
+    p, _ = fit.least_squares(residual, [slope, -intercept / slope, 0.1], lower=[0.0, -np.inf, 1e-3])
+    worst = float(np.max(np.abs(residual(p))))
+    return float(p[0]), float(p[1]), float(p[2]), worst
+
+
 class Characterisation:
-    def __init__(self, directory, header, root, temperature):
+    def __init__(self, directory, header, root, temperature, clamp=ARLCLAMP):
         self.directory = directory
-        self.tokens = {"HEADER": header, "ROOT": root}
+        self.clamp = clamp
+        self.tokens = {"HEADER": header, "ROOT": root, **clamp.tokens(root)}
         self.temperature = temperature
         self.thermal = thermal_voltage(temperature)
         self.parameters = {}
@@ -162,9 +265,9 @@ class Characterisation:
 
     # Coupling from VDD into the body with the tub junction, and the body's load to VSS
     def coupling(self, wires):
-        area, perimeter = read_tub(os.path.join(self.tokens["ROOT"], TUB))
+        area, perimeter = read_tub(os.path.join(self.tokens["ROOT"], self.clamp.tub))
         print(f"model: tub junction of {area:.1f} um2 and {perimeter:.1f} um in the coupling", flush=True)
-        time, vdd, current = self.simulate("coupling", ["time", "v(vdd)", "i(vbody)"])
+        time, vdd, current = self.simulate("coupling", ["time", "v(vdd)", "i(vbody)"], {"TOP": self.clamp.coupling_top})
         coupling = accumulate(time, current)
         cc, vjc, mjc = junction_fit(vdd, coupling)
         log = run(self.directory, "body", deck("body", {**self.tokens, "TOP": BODY_TOP, "STEP": BODY_STEP}))
@@ -176,7 +279,8 @@ class Characterisation:
         self.figures["coupling_junctions_ff"] = cc * 1e15
 
         # Take the rest of the rail's load, beyond the coupling, with the body held
-        time, vdd, current, body_current = self.simulate("supply", ["time", "v(vdd)", "i(vdd)", "i(vbody)"])
+        time, vdd, current, body_current = self.simulate("supply", ["time", "v(vdd)", "i(vdd)", "i(vbody)"],
+                                                         {"TOP": self.clamp.supply_top})
         rest = -accumulate(time, current) - accumulate(time, body_current)
         cd, vjd, mjd = junction_fit(vdd, rest)
         self.parameters.update(cd=cd, vjd=vjd, mjd=mjd, cdw=wires.get(frozenset({"vdd", "vss"}), 0.0)
@@ -185,7 +289,8 @@ class Characterisation:
 
     # Rbody and Mnd
     def discharge(self):
-        body, current = self.simulate("discharge", ["v(body)", "i(vbody)"])
+        body, current = self.simulate("discharge", ["v(body)", "i(vbody)"],
+                                      {"DISCHARGE": self.clamp.discharge(gate="0")})
         current = -current
         low = body <= 0.25
         conductance = float(np.sum(body[low] * current[low]) / np.sum(body[low] ** 2))
@@ -217,17 +322,18 @@ class Characterisation:
     # Controlling stage, threshold against supply and delay
     def stage(self):
         curves = {}
-        for supply in STAGE_SUPPLIES:
+        for supply in self.clamp.stage_supplies:
             name = f"stage_{supply:g}"
             curves[supply] = self.simulate(name, ["v(body)", "v(gate)"], {"VDD": supply, "TABLE": f"{name}.dat"},
                                            deck_name="stage")
         thresholds = [fit.logistic(body, gate, float(gate[-1]))[0] for body, gate in curves.values()]
-        change, _ = fit.line(STAGE_SUPPLIES, thresholds)
+        change, _ = fit.line(self.clamp.stage_supplies, thresholds)
         self.figures["stage_threshold_change_mv_per_v"] = 1e3 * change
 
         # Take the slope, high level and delay at the stage's own supply
-        tokens = {"VDD": STAGE_SUPPLY}
-        body, gate = curves[STAGE_SUPPLY]
+        supply = self.clamp.stage_supply
+        tokens = {"VDD": supply}
+        body, gate = curves[supply]
         high = float(gate[-1])
         threshold, slope = fit.logistic(body, gate, high)
         time, body, gate = self.simulate("stage_step", ["time", "v(body)", "v(gate)"],
@@ -237,8 +343,8 @@ class Characterisation:
         delay = middle - start
         if delay <= 0:
             raise fit.FitError(f"stage delay not positive: {delay:g} s")
-        self.parameters.update(vth=threshold, kvth=change, vthsupply=STAGE_SUPPLY, vslope=slope,
-                               ghigh=min(high / STAGE_SUPPLY, 1.0), tau=delay / math.log(2))
+        self.parameters.update(vth=threshold, kvth=change, vthsupply=supply, vslope=slope,
+                               ghigh=min(high / supply, 1.0), tau=delay / math.log(2))
 
     # Guard's level, from the gate against VDD with the body held
     def guard(self):
@@ -296,13 +402,14 @@ class Characterisation:
         for index, level in enumerate(BODY_LEVELS):
             drain, gate, drain_current, body_current = self.simulate(
                 f"bigfet_{index}", ["v(drain)", "v(gate)", "i(vdrain)", "i(vbody)"],
-                {"BODY": level, "INDEX": index}, deck_name="bigfet")
+                {"BODY": level, "INDEX": index, "TOP": self.clamp.sweep_top, "STEP": self.clamp.drain_step,
+                 "GATESTEP": self.clamp.gate_step}, deck_name="bigfet")
             rows.append(np.column_stack([drain, gate, np.full_like(drain, level), -drain_current, body_current]))
         data = np.vstack(rows)
         drain, gate, body, current, body_current = data.T
 
         # Fit the channel where it conducts with the drain and gate well up
-        strong = (current > 1e-3) & (drain >= 1.0) & (gate >= 0.9)
+        strong = (current > 1e-3) & (drain >= 1.0) & (drain <= self.clamp.channel_top + 1e-9) & (gate >= 0.9)
 
         def channel(p, vg, vd, vb):
             vov = VSMOOTH * softplus((vg - (p[2] - p[3] * vb)) / VSMOOTH)
@@ -330,18 +437,27 @@ class Characterisation:
 
         # Fit M - 1 against the drain's excess over saturation, where the junction carries next to nothing
         overdrive = VSMOOTH * softplus((gate - (p[2] - p[3] * body)) / VSMOOTH)
-        clean = (body <= 0.5) & (drain >= 2.0) & (current > 1e-3) & (isub > 1e-8)
+        clean = ((body <= 0.5) & (drain >= 2.0) & (current > 1e-3) & (isub > 1e-8)
+                 & (isub > self.clamp.impact_floor * current))
         if np.count_nonzero(clean) < 3:
             raise fit.FitError("fewer than three points with a body current")
 
-        def ionisation(q, vd, vov):
+        # Take the law's logarithm directly, because far below the excess its exponential underflows
+        def log_ionisation(q, vd, vov):
             excess = IMPACT_SMOOTH * softplus((vd - q[2] * vov) / IMPACT_SMOOTH) + 1e-3
-            return math.exp(q[0]) * excess * np.exp(-q[1] / excess)
+            return q[0] + np.log(excess) - q[1] / excess
+
+        def ionisation(q, vd, vov):
+            return np.exp(log_ionisation(q, vd, vov))
 
         def residual(q):
-            return np.log(ionisation(q, drain[clean], overdrive[clean]) / (isub[clean] / current[clean]))
+            return log_ionisation(q, drain[clean], overdrive[clean]) - np.log(isub[clean] / current[clean])
 
+        # Refit with the exponent's scale held at zero or above where the free fit goes below,
+        # since the model card refuses a negative bimp
         q, _ = fit.least_squares(residual, [math.log(20.0), 20.0, 0.3])
+        if q[1] < 0:
+            q, _ = fit.least_squares(residual, [math.log(20.0), 20.0, 0.3], lower=[-np.inf, 0.0, -np.inf])
         self.parameters.update(aimp=math.exp(q[0]), bimp=q[1], kimp=q[2])
 
         # Fit how far the source's drop lowers the junction's forward bias in hold
@@ -387,14 +503,16 @@ class Characterisation:
     # Standby leakage against supply and temperature
     def leakage(self):
         clamps, measures = [], []
-        for index, supply in enumerate(LEAKAGE_SUPPLIES):
+        supplies = self.clamp.leakage_supplies
+        suffix = self.clamp.suffix
+        for index, supply in enumerate(supplies):
             rail = f"vdd{index}"
             clamps += [f"V{rail} {rail} 0 PWL(0 0 2u {supply} 6u {supply})",
-                       f"xbigfet{index} {rail} gate{index} 0 body{index} bigfet",
-                       f"xcoupling{index} {rail} body{index} coupling",
-                       f"xcontrol{index} {rail} body{index} gate{index} 0 pgate{index} control",
-                       f"xdischarge{index} body{index} 0 discharge",
-                       f"xreverse{index} {rail} 0 reverse"]
+                       f"xbigfet{index} {rail} gate{index} 0 body{index} bigfet{suffix}",
+                       f"xcoupling{index} {rail} body{index} coupling{suffix}",
+                       f"xcontrol{index} {self.clamp.control(rail, f'body{index}', f'gate{index}', pgate=f'pgate{index}')}",
+                       f"xdischarge{index} {self.clamp.discharge(f'body{index}', '0', f'gate{index}')}",
+                       f"xreverse{index} {rail} 0 reverse{suffix}"]
             measures.append(f".meas tran leak{index} avg i(V{rail}) from=5u to=6u")
         points = []
         for temperature in LEAKAGE_TEMPERATURES:
@@ -402,26 +520,62 @@ class Characterisation:
             log = run(self.directory, name, deck("leakage", {**self.tokens, "TEMP": temperature,
                                                              "CLAMPS": "\n".join(clamps),
                                                              "MEASURES": "\n".join(measures)}))
-            values = measures_of(log, [f"leak{index}" for index in range(len(LEAKAGE_SUPPLIES))])
-            for index, supply in enumerate(LEAKAGE_SUPPLIES):
+            values = measures_of(log, [f"leak{index}" for index in range(len(supplies))])
+            for index, supply in enumerate(supplies):
                 points.append((supply, temperature, -values[f"leak{index}"]))
         supply, temperature, current = np.array(points).T
         if np.any(current <= 0):
             raise fit.FitError("a standby current is not positive")
 
+        nominal = self.clamp.nominal
+
         def model(p, v, t):
             dt = t - 27.0
-            return math.exp(p[0]) * v + math.exp(p[1]) * np.exp((v - 1.8) / p[2]) * np.exp(p[3] * dt + p[4] * dt * dt)
+            return (math.exp(p[0]) * v
+                    + math.exp(p[1]) * np.exp((v - nominal) / p[2]) * np.exp(p[3] * dt + p[4] * dt * dt))
 
         def residual(p):
             return np.log(model(p, supply, temperature) / current)
 
         lowest = current.min()
-        start = [math.log(0.1 * lowest / 1.8), math.log(float(np.median(current))), 0.5, 0.06, 0.0]
+        start = [math.log(0.1 * lowest / nominal), math.log(float(np.median(current))), 0.5, 0.06, 0.0]
         p, _ = fit.least_squares(residual, start, lower=[-np.inf, -np.inf, 1e-3, -np.inf, -np.inf])
         self.parameters.update(gleak=math.exp(p[0]), ileak=math.exp(p[1]), vleak=p[2], kleak1=p[3], kleak2=p[4])
+        if nominal != ARLCLAMP.nominal:
+            self.parameters["vnomleak"] = nominal
         self.figures["leakage_fit_max_pct"] = 100 * float(np.max(np.abs(np.expm1(residual(p)))))
         self.leakage_points = points
+
+    # Hold shunt from the body to VSS, against its gate
+    def hold(self):
+        gate, body, current = self.simulate("hold", ["v(gate)", "v(body)", "i(vbody)"], {"TOP": self.clamp.sweep_top})
+        khold, vthold, vholdslope, worst = hold_fit(np.round(gate, 6), np.round(body, 6), -current)
+        self.parameters.update(khold=khold, vthold=vthold, vholdslope=vholdslope)
+        self.figures["hold_shunt_ohm"] = 1 / float(hold_conductance(HOLD_GATE, khold, vthold, vholdslope))
+        self.figures["hold_fit_max_pct"] = 100 * worst
+
+    # Gate that a VDD ramp lifts through the stage's own coupling, with the body held
+    def gate_ramp(self):
+        top = self.clamp.sweep_top
+        slopes, lifts = [], []
+        for rise in self.clamp.gate_ramps:
+            name = f"gate_ramp_{rise * 1e9:g}"
+            end = 1e-9 + rise
+            time, vdd, gate = self.simulate(name, ["time", "v(vdd)", "v(gate)"],
+                                            {"END": f"{end:.6g}", "TOP": top, "TABLE": f"{name}.dat"},
+                                            deck_name="gate_ramp")
+            steady = time >= end - 0.4 * rise
+            if np.count_nonzero(steady) < 3:
+                raise fit.FitError(f"the {rise * 1e9:g} ns ramp has fewer than three steady points")
+            slopes.append(top / rise)
+            lifts.append(float(np.mean(gate[steady])))
+        slopes, lifts = np.array(slopes), np.array(lifts)
+        tgate = float(slopes @ lifts / (slopes @ slopes))
+        if tgate <= 0:
+            raise fit.FitError(f"the ramp lowers the gate: {tgate:g} s")
+        self.parameters["tgate"] = tgate
+        self.figures["gate_ramp_ps"] = 1e12 * tgate
+        self.figures["gate_ramp_fit_max_pct"] = 100 * float(np.max(np.abs(tgate * slopes / lifts - 1)))
 
     def all(self, wires):
         self.figures = {}
@@ -429,11 +583,19 @@ class Characterisation:
         self.discharge()
         self.junction()
         self.stage()
-        self.guard()
+        if self.clamp.guard:
+            self.guard()
+        else:
+            self.parameters["guard"] = 0
+        if self.clamp.hold:
+            self.hold()
+        if self.clamp.gate_ramps:
+            self.gate_ramp()
         self.bigfet()
         self.reverse()
         self.leakage()
-        self.guard_leakage()
+        if self.clamp.guard:
+            self.guard_leakage()
         return self.parameters
 
 
@@ -449,5 +611,6 @@ def strapped(parameters, straps):
 
 def model_card(parameters, name="arlclamp_fit", module="arlclamp_model"):
     """One .model line for the compiled Verilog-A module."""
-    values = " ".join(f"{key}={value:.6e}" for key, value in sorted(parameters.items()))
+    values = " ".join(f"{key}={value}" if isinstance(value, int) else f"{key}={value:.6e}"
+                      for key, value in sorted(parameters.items()))
     return f".model {name} {module} {values}\n"

@@ -2,12 +2,13 @@
 
 import math
 import os
+import re
 
 import numpy as np
 import pytest
 
 from model import fit
-from model.characterise import (Characterisation, body_loads, mean_load, model_card, read_tub, strapped,
+from model.characterise import (ARLCLAMP, Characterisation, body_loads, mean_load, model_card, read_tub, strapped,
                                  thermal_voltage, wire_capacitance, wire_coupling)
 from simulation.ngspice import SimulationError, measures, read_table
 
@@ -247,7 +248,7 @@ def test_missing_or_failed_measure_fails(tmp_path):
 def test_the_bench_fails_outside_signoff(monkeypatch, capsys):
     from model import bench
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert bench.main() == 1
+    assert bench.main([]) == 1
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
 
 
@@ -324,7 +325,7 @@ def test_model_channel_sits_behind_its_straps(tmp_path, rdrain, rsource):
 # Decks
 def test_coupling_deck_carries_the_tub_junction():
     from model.characterise import deck
-    text = deck("coupling", {"HEADER": "header.spice", "ROOT": "/root"})
+    text = deck("coupling", {"HEADER": "header.spice", "ROOT": "/root", "TOP": 3.0, **ARLCLAMP.tokens("/root")})
     assert ".include /root/build/layout/tub.spice" in text
     assert "xtub body vdd arlclamp_pw2dn area={tub_area} perim={tub_perim}" in text
 
@@ -334,7 +335,7 @@ def test_coupling_deck_carries_the_tub_junction():
 def test_extracted_decks_add_the_top_level_after_the_netlist(name):
     from model.characterise import deck
     tokens = {"HEADER": "header.spice", "NETLIST": "cells.spice", "ROOT": "/root", "RISE": 2, "SUPPLY": 1.8,
-              "TEMP": 27, "LEVEL": 13, "TABLE": "t.dat"}
+              "TEMP": 27, "LEVEL": 13, "TABLE": "t.dat", "CLAMP": "arlclamp"}
     lines = deck(name, tokens).splitlines()
     assert lines.index(".include /root/spice/arlclamp.spice") == lines.index(".include cells.spice") + 1
 
@@ -480,6 +481,104 @@ def test_guard_leakage_deck_takes_its_temperature_and_sweep():
 
 def test_body_deck_moves_vdd_with_the_body_in_signal():
     from model.characterise import deck
-    text = deck("body", {"HEADER": "header.spice", "ROOT": "/root", "TOP": 0.5, "STEP": 0.05})
+    text = deck("body", {"HEADER": "header.spice", "ROOT": "/root", "TOP": 0.5, "STEP": 0.05,
+                         **ARLCLAMP.tokens("/root")})
     assert "Vdd vdd 0 dc 0 ac 1" in text and "Vbody body 0 dc 0 ac 1" in text
     assert "while level < 0.5 + 1e-6" in text and "let level = level + 0.05" in text
+
+
+# The 5 V clamp
+def test_arlclamp_leaves_keep_their_nets():
+    from model.characterise import deck
+    tokens = {"HEADER": "header.spice", "ROOT": "/root", "TOP": 2.0, **ARLCLAMP.tokens("/root")}
+    text = deck("supply", tokens)
+    assert "xcontrol vdd body gate 0 pgate control\n" in text and "xdischarge body 0 discharge\n" in text
+    assert ".include /root/build/guard.spice\nxguard vdd pgate 0 guard" in text
+    assert ".include /root/build/bigfet.spice" in text and "5v" not in text
+
+
+@pytest.mark.parametrize("name", ["bigfet", "body", "coupling", "discharge", "gate_ramp", "hold", "junction",
+                                  "leakage", "reverse", "stage", "stage_step", "supply"])
+def test_5v_decks_take_the_5v_leaves(name):
+    from model.characterise import ARLCLAMP5V, deck
+    tokens = {"HEADER": "header.spice", "ROOT": "/root", "TOP": 9, "STEP": 0.25, "GATESTEP": 0.75, "BODY": 0.5,
+              "INDEX": 0, "VDD": 6, "TABLE": "t.dat", "END": 7e-9, "TEMP": 27, "CLAMPS": "", "MEASURES": "",
+              **ARLCLAMP5V.tokens("/root")}
+    text = deck(name, tokens)
+    leaves = [line for line in text.splitlines() if re.match(r"\.include /root/build/\w+\.spice$", line)]
+    assert leaves and all(line.endswith("5v.spice") for line in leaves)
+    assert "layout/tub.spice" not in text
+    assert "guard" not in text and "pgate" not in text.replace("xcontrol.pgate", "")
+
+
+def test_5v_hold_shunt_sits_on_the_body_in_the_body_deck():
+    from model.characterise import ARLCLAMP5V, deck
+    text = deck("body", {"HEADER": "header.spice", "ROOT": "/root", "TOP": 0.5, "STEP": 0.05,
+                         **ARLCLAMP5V.tokens("/root")})
+    assert "xdischarge body 0 held discharge5v" in text and "Vgate held 0 0" in text
+
+
+def hold_sweep(khold=4.9e-3, vthold=0.9, vholdslope=0.08, start=0.0):
+    from model.characterise import hold_conductance
+    gate = np.tile(np.arange(start, 9.001, 0.05), 4)
+    body = np.repeat([0.5, 0.6, 0.7, 0.8], gate.size // 4)
+    current = body / 940.0 + body * hold_conductance(gate, khold, vthold, vholdslope)
+    return gate, body, current
+
+
+def test_hold_fit_recovers_slope_threshold_and_smoothing():
+    from model.characterise import hold_fit
+    khold, vthold, vholdslope, worst = hold_fit(*hold_sweep())
+    assert khold == pytest.approx(4.9e-3, rel=1e-4)
+    assert vthold == pytest.approx(0.9, abs=1e-4)
+    assert vholdslope == pytest.approx(0.08, rel=1e-3)
+    assert worst < 1e-4
+
+
+@pytest.mark.parametrize("sweep, message", [
+    (hold_sweep(start=0.5), "does not start from the gate at VSS"),
+    (hold_sweep(khold=0.0), "does not conduct"),
+    ((np.array([0.0, 1.0, np.nan]), np.array([0.5, 0.5, 0.5]), np.array([0.0, 1e-3, 2e-3])), "not finite"),
+])
+def test_garbled_hold_sweep_fails(sweep, message):
+    from model.characterise import hold_fit
+    with pytest.raises(fit.FitError, match=message):
+        hold_fit(*sweep)
+
+
+def gate_ramp_curves(tgate):
+    curves = {}
+    for rise in (6e-9, 12e-9, 24e-9):
+        time = np.linspace(0, 1e-9 + rise, 400)
+        vdd = np.clip((time - 1e-9) / rise, 0, 1) * 9.0
+        curves[f"gate_ramp_{rise * 1e9:g}"] = (time, vdd, np.where(time > 1e-9, tgate * 9.0 / rise, 0.0))
+    return curves
+
+
+def test_gate_ramp_gives_the_lift_per_slope(tmp_path):
+    from model.characterise import ARLCLAMP5V
+    study = Curves(tmp_path, gate_ramp_curves(0.57e-9))
+    study.clamp = ARLCLAMP5V
+    study.gate_ramp()
+    assert study.parameters["tgate"] == pytest.approx(0.57e-9, rel=1e-9)
+    assert study.figures["gate_ramp_fit_max_pct"] < 1e-6
+
+
+def test_gate_ramp_that_lowers_the_gate_fails(tmp_path):
+    from model.characterise import ARLCLAMP5V
+    study = Curves(tmp_path, gate_ramp_curves(-0.2e-9))
+    study.clamp = ARLCLAMP5V
+    with pytest.raises(fit.FitError, match="lowers the gate"):
+        study.gate_ramp()
+
+
+def test_model_card_writes_a_switch_as_an_integer():
+    card = model_card({"guard": 0, "khold": 4.9e-3}, "arlclamp5v_fit")
+    assert card == ".model arlclamp5v_fit arlclamp_model guard=0 khold=4.900000e-03\n"
+
+
+def test_the_bench_refuses_an_unknown_clamp(capsys):
+    from model import bench
+    with pytest.raises(SystemExit):
+        bench.main(["--clamp", "arlclamp3v"])
+    assert "invalid choice" in capsys.readouterr().err

@@ -1,18 +1,19 @@
 model body: small-signal load from the body to VSS at each body bias
 .include @HEADER@
-.include @ROOT@/build/coupling.spice
-.include @ROOT@/build/bigfet.spice
-.include @ROOT@/build/control.spice
+.include @ROOT@/build/coupling@SUFFIX@.spice
+.include @ROOT@/build/bigfet@SUFFIX@.spice
+.include @ROOT@/build/control@SUFFIX@.spice
 
 * Move VDD with the body, in bias and in signal, so that only the body's load
 * to VSS carries current. A small signal takes the place of a ramp's charge,
 * which the time steps through the leaves' inner nodes left uncertain by a third.
 Vdd vdd 0 dc 0 ac 1
 Vbody body 0 dc 0 ac 1
-Vgate gate 0 0
-xcoupling vdd body coupling
-xbigfet vdd gate 0 body bigfet
-xcontrol vdd body stage 0 pgate control
+Vgate held 0 0
+xcoupling vdd body coupling@SUFFIX@
+xbigfet vdd held 0 body bigfet@SUFFIX@
+xcontrol @CONTROL@
+@HOLD@
 
 .control
 let level = 0

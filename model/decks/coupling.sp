@@ -1,16 +1,16 @@
 model coupling: charge from VDD into a held body
 .include @HEADER@
-.include @ROOT@/build/coupling.spice
-.include @ROOT@/build/bigfet.spice
-.include @ROOT@/build/layout/tub.spice
+.include @ROOT@/build/coupling@SUFFIX@.spice
+.include @ROOT@/build/bigfet@SUFFIX@.spice
+.include @ROOT@/build/layout/tub@SUFFIX@.spice
 .include @ROOT@/build/models/junctions.spice
 
 * Ramp VDD with body and gate held at VSS
-Vdd vdd 0 PWL(0 0 30n 3)
+Vdd vdd 0 PWL(0 0 30n @TOP@)
 Vbody body 0 0
 Vgate gate 0 0
-xcoupling vdd body coupling
-xbigfet vdd gate 0 body bigfet
+xcoupling vdd body coupling@SUFFIX@
+xbigfet vdd gate 0 body bigfet@SUFFIX@
 
 * Add the drawn tub with the kit's junction, as the top level does
 xtub body vdd arlclamp_pw2dn area={tub_area} perim={tub_perim}

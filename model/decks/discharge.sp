@@ -1,9 +1,9 @@
 model discharge: Rbody and Mnd against body voltage
 .include @HEADER@
-.include @ROOT@/build/discharge.spice
+.include @ROOT@/build/discharge@SUFFIX@.spice
 
 Vbody body 0 0
-xdischarge body 0 discharge
+xdischarge @DISCHARGE@
 
 .control
 set wr_singlescale

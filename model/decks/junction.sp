@@ -1,11 +1,11 @@
 model junction: BigFET body to source, drain reverse biased
 .include @HEADER@
-.include @ROOT@/build/bigfet.spice
+.include @ROOT@/build/bigfet@SUFFIX@.spice
 
 Vdd vdd 0 2
 Vgate gate 0 0
 Vbody body 0 0
-xbigfet vdd gate 0 body bigfet
+xbigfet vdd gate 0 body bigfet@SUFFIX@
 
 .control
 set wr_singlescale

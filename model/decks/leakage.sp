@@ -1,10 +1,10 @@
 model leakage: standby current of the leaves at three supplies
 .include @HEADER@
-.include @ROOT@/build/bigfet.spice
-.include @ROOT@/build/coupling.spice
-.include @ROOT@/build/control.spice
-.include @ROOT@/build/discharge.spice
-.include @ROOT@/build/reverse.spice
+.include @ROOT@/build/bigfet@SUFFIX@.spice
+.include @ROOT@/build/coupling@SUFFIX@.spice
+.include @ROOT@/build/control@SUFFIX@.spice
+.include @ROOT@/build/discharge@SUFFIX@.spice
+.include @ROOT@/build/reverse@SUFFIX@.spice
 .temp @TEMP@
 
 * Return gmin to the ngspice default, so that the standby current is the

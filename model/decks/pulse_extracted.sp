@@ -1,13 +1,13 @@
-model pulse: 13 V through 50 ohm on the extracted clamp
+model pulse: @LEVEL@ V through 50 ohm on the extracted clamp
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/spice/arlclamp.spice
+.include @ROOT@/spice/@CLAMP@.spice
 
-Vsource source 0 PWL(0 0 2n 13 102n 13 104n 0)
+Vsource source 0 PWL(0 0 2n @LEVEL@ 102n @LEVEL@ 104n 0)
 Rsource source vdd 50
 Cdomain vdd 0 200p
 Vsense vdd clamp 0
-xdut clamp 0 arlclamp
+xdut clamp 0 @CLAMP@
 
 .control
 set wr_singlescale

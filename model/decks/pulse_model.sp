@@ -1,12 +1,12 @@
-model pulse: 13 V through 50 ohm on the Verilog-A model
+model pulse: @LEVEL@ V through 50 ohm on the Verilog-A model
 .include @HEADER@
 .include @PARAMETERS@
 
-Vsource source 0 PWL(0 0 2n 13 102n 13 104n 0)
+Vsource source 0 PWL(0 0 2n @LEVEL@ 102n @LEVEL@ 104n 0)
 Rsource source vdd 50
 Cdomain vdd 0 200p
 Vsense vdd clamp 0
-Nmodel clamp 0 arlclamp_fit
+Nmodel clamp 0 @MODEL@
 
 .control
 pre_osdi @OSDI@

@@ -1,20 +1,19 @@
 model reverse: VDD below VSS through every path of the clamp
 .include @HEADER@
-.include @ROOT@/build/bigfet.spice
-.include @ROOT@/build/coupling.spice
-.include @ROOT@/build/control.spice
-.include @ROOT@/build/discharge.spice
-.include @ROOT@/build/reverse.spice
-.include @ROOT@/build/guard.spice
+.include @ROOT@/build/bigfet@SUFFIX@.spice
+.include @ROOT@/build/coupling@SUFFIX@.spice
+.include @ROOT@/build/control@SUFFIX@.spice
+.include @ROOT@/build/discharge@SUFFIX@.spice
+.include @ROOT@/build/reverse@SUFFIX@.spice
 
 * Draw current out of VDD into VSS
 Ireverse vdd 0 0
-xbigfet vdd gate 0 body bigfet
-xcoupling vdd body coupling
-xcontrol vdd body gate 0 pgate control
-xguard vdd pgate 0 guard
-xdischarge body 0 discharge
-xreverse vdd 0 reverse
+xbigfet vdd gate 0 body bigfet@SUFFIX@
+xcoupling vdd body coupling@SUFFIX@
+xcontrol @CONTROL@
+@GUARD@
+xdischarge @DISCHARGE@
+xreverse vdd 0 reverse@SUFFIX@
 
 .control
 set wr_singlescale

@@ -1,12 +1,12 @@
 model stage: gate against body, loaded by the BigFET
 .include @HEADER@
-.include @ROOT@/build/control.spice
-.include @ROOT@/build/bigfet.spice
+.include @ROOT@/build/control@SUFFIX@.spice
+.include @ROOT@/build/bigfet@SUFFIX@.spice
 
 Vdd vdd 0 @VDD@
 Vbody body 0 0
-xcontrol vdd body gate 0 pgate control
-xbigfet vdd gate 0 body bigfet
+xcontrol @CONTROL@
+xbigfet vdd gate 0 body bigfet@SUFFIX@
 
 .control
 set wr_singlescale

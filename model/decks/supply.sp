@@ -1,21 +1,20 @@
 model supply: charge that a VDD ramp draws into the leaves at rest
 .include @HEADER@
-.include @ROOT@/build/bigfet.spice
-.include @ROOT@/build/coupling.spice
-.include @ROOT@/build/control.spice
-.include @ROOT@/build/discharge.spice
-.include @ROOT@/build/reverse.spice
-.include @ROOT@/build/guard.spice
+.include @ROOT@/build/bigfet@SUFFIX@.spice
+.include @ROOT@/build/coupling@SUFFIX@.spice
+.include @ROOT@/build/control@SUFFIX@.spice
+.include @ROOT@/build/discharge@SUFFIX@.spice
+.include @ROOT@/build/reverse@SUFFIX@.spice
 
 * Hold the body, so that its current is the coupling and the rest is the rail's own load
-Vdd vdd 0 PWL(0 0 40n 2)
+Vdd vdd 0 PWL(0 0 40n @TOP@)
 Vbody body 0 0
-xbigfet vdd gate 0 body bigfet
-xcoupling vdd body coupling
-xcontrol vdd body gate 0 pgate control
-xguard vdd pgate 0 guard
-xdischarge body 0 discharge
-xreverse vdd 0 reverse
+xbigfet vdd gate 0 body bigfet@SUFFIX@
+xcoupling vdd body coupling@SUFFIX@
+xcontrol @CONTROL@
+@GUARD@
+xdischarge @DISCHARGE@
+xreverse vdd 0 reverse@SUFFIX@
 
 .control
 set wr_singlescale

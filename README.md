@@ -236,10 +236,13 @@ faults are caught in the same run: the hold shunt left out as in arlclamp's
 discharge (`tests/faults/no_hold_shunt5v.patch`, latchon5v), and a thin-oxide
 Mn left in the stage (`tests/faults/thin_mn5v.patch`), which no simulated row
 tells from the thick one and `make oxide5v` catches. The crossings of arlclamp
-(`make crossings5v`, `doc/crossings5v.rst`) meet every 5 V row. Open items, each
-in `signoff/pending`: Mn's hand check, which misses at ss_hot by 0.065 V
-although the clamp fires and holds there (`arlclamp5v-mn-ceiling`), and the
-device-kind check that stands in for signoff (`oxide-5v`).
+(`make crossings5v`, `doc/crossings5v.rst`, run before the inductive and model
+rows) meet every 5 V row that they ran. Open items, each in `signoff/pending`:
+Mn's hand check, which misses at ss_hot by 0.065 V although the clamp fires and
+holds there (`arlclamp5v-mn-ceiling`), the device-kind check that stands in for
+signoff (`oxide-5v`), and the behavioural model, which the model5v bench fits
+from the 5 V leaves but which does not fire on the 18 V pulse
+(`model_agreement5v`, 133 to 162 % against its 10 %, `doc/failures.rst`).
 
 The 5 V clamp has no guard yet (`arlclamp5v-guard` in `signoff/pending`), so
 a weak or decaying source is bounded only by the drain junction's breakdown.
