@@ -1113,9 +1113,8 @@ Attempts, each judged at tt (model5v bench):
   current where it is at least 1e-4 of the drain current, fitted on its
   logarithm): 2.6 % rms and 36 % worst, and still no firing (155 % at tt).
 
-On the same bench, run at five corners (``signoff sim`` on the working tree of
-commit 8d64945 with the 5 V model), the error is 133 % at ss_cold to 162 % at
-ff_cold. The shunt's fit is poorest near its threshold (50 to 65 %), so the
+In the CI run of commit ec9670c the error is 131 % at ss_hot to 162 % at
+ff_cold over the five corners. The shunt's fit is poorest near its threshold (50 to 65 %), so the
 model's shunt already conducts about 1 kohm at a 0.8 V gate and holds the body
 down while the stage should be firing. At ss_hot and ff_hot the free fit of the
 impact-ionisation exponent went negative, which the model card refuses, so that

@@ -206,7 +206,8 @@ the straps that `layout/straps.py` measures in its GDS split out of its rails:
 and n-well. The figures below are from `signoff run signoff/arlclamp5v.toml` on
 the extracted clamp at five corners, with 20 fixed-seed mismatch samples at tt
 on the power-gate row, in the CI run on a clean clone of commit 57d6c5c (see
-"Run time"), and latchon_inductive5v from the CI run of commit e68a3f7. `signoff run signoff/arlclamp5v_layout.toml` in the same run finds
+"Run time"), latchon_inductive5v from the CI run of commit e68a3f7 and
+model_agreement5v from that of commit ec9670c. `signoff run signoff/arlclamp5v_layout.toml` in the same run finds
 the drawing clean in Magic's full rules and the kit's KLayout deck and matched
 by LVS, 3447 um2 as sign-off measures it. `make char5v` runs the
 characterisation (Mn's threshold against the body's ceiling, the body current
@@ -227,6 +228,7 @@ of the BigFET's candidates with their bins, V_on and V_h).
 | Lowest VDD, -13 V through 50 ohm (reverse5v) | at least -1.5 V | -1.38 V | -1.43 V | -1.34 V | -1.34 V | -1.42 V | reverse5v |
 | Release voltage, stiff rail lowered from 9 V (release5v) | at least 5.8 V | | | | 6.10 V | 6.13 V | hold5v |
 | Mean \|current\| at the end, 9 V for 10 ns on 0.5 ohm and 50 nH (latchon_inductive5v) | at most 10 uA | 0.026 uA | 0.023 uA | 0.027 uA | 0.059 uA | 0.029 uA | inductive5v |
+| Model against extracted transistors, peak VDD on the 18 V pulse (model_agreement5v, pending) | at most 10 % | 155 % | 133 % | 131 % | 146 % | 162 % | model5v |
 
 At ss_cold and ss_hot the 18 V pulse peaks on its first edge, before Mp has
 the gate up; on its flat the rail holds at 6.86 to 7.33 V with the gate 0.14 to 0.78 V below it, so the
@@ -242,7 +244,7 @@ Mn's hand check, which misses at ss_hot by 0.065 V although the clamp fires and
 holds there (`arlclamp5v-mn-ceiling`), the device-kind check that stands in for
 signoff (`oxide-5v`), and the behavioural model, which the model5v bench fits
 from the 5 V leaves but which does not fire on the 18 V pulse
-(`model_agreement5v`, 133 to 162 % against its 10 %, `doc/failures.rst`).
+(`model_agreement5v`, 131 to 162 % against its 10 % in the CI run of commit ec9670c, `doc/failures.rst`).
 
 The 5 V clamp has no guard yet (`arlclamp5v-guard` in `signoff/pending`), so
 a weak or decaying source is bounded only by the drain junction's breakdown.
@@ -452,12 +454,13 @@ run of commit e68a3f7.
 
 ## Run time
 
-The whole CI run on a clean clone of commit e68a3f7, in a fresh virtual
-environment with an empty HOME, took 481 s with `-j 8` on 8 cores, for the
+The whole CI run on a clean clone of commit ec9670c, in a fresh virtual
+environment with an empty HOME, took 574 s with `-j 8` on 8 cores, for the
 README's main command first and then `make check`. The sign-off of the drawn
-clamp took about 20 s, that of the drawn 5 V clamp about 15 s, the abutment
-test about 35 s, arlclamp's rows 280 s and its three faults 52 s, and
-arlclamp5v's rows, on its extraction, 72 s. The times of the benches below are
+clamp took about 20 s, that of the drawn 5 V clamp about 15 s, the two
+abutment tests about 35 s each, arlclamp's rows 278 s and its three faults
+about 50 s, and arlclamp5v's rows, on its extraction, 143 s, most of it the
+model5v bench. The times of the benches below are
 from the runs on commits afe713e and 57d6c5c, and those of the level, hbm and
 inductive5v benches from the run on commit e68a3f7. The times are ngspice's analysis time at ff_hot, and for the power-gate
 and model benches the wall clock of their run folder.
