@@ -230,22 +230,15 @@ picture: layout
 	$(PYTHON) layout/picture.py $(LAYOUT) doc/layout.png
 	$(PYTHON) layout/picture.py $(LAYOUT5V) doc/layout5v.png
 
-# The 300 V discharge on an extracted clamp at one corner, against a waveform
-# written the same way on an earlier commit (DISCHARGE_BEFORE), for the datasheet:
-# arlclamp at ss_cold by default, or CLAMP=arlclamp5v at ff_cold
-CLAMP ?= arlclamp
-DISCHARGE_BENCH = $(if $(filter arlclamp5v,$(CLAMP)),hbm5v,hbm)
-DISCHARGE_CORNER = $(if $(filter arlclamp5v,$(CLAMP)),ff_cold,ss_cold)
-DISCHARGE_PNG = $(if $(filter arlclamp5v,$(CLAMP)),doc/hbm_discharge5v.png,doc/hbm_discharge.png)
-DISCHARGE_LIMITS = $(if $(filter arlclamp5v,$(CLAMP)),--ceiling 9 --stretch 8,--ceiling 4 --stretch 3)
+# The 300 V discharge at ss_cold on the extracted clamp, against a waveform
+# written the same way on an earlier commit (DISCHARGE_BEFORE), for the datasheet
 DISCHARGE_BEFORE ?= build/discharge_before.dat
 DISCHARGE_LABELS ?= "before the guard" "with the guard"
 discharge: netlists layout
-	signoff sim signoff/$(CLAMP).toml $(DISCHARGE_BENCH) --corner $(DISCHARGE_CORNER)
-	$(PYTHON) doc/discharge.py wave build/signoff/$(CLAMP).sim.$(DISCHARGE_BENCH)/spec/$(DISCHARGE_BENCH)/$(DISCHARGE_CORNER) \
-	    build/discharge_after.dat
-	$(PYTHON) doc/discharge.py plot $(DISCHARGE_BEFORE) build/discharge_after.dat $(DISCHARGE_PNG) \
-	    --labels $(DISCHARGE_LABELS) --title "$(RUN)" $(DISCHARGE_LIMITS)
+	signoff sim signoff/arlclamp.toml hbm --corner ss_cold
+	$(PYTHON) doc/discharge.py wave build/signoff/arlclamp.sim.hbm/spec/hbm/ss_cold build/discharge_after.dat
+	$(PYTHON) doc/discharge.py plot $(DISCHARGE_BEFORE) build/discharge_after.dat doc/hbm_discharge.png \
+	    --labels $(DISCHARGE_LABELS) --title "$(RUN)"
 
 # Datasheet plots and table from the last sign-off run, named by RUN.
 # The table is written aside first, so a failed run leaves the old one in place.

@@ -53,7 +53,7 @@ def read_wave(path):
     return data[:, 0] * 1e6, data[:, 1], data[:, 3] * 1e3
 
 
-def plot(before, after, labels, out, title, ceiling=4.0, stretch=3.0):
+def plot(before, after, labels, out, title):
     import matplotlib
 
     matplotlib.use("Agg")
@@ -65,9 +65,9 @@ def plot(before, after, labels, out, title, ceiling=4.0, stretch=3.0):
         rail.plot(time, vdd, style, label=label)
         current.plot(time, clamp, style, label=label)
 
-    # Mark the binding ceiling and the stretch ceiling
-    rail.axhline(ceiling, color="red", linewidth=0.8)
-    rail.axhline(stretch, color="grey", linewidth=0.8, linestyle=":")
+    # Mark the binding ceiling and the specification's clamp level
+    rail.axhline(4.0, color="red", linewidth=0.8)
+    rail.axhline(3.0, color="grey", linewidth=0.8, linestyle=":")
     rail.set_ylabel("VDD (V)")
     rail.legend(loc="upper right", fontsize=8)
     rail.set_title("\n".join(textwrap.wrap(title, 90)), fontsize=8)
@@ -93,14 +93,12 @@ def main(argv=None):
     figure.add_argument("out")
     figure.add_argument("--labels", nargs=2, required=True)
     figure.add_argument("--title", required=True)
-    figure.add_argument("--ceiling", type=float, default=4.0, help="binding ceiling in V")
-    figure.add_argument("--stretch", type=float, default=3.0, help="stretch ceiling in V")
     args = parser.parse_args(argv)
 
     if args.command == "wave":
         write_wave(args.bench, args.out)
     else:
-        plot(args.before, args.after, args.labels, args.out, args.title, args.ceiling, args.stretch)
+        plot(args.before, args.after, args.labels, args.out, args.title)
 
 
 if __name__ == "__main__":

@@ -120,22 +120,6 @@ def model_deck(path, header, parameters, osdi):
     return "\n".join(lines) + "\n"
 
 
-def reached(log, names):
-    """Values of .meas results in a log, by name, with None for a measure that ngspice reports failed."""
-    try:
-        with open(log, encoding="utf-8") as stream:
-            text = stream.read()
-    except OSError as error:
-        raise SimulationError(f"{log}: cannot read ({error})") from None
-    values = {}
-    for name in names:
-        if re.search(rf"^\s*\.meas\w*\s+tran\s+{re.escape(name)}\s.*\bfailed!\s*$", text, re.MULTILINE | re.IGNORECASE):
-            values[name] = None
-        else:
-            values[name] = measures(log, [name])[name]
-    return values
-
-
 def figure_text(value, unit):
     return "not reached" if value is None else quantity(value, unit)
 
@@ -186,7 +170,7 @@ class Records:
             text = model_deck(LEVEL_BENCH, self.tokens["HEADER"], self.tokens["PARAMETERS"], self.tokens["OSDI"])
         else:
             text = strapped_deck(LEVEL_BENCH, self.tokens["HEADER"], self.tokens["NETLIST"], ROOT)
-        return reached(run(self.directory, f"level_{kind}", text), LEVEL_FIGURES)
+        return measures(run(self.directory, f"level_{kind}", text), LEVEL_FIGURES, may_fail=True)
 
     # Standby current of the model at every supply, one temperature
     def leakage_model(self, temperature):

@@ -88,12 +88,21 @@ def run(directory, name, text, minutes=10):
     return log
 
 
-def measures(log, names):
-    """Values of .meas results in a log, by name."""
-    with open(log, encoding="utf-8") as stream:
-        text = stream.read()
+def measures(log, names, may_fail=False):
+    """Values of .meas results in a log, by name.
+
+    With may_fail, a measure that ngspice reports failed (a level never crossed) gives None."""
+    try:
+        with open(log, encoding="utf-8") as stream:
+            text = stream.read()
+    except OSError as error:
+        raise SimulationError(f"{log}: cannot read ({error})") from None
     values = {}
     for name in names:
+        failed = rf"^\s*\.meas\w*\s+tran\s+{re.escape(name)}\s.*\bfailed!\s*$"
+        if may_fail and re.search(failed, text, re.MULTILINE | re.IGNORECASE):
+            values[name] = None
+            continue
         found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, re.MULTILINE | re.IGNORECASE)
         if not found:
             raise SimulationError(f"{log}: no measure {name}")

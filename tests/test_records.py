@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import records  # noqa: E402
-from simulation.ngspice import SimulationError  # noqa: E402
+from simulation.ngspice import SimulationError, measures  # noqa: E402
 
 NS = 1e-9
 
@@ -185,28 +185,28 @@ Error: measure  level_v  find(AT) : out of interval
 """
 
 
-def test_reached_gives_none_for_a_level_never_passed(tmp_path):
+def test_a_failed_level_measure_gives_none(tmp_path):
     path = tmp_path / "level.log"
     path.write_text(LEVEL_LOG)
-    assert records.reached(str(path), ["level_v", "vdd_max_v"]) == {"level_v": None, "vdd_max_v": 5.993545}
+    assert measures(str(path), ["level_v", "vdd_max_v"], may_fail=True) == {"level_v": None, "vdd_max_v": 5.993545}
 
 
-def test_reached_gives_a_passed_level(tmp_path):
+def test_a_passed_level_measure_gives_its_value(tmp_path):
     path = tmp_path / "level.log"
     path.write_text("level_v             =  3.143002e+00\nvdd_max_v           =  3.368331e+00 at=  1.05e-05\n")
-    assert records.reached(str(path), ["level_v", "vdd_max_v"]) == {"level_v": 3.143002, "vdd_max_v": 3.368331}
+    assert measures(str(path), ["level_v", "vdd_max_v"], may_fail=True) == {"level_v": 3.143002, "vdd_max_v": 3.368331}
 
 
-def test_reached_of_a_missing_or_garbled_measure_fails(tmp_path):
+def test_a_missing_or_garbled_level_measure_fails(tmp_path):
     path = tmp_path / "level.log"
     path.write_text("vdd_max_v = 5.99\n")
     with pytest.raises(SimulationError, match="no measure level_v"):
-        records.reached(str(path), ["level_v"])
+        measures(str(path), ["level_v"], may_fail=True)
     path.write_text("level_v = 3.1x\n")
     with pytest.raises(SimulationError, match="not a number"):
-        records.reached(str(path), ["level_v"])
+        measures(str(path), ["level_v"], may_fail=True)
     with pytest.raises(SimulationError, match="cannot read"):
-        records.reached(str(tmp_path / "absent.log"), ["level_v"])
+        measures(str(tmp_path / "absent.log"), ["level_v"], may_fail=True)
 
 
 def test_difference_of_a_missing_figure_is_not_a_number():

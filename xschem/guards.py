@@ -101,10 +101,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", default=str(Path(__file__).resolve().parent))
     args = parser.parse_args(argv)
-    for guard in (GUARD,):
-        path = Path(args.folder) / f"{guard['name']}.sch"
-        path.write_text(schematic(guard))
-        print(f"guards: wrote {path}")
+    path = Path(args.folder) / f"{GUARD['name']}.sch"
+    path.write_text(schematic(GUARD))
+    print(f"guards: wrote {path}")
 
 
 if __name__ == "__main__":
