@@ -204,10 +204,11 @@ foreach {x length} [list $rp_x $rp_length $rbody_x $rbody_length] {
 set guard_x [expr {$cell_left + 6.37}] ;# n-wells 1.75 um in, so the 2 um round them stays inside the abstract
 set mp2_y 11.86 ;# n-well 2 um above Mp's
 set mp1_y 15.81 ;# n-well 2 um above MP2's and 2.4 um below the reverse diode's
-set mg_x [expr {$guard_x + 6.215}] ;# ring 0.88 um from MP2's p+, which must keep 0.76 um
-set mg_y 10.65 ;# ring just above Mp's n-well
-set ms_y [expr {$mg_y + 0.775}] ;# SENSE enters MS1's drain at MG's upper gate bar
-set ms1_x [expr {$mg_x + 3.16}] ;# rings 0.7 um apart, so that their p+ implants keep 0.38 um
+set mg_x [expr {$guard_x + 6.815}] ;# ring 0.98 um from MP2's p+, which must keep 0.76 um, and the pgate via clear of the VDD metal2
+set mg_y 11.71 ;# thick-oxide layer 0.82 um above Mp's n-well, as the natives'
+set ms_y [expr {$mg_y + 0.775}] ;# SENSE enters MS1's drain at MG's upper gate bars
+set sense_y 11.31 ;# SENSE leaves MP2 under the metal1 of MP2's source
+set ms1_x [expr {$mg_x + 3.655}] ;# rings 0.76 um apart, so that their p+ implants keep 0.38 um
 set ms2_x [expr {$ms1_x + 3.89}] ;# thick-oxide layers 0.7 um apart; a shared ring side leaves hvntm 0.68 um apart
 
 # Draw the thick-oxide pfets, each in an n-well of its own with a row of n+ taps
@@ -219,29 +220,36 @@ pfet_stack {mp1 mp2} $guard_x [list $mp1_y $mp2_y] 8 -1
 # Place the native nfets and MG
 place ms1 sky130_fd_pr__nfet_03v3_nvt $ms1_x $ms_y w 0.42 l 0.9 nf 1
 place ms2 sky130_fd_pr__nfet_03v3_nvt $ms2_x $ms_y w 0.42 l 0.9 nf 1
-place mg sky130_fd_pr__nfet_01v8 $mg_x $mg_y w 1 l 0.5 nf 1
+place mg sky130_fd_pr__nfet_g5v0d10v5 $mg_x $mg_y w 1 l 0.5 nf 2
 
 # VDD: MP1's source and taps
 via1_rect [expr {$guard_x - 3.5}] [expr {$mp1_y + 0.605}] [expr {$guard_x + 3.5}] [expr {$mp1_y + 0.865}]
 via2_rect [expr {$guard_x - 3.5}] [expr {$mp1_y + 0.595}] [expr {$guard_x + 3.5}] [expr {$mp1_y + 0.875}]
 
-# SENSE: MP2's drain and gate to MG's gate and MS1's drain
-paint_rect metal1 [expr {$guard_x + 3.6}] [expr {$mg_y + 0.66}] [expr {$ms1_x - 0.48}] [expr {$mg_y + 0.89}]
+# SENSE: MP2's drain and gate, up beside MG's left source, then over MG's gate bars to MS1's drain
+paint_rect metal1 [expr {$guard_x + 3.6}] $sense_y [expr {$mg_x - 1.1}] [expr {$sense_y + 0.23}]
+paint_rect metal1 [expr {$mg_x - 1.33}] $sense_y [expr {$mg_x - 1.1}] [expr {$mg_y + 0.89}]
+paint_rect metal1 [expr {$mg_x - 1.33}] [expr {$mg_y + 0.66}] [expr {$ms1_x - 0.48}] [expr {$mg_y + 0.89}]
 
-# pgate: Mp's gate join up to MG's drain
-paint_rect metal1 [expr {$mp_join - 0.15}] [expr {$mp_y + 2.5}] [expr {$mp_join + 0.15}] [expr {$mg_y + 0.05}]
-paint_rect metal1 [expr {$mp_join - 0.15}] [expr {$mg_y - 0.25}] [expr {$mg_x - 0.28}] [expr {$mg_y + 0.05}]
+# pgate: Mp's gate join up under MG's ring, then in metal2 past the lower gate bars to
+# MG's drain, the middle stripe
+paint_rect metal1 [expr {$mp_join - 0.15}] [expr {$mp_y + 2.5}] [expr {$mp_join + 0.15}] [expr {$mg_y - 1.46}]
+paint_rect metal1 [expr {$mp_join - 0.15}] [expr {$mg_y - 1.76}] [expr {$mg_x + 0.13}] [expr {$mg_y - 1.46}]
+via1_rect [expr {$mg_x - 0.13}] [expr {$mg_y - 1.73}] [expr {$mg_x + 0.13}] [expr {$mg_y - 1.47}]
+via1_rect [expr {$mg_x - 0.13}] [expr {$mg_y - 0.45}] [expr {$mg_x + 0.13}] [expr {$mg_y - 0.19}]
+paint_rect metal2 [expr {$mg_x - 0.13}] [expr {$mg_y - 1.73}] [expr {$mg_x + 0.13}] [expr {$mg_y - 0.19}]
 
 # tail: MS1's source to MS2's drain
 paint_rect metal1 [expr {$ms1_x + 0.48}] [expr {$ms_y - 0.21}] [expr {$ms2_x - 0.48}] [expr {$ms_y + 0.21}]
 
 # VSS: MG's source to MS1's gate, and on to MS2's gate and source
-paint_rect metal1 [expr {$mg_x + 0.28}] [expr {$ms_y - 0.6}] $ms1_x [expr {$ms_y - 0.37}]
+paint_rect metal1 [expr {$mg_x + 0.675}] [expr {$ms_y - 0.6}] $ms1_x [expr {$ms_y - 0.37}]
 paint_rect metal1 [expr {$ms1_x - 0.43}] [expr {$ms_y + 0.37}] [expr {$ms2_x + 0.71}] [expr {$ms_y + 0.6}]
 paint_rect metal1 [expr {$ms2_x + 0.48}] [expr {$ms_y - 0.21}] [expr {$ms2_x + 0.71}] [expr {$ms_y + 0.6}]
 
 # Tie MG's and MS2's sources to their rings, and MS1's ring to MS2's
-paint_rect locali [expr {$mg_x + 0.31}] [expr {$mg_y - 0.25}] [expr {$mg_x + 1.05}] [expr {$mg_y + 0.25}]
+paint_rect locali [expr {$mg_x - 1.4}] [expr {$mg_y - 0.25}] [expr {$mg_x - 0.78}] [expr {$mg_y + 0.25}]
+paint_rect locali [expr {$mg_x + 0.78}] [expr {$mg_y - 0.25}] [expr {$mg_x + 1.4}] [expr {$mg_y + 0.25}]
 paint_rect locali [expr {$ms2_x + 0.51}] [expr {$ms_y - 0.2}] [expr {$ms2_x + 1.35}] [expr {$ms_y + 0.2}]
 paint_rect locali [expr {$ms1_x + 1.18}] [expr {$ms_y + 1.09}] [expr {$ms2_x - 1.18}] [expr {$ms_y + 1.26}]
 

@@ -18,10 +18,12 @@ the level stays near 3.0 to 3.4 V at every corner.
 The upper device runs at negative Vgs, which trims the
 sink most where the native is strongest} 300 20 0 0 0.25 0.25 {}
 T {Pulls pgate once the stack outruns the sink and
-SENSE rises. 1 um / 0.5 um stays under its firing
-current at the 0.9 V that a 10 ns ramp to 1.98 V
-couples onto SENSE at ss_cold, and sinks the 40 uA
-that fires the stage near 1.1 V} 700 -200 0 0 0.25 0.25 {}
+SENSE rises. Thick oxide, because its steeper turn-on
+at -40 C keeps it under 1 uA at the 0.9 V that a
+switch-on to 1.98 V leaves on SENSE, where the sink
+takes microseconds to drain it, and SENSE can pass
+2 V on a stiff rail. Two fingers of 1 um draw the
+40 uA that fires the stage near 1.2 V} 700 -200 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 0 -480 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 -440 0 1 {name=p2 lab=PGATE}
 C {devices/iopin.sym} 0 -400 0 1 {name=p3 lab=VSS}
@@ -105,21 +107,21 @@ C {devices/lab_pin.sym} 220 190 0 1 {name=l13 lab=tail}
 C {devices/lab_pin.sym} 180 220 0 0 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 220 250 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 220 220 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -60 0 0 {name=MG
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -60 0 0 {name=MG
 L=0.5
-W=1
-nf=1
+W=2
+nf=2
 ad=0.29
-as=0.29
+as=0.58
 pd=2.58
-ps=2.58
-nrd=0.29
-nrs=0.29
+ps=5.16
+nrd=0.145
+nrs=0.145
 sa=0
 sb=0
 sd=0
 mult=1
-model=nfet_01v8
+model=nfet_g5v0d10v5
 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -90 0 1 {name=l17 lab=PGATE}
 C {devices/lab_pin.sym} 580 -60 0 0 {name=l18 lab=SENSE}

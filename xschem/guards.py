@@ -10,7 +10,7 @@ GUARD = {
     "title": "arlclamp guard",
     "stack": {"model": "pfet_g5v0d10v5", "w": 0.42, "l": 8, "count": 2, "nodes": ["mid"]},
     "sink": {"model": "nfet_03v3_nvt", "w": 0.42, "l": 0.9, "count": 2, "nodes": ["tail"]},
-    "sense": {"model": "nfet_01v8", "w": 1, "l": 0.5},
+    "sense": {"model": "nfet_g5v0d10v5", "w": 2, "l": 0.5, "nf": 2},
     "notes": [
         ("""Diode-connected thick-oxide pfets, each in its
 own n-well with the body on its source, so the stack
@@ -24,10 +24,12 @@ the level stays near 3.0 to 3.4 V at every corner.
 The upper device runs at negative Vgs, which trims the
 sink most where the native is strongest""", 300, 20),
         ("""Pulls pgate once the stack outruns the sink and
-SENSE rises. 1 um / 0.5 um stays under its firing
-current at the 0.9 V that a 10 ns ramp to 1.98 V
-couples onto SENSE at ss_cold, and sinks the 40 uA
-that fires the stage near 1.1 V""", 700, -200),
+SENSE rises. Thick oxide, because its steeper turn-on
+at -40 C keeps it under 1 uA at the 0.9 V that a
+switch-on to 1.98 V leaves on SENSE, where the sink
+takes microseconds to drain it, and SENSE can pass
+2 V on a stiff rail. Two fingers of 1 um draw the
+40 uA that fires the stage near 1.2 V""", 700, -200),
     ],
 }
 
@@ -35,12 +37,15 @@ def text(body, x, y, size=0.25):
     return f"T {{{body}}} {x} {y} 0 0 {size} {size} {{}}\n"
 
 
-def mos(symbol, name, x, y, w, l, model):
-    area = round(0.29 * w, 4)
-    perimeter = round(2 * (w + 0.29), 4)
+def mos(symbol, name, x, y, w, l, model, nf=1):
+    # Junctions of nf fingers with the drain stripes inside, as drawn
+    finger = w / nf
+    drains, sources = (nf + 1) // 2, nf // 2 + 1
     squares = round(0.29 / w, 4)
-    fields = [f"name={name}", f"L={l:g}", f"W={w:g}", "nf=1", f"ad={area:g}", f"as={area:g}",
-              f"pd={perimeter:g}", f"ps={perimeter:g}", f"nrd={squares:g}", f"nrs={squares:g}",
+    fields = [f"name={name}", f"L={l:g}", f"W={w:g}", f"nf={nf}",
+              f"ad={round(drains * finger * 0.29, 4):g}", f"as={round(sources * finger * 0.29, 4):g}",
+              f"pd={round(2 * drains * (finger + 0.29), 4):g}", f"ps={round(2 * sources * (finger + 0.29), 4):g}",
+              f"nrd={squares:g}", f"nrs={squares:g}",
               "sa=0", "sb=0", "sd=0", "mult=1", f"model={model}", "spiceprefix=X"]
     return f"C {{sky130_fd_pr/{symbol}.sym}} {x} {y} 0 0 {{" + "\n".join(fields) + "}\n"
 
@@ -92,7 +97,7 @@ def schematic(guard):
 
     # Sense device on pgate
     sense = guard["sense"]
-    out += mos(sense["model"], "MG", 600, -60, sense["w"], sense["l"], sense["model"])
+    out += mos(sense["model"], "MG", 600, -60, sense["w"], sense["l"], sense["model"], sense.get("nf", 1))
     out += labels.device("PGATE", "SENSE", "VSS", "VSS", 600, -60)
     return out
 
