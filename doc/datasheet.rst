@@ -51,8 +51,8 @@ Operating conditions and ratings
 --------------------------------
 
 The clamp is characterised over the following conditions. The figures that
-limit them come from the CI run on a clean clone (extracted clamp) unless the
-table names another run.
+limit them come from ``signoff run signoff/arlclamp.toml`` on commit dc5b458
+(extracted clamp) unless the table names another run.
 
 .. list-table::
    :header-rows: 1
@@ -71,25 +71,28 @@ table names another run.
        ff_hot (85 C)
    * - Supply ramp from 0 to 1.98 V
      - 20 ns or slower
-     - ramp row, at most 0.226 mA. A 10 ns ramp stays at or below 0.457 mA at
+     - ramp row, at most 0.227 mA. A 10 ns ramp stays at or below 0.483 mA at
        the five corners (ramp_fast row)
    * - Power switch edge into 200 pF, 10 to 90 %
      - 8.9 ns or slower
      - shortest swept switch edge under 1 mA at every corner, 20 ohm into
-       200 pF (``make rise`` on commit 85e6a83, see `Rise time`_)
+       200 pF (``make rise`` on commit dc5b458, see `Rise time`_)
    * - Power-gate edges
      - 20 ns edges, 1 us apart
-     - powergate row, at most 0.196 mA over ten edges and 20 mismatch samples
+     - powergate row, at most 0.197 mA over ten edges and 20 mismatch samples
    * - Domain capacitance
      - 200 pF
      - every bench. Other values were not simulated
    * - Stiff supply after a trigger
      - below 2.30 V
      - lowest release voltage of the five corners (hold bench at ff_cold,
-       extracted). A stiff supply above it keeps a triggered clamp on
+       extracted). A stiff supply above it keeps a triggered clamp on. At
+       ss_cold a stiff rail held near 4 V or more and then brought back to
+       the supply leaves the stage partly on, up to 10.2 mA 2 us later
+       (see `The ceiling`_)
    * - Slow supply, any slope
      - below 2.5 V
-     - guard_level row: the guard fires the clamp at 2.88 V at the lowest
+     - guard_level row: the guard fires the clamp at 2.98 V at the lowest
        (level bench at ss_cold, extracted), so a supply held above 2.5 V,
        ringing included, is outside the window
 
@@ -97,8 +100,8 @@ No absolute maximum rating has been established. No run took the clamp to
 failure, no silicon has been measured, and snapback is not modelled. As the
 specification sets, the stress stays below junction breakdown, so the
 simulations say nothing about the BigFET's behaviour beyond it. The stresses
-that were simulated and the clamp's response are listed below, from the CI run
-on a clean clone.
+that were simulated and the clamp's response are listed below, from the same
+run.
 
 .. list-table::
    :header-rows: 1
@@ -108,34 +111,34 @@ on a clean clone.
      - Response over the five corners
      - Row
    * - 13 V through 50 ohm, 2 ns rise, 100 ns flat (about 200 mA)
-     - peak VDD 2.49 to 2.87 V
+     - peak VDD 2.46 to 2.87 V
      - clamp
    * - 9 V through 50 ohm
      - peak VDD 2.63 to 2.85 V
      - ceiling_stress, stress_low
    * - 4 and 6 V through 50 ohm
-     - peak VDD 2.77 to 3.62 V, relaxing under the hold's floor (see `The ceiling`_)
+     - peak VDD 2.77 to 3.54 V, relaxing under the hold's floor (see `The ceiling`_)
      - ceiling_stress, stress_low
    * - 0 to 6 V in 10 us through 1 kohm
-     - fires at 2.88 to 3.43 V, highest VDD 3.10 to 3.59 V
+     - fires at 2.98 to 3.44 V, highest VDD 3.25 to 3.59 V
      - guard_level, ceiling_level
    * - -13 V through 50 ohm
      - lowest VDD -1.30 V (ss_cold and ff_cold), with the reverse diode's
        contacts and n-well spreading (1.05 ohm)
      - reverse
    * - 100 pF at 300 V through 1.5 kohm
-     - peak VDD 3.24 to 3.71 V over 1.5 us, VDD at 1.5 us 2.55 to 2.81 V
+     - peak VDD 3.38 to 3.66 V over 1.5 us, VDD at 1.5 us 2.25 to 3.06 V
      - ceiling_hbm, hbm_end (stretch)
 
 The figures of the 9, 6 and 4 V pulses, the slow rise and the HBM discharge are
-from ``signoff sim`` on commit 9a65609 (extracted clamp with its guard, tub and
+from the same run on commit dc5b458 (extracted clamp with its guard, tub and
 straps). Higher HBM levels, the machine model and CDM were not simulated.
 
 Electrical characteristics
 --------------------------
 
-The table below is from the CI run on a clean clone of commit 635d20f (``signoff run
-signoff/arlclamp.toml``). It simulates the extracted clamp at tt, ss_cold,
+The table below is from ``signoff run signoff/arlclamp.toml`` on commit
+dc5b458. It simulates the extracted clamp at tt, ss_cold,
 ff_hot, ss_hot and ff_cold, with the kit's tub junction and the drawn straps,
 and 20 fixed-seed mismatch samples at tt on the power-gate row.
 
@@ -145,16 +148,16 @@ and 20 fixed-seed mismatch samples at tt on the power-gate row.
    :width: 600
 
    Peak clamp current on the 20 ns and 10 ns supply ramps and on ten power-gate
-   edges at each corner, against the 1 mA limit (CI run on a clean clone of commit 635d20f, extracted clamp).
+   edges at each corner, against the 1 mA limit (signoff run on commit dc5b458, extracted clamp).
 
 .. figure:: peak_current_mismatch.png
    :width: 600
 
    Peak clamp current over ten power-gate edges for each of the 20 mismatch
-   samples at tt, against the 1 mA limit (CI run on a clean clone of commit 635d20f, extracted clamp).
+   samples at tt, against the 1 mA limit (signoff run on commit dc5b458, extracted clamp).
 
 The characterisation benches give the hold of the extracted clamp and the
-leakage with the simulator's default gmin (``make char`` on commit 635d20f).
+leakage with the simulator's default gmin (``make char`` on commit dc5b458).
 Every CI figure carries a gmin of 1e-10 S across each junction, so the leakage
 rows above are pessimistic.
 
@@ -184,22 +187,21 @@ rows above are pessimistic.
      - hold
    * - Standby current at the corner's supply, default gmin, 3 to 4 us after a 1 us ramp
      - 7.51 nA
-     - 202 nA
-     - 1935 nA
+     - 12.7 nA
+     - 1936 nA
      - 14.2 nA
      - 4.10 nA
      - leakage_gmin
    * - Clamp current reaches 200 mA in the 13 V pulse
      - 6.50 ns
-     - 6.27 ns
-     - 6.95 ns
-     - 6.77 ns
-     - 6.29 ns
-     - tlp (CI run)
+     - 6.36 ns
+     - 6.94 ns
+     - 6.50 ns
+     - 7.30 ns
+     - tlp (sign-off run)
 
-The standby figure at ss_cold is the guard's sense node still settling after
-the ramp, since its native load sinks least at -40 C (see `The ceiling`_).
-Settled, the guard draws 0.34 nA at 1.98 V there (guard_elements bench).
+Of the standby current the guard draws 0.34 nA at 1.98 V at ss_cold and 34 nA
+at ff_hot (guard_elements bench).
 
 Rise time
 ---------
@@ -216,7 +218,7 @@ measures the peak clamp current and the 10 to 90 % rise time of VDD.
 
    Peak clamp current against the 10 to 90 % rise time of VDD, linear ramps
    and switch steps at each corner, against the 1 mA limit (``make rise`` on
-   commit 85e6a83 with the 5 V sweep added, extracted clamp with its guard,
+   commit dc5b458, extracted clamp with its guard,
    tub and straps, five corners).
 
 .. include:: rise_time.rst
@@ -224,8 +226,9 @@ measures the peak clamp current and the 10 to 90 % rise time of VDD.
 Where the stage does not fire, the peak is the displacement current of the
 clamp's own capacitance, at most 0.91 mA on the swept edges that stay under
 1 mA. It passes 1 mA without firing on the steepest edges, the 14 ohm switch
-step (1.03 to 1.18 mA at four corners) and, at ss_hot, the 2 and 3 ns ramps and
-the 5 to 10 ohm steps (up to 3.1 mA). Where the stage fires, the peak jumps to
+step (1.03 to 1.18 mA at four corners), the 10 ohm step at ss_cold and ff_cold
+(1.54 and 1.44 mA) and, at ss_hot, the 2 and 3 ns ramps and the 5 to 10 ohm
+steps (up to 3.2 mA). Where the stage fires, the peak jumps to
 between 6 and 146 mA.
 
 To size a power switch, take the bound of every corner. The edge into the
@@ -246,19 +249,23 @@ The ceiling
 The slope path fires the clamp only on fast edges, and the hold keeps it on
 only while the discharge delivers more than its floor of about 75 mA at the
 release voltage. A guard bounds everything else. It fires the stage once VDD
-passes its level, whatever the slope, and then steps aside: the hold and the
-release are the same as without it. Under a weak source the rail therefore
-relaxes between the release voltage and the guard's level, and at the end of a
-discharge it rests near the guard's knee while the source's charge drains
-through it.
+passes its level, whatever the slope. It adds no path to the hold, so under a
+weak source the rail relaxes between the release voltage and the guard's
+level. It can delay the release, because its sense node drains slowly at
+-40 C: after a stiff rail held well above the level, the stage can stay partly
+on at ss_cold once the rail is back at its supply (see below).
 
 The guard is two diode-connected thick-oxide pfets (W 0.42, L 8 um, each in an
 n-well of its own with the body on its source) that feed a sense node. Two
-native nfets in series with their gates on VSS load that node, and a thin nfet
-(MG, W 1, L 0.5 um) on it pulls pgate, the node that Mn pulls on a fast edge.
-The native load sinks a few nanoamperes at ss_cold and about 0.3 uA at ff_hot,
-so it grows at the corners where the pfets' drop shrinks, and the level moves
-by only 0.55 V over the corners. The guard adds 34 nA at 1.98 V and 85 C (ff).
+native nfets in series with their gates on VSS load that node, and a
+thick-oxide nfet (MG, two fingers of 1 um at L 0.5 um) on it pulls pgate, the
+node that Mn pulls on a fast edge. The native load sinks well under a
+nanoampere at ss_cold and about 0.3 uA at ff_hot, so it grows at the corners
+where the pfets' drop shrinks, and the level moves by only 0.46 V over the
+corners. MG is of thick oxide because its turn-on is steeper at -40 C than a
+thin device's. At ss_cold it draws about 0.5 uA at 0.9 V on the sense node,
+which a switch-on can leave there for microseconds, and it fires the stage
+near 1.25 V. The guard adds 34 nA at 1.98 V and 85 C (ff).
 It draws no diode, so it adds no junction to the copies at rs = 0, and its
 devices' junctions are those of the kit's MOS models.
 
@@ -283,7 +290,7 @@ The window that the guard must fit is set by the supply and by the oxide of the
      - ceiling_level_stretch, ceiling_hbm_stretch, stress_low
 
 The benches below ran on the drawn clamp with its guard, tub and straps
-(``signoff sim`` on commit 9a65609, extracted clamp). The level bench raises VDD
+(``signoff run`` on commit dc5b458, extracted clamp). The level bench raises VDD
 from 0 to 6 V in 10 us through 1 kohm into the 200 pF rail, slowly enough that
 the slope path cannot fire, and the level is the VDD at which the clamp current
 first passes 1 mA. The hbm bench discharges 100 pF from 300 V through 1.5 kohm
@@ -302,60 +309,60 @@ highest VDD after the clamp lets go on the inductive bench (4 V for 10 ns on a
      - ss_hot
      - ff_cold
    * - Guard level (level bench, at least 2.5 V)
-     - 3.14 V
-     - 2.88 V
-     - 3.43 V
-     - 3.15 V
-     - 3.15 V
-   * - Highest VDD, level bench (at most 4.0 V)
-     - 3.42 V
-     - 3.10 V
-     - 3.59 V
+     - 3.21 V
+     - 2.98 V
      - 3.44 V
-     - 3.40 V
-   * - Peak VDD over 1.5 us, 300 V HBM (at most 4.0 V)
-     - 3.62 V
-     - 3.24 V
-     - 3.71 V
-     - 3.65 V
-     - 3.44 V
-   * - VDD 1.5 us into the HBM discharge (stretch row hbm_end, at most 3.0 V)
-     - 2.64 V
-     - 2.62 V
-     - 2.75 V
-     - 2.55 V
-     - 2.81 V
-   * - Peak VDD, 4 V through 50 ohm (at most 4.0 V)
-     - 3.12 V
-     - 3.07 V
-     - 3.62 V
-     - 3.24 V
-     - 2.95 V
-   * - Peak VDD, 6 V through 50 ohm (at most 4.0 V)
-     - 3.28 V
      - 3.22 V
-     - 2.77 V
-     - 3.39 V
+     - 3.22 V
+   * - Highest VDD, level bench (at most 4.0 V)
+     - 3.48 V
+     - 3.25 V
+     - 3.59 V
+     - 3.50 V
+     - 3.45 V
+   * - Peak VDD over 1.5 us, 300 V HBM (at most 4.0 V)
+     - 3.61 V
+     - 3.38 V
+     - 3.66 V
+     - 3.64 V
+     - 3.46 V
+   * - VDD 1.5 us into the HBM discharge (stretch row hbm_end, at most 3.0 V)
+     - 2.25 V
+     - 2.73 V
+     - 2.98 V
+     - 2.65 V
+     - 3.06 V
+   * - Peak VDD, 4 V through 50 ohm (at most 4.0 V)
      - 3.09 V
+     - 3.19 V
+     - 3.54 V
+     - 3.20 V
+     - 2.91 V
+   * - Peak VDD, 6 V through 50 ohm (at most 4.0 V)
+     - 3.22 V
+     - 3.35 V
+     - 2.77 V
+     - 3.34 V
+     - 3.05 V
    * - Peak VDD, 9 V through 50 ohm (at most 4.0 V)
      - 2.70 V
-     - 2.75 V
+     - 2.76 V
      - 2.63 V
      - 2.85 V
-     - 2.64 V
+     - 2.65 V
    * - Ring after release, inductive bench
      - 2.49 V
-     - 2.28 V
-     - 2.64 V
+     - 2.31 V
+     - 2.63 V
      - 2.42 V
-     - 2.49 V
+     - 2.50 V
 
-The level lies above the ring at every corner, by 0.60 V at the closest
+The level lies above the ring at every corner, by 0.67 V at the closest
 (ss_cold), so the guard does not fire on the ring after release, and the clamp current at the
-end of the inductive bench is 0.02 to 1.95 uA. The 4 and 6 V pulses through 50
-ohm now peak at 2.77 to 3.62 V instead of their source voltage, but they stay
+end of the inductive bench is 0.02 to 1.96 uA. The 4 and 6 V pulses through 50
+ohm now peak at 2.77 to 3.54 V instead of their source voltage, but they stay
 above the stretch ceiling of 3.0 V at most corners, because the level itself
-spreads from 2.88 to 3.43 V and the rail overshoots it by up to 0.3 V while the
+spreads from 2.98 to 3.44 V and the rail overshoots it by up to 0.3 V while the
 stage turns on. You must therefore expect the circuits of the domain to see up
 to 3.7 V under a weak or decaying source. The stress_low row stays on the
 pending list with that best figure.
@@ -364,17 +371,18 @@ pending list with that best figure.
    :width: 600
 
    VDD and clamp current through a 300 V HBM discharge at ss_cold, before the
-   guard (commit 8ee6659) and with it (commit 9a65609), on the hbm bench with the
+   guard (commit 8ee6659) and with it (commit dc5b458), on the hbm bench with the
    extracted clamp, its tub and straps (``signoff sim``). Without the guard the
    clamp lets go about 0.1 us in, and the rail climbs to the drain junction's
-   breakdown near 10.5 V again and again; with it the rail relaxes under 3.3 V
-   and rests at 2.6 V.
+   breakdown near 10.5 V again and again. With it the rail relaxes under 3.4 V
+   while the guard refires the clamp, and after the last refiring, near 0.7 us,
+   it stays below the guard's level.
 
 The element was chosen by a hand check on the binding pair: at most 50 nA of
 added leakage at 1.98 V at ff_hot, no firing at 2.5 V there, and firing by the
 ceiling less the slope times the firing delay at ss_cold (4.0 V less 0.4 V/ns
-times 2 ns, 3.2 V). The guard_elements bench (``make char``, schematic leaves,
-``signoff sim`` on commit 9a65609) gives each kind of element from VDD to VSS,
+times 2 ns, 3.2 V). The guard_elements bench (``make char`` on commit dc5b458,
+schematic leaves) gives each kind of element from VDD to VSS,
 and the guard on a copy of the stage with the body held at VSS:
 
 .. list-table::
@@ -398,8 +406,8 @@ and the guard on a copy of the stage with the body held at VSS:
      - 8.6 nA
    * - The guard (MG's current through Rn included)
      - 34 nA
-     - 144 nA
-     - 983 uA (fired)
+     - 146 nA
+     - 539 uA (fired)
 
 No element alone passes: each draws less at 3.2 V at ss_cold than at 2.5 V at
 ff_hot, or within a factor of two of it, while the stage needs about 40 uA on
@@ -407,30 +415,56 @@ pgate to fire. The guard turns the thick-oxide pair's current into a voltage on
 the sense node against the native load, whose sink has the opposite corner
 spread, and MG supplies the gain: the sense node sits at 0.07 V at 2.5 V at
 ff_hot and at 1.32 V at 3.2 V at ss_cold. On the same bench the stage drives
-the BigFET gate past 0.6 V at 3.15, 3.01, 3.48, 3.16 and 3.16 V (tt, ss_cold,
+the BigFET gate past 0.6 V at 3.22, 3.15, 3.49, 3.23 and 3.23 V (tt, ss_cold,
 ff_hot, ss_hot, ff_cold). Diode strings of p+ in n-well were left out, since
 their vertical PNP leaks into the substrate.
 
 The sense node follows a fast power-up through the pfets' capacitance. The
-10 ns ramp to 1.98 V lifts it to 0.83 to 0.94 V against about 1.0 V to fire
-(the guard's schematic beside the extracted clamp, before it was drawn), so the
-margin on ramp_fast is the guard's closest. At -40 C the natives take several
-microseconds to pull the node back down, and the leakage bench at ss_cold, 3 to
-4 us after its 1 us ramp, reads 164 nA (``signoff sim`` on commit 9a65609,
-extracted) against 18 nA without the guard. No row is set at that corner.
-After a stress the node drains the same way: 2 us after a triggered clamp's
-rail is lowered to 1.98 V, the clamp draws 8.87 uA at ss_cold (release_slow,
-at most 10 uA, CI run on a clean clone of commit 635d20f) with the BigFET off.
-That current is Rn's through MG, and it falls under 1 uA by 11.5 us (release
-bench run on to 12 us, ss_cold).
+10 ns ramp to 1.98 V lifts it to 0.66 to 0.89 V over the five corners
+(ramp_fast deck with the sense node saved, extracted clamp of commit dc5b458),
+against about 1.25 V to fire at ss_cold. At -40 C the natives take
+microseconds to pull the node back down. 0.5 us after a switch-on to 1.98 V
+in 20 ns it still sits at 0.89 V at ss_cold, where MG then draws 0.69 uA
+through Rn, and a 4 V transient at that moment leaves 1.97 uA (latchon_switch
+deck with the sense node saved, same run). The clamp lets go of the transient
+within 0.023 us at every corner (latchon_switch row).
+
+After a stress the node drains the same way. 2 us after a triggered clamp's
+rail is lowered from 3 V to 1.98 V, the clamp draws 1.37 uA at ss_cold
+(release_slow, at most 10 uA) with the BigFET off. A stiff rail held well above
+the level charges the node further, and at ss_cold the stage then stays partly
+on after the rail is back at its supply:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rail held for 100 ns, then lowered over 1 us
+     - to 1.8 V
+     - to 1.98 V
+   * - 3.5 V
+     - 1.23 uA
+     - 4.74 uA
+   * - 4.0 V
+     - 11.8 uA
+     - 22.6 uA
+   * - 4.5 V
+     - 59.1 uA
+     - 10.2 mA
+
+These are the clamp currents 2 us after the fall at ss_cold (release deck with
+those levels, extracted clamp of commit dc5b458). At tt, ss_hot, ff_hot and
+ff_cold the same cases leave 2 uA at most. No row covers them, and no run
+went past 2 us after the fall. If your supply can hold the rail near 4 V or
+more at -40 C, expect the clamp to draw up to 10 mA from it at least 2 us after
+the rail is back at its supply.
 
 The floor of the hold is unchanged with the guard in place. A discharge that
 delivers less than about 75 mA at the release voltage still cannot keep the
 clamp on, so the clamp relaxes: the guard fires it, it pulls the rail below the
 release voltage, lets go, and the source recharges the rail to the guard's
-level. At 4 V through 50 ohm the clamp current from 50 to 100 ns peaks at 218
-to 300 mA with a mean of 25 to 37 mA over the five corners (stress bench, same
-run).
+level. At 4 V through 50 ohm the clamp current from 50 to 100 ns peaks at 214
+to 291 mA with a mean of 28 to 38 mA over the five corners (stress bench,
+signoff run on commit dc5b458).
 
 Placement
 ---------
@@ -444,7 +478,7 @@ The clamp's own straps and contacts are in every figure above: 0.567 ohm from
 VDD to the BigFET's drains and 0.563 ohm from its sources to VSS, counted by
 ``layout/straps.py`` from the GDS. The 13 V pulse peaks at 2.87 V at ss_hot,
 which leaves 0.13 V for your rail, or about 0.6 ohm of VDD and VSS together at
-200 mA. At the other corners it leaves 0.31 to 0.51 V. Keep the rail from each
+200 mA. At the other corners it leaves 0.31 to 0.54 V. Keep the rail from each
 protected circuit to the clamp as far below 0.6 ohm as you can.
 
 One clamp holds the 200 mA of the specification's 13 V, 50 ohm pulse. The
@@ -482,7 +516,8 @@ on both sides) lie in the VDD n-well above the tub and span the cell's width.
 The control stage, Mnd and the three res_high_po resistors sit to the left, and
 the guard above them under the VDD metal3, inside the same outline: its
 thick-oxide pfets one over the other, each in an n-well of its own with a row
-of n+ taps, then MG and the two native nfets in their rings. VDD is carried in metal3 and VSS in metal4 over the whole cell. ``signoff
+of n+ taps, then MG, a thick-oxide nfet of two fingers, and the two native
+nfets in their rings. VDD is carried in metal3 and VSS in metal4 over the whole cell. ``signoff
 run signoff/arlclamp_layout.toml`` finds zero errors in Magic's full rules and
 in the kit's KLayout deck, and an LVS match against ``build/arlclamp_core.spice``.
 
@@ -513,7 +548,8 @@ The following was run.
        mismatch samples at tt on the power-gate row, the model bench (leaf
        characterisation, fit, and the model against the extracted clamp) at the
        five corners, and the planted faults body_to_vss, which fails
-       clamp_typical, and rbody_short, which fails model_agreement
+       clamp_typical, rbody_short, which fails model_agreement, and
+       guard_stack_short, which fails guard_level
    * - ``signoff run signoff/arlclamp_layout.toml`` (CI)
      - Magic's full design rules, the kit's KLayout design rules, LVS with
        Netgen, the trigger row on the extraction at the five corners, and the
@@ -530,13 +566,14 @@ The following was run.
      - the model's TLP I-V from 2 to 15 V in both polarities, its mis-trigger
        threshold against rise time and its leakage from -40 to 85 C at tt, each
        checked against the extracted clamp with its tub and straps at three
-       points, and the level bench on both (run on commit 663d838,
+       points, and the level bench on both (run on commit dc5b458,
        ``doc/records.rst``)
    * - ``make rise``
      - peak clamp current and VDD rise time on the extracted clamp with its
        tub and straps at the five corners, for linear ramps of 2 to 50 ns
        through 1 ohm and 0.1 ns steps through 5 to 100 ohm into 200 pF
-       (`Rise time`_ and ``doc/rise_time5v.rst``, run on commit 85e6a83)
+       (`Rise time`_ on commit dc5b458, ``doc/rise_time5v.rst`` on commit
+       85e6a83)
    * - ``make crossings``
      - every bench once on the extracted clamp with its tub and straps at
        ff 85 C 1.62 V, tt with passives low and high, and ff and ss at -40 C
@@ -558,11 +595,12 @@ The following was not run, or is not met:
   capacitance other than 200 pF, HBM levels above 300 V, the machine model and
   CDM were not simulated.
 * The crossings were run once on the 64-finger clamp with its guard, tub and
-  straps (``make crossings`` on commit 9a65609). ``doc/crossings.rst`` lists
+  straps (``make crossings`` on commit dc5b458). ``doc/crossings.rst`` lists
   which benches ran at each crossing and which were not run.
-* The stress_low row is unmet with its best figure of 3.62 V and is on the
+* The stress_low row is unmet with its best figure of 3.54 V and is on the
   pending list. The stretch rows ceiling_level_stretch and ceiling_hbm_stretch
-  are unmet at every corner, and hbm_end is met.
+  are unmet at every corner, and the stretch row hbm_end is unmet at ff_cold
+  (3.06 V).
 * The model is compared with the extracted clamp on the 13 V pulse in CI, and
   on three points of each record and on the level bench by ``make records``.
   Its other figures are not held to a limit.
@@ -663,8 +701,8 @@ the schematics and the runs named.
      - listed in Table 1 (Section II.B)
      - res_high_po 1 um by 12 um, about 4.3 kohm
      - It holds the gate at VSS at rest. Rp x C(gate) stays near 2 ns, so the
-       clamp lets go within 4.0 to 8.6 ns of the end of a 4 V event (ontime
-       row, CI run).
+       clamp lets go within 4.0 to 8.7 ns of the end of a 4 V event (ontime
+       row, signoff run on commit dc5b458).
        A slow gate (Rp near 39 kohm) fired on a 10 ns ramp and oscillated on an
        inductive supply (``doc/design_review.rst``, case 10).
    * - Hold window
@@ -681,13 +719,14 @@ the schematics and the runs named.
      - none. The clamp fires only by the coupling detection on a fast edge
        and holds by the body current (Sections II.A and II.B)
      - two thick-oxide pfets (pfet_g5v0d10v5, W 0.42, L 8 um) into two native
-       nfets (nfet_03v3_nvt, W 0.42, L 0.9 um), and an nfet_01v8 of W 1,
-       L 0.5 um on the sense node that pulls pgate
+       nfets (nfet_03v3_nvt, W 0.42, L 0.9 um), and an nfet_g5v0d10v5 of two
+       fingers of 1 um, L 0.5 um, on the sense node that pulls pgate
      - Without it a discharge that decays through the hold's floor, or never
        reaches it, charged the rail to the drain junction's breakdown (10.5 V
        on the 300 V HBM tail at ss_cold, extracted). The guard fires the stage
-       at 2.88 to 3.43 V whatever the slope and leaves the hold and the
-       release as they were (see `The ceiling`_).
+       at 2.98 to 3.44 V whatever the slope and adds no path to the hold, but
+       at ss_cold it can keep the stage partly on after a stiff rail held near
+       4 V or more (see `The ceiling`_).
    * - Trigger test
      - 4 V with 10 ns rise, gate at VDD in about 4 ns (Section II.B)
      - 4 V with 5 ns rise, gate past 0.9 V within 4 ns (trigger row)

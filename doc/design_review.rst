@@ -490,7 +490,7 @@ stresses: human-body-model discharges through their tail, weak sources through
 50 ohm and 1 kohm, and slow rises. Every discharge that decays through the
 hold's floor, or never reaches it, charged the rail towards the drain
 junction's breakdown. The plan gained a guard, and that change was read against
-the requirements and the measured figures (cases 43 to 47).
+the requirements and the measured figures (cases 43 to 48).
 
 .. list-table::
    :header-rows: 1
@@ -510,8 +510,8 @@ the requirements and the measured figures (cases 43 to 47).
        native load, and a small nfet on that node pulls pgate. Checked on
        three kinds of element first: each alone draws less at 3.2 V at
        ss_cold than, or about as much as, at 2.5 V at ff_hot, while the
-       guard draws 34 nA at 1.98 V, 144 nA at 2.5 V (ff_hot) and fires at
-       3.2 V (ss_cold). The level is 2.88 to 3.43 V on the drawn clamp.
+       guard draws 34 nA at 1.98 V, 146 nA at 2.5 V (ff_hot) and fires at
+       3.2 V (ss_cold). The level is 2.98 to 3.44 V on the drawn clamp.
      - ``guard_elements`` at five corners (``make char``); rows
        ``guard_level`` and ``ceiling_level`` at five corners
    * - 44
@@ -521,8 +521,8 @@ the requirements and the measured figures (cases 43 to 47).
      - serious
      - The hand check aims at 3.2 V (4.0 V less 0.4 V/ns times 2 ns), and
        binding rows sit on the fast stresses. On the drawn clamp the 4, 6 and
-       9 V pulses peak at 2.63 to 3.62 V and the 300 V discharge at 3.24 to
-       3.71 V over 1.5 us.
+       9 V pulses peak at 2.63 to 3.54 V and the 300 V discharge at 3.38 to
+       3.66 V over 1.5 us.
      - rows ``ceiling_stress`` and ``ceiling_hbm`` at five corners
    * - 45
      - The 2.5 V no-fire level lies under the ring after release on the
@@ -530,8 +530,8 @@ the requirements and the measured figures (cases 43 to 47).
        could fire on the ring and feed it.
      - serious
      - The level was placed above the ring. With the guard the ring peaks at
-       2.28 to 2.64 V and the level lies 0.60 V above it at the closest
-       corner (ss_cold). The clamp lets go with 0.02 to 1.95 uA left.
+       2.31 to 2.63 V and the level lies 0.67 V above it at the closest
+       corner (ss_cold). The clamp lets go with 0.02 to 1.96 uA left.
        The 5 V clamp's ring (9 V for 10 ns on its supply) peaks at 4.92 to
        5.61 V and it lets go with 0.02 to 0.06 uA left (CI run), before any guard.
      - rows ``latchon_inductive``, ``latchon`` and ``ontime`` at five corners;
@@ -541,9 +541,10 @@ the requirements and the measured figures (cases 43 to 47).
        0.05 mA budget, and capacitance at pgate slows pgate's lag path.
      - moderate
      - The 5 V ramp budget is 0.02 mA, counted when the 5 V guard is sized.
-       arlclamp's guard adds MG's drain to pgate: ramp rises by 0.0004 mA at
-       ff_hot and 0.001 mA at ss_hot, ramp_fast by 0.013 and 0.002 mA (CI
-       runs of commits afe713e and 635d20f). The 5 V candidates added at most
+       arlclamp's guard adds MG's drain to pgate: ramp rises by 0.0003 mA at
+       ff_hot and 0.001 mA at ss_hot, ramp_fast by 0.026 and 0.002 mA (CI
+       run of commit afe713e, without the guard, against the signoff run on
+       commit dc5b458). The 5 V candidates added at most
        0.001 mA, but none met the other rows when drawn, so the 5 V clamp has
        no guard yet (``doc/failures.rst``).
      - ``arlclamp5v-guard`` on the pending list; for arlclamp, rows ``ramp``
@@ -554,3 +555,9 @@ the requirements and the measured figures (cases 43 to 47).
      - moderate
      - The 5 V guard pulls pgate only, as arlclamp's does. Not built yet.
      - ``arlclamp5v-guard`` on the pending list
+   * - 48
+     - After a switch-on to 1.98 V the sense node stays near 0.9 V at
+       ss_cold, and a thin MG then held a 4 V transient's clamp on for 2.77 us.
+     - serious
+     - Thick-oxide MG, steeper at -40 C: 0.023 us at most.
+     - row ``latchon_switch``

@@ -1121,3 +1121,52 @@ impact-ionisation exponent went negative, which the model card refuses, so that
 fit is now repeated with the exponent held at zero or above. The row stands in
 ``signoff/pending`` with its best figure. arlclamp's model_agreement is
 unchanged at every corner (4.35, 5.64, 2.43, 2.06 and 4.52 %).
+
+Guard: a switch-on kept the stage on at ss_cold
+-----------------------------------------------
+
+A rail switched on to 1.98 V in 20 ns, with a 4 V, 10 ns transient 0.5 us
+later, kept the clamp above 10 uA for 1.32 us through 1 ohm and 2.77 us
+through 0.1 ohm at ss_cold, against 1 us (latchon_switch, ``signoff sim`` on
+the extracted clamp of commit a422522). The switch-on lifts the guard's sense
+node to 0.84 V through the thick-oxide pfets' capacitance. At -40 C the two
+natives sink well under a nanoampere, so the node stays there for
+microseconds, and the thin MG (W 1, L 0.5 um) already drew 6.5 uA through Rn
+at that voltage. The transient lifted the node to 0.89 V and MG's current
+past 10 uA. The latchon row missed this because it runs each corner at its own
+supply, so slow and cold only ever saw 1.62 V.
+
+The attempts were run on copies of that extraction with the guard's devices
+edited, on the decks of its sign-off run:
+
+- Natives four times wider (W 1.68 um): latchon_switch 0.019 us, but the level
+  rose to 4.11 V at ff_hot and 4.37 V at ss_hot, and the 300 V discharge
+  peaked at 4.92 V at ss_hot. Eight times wider: a level of 5.15 V.
+- 10 fF from the sense node to VSS: the switch-on lifts it to 0.41 V and the
+  row is met, but the guard fires later on fast stresses (300 V discharge
+  4.71 V at ss_cold), and a stiff rail held at 4.5 V for 100 ns and lowered to
+  1.8 V over 1 us left 95 mA flowing 2 us later at ss_cold, since the
+  capacitor keeps the charge that the stack put on the node.
+- 20 Mohm from the sense node to VSS, as a diagnosis (about 63 000 squares of
+  res_high_po, far beyond the cell): met, but the discharge peaked at 4.21 V
+  at ss_cold, because the node now empties between the tail's refirings.
+- The pfets at L 2 um with natives four times wider: levels of 3.20 to
+  3.50 V, but the discharge peaked at 4.19 V and the 6 V pulse at 4.14 V at
+  ss_hot.
+
+The fix is MG as a thick-oxide nfet (nfet_g5v0d10v5, L 0.5 um). Its turn-on at
+-40 C is steeper: at ss_cold, with 1 V on its drain, it draws 0.24 uA per um
+of width at 0.9 V on its gate, where the thin device drew 12 uA, and 14 uA per
+um at 1.2 V. With 1 um the discharge peaked at 3.89 V at ss_hot. With 3 or
+4 um a stiff rail held at 4.5 V and lowered to 1.8 V left 94 to 95 mA flowing
+at ss_cold. 2 um in two fingers was drawn.
+On the extracted clamp (signoff run on commit dc5b458) latchon_switch reads
+0.019 to 0.023 us at every corner through 1 and 0.1 ohm, the level 2.98 to
+3.44 V, and the 300 V discharge peaks at 3.38 to 3.66 V.
+
+The sense node still drains in microseconds at ss_cold, so a stiff rail held
+well above the level can leave the stage partly on. Held at 4.0 V for 100 ns
+and lowered over 1 us to 1.8 or 1.98 V, the clamp draws 11.8 and 22.6 uA 2 us
+later; held at 4.5 V, 59 uA and 10.2 mA (release deck with those levels,
+ss_cold, extracted clamp of commit dc5b458). At 3.5 V it is 4.7 uA at most,
+and at the other four corners 2 uA at most in every case. No row covers it.

@@ -65,8 +65,8 @@ The model has these parts.
 The hold comes from the same balance as in the transistors, body current
 against the junction and Rbody, so the model lets go when the current falls too
 low to keep the body up. On the hold bench's falling rail at tt (``make
-records`` on 8ee6659-dirty) the model holds 200 mA at 2.70 V and releases at
-2.34 V and 28.2 mA, against 2.57 V, 2.39 V and 25.2 mA for the extracted clamp
+records`` on commit dc5b458) the model holds 200 mA at 2.70 V and releases at
+2.34 V and 33.6 mA, against 2.57 V, 2.39 V and 25.3 mA for the extracted clamp
 with its tub and straps.
 
 The parameters are fitted at each corner by the model bench (``model`` in
@@ -142,15 +142,11 @@ discharge leaf, and the model_agreement row fails on it.
 
 The model's guard pulls as soon as VDD passes its level, while the guard's
 sense node in the transistors charges from tens of nanoamperes and lags a fast
-rise. On the level bench at tt the model passes 1 mA at 3.157 V against
-3.143 V for the schematic clamp. Its highest VDD, reached as the rail recharges
-at about 10 V/us after the clamp has let go, is 3.165 V against 3.368 V: at
-3.30 V on that recharge the schematic's sense node stood at 0.935 V, below the
-0.978 V that it held at 3.143 V on the slow rise. The schematic figures are of
-``benches/level.sp`` on the schematic clamp with the header of the model bench
-at tt, and the model's of ``make records`` on 8ee6659-dirty. Until the guard
-is drawn, the extracted clamp never passes 1 mA on that bench, and
-``records.rst`` lists its level as not reached.
+rise. On the level bench at tt the model passes 1 mA at 3.227 V against
+3.208 V for the extracted clamp. Its highest VDD, reached as the rail recharges
+at about 10 V/us after the clamp has let go, is 3.235 V against 3.483 V, since
+the transistors' sense node lags that recharge (``make records`` on commit
+dc5b458).
 
 The model leaves out snapback and breakdown, as the transistors do, the
 gate-to-drain coupling of the BigFET, the current that Mn and the guard draw

@@ -18,7 +18,7 @@ keeps the body up, so the stage stays saturated until the stress falls below the
 release voltage. A diode-connected nfet (Mnd) and Rbody discharge the body
 afterwards. There is no RC timer. A guard bounds what the slope path and the
 hold leave: two thick-oxide pfets lift a sense node against a native nfet load,
-and once VDD passes about 3 V a small nfet (MG) on that node pulls pgate, so the
+and once VDD passes about 3 V a small thick-oxide nfet (MG) on that node pulls pgate, so the
 stage fires whatever the slope. Because the isolated p-well leaves the BigFET
 no body diode to VSS, a drawn p+/n-well diode from VSS to VDD carries a
 reversed pulse. The circuit is carried from a 65 nm, 1.2 V
@@ -70,92 +70,97 @@ detection mechanism and high area efficiency, Section II).
 ## Results
 
 Every row runs on the extracted clamp with the kit's tub junction and the drawn
-straps. The figures below are from the CI run on a clean clone of commit
-635d20f (`signoff run signoff/arlclamp.toml`, the extracted netlist at five
-corners, and 20 fixed-seed mismatch samples at tt on the power-gate row). After
-a run, `build/signoff/arlclamp/spec/table.md` holds the same table.
+straps. The figures below are from `signoff run signoff/arlclamp.toml` on
+commit dc5b458 (the extracted netlist at five corners, and 20 fixed-seed
+mismatch samples at tt on the power-gate row). After a run,
+`build/signoff/arlclamp/spec/table.md` holds the same table.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|---|
-| Peak VDD, 13 V through 50 ohm (clamp_typical, clamp) | at most 3.0 V | 2.60 V | 2.55 V | 2.69 V | 2.87 V | 2.45 V | tlp |
+| Peak VDD, 13 V through 50 ohm (clamp_typical, clamp) | at most 3.0 V | 2.60 V | 2.55 V | 2.69 V | 2.87 V | 2.46 V | tlp |
 | Hold ripple, 50 to 100 ns (hold_stability) | at most 20 % | 0 % | 0 % | 0 % | 0 % | 0 % | tlp |
-| Gate past 0.9 V on the 4 V, 5 ns edge (trigger) | at most 4 ns | 2.22 ns | 2.32 ns | 2.07 ns | 3.34 ns | 2.15 ns | trigger |
+| Gate past 0.9 V on the 4 V, 5 ns edge (trigger) | at most 4 ns | 2.22 ns | 2.32 ns | 2.07 ns | 3.41 ns | 2.15 ns | trigger |
 | Peak current, 0 to 1.98 V in 20 ns (ramp) | at most 1 mA | 0.208 mA | 0.218 mA | 0.196 mA | 0.227 mA | 0.192 mA | ramp |
 | Peak current, ten power-gate edges (powergate) | at most 1 mA | 0.191 mA | 0.181 mA | 0.197 mA | 0.189 mA | 0.192 mA | powergate |
 | Same, 20 mismatch samples at tt (powergate_mismatch) | at most 1 mA | 0.191 mA (all) | | | | | powergate |
-| Release after 4 V for 10 ns on the rail (latchon) | at most 1 us | 0.020 us | 0.018 us | 0.023 us | 0.023 us | 0.019 us | latchon |
-| Standby leakage at 1.8 V, 27 C (leakage) | at most 200 nA | 24.3 nA |  |  |  |  | leakage |
-| Leakage at 1.98 V, 85 C, stretch (leakage_hot) | at most 2 uA |  |  | 1.95 uA |  |  | leakage |
-| Model against extracted transistors, peak VDD on the 13 V pulse (model_agreement) | at most 10 % | 4.35 % | 5.64 % | 2.43 % | 2.06 % | 4.52 % | model |
-| Peak VDD, 4, 6 and 9 V through 50 ohm (stress_low) | at most 3.0 V | 3.28 V | 3.22 V | 3.62 V | 3.39 V | 3.09 V | stress |
-| Same, binding ceiling (ceiling_stress) | at most 4.0 V | 3.28 V | 3.22 V | 3.62 V | 3.39 V | 3.09 V | stress |
-| Guard level, 0 to 6 V in 10 us through 1 kohm (guard_level) | at least 2.5 V | 3.14 V | 2.88 V | 3.43 V | 3.15 V | 3.15 V | level |
-| Highest VDD on that rise (ceiling_level; stretch at 3.0 V) | at most 4.0 V | 3.42 V | 3.10 V | 3.59 V | 3.44 V | 3.40 V | level |
-| Peak VDD over 1.5 us of 300 V, 100 pF, 1.5 kohm (ceiling_hbm; stretch at 3.0 V) | at most 4.0 V | 3.62 V | 3.24 V | 3.71 V | 3.65 V | 3.44 V | hbm |
-| Current 2 us after a slow fall to 1.98 V (release_slow) | at most 10 uA | 0.035 uA | 8.873 uA | 1.954 uA | 0.052 uA | 0.023 uA | release |
+| Release after 4 V for 10 ns on the rail (latchon) | at most 1 us | 0.020 us | 0.020 us | 0.023 us | 0.023 us | 0.019 us | latchon |
+| Same, 0.5 us after a 20 ns switch-on to 1.98 V, through 1 and 0.1 ohm (latchon_switch) | at most 1 us | 0.020 us | 0.019 us | 0.023 us | 0.019 us | 0.019 us | latchon_switch |
+| Standby leakage at 1.8 V, 27 C (leakage) | at most 200 nA | 24.5 nA |  |  |  |  | leakage |
+| Leakage at 1.98 V, 85 C, stretch (leakage_hot) | at most 2 uA |  |  | 1.96 uA |  |  | leakage |
+| Model against extracted transistors, peak VDD on the 13 V pulse (model_agreement) | at most 10 % | 4.35 % | 5.63 % | 2.43 % | 2.06 % | 4.24 % | model |
+| Peak VDD, 4, 6 and 9 V through 50 ohm (stress_low) | at most 3.0 V | 3.22 V | 3.35 V | 3.54 V | 3.34 V | 3.05 V | stress |
+| Same, binding ceiling (ceiling_stress) | at most 4.0 V | 3.22 V | 3.35 V | 3.54 V | 3.34 V | 3.05 V | stress |
+| Guard level, 0 to 6 V in 10 us through 1 kohm (guard_level) | at least 2.5 V | 3.21 V | 2.98 V | 3.44 V | 3.22 V | 3.22 V | level |
+| Highest VDD on that rise (ceiling_level; stretch at 3.0 V) | at most 4.0 V | 3.48 V | 3.25 V | 3.59 V | 3.50 V | 3.45 V | level |
+| Peak VDD over 1.5 us of 300 V, 100 pF, 1.5 kohm (ceiling_hbm; stretch at 3.0 V) | at most 4.0 V | 3.61 V | 3.38 V | 3.66 V | 3.64 V | 3.46 V | hbm |
+| Current 2 us after a slow fall to 1.98 V (release_slow) | at most 10 uA | 0.035 uA | 1.371 uA | 1.955 uA | 0.052 uA | 0.023 uA | release |
 | Lowest VDD, -13 V through 50 ohm (reverse) | at least -1.5 V | -1.18 V | -1.30 V | -1.06 V | -1.06 V | -1.30 V | reverse |
-| Peak current, 0 to 1.98 V in 10 ns (ramp_fast) | at most 1 mA | 0.395 mA | 0.413 mA | 0.470 mA | 0.431 mA | 0.368 mA | ramp_fast |
-| Mean \|current\| at the end, rail on 0.5 ohm and 50 nH (latchon_inductive) | at most 10 uA | 0.024 uA | 0.189 uA | 1.954 uA | 0.029 uA | 0.023 uA | inductive |
-| Current below 10 uA after a 4 V event ends, 2 and 10 ns flat (ontime) | at most 20 ns | 5.84 ns | 4.14 ns | 8.66 ns | 7.87 ns | 5.37 ns | ontime |
-| VDD 1.5 us into 300 V, 100 pF, 1.5 kohm, stretch (hbm_end) | at most 3.0 V | 2.64 V | 2.62 V | 2.75 V | 2.55 V | 2.81 V | hbm |
+| Peak current, 0 to 1.98 V in 10 ns (ramp_fast) | at most 1 mA | 0.395 mA | 0.413 mA | 0.483 mA | 0.431 mA | 0.368 mA | ramp_fast |
+| Mean \|current\| at the end, rail on 0.5 ohm and 50 nH (latchon_inductive) | at most 10 uA | 0.025 uA | 0.025 uA | 1.955 uA | 0.030 uA | 0.023 uA | inductive |
+| Current below 10 uA after a 4 V event ends, 2 and 10 ns flat (ontime) | at most 20 ns | 5.85 ns | 4.01 ns | 8.69 ns | 7.87 ns | 5.38 ns | ontime |
+| VDD 1.5 us into 300 V, 100 pF, 1.5 kohm, stretch (hbm_end) | at most 3.0 V | 2.25 V | 2.73 V | 2.98 V | 2.65 V | 3.06 V | hbm |
 
 The model bench (`python3 -m model.bench`) characterises the leaf schematics at
 each corner, fits the Verilog-A model's parameters, and runs the model and the
 extracted clamp on the 13 V pulse, both with the straps and the kit's tub
-(`doc/model_agreement.rst`). `make records` (run on commit 663d838) uses the
+(`doc/model_agreement.rst`). `make records` (run on commit dc5b458) uses the
 model at tt for the TLP I-V, the supply-ramp threshold, the leakage against
 temperature and the level bench (`doc/records.rst`), each checked against the
 extracted clamp with its guard, tub and straps. At 13 V and -13 V the TLP
 voltage and current agree within 4.4 %. At 4 V both fire on the guard and relax
-under the hold's floor, the model at 2.81 V and 18.3 mA, the extracted clamp at
-2.45 V and 41.8 mA, since the two relax at different rates. On the level bench
-the model passes 1 mA at 3.157 V against 3.137 V extracted, and its highest VDD
-is 3.165 V against 3.421 V, because the model's guard has no firing delay. The
-2 ns edge agrees within 8 % and the 10 and 40 ns ramps within 1.7 %. The leakage
-agrees within 12 % at 27 C and 85 C and is 4 times lower at -40 C, where the
-extracted figure is mostly the simulator's gmin. On the hold bench's falling
+under the hold's floor, the model at 2.87 V and 19.2 mA, the extracted clamp at
+2.26 V and 42.9 mA, since the two relax at different rates. On the level bench
+the model passes 1 mA at 3.227 V against 3.208 V extracted, and its highest VDD
+is 3.235 V against 3.483 V, because the model's guard has no firing delay. The
+2 ns edge agrees within 8 % and the 10 and 40 ns ramps within 1.8 %. The leakage
+agrees within 12 % at 27 C and 85 C and is 10 times lower at -40 C, where the
+extracted figure (0.54 nA) is mostly the simulator's gmin. On the hold bench's falling
 rail the model releases at 2.34 V against 2.39 V extracted. The model fires
-first on the 5 ns ramp at tt, as the extracted clamp does (`make rise` on commit 85e6a83, tt),
+first on the 5 ns ramp at tt, as the extracted clamp does (`make rise` on commit dc5b458, tt),
 since its stage threshold follows the supply and its body load is taken from a
 small signal (`doc/failures.rst`).
 
 One row is not met and stands on the pending list. stress_low (at most 3.0 V)
-reads 2.77 to 3.62 V at 4 and 6 V, because under the hold's floor the rail
+reads 2.77 to 3.54 V at 4 and 6 V, because under the hold's floor the rail
 relaxes between the release voltage and the guard's level. It is out of reach
 after three recorded attempts and the guard's analysis (`doc/failures.rst`).
 The binding ceiling rows are met at every corner, and the stretch rows at
 3.0 V for the level and the HBM peak are printed unmet. The ring after release
-on the inductive bench peaks at 2.28 to 2.64 V, 0.60 V or more under the
+on the inductive bench peaks at 2.31 to 2.63 V, 0.67 V or more under the
 guard's level at each corner, so the guard does not fire on it. The ontime
 figure is the same for the 2 ns and the 10 ns events at every corner, so the
 on-time follows the stress and no RC timer holds the clamp.
 
-release_slow reads 8.87 uA at ss_cold, against 0.02 to 1.95 uA elsewhere. The
-BigFET is off there (gate 9 uV). The current is Rn's through MG while the
-guard's sense node, lifted during the 3 V trigger, drains through the native
-load, which sinks least at -40 C. The same bench run on to 12 us (ss_cold, the
-CI run's netlist) shows it falling to 1 uA by 11.5 us.
+release_slow reads 0.02 to 1.96 uA. At ff_hot that is the standby leakage.
+At ss_cold (1.37 uA) the BigFET is off and the current is Rn's through MG,
+while the guard's sense node, lifted during the 3 V trigger, drains through the
+native load, which sinks least at -40 C. A stiff rail held well above the
+guard's level leaves more there, and the stage partly on: held at 4.0 V for
+100 ns and lowered over 1 us to 1.8 or 1.98 V, the clamp still draws 11.8 or
+22.6 uA 2 us later, and after 4.5 V, 59 uA or 10.2 mA (release deck with those
+levels, ss_cold, extracted clamp of commit dc5b458). At the other four corners
+it draws 2 uA at most in every such case. No row covers it.
 
 The standby leakage carries the configuration's gmin of 1e-10 S across every
 junction of the extracted netlist. With the default gmin (leakage_gmin bench,
-extracted, `make char` on commit 635d20f) it is 7.51 nA at tt, 202 nA at
-ss_cold, 1935 nA at ff_hot, 14.2 nA at ss_hot and 4.10 nA at ff_cold. The
-ss_cold figure is the sense node still settling 3 to 4 us after the bench's
-1 us ramp, for the same reason. Settled, the guard draws 0.34 nA at 1.98 V
-there (guard_elements bench).
+extracted, `make char` on commit dc5b458) it is 7.51 nA at tt, 12.7 nA at
+ss_cold, 1936 nA at ff_hot, 14.2 nA at ss_hot and 4.10 nA at ff_cold. The
+guard alone draws 0.34 nA at 1.98 V at ss_cold and 34 nA at ff_hot
+(guard_elements bench).
 
-The hold bench (extracted, `make char` on commit 635d20f, no row) gives:
+The hold bench (extracted, `make char` on commit dc5b458, no row) gives:
 
 | Figure | tt | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|
 | On-voltage at 200 mA, gate at VDD | 2.57 V | 2.52 V | 2.64 V | 2.85 V | 2.42 V |
 | Release voltage | 2.39 V | 2.36 V | 2.39 V | 2.53 V | 2.30 V |
-| Guard level, for comparison (level bench, CI run) | 3.14 V | 2.88 V | 3.43 V | 3.15 V | 3.15 V |
-| Clamp current reaches 200 mA in the 13 V pulse (tlp, CI run) | 6.50 ns | 6.27 ns | 6.95 ns | 6.77 ns | 6.29 ns |
+| Guard level, for comparison (level bench, sign-off run) | 3.21 V | 2.98 V | 3.44 V | 3.22 V | 3.22 V |
+| Clamp current reaches 200 mA in the 13 V pulse (tlp, sign-off run) | 6.50 ns | 6.36 ns | 6.94 ns | 6.50 ns | 7.30 ns |
 
-On the flat of the 13 V pulse the gate sits 0.02 to 0.06 V below VDD (tlp, CI
-run), so the hold stays saturated, closest to regulation at ff_cold. The guard's level lies 0.5 to 1.0 V above the release
-voltage at every corner, so the guard fires only where the hold cannot.
+On the flat of the 13 V pulse the gate sits 0.02 to 0.07 V below VDD (tlp,
+sign-off run), so the hold stays saturated, closest to regulation at ff_cold.
+The guard's level lies 0.62 to 1.05 V above the release voltage at every
+corner, so the guard fires only where the hold cannot.
 
 ## arlclamp5v, the 5 V clamp
 
@@ -273,7 +278,8 @@ width, with n+ tap rows to VDD on both sides of every stripe. The control stage 
 The guard lies above them under the VDD metal3: its two thick-oxide pfets one
 over the other at the left edge, each in an n-well of its own with a row of n+
 taps, since the kit's tap ring would make each n-well 10.6 um wide; then MG,
-whose drain meets Mp's gate join, and the two native nfets in their rings. Its
+a thick-oxide nfet of two fingers whose middle drain meets Mp's gate join
+through metal2, and the two native nfets in their rings. Its
 VSS rises to the metal4 strap through a hole in the VDD metal3.
 VDD is carried in metal3 over the drains, the coupling diodes and the reverse
 diodes, VSS in metal4 over the sources and the control stage, and the drains
@@ -348,15 +354,15 @@ rs = 0 at build time (`doc/failures.rst`), and the benches use the copies.
 
 ## Rise time
 
-`make rise` (run on commit 85e6a83, extracted clamp with its guard, tub and
+`make rise` (run on commit dc5b458, extracted clamp with its guard, tub and
 straps, five corners) gives the peak clamp current against the 10 to 90 % rise time of VDD
 for linear ramps and for 1.98 V switch steps into the 200 pF domain
 (`doc/rise_time.rst`, plotted in the datasheet). Every swept edge of 8.9 ns or
 slower stays under 1 mA at every corner. A linear ramp is safe from 10 ns (8.0
 ns from 10 to 90 %), with ff_hot setting the bound, and a switch step from 20
 ohm (8.9 ns). The 14 ohm step draws 1.03 to 1.18 mA at four corners without
-firing and fires the clamp at ff_hot (21 mA). The guard moved no bound and
-raised the peaks by 0.003 to 0.013 mA against the run on commit 3e6e7a2.
+firing and fires the clamp at ff_hot (21 mA). The bounds are those of the
+clamp without its guard (`make rise` on commit c9316fa).
 
 The same sweep to 5.5 V on the 5 V clamp (`doc/rise_time5v.rst`) needs a
 linear ramp of 10 ns or slower (8.0 ns from 10 to 90 %) and a switch of 50 ohm
@@ -368,16 +374,14 @@ or more (22.1 ns) into 200 pF at every corner. The 7 ns ramp draws 1.17 to
 `make crossings` runs every bench once on the extracted clamp, with its tub and
 straps, at ff 85 C 1.62 V, tt with res and cap low and with res and cap high, and
 ff_cold and ss_cold with res and cap high, where the hold's loop gain is
-highest. The table is in `doc/crossings.rst` (run on commit 9a65609, with the
-guard). Every locked row is met at every crossing, but the standby leakage row,
+highest. The table is in `doc/crossings.rst` (run on commit dc5b458). Every locked row is met at every crossing, but the standby leakage row,
 which the specification sets at tt alone and which reads 951 nA at ff 85 C
 1.62 V. Every binding project row is met too, the guard's level, the level,
 HBM and stress ceilings among them, but stress_low, which is unmet at the
-sign-off corners as well (3.06 to 3.62 V here). The 13 V pulse peaks at 2.69 V
+sign-off corners as well (2.96 to 3.54 V here). The 13 V pulse peaks at 2.69 V
 at ff 85 C 1.62 V, and at ff_cold and ss_cold with res and cap high the hold
 shows no ripple. The standby current at ss_cold with res and cap high reads
-164 nA, because the guard's sense node settles slowly at -40 C after the
-leakage bench's 1 us ramp (see the datasheet's section on the ceiling).
+24.8 nA. The stretch row hbm_end reads 3.16 V at tt with res and cap low.
 
 `make crossings5v` runs every 5 V bench once on the extracted 5 V clamp at the
 same corners with its supplies (4.5 V at ff 85 C, 5.5 V at ff_cold, 4.5 V at
@@ -441,16 +445,17 @@ Run the main bench alone, the 13 V pulse at the typical corner:
 | `doc/` | the datasheet and its table and plot generators, the design review, the design failures, the crossing tables of both clamps, the layout pictures and the 5 V clamp's characterisation and sign-off (`arlclamp5v.rst`) |
 
 The planted fault `tests/faults/body_to_vss.patch` ties the drawn cell's BODY
-to VSS in the top level and must fail the clamp_typical row. It gives 8.87 V at
-tt in the CI run. The planted fault `tests/faults/rbody_short.patch` types Rbody
+to VSS in the top level and must fail the clamp_typical row. With neither the
+slope path nor the hold, only the guard fires the stage, and it gives 3.42 V at
+tt (sign-off run on commit dc5b458). The planted fault `tests/faults/rbody_short.patch` types Rbody
 a decade short in the discharge leaf's schematic. The layout and every row on
-the extracted clamp are unchanged, but the model fitted from the leaves no
-longer triggers, and model_agreement fails by 130 to 373 % over the five
-corners in the CI run. The planted fault `tests/faults/guard_stack_short.patch` draws the lower
+the extracted clamp are unchanged, but the model fitted from the leaves peaks
+higher on the 13 V pulse, and model_agreement fails by 19.2 to 36.5 % over the
+five corners (3.38 V against 2.60 V at tt, same run). The planted fault `tests/faults/guard_stack_short.patch` draws the lower
 guard pfet's drain metal up into its own tap row, in the layout and in the
-schematic, so that the stack is one pfet short. The guard then fires at 2.12 to
-2.23 V over the five corners, and guard_level (at least 2.5 V) fails in the CI
-run of commit e68a3f7.
+schematic, so that the stack is one pfet short. The guard then fires at 2.20 to
+2.31 V over the five corners, and guard_level (at least 2.5 V) fails (same
+run).
 
 ## Run time
 
@@ -472,6 +477,7 @@ and model benches the wall clock of their run folder.
 | ramp | 5 | 6.5 s |
 | powergate | 5 + 20 mismatch | 44 s |
 | latchon | 5 | 4.6 s |
+| latchon_switch (run on commit dc5b458) | 10 | 4.3 to 4.4 s |
 | leakage | 2 | 1.0 s |
 | stress | 15 | 4.0 to 4.7 s |
 | release | 5 | 2.5 s |
