@@ -3,10 +3,10 @@ arlclamp datasheet
 
 arlclamp is a power-rail ESD clamp for the 1.8 V supply of SKY130 (sky130A). You
 place it between VDD and VSS of a core domain, where it holds a 200 mA discharge
-at or below 3.0 V and leaks a few nanoamperes in standby. It does not fire on a
-20 ns supply ramp or on repeated power-gate edges, so it suits power-gated
-domains with a small standby budget, where an RC-timed clamp would fire on the
-switch-on edges.
+on an unpowered rail at or below 3.0 V and leaks a few nanoamperes in standby.
+It does not fire on a 20 ns supply ramp or on repeated power-gate edges, so it
+suits power-gated domains with a small standby budget, where an RC-timed clamp
+would fire on the switch-on edges.
 
 The clamp is a BigFET whose body sits in an isolated p-well over deep n-well and
 is not tied to VSS. A fast positive edge on VDD couples into that body through
@@ -130,6 +130,11 @@ run.
      - peak VDD 3.38 to 3.66 V over 1.5 us, VDD at 1.5 us 2.25 to 3.06 V
      - ceiling_hbm, hbm_end (stretch)
 
+On a powered rail the first edge of the same pulse passes 3.0 V before the
+clamp fires, at every corner (3.26 to 3.64 V with the rail held at its supply
+through the pulse's source or through 0.5 ohm and 50 nH, tlp deck so changed,
+extracted clamp of commit dc5b458).
+
 The figures of the 9, 6 and 4 V pulses, the slow rise and the HBM discharge are
 from the same run on commit dc5b458 (extracted clamp with its guard, tub and
 straps). Higher HBM levels, the machine model and CDM were not simulated.
@@ -143,6 +148,10 @@ ff_hot, ss_hot and ff_cold, with the kit's tub junction and the drawn straps,
 and 20 fixed-seed mismatch samples at tt on the power-gate row.
 
 .. include:: electrical.rst
+
+The trigger row drives its 4 V edge through 1 ohm. A source of a few ohms
+delays the gate past 4 ns at ss_hot (3.62 ns through 2 ohm and 4.26 ns through
+5 ohm, trigger deck so changed, extracted clamp of commit dc5b458).
 
 .. figure:: peak_current_corners.png
    :width: 600
@@ -262,7 +271,7 @@ thick-oxide nfet (MG, two fingers of 1 um at L 0.5 um) on it pulls pgate, the
 node that Mn pulls on a fast edge. The native load sinks well under a
 nanoampere at ss_cold and about 0.3 uA at ff_hot, so it grows at the corners
 where the pfets' drop shrinks, and the level moves by only 0.46 V over the
-corners. MG is of thick oxide because its turn-on is steeper at -40 C than a
+five corners. MG is of thick oxide because its turn-on is steeper at -40 C than a
 thin device's. At ss_cold it draws about 0.5 uA at 0.9 V on the sense node,
 which a switch-on can leave there for microseconds, and it fires the stage
 near 1.25 V. The guard adds 34 nA at 1.98 V and 85 C (ff).
@@ -296,8 +305,9 @@ the slope path cannot fire, and the level is the VDD at which the clamp current
 first passes 1 mA. The hbm bench discharges 100 pF from 300 V through 1.5 kohm
 (200 mA peak) and runs to 1.5 us on a 0.1 ns step, tail included. The stress
 bench drives 50 ohm pulses with 2 ns edges and 100 ns flat. The ring is the
-highest VDD after the clamp lets go on the inductive bench (4 V for 10 ns on a
-1.98 V rail fed through 0.5 ohm and 50 nH).
+highest VDD from 1.1 us on the inductive bench, 0.09 us after its event ends,
+on its 1 ns step (4 V for 10 ns on a rail at the corner's own supply, fed
+through 0.5 ohm and 50 nH).
 
 .. list-table::
    :header-rows: 1
@@ -357,14 +367,21 @@ highest VDD after the clamp lets go on the inductive bench (4 V for 10 ns on a
      - 2.42 V
      - 2.50 V
 
-The level lies above the ring at every corner, by 0.67 V at the closest
-(ss_cold), so the guard does not fire on the ring after release, and the clamp current at the
-end of the inductive bench is 0.02 to 1.96 uA. The 4 and 6 V pulses through 50
+From the moment the clamp lets go (gate below 0.9 V), on a 0.1 ns step, the
+first swings of that ring reach 2.62 to 3.09 V at each corner's own supply and
+2.50 to 3.17 V on a 1.98 V rail (inductive deck so changed, extracted clamp of
+commit dc5b458). They stay under the guard's level at the five corners, by
+0.04 V at the closest (tt on 1.98 V, 3.17 V against 3.21 V), so a guard whose
+level sits lower can fire on them. The clamp current at the end of the
+inductive bench is 0.02 to 1.96 uA. The 4 and 6 V pulses through 50
 ohm now peak at 2.77 to 3.54 V instead of their source voltage, but they stay
 above the stretch ceiling of 3.0 V at most corners, because the level itself
 spreads from 2.98 to 3.44 V and the rail overshoots it by up to 0.3 V while the
 stage turns on. You must therefore expect the circuits of the domain to see up
-to 3.7 V under a weak or decaying source. The stress_low row stays on the
+to 3.7 V under a weak or decaying source at the five corners. At slow nfets,
+fast pfets and 85 C the level bench passes 4.0 V (the clamp fires at 4.07 V
+and the rail peaks at 4.19 V, level bench at sf, 85 C, res and cap high,
+``signoff sim`` on commit dc5b458, extracted). The stress_low row stays on the
 pending list with that best figure.
 
 .. figure:: hbm_discharge.png
@@ -600,7 +617,11 @@ The following was not run, or is not met:
 * The stress_low row is unmet with its best figure of 3.54 V and is on the
   pending list. The stretch rows ceiling_level_stretch and ceiling_hbm_stretch
   are unmet at every corner, and the stretch row hbm_end is unmet at ff_cold
-  (3.06 V).
+  (3.06 V). At 1.5 us the rail is still relaxing below the guard's level, so
+  the hbm_end figure is not a settled value. It moves with the time step
+  (3.06 V at ff_cold on the deck's 0.1 ns step, 3.36 V at ff_hot on 0.2 ns and
+  3.14 V at tt on 0.05 ns, hbm deck so changed, extracted clamp of commit
+  dc5b458) while the peak over the run agrees within 0.2 %.
 * The model is compared with the extracted clamp on the 13 V pulse in CI, and
   on three points of each record and on the level bench by ``make records``.
   Its other figures are not held to a limit.
@@ -658,10 +679,10 @@ the schematics and the runs named.
      - the same two junctions (the tub is 900 um2 over deep n-well, with the
        kit's junction) and four drawn n+/p-well diodes (diode_pw2nd_05v5) of
        6 um by 12.5 um, 300 um2 and about 405 fF at 0 V
-     - The BigFET is 228 um wide against 2000 um, so its own junctions are
-       smaller. The diodes set Rbody x Cc near 2 ns, so the gate passes 0.9 V
-       2.10 to 2.53 ns into a 4 V, 5 ns edge while a 20 ns supply ramp draws at
-       most 0.139 mA.
+     - The BigFET is 256 um wide (64 fingers of 4 um) against 2000 um, so its
+       own junctions are smaller. The diodes set Rbody x Cc near 2 ns, so the
+       gate passes 0.9 V 2.07 to 3.41 ns into a 4 V, 5 ns edge while a 20 ns
+       supply ramp draws at most 0.227 mA (signoff run on commit dc5b458).
    * - Body discharge Mnd
      - diode-connected nMOS of 12 um or 60 um, with the same trigger voltage
        of about 2.9 V for both because Rsub dominates (Sections II.B and III.B)
@@ -708,13 +729,13 @@ the schematics and the runs named.
    * - Hold window
      - holding voltage about 2.11 V (DC curve tracer) against a 1.2 V supply
        (Section III.B)
-     - release voltage 2.27 to 2.32 V and on-voltage at 200 mA 2.52 to 2.69 V
-       (hold bench, extracted), inside a window of 2.1 to 3.0 V against a
-       1.98 V supply
+     - release voltage 2.30 to 2.53 V and on-voltage at 200 mA 2.42 to 2.85 V
+       (hold bench, extracted, ``make char`` on commit dc5b458), inside a
+       window of 2.1 to 3.0 V against a 1.98 V supply
      - The release voltage must stay above the highest supply so that a
        powered rail cannot hold the clamp on, and the on-voltage at 200 mA at
        or below 3.0 V. The margin above the supply falls from 0.91 V in the
-       origin to 0.29 V here.
+       origin to 0.32 V here.
    * - Guard
      - none. The clamp fires only by the coupling detection on a fast edge
        and holds by the body current (Sections II.A and II.B)
@@ -729,7 +750,8 @@ the schematics and the runs named.
        4 V or more (see `The ceiling`_).
    * - Trigger test
      - 4 V with 10 ns rise, gate at VDD in about 4 ns (Section II.B)
-     - 4 V with 5 ns rise, gate past 0.9 V within 4 ns (trigger row)
+     - 4 V with 5 ns rise through 1 ohm, gate past 0.9 V within 4 ns (trigger
+       row)
      - The specification's row, with the faster edge.
    * - Power-on test
      - 1.2 V with 20 ns rise (Section III.C)
@@ -745,7 +767,7 @@ arlclamp5v, the 5 V clamp
 
 arlclamp5v is the same clamp for a 4.5 to 5.5 V rail, built of the kit's
 thick-oxide g5v0d10v5 devices (gate rated 5.5 V, drain 10.5 V). It holds a
-200 mA discharge at or below 8.0 V and lets go at least 0.3 V above 5.5 V.
+200 mA discharge on an unpowered rail at or below 8.0 V and lets go at least 0.3 V above 5.5 V.
 Its rows are the project's own, set by analogy with arlclamp's
 (``signoff/arlclamp5v.toml``); the characterisation that chose its devices is
 in ``doc/arlclamp5v.rst``. Unless a line names another run, the figures below
@@ -818,7 +840,13 @@ Operating conditions of arlclamp5v
 No absolute maximum rating has been established, as for arlclamp. The 18 V
 pulse through 50 ohm (about 200 mA) peaks at 6.86 to 7.75 V over the five
 corners, within the devices' 10.5 V drain rating, and the reversed 13 V pulse
-takes VDD to -1.34 to -1.43 V.
+takes VDD to -1.34 to -1.43 V. On a powered rail the first edge of the 18 V
+pulse passes 8.0 V before the clamp fires, and at slow and cold the 10.5 V
+drain rating. With the rail held at its supply through the pulse's source it
+peaks at 8.22, 11.43, 8.31 and 7.89 V at tt, ss_cold, ss_hot and ff_hot, and at
+ff_cold the clamp does not fire at all and the rail reaches 13.6 V. Fed through
+0.5 ohm and 50 nH it peaks at 7.94 to 9.10 V. These figures are from the tlp
+deck so changed, on the extracted clamp (``signoff sim`` on commit dc5b458).
 
 The 5 V clamp has no guard yet, so a stress that its slope path does not
 catch, or that decays through its hold's floor, is bounded only by the drain

@@ -529,9 +529,10 @@ the requirements and the measured figures (cases 43 to 48).
        inductive supply (2.27 to 2.94 V before the guard), so a guard there
        could fire on the ring and feed it.
      - serious
-     - The level was placed above the ring. With the guard the ring peaks at
-       2.31 to 2.63 V and the level lies 0.67 V above it at the closest
-       corner (ss_cold). The clamp lets go with 0.02 to 1.96 uA left.
+     - The level was placed above the ring. With the guard the first swings
+       after the clamp lets go reach 2.50 to 3.17 V (0.1 ns step, own supply
+       and 1.98 V), 0.04 V under the level at the closest corner (tt on
+       1.98 V). The clamp lets go with 0.02 to 1.96 uA left.
        The 5 V clamp's ring (9 V for 10 ns on its supply) peaks at 4.92 to
        5.61 V and it lets go with 0.02 to 0.06 uA left (CI run), before any guard.
      - rows ``latchon_inductive``, ``latchon`` and ``ontime`` at five corners;

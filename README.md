@@ -3,11 +3,13 @@
 arlclamp is a 1.8 V power-rail ESD clamp for SKY130, and arlclamp5v is its 5 V
 sibling of the kit's g5v0d10v5 devices (see "arlclamp5v, the 5 V clamp" below).
 
-The 1.8 V clamp holds a 200 mA discharge at or below 3.0 V, keeps the rail
-under 4.0 V through the tail of a 300 V human-body-model discharge and under
-any slow or weak source, leaks a few nanoamperes in standby, and does not
-trigger on power-up or power-gate edges, so it suits power-gated core domains
-with a small standby budget. It is drawn as one cell of 3632 um2.
+The 1.8 V clamp holds a 200 mA discharge on an unpowered rail at or below
+3.0 V, keeps the rail under 4.0 V through the tail of a 300 V human-body-model
+discharge and under any slow or weak source at the five corners, leaks a few
+nanoamperes in standby, and does not trigger on power-up or power-gate edges,
+so it suits power-gated core domains with a small standby budget. At slow
+nfets, fast pfets and 85 C the level bench passes 4.0 V. It is drawn as one
+cell of 3632 um2.
 
 The clamp is a BigFET whose body sits in an isolated p-well over deep n-well. A
 fast positive edge on VDD couples into that body through the BigFET's drain-body
@@ -79,7 +81,7 @@ mismatch samples at tt on the power-gate row). After a run,
 |---|---|---|---|---|---|---|---|
 | Peak VDD, 13 V through 50 ohm (clamp_typical, clamp) | at most 3.0 V | 2.60 V | 2.55 V | 2.69 V | 2.87 V | 2.46 V | tlp |
 | Hold ripple, 50 to 100 ns (hold_stability) | at most 20 % | 0 % | 0 % | 0 % | 0 % | 0 % | tlp |
-| Gate past 0.9 V on the 4 V, 5 ns edge (trigger) | at most 4 ns | 2.22 ns | 2.32 ns | 2.07 ns | 3.41 ns | 2.15 ns | trigger |
+| Gate past 0.9 V on the 4 V, 5 ns edge through 1 ohm (trigger) | at most 4 ns | 2.22 ns | 2.32 ns | 2.07 ns | 3.41 ns | 2.15 ns | trigger |
 | Peak current, 0 to 1.98 V in 20 ns (ramp) | at most 1 mA | 0.208 mA | 0.218 mA | 0.196 mA | 0.227 mA | 0.192 mA | ramp |
 | Peak current, ten power-gate edges (powergate) | at most 1 mA | 0.191 mA | 0.181 mA | 0.197 mA | 0.189 mA | 0.192 mA | powergate |
 | Same, 20 mismatch samples at tt (powergate_mismatch) | at most 1 mA | 0.191 mA (all) | | | | | powergate |
@@ -125,9 +127,14 @@ reads 2.77 to 3.54 V at 4 and 6 V, because under the hold's floor the rail
 relaxes between the release voltage and the guard's level. It is out of reach
 after three recorded attempts and the guard's analysis (`doc/failures.rst`).
 The binding ceiling rows are met at every corner, and the stretch rows at
-3.0 V for the level and the HBM peak are printed unmet. The ring after release
-on the inductive bench peaks at 2.31 to 2.63 V, 0.67 V or more under the
-guard's level at each corner, so the guard does not fire on it. The ontime
+3.0 V for the level and the HBM peak are printed unmet, and hbm_end (VDD at
+1.5 us) is not a settled value, since the rail is still relaxing below the
+guard's level then and the figure moves with the time step. The ring after
+release, the highest VDD from 1.1 us on the inductive bench (0.09 us after the
+event ends, 1 ns step, each corner's own supply), peaks at 2.31 to 2.63 V.
+From the moment the clamp lets go, on a 0.1 ns step, the first swings reach
+2.62 to 3.09 V, and 2.50 to 3.17 V on a 1.98 V rail, under the guard's level
+at the five corners by 0.04 V at the closest (tt on 1.98 V). The ontime
 figure is the same for the 2 ns and the 10 ns events at every corner, so the
 on-time follows the stress and no RC timer holds the clamp.
 
@@ -166,7 +173,7 @@ corner, so the guard fires only where the hold cannot.
 
 arlclamp5v carries the same technique to a 4.5 to 5.5 V rail with the kit's
 g5v0d10v5 devices (gate rated 5.5 V, drain 10.5 V). It holds a 200 mA
-discharge at or below 8.0 V, lets go at least 0.3 V above 5.5 V, and does not
+discharge on an unpowered rail at or below 8.0 V, lets go at least 0.3 V above 5.5 V, and does not
 trigger on power-up or power-gate edges. Its rows are the project's own
 (`signoff/arlclamp5v.toml`), set by analogy with arlclamp's. It is drawn as one
 cell, `arlclamp5v_core` (`layout/arlclamp5v.tcl`), and every row runs on
@@ -260,7 +267,12 @@ Run by parameter on the drawn clamp (`signoff sim` on commit f09b9ad), the
 their source voltage. arlclamp's guard carried to six thick-oxide pfets met
 those ceilings as a schematic, but drawn, the charge on its stack kept the
 stage on after a stress at ff_cold; the attempts are in `doc/failures.rst`. On
-the inductive bench the ring after release peaks at 4.92 to 5.61 V.
+the inductive bench the ring after release peaks at 4.92 to 5.61 V. On a
+powered rail the first edge of the 18 V pulse passes 8.0 V before the clamp
+fires, and at slow and cold the 10.5 V drain rating. With the rail held at its
+supply through the pulse's source it peaks at 11.43 V at ss_cold, and at
+ff_cold the clamp does not fire and the rail reaches 13.6 V (the tlp deck so
+changed, `signoff sim` on commit dc5b458, extracted).
 
 ## Layout
 
