@@ -8,7 +8,8 @@ The 1.8 V clamp holds a 200 mA discharge on an unpowered rail at or below
 discharge and under any slow or weak source at the five corners, leaks a few
 nanoamperes in standby, and does not trigger on power-up or power-gate edges,
 so it suits power-gated core domains with a small standby budget. At slow
-nfets, fast pfets and 85 C the level bench passes 4.0 V. It is drawn as one
+nfets, fast pfets and 85 C the level bench passes 4.0 V (4.19 V, `signoff sim`
+on commit dc5b458, extracted). It is drawn as one
 cell of 3632 um2.
 
 The clamp is a BigFET whose body sits in an isolated p-well over deep n-well. A
@@ -129,12 +130,14 @@ after three recorded attempts and the guard's analysis (`doc/failures.rst`).
 The binding ceiling rows are met at every corner, and the stretch rows at
 3.0 V for the level and the HBM peak are printed unmet, and hbm_end (VDD at
 1.5 us) is not a settled value, since the rail is still relaxing below the
-guard's level then and the figure moves with the time step. The ring after
+guard's level then and the figure moves with the time step (hbm deck on 0.05
+and 0.2 ns steps, extracted clamp of commit dc5b458). The ring after
 release, the highest VDD from 1.1 us on the inductive bench (0.09 us after the
 event ends, 1 ns step, each corner's own supply), peaks at 2.31 to 2.63 V.
 From the moment the clamp lets go, on a 0.1 ns step, the first swings reach
 2.62 to 3.09 V, and 2.50 to 3.17 V on a 1.98 V rail, under the guard's level
-at the five corners by 0.04 V at the closest (tt on 1.98 V). The ontime
+at the five corners by 0.04 V at the closest (tt on 1.98 V; inductive deck so
+changed, extracted clamp of commit dc5b458). The ontime
 figure is the same for the 2 ns and the 10 ns events at every corner, so the
 on-time follows the stress and no RC timer holds the clamp.
 
