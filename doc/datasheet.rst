@@ -88,8 +88,9 @@ limit them come from ``signoff run signoff/arlclamp.toml`` on commit dc5b458
      - lowest release voltage of the five corners (hold bench at ff_cold,
        extracted). A stiff supply above it keeps a triggered clamp on. At
        ss_cold a stiff rail held near 4 V or more and then brought back to
-       the supply leaves the stage partly on, up to 10.2 mA 2 us later
-       (see `The ceiling`_)
+       the supply can leave the clamp on after the rail is back at its supply,
+       fully on for tens of microseconds once the rail was held at 5 V or
+       more (see `The ceiling`_)
    * - Slow supply, any slope
      - below 2.5 V
      - guard_level row: the guard fires the clamp at 2.98 V at the lowest
@@ -468,12 +469,14 @@ on after the rail is back at its supply:
      - 59.1 uA
      - 10.2 mA
 
-These are the clamp currents 2 us after the fall at ss_cold (release deck with
-those levels, extracted clamp of commit dc5b458). At tt, ss_hot, ff_hot and
-ff_cold the same cases leave 2 uA at most. No row covers them, and no run
-went past 2 us after the fall. If your supply can hold the rail near 4 V or
-more at -40 C, expect the clamp to draw up to 10 mA from it at least 2 us after
-the rail is back at its supply.
+These are the mean clamp currents from 1.9 to 2.9 us after the fall at ss_cold,
+while they still fall (release deck with those levels, extracted clamp of commit
+dc5b458). At tt, ss_hot, ff_hot and ff_cold the same cases leave 2 uA at most.
+No row covers them. Held at 5 V or more, the rail leaves the BigFET fully on
+for tens of microseconds after it is back at its supply. If your supply can
+hold the rail near 4 V or more at -40 C, expect the clamp to draw from it, up
+to its full current, for tens of microseconds after the rail is back at its
+supply.
 
 The floor of the hold is unchanged with the guard in place. A discharge that
 delivers less than about 75 mA at the release voltage still cannot keep the
@@ -746,8 +749,8 @@ the schematics and the runs named.
        reaches it, charged the rail to the drain junction's breakdown (10.5 V
        on the 300 V HBM tail at ss_cold, extracted). The guard fires the stage
        at 2.98 to 3.44 V whatever the slope and adds no path to the hold, but
-       at ss_cold it can keep the stage partly on after a stiff rail held near
-       4 V or more (see `The ceiling`_).
+       at ss_cold it can keep the stage on after a stiff rail held near 4 V or
+       more, fully on after 5 V or more (see `The ceiling`_).
    * - Trigger test
      - 4 V with 10 ns rise, gate at VDD in about 4 ns (Section II.B)
      - 4 V with 5 ns rise through 1 ohm, gate past 0.9 V within 4 ns (trigger

@@ -490,7 +490,7 @@ stresses: human-body-model discharges through their tail, weak sources through
 50 ohm and 1 kohm, and slow rises. Every discharge that decays through the
 hold's floor, or never reaches it, charged the rail towards the drain
 junction's breakdown. The plan gained a guard, and that change was read against
-the requirements and the measured figures (cases 43 to 48).
+the requirements and the measured figures (cases 43 to 49).
 
 .. list-table::
    :header-rows: 1
@@ -562,3 +562,9 @@ the requirements and the measured figures (cases 43 to 48).
      - serious
      - Thick-oxide MG, steeper at -40 C: 0.023 us at most.
      - row ``latchon_switch``
+   * - 49
+     - At ss_cold a rail held at 4 V or more keeps the clamp on after it
+       returns, fully on for tens of microseconds after 5 V.
+     - moderate
+     - Stated in the datasheet.
+     - no row; release deck at those levels

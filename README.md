@@ -147,8 +147,10 @@ while the guard's sense node, lifted during the 3 V trigger, drains through the
 native load, which sinks least at -40 C. A stiff rail held well above the
 guard's level leaves more there, and the stage partly on: held at 4.0 V for
 100 ns and lowered over 1 us to 1.8 or 1.98 V, the clamp still draws 11.8 or
-22.6 uA 2 us later, and after 4.5 V, 59 uA or 10.2 mA (release deck with those
-levels, ss_cold, extracted clamp of commit dc5b458). At the other four corners
+22.6 uA 1.9 to 2.9 us later (mean), and after 4.5 V, 59 uA or 10.2 mA (release
+deck with those levels, ss_cold, extracted clamp of commit dc5b458). Held at 5 V
+or more, the BigFET stays fully on for tens of microseconds after the rail is
+back at its supply. At the other four corners
 it draws 2 uA at most in every such case. No row covers it.
 
 The standby leakage carries the configuration's gmin of 1e-10 S across every
