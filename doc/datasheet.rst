@@ -88,9 +88,8 @@ limit them come from ``signoff run signoff/arlclamp.toml`` on commit dc5b458
      - lowest release voltage of the five corners (hold bench at ff_cold,
        extracted). A stiff supply above it keeps a triggered clamp on. At
        ss_cold a stiff rail held near 4 V or more and then brought back to
-       the supply can leave the clamp on after the rail is back at its supply,
-       fully on for tens of microseconds once the rail was held at 5 V or
-       more (see `The ceiling`_)
+       the supply can leave the clamp on, fully on for tens of microseconds
+       once the rail was held at 5 V or more (see `The ceiling`_)
    * - Slow supply, any slope
      - below 2.5 V
      - guard_level row: the guard fires the clamp at 2.98 V at the lowest
