@@ -145,7 +145,8 @@ build/model/arlclamp.osdi: model/arlclamp.va
 oxide5v: build/arlclamp5v_core.spice
 	@$(PYTHON) -m simulation.oxide build/arlclamp5v_core.spice
 
-test:
+# The top levels' test reads the drawn cells, their tubs and the junction copies
+test: netlists layout
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists layout views osdi

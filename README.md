@@ -429,7 +429,7 @@ Run the main bench alone, the 13 V pulse at the typical corner:
 | `make oxide5v` | checks that every MOS and diode of the 5 V clamp's schematic netlist, which LVS holds the drawing to, is of the kit's 5 V kinds |
 | `make views` | netlists both symbols' test schematics, and draws each clamp's abutment test cell with its LVS netlist into `build/abut/` |
 | `make osdi` | compiles the Verilog-A model into `build/model/arlclamp.osdi` with OpenVAF |
-| `make test` | the pytest tests of the measurements and scripts |
+| `make test` | the pytest tests of the measurements and scripts, after `make netlists layout` (the test of both top levels in one netlist reads the drawn cells and their tubs) |
 | `make signoff` | the five sign-off configurations, whole |
 | `make check` | all of the above, as CI runs it |
 | `make char` | the characterisation benches at the five corners, the guard's candidate elements (guard_elements) among them |
