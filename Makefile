@@ -77,7 +77,7 @@ $(STRAPS): $(LAYOUT) layout/straps.py
 # The same for the 5 V clamp, whose BigFET is the 10 um fingers of its row's
 # middle 23.5 um, as layout/arlclamp5v.tcl draws it
 $(TUB5V): $(LAYOUT5V) layout/tub.py
-	@$(PYTHON) layout/tub.py $(LAYOUT5V) $@ --cell arlclamp5v_core
+	@$(PYTHON) layout/tub.py $(LAYOUT5V) $@ --cell arlclamp5v_core --name tub5v
 
 $(STRAPS5V): $(LAYOUT5V) layout/straps.py
 	@$(PYTHON) layout/straps.py $(LAYOUT5V) --cell arlclamp5v_core --height 10 --span -11.75 11.75 \

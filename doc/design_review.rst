@@ -490,7 +490,8 @@ stresses: human-body-model discharges through their tail, weak sources through
 50 ohm and 1 kohm, and slow rises. Every discharge that decays through the
 hold's floor, or never reaches it, charged the rail towards the drain
 junction's breakdown. The plan gained a guard, and that change was read against
-the requirements and the measured figures (cases 43 to 49).
+the requirements and the measured figures (cases 43 to 49). A chip netlist that
+holds both clamps was run after (case 50).
 
 .. list-table::
    :header-rows: 1
@@ -568,3 +569,9 @@ the requirements and the measured figures (cases 43 to 49).
      - moderate
      - Stated in the datasheet.
      - no row; release deck at those levels
+   * - 50
+     - In one netlist with both top levels, both clamps took the tub that was
+       included last.
+     - moderate
+     - Each tub has parameter names of its own (tub5v_area, tub5v_perim).
+     - ``tests/test_top_levels.py``, both orders

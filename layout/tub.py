@@ -42,6 +42,8 @@ def main(argv=None):
     parser.add_argument("gds")
     parser.add_argument("spice", help="parameter file to write")
     parser.add_argument("--cell", default="arlclamp_core")
+    parser.add_argument("--name", default="tub",
+                        help="parameters NAME_area and NAME_perim, of this clamp's own so that both clamps share a netlist")
     args = parser.parse_args(argv)
     try:
         area, perimeter = tub(args.gds, args.cell)
@@ -52,7 +54,7 @@ def main(argv=None):
     # Write the parameters that the top level reads
     with open(args.spice, "w", encoding="utf-8") as stream:
         stream.write(f"* tub of {args.cell}, measured from {args.gds} by layout/tub.py\n")
-        stream.write(f".param tub_area={area:.3f} tub_perim={perimeter:.3f}\n")
+        stream.write(f".param {args.name}_area={area:.3f} {args.name}_perim={perimeter:.3f}\n")
     print(f"tub: {area:.1f} um2, {perimeter:.1f} um of edge")
     return 0
 

@@ -63,6 +63,11 @@ class Clamp:
     def tub(self):
         return os.path.join("build", "layout", f"tub{self.suffix}.spice")
 
+    @property
+    def tub_name(self):
+        """Prefix of the tub's parameters, of this clamp's own so that both top levels share a netlist."""
+        return f"tub{self.suffix}"
+
     def control(self, vdd="vdd", body="body", gate="gate", vss="0", pgate="pgate"):
         """Nets and subcircuit of a control instance; only a guarded clamp brings pgate out."""
         if self.guard:
@@ -147,13 +152,14 @@ def wire_capacitance(netlist, cell="arlclamp_core"):
     return pairs
 
 
-def read_tub(path):
-    """Area in um2 and edge in um of the drawn tub, from the parameter file that layout/tub.py writes."""
+def read_tub(path, name="tub"):
+    """Area in um2 and edge in um of the drawn tub, from the parameter file that layout/tub.py writes
+    (parameters name_area and name_perim)."""
     try:
-        values = read_parameters(path, ("tub_area", "tub_perim"))
+        values = read_parameters(path, (f"{name}_area", f"{name}_perim"))
     except SplitError as error:
         raise SimulationError(str(error)) from None
-    return values["tub_area"], values["tub_perim"]
+    return values[f"{name}_area"], values[f"{name}_perim"]
 
 
 def wire_coupling(wires, tub_area):
@@ -265,7 +271,7 @@ class Characterisation:
 
     # Coupling from VDD into the body with the tub junction, and the body's load to VSS
     def coupling(self, wires):
-        area, perimeter = read_tub(os.path.join(self.tokens["ROOT"], self.clamp.tub))
+        area, perimeter = read_tub(os.path.join(self.tokens["ROOT"], self.clamp.tub), self.clamp.tub_name)
         print(f"model: tub junction of {area:.1f} um2 and {perimeter:.1f} um in the coupling", flush=True)
         time, vdd, current = self.simulate("coupling", ["time", "v(vdd)", "i(vbody)"], {"TOP": self.clamp.coupling_top})
         coupling = accumulate(time, current)

@@ -1,8 +1,9 @@
 * arlclamp top level
 
 * Hand-written. It adds to the drawn cell the tub junction that Magic leaves
-* out, with the tub's area and edge measured from the GDS (build/layout/tub.spice)
-* and the kit's junction copied at rs = 0 (build/models/junctions.spice).
+* out, with the tub's area and edge measured from the GDS as tub_area and
+* tub_perim (build/layout/tub.spice) and the kit's junction copied at rs = 0
+* (build/models/junctions.spice).
 .include ../build/layout/tub.spice
 .include ../build/models/junctions.spice
 .subckt arlclamp VDD VSS

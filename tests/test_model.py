@@ -161,6 +161,14 @@ def test_read_tub_gives_area_and_edge(tmp_path):
     assert read_tub(path) == (pytest.approx(801.229), pytest.approx(117.26))
 
 
+def test_read_tub_takes_the_5v_clamps_own_names(tmp_path):
+    from model.characterise import ARLCLAMP5V
+    path = write(tmp_path / "tub5v.spice", "* tub of arlclamp5v_core\n.param tub5v_area=841.618 tub5v_perim=138.420\n")
+    assert read_tub(path, ARLCLAMP5V.tub_name) == (pytest.approx(841.618), pytest.approx(138.42))
+    with pytest.raises(SimulationError, match="one value for tub_area"):
+        read_tub(path)
+
+
 @pytest.mark.parametrize("text, message", [
     (".param tub_area=801.229\n", "one value for tub_perim"),
     (".param tub_area=0 tub_perim=117.26\n", "tub_area must be above zero"),
@@ -328,6 +336,13 @@ def test_coupling_deck_carries_the_tub_junction():
     text = deck("coupling", {"HEADER": "header.spice", "ROOT": "/root", "TOP": 3.0, **ARLCLAMP.tokens("/root")})
     assert ".include /root/build/layout/tub.spice" in text
     assert "xtub body vdd arlclamp_pw2dn area={tub_area} perim={tub_perim}" in text
+
+
+def test_5v_coupling_deck_carries_the_5v_tub_by_its_own_names():
+    from model.characterise import ARLCLAMP5V, deck
+    text = deck("coupling", {"HEADER": "header.spice", "ROOT": "/root", "TOP": 9, **ARLCLAMP5V.tokens("/root")})
+    assert ".include /root/build/layout/tub5v.spice" in text
+    assert "xtub body vdd arlclamp_pw2dn area={tub5v_area} perim={tub5v_perim}" in text
 
 
 @pytest.mark.parametrize("name", ["pulse_extracted", "record_edge_extracted", "record_hold_extracted",

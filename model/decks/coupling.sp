@@ -13,7 +13,7 @@ xcoupling vdd body coupling@SUFFIX@
 xbigfet vdd gate 0 body bigfet@SUFFIX@
 
 * Add the drawn tub with the kit's junction, as the top level does
-xtub body vdd arlclamp_pw2dn area={tub_area} perim={tub_perim}
+xtub body vdd arlclamp_pw2dn area={tub@SUFFIX@_area} perim={tub@SUFFIX@_perim}
 
 .control
 set wr_singlescale

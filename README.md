@@ -66,7 +66,7 @@ detection mechanism and high area efficiency, Section II).
 | Symbol | `xschem/arlclamp.sym` and `xschem/arlclamp5v.sym` (VDD, VSS), with their test schematics `xschem/arlclamp_tb.sch` and `xschem/arlclamp5v_tb.sch` and the settings `xschem/xschemrc` | `make views`. Each netlists as its top level (`arlclamp`, `arlclamp5v`) for simulation and as its drawn cell with BODY inside for LVS |
 | Abutment test | `layout/abut.py`: two clamps at their LEF outlines inside rows of sky130_fd_sc_hd cells, and its schematic with the symbol placed twice, for each clamp | `make views`, into `build/abut/`, judged by `signoff run signoff/arlclamp_abut.toml` and `signoff/arlclamp5v_abut.toml` (DRC, LVS, the symbol's bench) |
 | Extracted netlist | Magic's capacitance-only extraction of the layout, matched to the schematic by Netgen | `signoff run`, or `signoff extract signoff/arlclamp_layout.toml arlclamp_core` into `build/extracted/` |
-| 5 V clamp | `xschem/` leaves bigfet5v, coupling5v, control5v, discharge5v and reverse5v, the hand-written drawn cell `spice/arlclamp5v_core.spice` (ports VDD, VSS, BODY) and top level `spice/arlclamp5v.spice` (ports VDD, VSS), and the Magic script `layout/arlclamp5v.tcl` (with `layout/draw.tcl`, the drawing procedures that both clamps share) | `make netlists` writes `build/arlclamp5v_core.spice` for LVS; `make layout` draws `build/layout/arlclamp5v_core.gds` and measures its tub and straps into `build/layout/tub5v.spice` and `build/layout/straps5v.spice`; `make oxide5v` checks that every MOS and diode is of the kit's 5 V kinds (`simulation/oxide.py`) |
+| 5 V clamp | `xschem/` leaves bigfet5v, coupling5v, control5v, discharge5v and reverse5v, the hand-written drawn cell `spice/arlclamp5v_core.spice` (ports VDD, VSS, BODY) and top level `spice/arlclamp5v.spice` (ports VDD, VSS), and the Magic script `layout/arlclamp5v.tcl` (with `layout/draw.tcl`, the drawing procedures that both clamps share) | `make netlists` writes `build/arlclamp5v_core.spice` for LVS; `make layout` draws `build/layout/arlclamp5v_core.gds` and measures its tub and straps into `build/layout/tub5v.spice` (as tub5v_area and tub5v_perim, names apart from arlclamp's tub_area and tub_perim, so that one chip netlist holds both clamps) and `build/layout/straps5v.spice`; `make oxide5v` checks that every MOS and diode is of the kit's 5 V kinds (`simulation/oxide.py`) |
 | Verilog-A model | `model/arlclamp.va` | `make osdi`, compiled with OpenVAF into `build/` |
 | Datasheet | `doc/datasheet.rst`, with `doc/electrical.rst` and the peak current plots written by `doc/tables.py` and `doc/plots.py` from a run's `values.csv` | `make plots` for the table and plots |
 
