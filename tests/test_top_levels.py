@@ -6,6 +6,7 @@ import re
 import pytest
 
 from layout.tub import tub
+from model.characterise import MAGIC_TUB_FARAD_PER_UM2
 from simulation.ngspice import run
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -20,7 +21,6 @@ BUILT = ["build/models/junctions.spice", "build/layout/tub.spice", "build/layout
 
 # The tub junction's bottom diode, its sidewall diode and Magic's share taken back out
 JUNCTION = "xtub.dsky130_fd_pr__model__parasitic__diode_pw2dn"
-MAGIC_TUB_FARAD_PER_UM2 = 0.12e-15
 
 
 def tub_deck(order):
