@@ -65,7 +65,7 @@ class Clamp:
 
     @property
     def tub_name(self):
-        """Prefix of the tub's parameters, of this clamp's own so that both top levels share a netlist."""
+        """Prefix of the parameters in the tub file, as layout/tub.py --name writes them."""
         return f"tub{self.suffix}"
 
     def control(self, vdd="vdd", body="body", gate="gate", vss="0", pgate="pgate"):
